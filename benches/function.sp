@@ -1,0 +1,76 @@
+* function  -  closed-loop gain at gains 1, 2, 4 and 8, woken by the sequencer
+* Wakes at gain 1 with INP at 0.3 V, steps INP to VDD - 0.3 V and back, then
+* changes gain 1 to 8 and 8 to 1 at INP 0.3 V, and measures gains 1, 2, 4, 8
+* from two settled input levels each. Every level lasts 10 us and is averaged
+* over its last 2 us.
+
+.include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail.spice
+.include $ROOT/spice/sikrail_seq.spice
+
+.csparam supply = {vdd}
+
+* The sleeping macro leaves high-impedance nodes that defeat gmin and source
+* stepping, so a small shunt on every node keeps the operating point defined.
+.option rshunt=1e12
+
+vdd   vdd  0 {vdd}
+vddd  vddd 0 {vddd}
+vref  vdd_ref 0 {vdd}
+iref  vdd_ref iref 2u
+
+* sequencer stimulus
+vclk  clk_s 0 pulse(0 {vddd} 0 1n 1n 61.5n 125n)
+rclk  clk_s clk 1k
+vrst  rst_s 0 pwl(0 0 500n 0 502n {vddd})
+rrst  rst_s rst_n 10k
+ven   en_s 0 pwl(0 0 1.03u 0 1.032u {vddd})
+ren   en_s en 10k
+
+* gain code 0, 3, 0, 1, 2, 3 at 12, 42, 72, 92, 112 and 132 us
+vg1   g1_s 0 pwl(0 0 42u 0 42.002u {vddd} 72u {vddd} 72.002u 0
++                112u 0 112.002u {vddd})
+rg1   g1_s gain1 10k
+vg0   g0_s 0 pwl(0 0 42u 0 42.002u {vddd} 72u {vddd} 72.002u 0
++                92u 0 92.002u {vddd} 112u {vddd} 112.002u 0 132u 0 132.002u {vddd})
+rg0   g0_s gain0 10k
+
+xseq  clk rst_n en gain1 gain0 ben oen tap3 tap2 tap1 tap0 ready vddd 0 sikrail_seq
+
+* input levels, 100 ns edges through 50 Ohm
+vin   in_s 0 pwl(0 0.3 22u 0.3 22.1u {vdd - 0.3} 32u {vdd - 0.3} 32.1u 0.3
++                52u 0.3 52.1u 0.1 62u 0.1 62.1u 0.3
++                82u 0.3 82.1u {0.75*vdd} 92u {0.75*vdd} 92.1u {0.125*vdd}
++                102u {0.125*vdd} 102.1u {0.375*vdd} 112u {0.375*vdd} 112.1u {0.0625*vdd}
++                122u {0.0625*vdd} 122.1u {0.1875*vdd} 132u {0.1875*vdd} 132.1u {0.03125*vdd}
++                142u {0.03125*vdd} 142.1u {0.09375*vdd})
+rin   in_s inp 50
+
+xdut  inp inn out 0 iref ben oen tap3 tap2 tap1 tap0 vddd vdd 0 sikrail
+cinn  inn 0 0.2p
+
+rl    out mid 10k
+vmid  mid 0 {vdd/2}
+cl    out 0 10p
+
+.control
+set num_threads = 1
+save v(out) v(inp)
+tran 10n 152u
+compose gains values 1 1 1 8 8 8 1 1 2 2 4 4 8 8
+let k = 0
+while k < 14
+  let t_end = 22u + 10u*k
+  let t_begin = t_end - 2u
+  let gain = gains[k]
+  meas tran vo avg v(out) from=$&t_begin to=$&t_end
+  meas tran vi avg v(inp) from=$&t_begin to=$&t_end
+  meas tran vhi max v(out) from=$&t_begin to=$&t_end
+  meas tran vlo min v(out) from=$&t_begin to=$&t_end
+  let vpp = vhi - vlo
+  echo "fnlevel $&gain $&vi $&vo $&vpp"
+  unlet vo vi vhi vlo vpp
+  let k = k + 1
+end
+.endc
+.end

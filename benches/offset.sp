@@ -1,0 +1,54 @@
+* offset  -  untrimmed input offset at 0.3 V, VDD/2 and VDD - 0.3 V
+* Follower with the gain-1 TG and the load, one mismatch sample per run.
+
+.include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail.spice
+
+.csparam supply = {vdd}
+
+vdd   vdd  0 {vdd}
+vddd  vddd 0 {vddd}
+vref  vdd_ref 0 {vdd}
+iref  vdd_ref iref 2u
+
+vben  ben_s  0 {vddd}
+rben  ben_s  ben  1k
+voen  oen_s  0 {vddd}
+roen  oen_s  oen  1k
+vtap0 tap0_s 0 {vddd}
+rtap0 tap0_s tap0 1k
+rtap1 tap1 0 1k
+rtap2 tap2 0 1k
+rtap3 tap3 0 1k
+
+vin   in_s 0 {vdd/2}
+rin   in_s inp 50
+
+xdut  inp inn out 0 iref ben oen tap3 tap2 tap1 tap0 vddd vdd 0 sikrail
+cinn  inn 0 0.2p
+
+rl    out mid 10k
+vmid  mid 0 {vdd/2}
+cl    out 0 10p
+
+.control
+set num_threads = 1
+let vcm = vector(3)
+let vcm[0] = 0.3
+let vcm[1] = supply/2
+let vcm[2] = supply - 0.3
+let vos = vector(3)*0
+let k = 0
+while const.k < 3
+  alter vin dc = const.vcm[const.k]
+  op
+  let const.vos[const.k] = v(out) - v(inp)
+  let const.k = const.k + 1
+end
+setplot const
+setscale vcm
+set wr_singlescale
+set wr_vecnames
+wrdata offset.dat vos
+.endc
+.end

@@ -1,0 +1,553 @@
+#!/usr/bin/env python3
+# ============================================================================
+# sikrail_measure.py  -  Bench figures from ngspice wrdata files
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Input files
+# ----------------------------------------------------------------------------
+# Every .dat file is written by wrdata into the run folder, after these two
+# lines in the deck's control block:
+#
+#   set wr_singlescale
+#   set wr_vecnames
+#
+# The first line then names the vectors, and each row holds the scale and one
+# column per real vector. A complex vector takes two columns (real and
+# imaginary) under its name repeated. The lines that write each file:
+#
+#   gm.dat          wrdata gm.dat gm                after dc vcm ..., gm real
+#   ramps.dat       wrdata ramps.dat i_n i_p        after dc vcm ...
+#   thd.dat         wrdata thd.dat v(out)           after tran
+#   loop_TAG.dat    wrdata loop_f03.dat t           after ac, t complex
+#   noise.dat       wrdata noise.dat en             see below
+#   wakeup_lo.dat   wrdata wakeup_lo.dat v(en) v(out) v(inp)    after tran
+#   cmrr.dat        wrdata cmrr.dat vos             after dc vcm ...
+#   offset.dat      wrdata offset.dat vos           see below
+#
+# Values gathered over several runs go into vectors made in the const plot
+# before the loop, because compose reads a list of negative numbers as one
+# sum:
+#
+#   let vos = vector(3)*0                           before the loop
+#   let const.vos[const.k] = v(out) - v(inp)        in the loop
+#   setplot const
+#   setscale vcm
+#   wrdata offset.dat vos
+#
+# The function bench needs no file. Its deck echoes one line per settled
+# level into run.log: fnlevel GAIN VIN VOUT VOUT_PP.
+
+GAINS = (1, 2, 4, 8)
+
+Level = namedtuple("Level", "line gain vin vout vout_pp")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_table(path, columns, min_rows=2):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = path.read_text(errors="replace").splitlines()
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1)
+                if line.strip()]
+    if not numbered:
+        raise MeasureError(f"{path}: empty")
+
+    _, header = numbered[0]
+    if all(is_number(field) for field in header):
+        raise MeasureError(f"{path}: no header of vector names (set wr_vecnames)")
+    if len(header) != columns:
+        raise MeasureError(f"{path}: header has {len(header)} columns, "
+                           f"{columns} expected")
+
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, "
+                               f"{columns} expected")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: NaN or infinite value")
+        rows.append(row)
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
+    return header, np.array(rows).T
+
+
+def check_increasing(path, name, values):
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError(f"{path}: {name} does not increase monotonically")
+
+
+def check_positive(name, value):
+    if not (math.isfinite(value) and value > 0):
+        raise MeasureError(f"{name} must be positive, got {value}")
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+def crossing(x, y, level, index):
+    """Linear crossing of level between samples index - 1 and index."""
+    x0, x1 = x[index - 1], x[index]
+    y0, y1 = y[index - 1], y[index]
+    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+
+
+def deviation_pct(values, name):
+    mean = values.mean()
+    if mean <= 0:
+        raise MeasureError(f"mean {name} is {mean:g}, not positive")
+    return 100 * np.max(np.abs(values - mean)) / mean
+
+
+# ----------------------------------------------------------------------------
+# Input pair transconductance
+# ----------------------------------------------------------------------------
+
+def measure_gm(folder, vdd):
+    path = Path(folder) / "gm.dat"
+    _, (vcm, gm) = read_table(path, 2, min_rows=3)
+    check_increasing(path, "vcm", vcm)
+    check_positive("VDD", vdd)
+    if vcm[0] > 0.01 * vdd or vcm[-1] < 0.99 * vdd:
+        raise MeasureError(f"{path}: vcm spans {vcm[0]:g} to {vcm[-1]:g} V, "
+                           f"not 0 to {vdd:g} V")
+
+    return {
+        "gm_deviation_pct": deviation_pct(gm, "gm"),
+        "gm_mean_us":       gm.mean() * 1e6,
+        "gm_min_us":        gm.min() * 1e6,
+        "gm_max_us":        gm.max() * 1e6,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Tail current ramps
+# ----------------------------------------------------------------------------
+
+def measure_ramps(folder, nn=1.16, np_=1.43):
+    path = Path(folder) / "ramps.dat"
+    _, (vcm, i_n, i_p) = read_table(path, 3, min_rows=3)
+    check_increasing(path, "vcm", vcm)
+    check_positive("nn", nn)
+    check_positive("np", np_)
+    n_max, p_max = i_n.max(), i_p.max()
+    if n_max <= 0 or p_max <= 0:
+        raise MeasureError(f"{path}: tail currents must be positive")
+
+    # N pair turn-on
+    n_level = 0.95 * n_max
+    n_index = np.nonzero(i_n >= n_level)[0][0]
+    if n_index == 0:
+        raise MeasureError(f"{path}: i_n is at 95% of its max at the first vcm")
+    vcm_n95 = crossing(vcm, i_n, n_level, n_index)
+
+    # P pair cut-off
+    p_level = 0.05 * p_max
+    peak = int(np.argmax(i_p))
+    below = np.nonzero(i_p[peak:] <= p_level)[0]
+    if below.size == 0:
+        raise MeasureError(f"{path}: i_p never falls to 5% of its max")
+    vcm_p05 = crossing(vcm, i_p, p_level, peak + below[0])
+
+    weighted = i_n / nn + i_p / np_
+    return {
+        "vcm_n95_v":    vcm_n95,
+        "vcm_p05_v":    vcm_p05,
+        "wsum_dev_pct": deviation_pct(weighted, "weighted tail sum"),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Harmonic distortion
+# ----------------------------------------------------------------------------
+
+def measure_thd(folder, freq=10e3, periods=4):
+    path = Path(folder) / "thd.dat"
+    _, (time, vout) = read_table(path, 2, min_rows=3)
+    check_increasing(path, "time", time)
+    check_positive("freq", freq)
+    if periods < 1:
+        raise MeasureError(f"periods must be at least 1, got {periods}")
+
+    span = periods / freq
+    start = time[-1] - span
+    if start < time[0] - 1e-9 * span:
+        raise MeasureError(f"{path}: record of {time[-1] - time[0]:g} s is "
+                           f"shorter than {periods} periods")
+
+    # Linear resampling adds distortion of about (w h)^2 / 8, so the time step
+    # over the window is capped at period / 500 (tmax in the deck).
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    step = np.diff(time[first:]).max()
+    if step > 1 / (500 * freq):
+        raise MeasureError(f"{path}: time step of {step:g} s is over "
+                           f"period / 500, set tmax lower")
+
+    count = 1024 * periods
+    grid = start + np.arange(count) * span / count
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, vout)))
+    if np.argmax(spectrum[1:]) + 1 != periods:
+        raise MeasureError(f"{path}: the largest tone is not at {freq:g} Hz")
+
+    harmonics = spectrum[2 * periods:10 * periods:periods]
+    ratio = np.sqrt(np.sum(harmonics ** 2)) / spectrum[periods]
+    if ratio <= 0:
+        raise MeasureError(f"{path}: no harmonic content at all")
+    return {"thd_dbc": 20 * math.log10(ratio)}
+
+
+# ----------------------------------------------------------------------------
+# Loop gain and phase margin
+# ----------------------------------------------------------------------------
+
+def loop_margin(path):
+    header, (freq, real, imag) = read_table(path, 3, min_rows=3)
+    complex_pair = header[1] == header[2] or (
+        header[1].startswith("real(") and header[2].startswith("imag("))
+    if not complex_pair:
+        raise MeasureError(f"{path}: expected one complex vector, "
+                           f"got {header[1]} and {header[2]}")
+    check_increasing(path, "frequency", freq)
+    if freq[0] <= 0:
+        raise MeasureError(f"{path}: frequency must be positive")
+
+    gain = real + 1j * imag
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasureError(f"{path}: |T| is zero")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+
+    # T must be large and positive at low frequency
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"{path}: phase of T is {phase[0]:.1f} deg at the "
+                           f"lowest frequency, not near 0 (sign of T?)")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"{path}: |T| is not above 1 at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError(f"{path}: no unity-gain crossing")
+
+    # Log-frequency interpolation
+    index = below[0]
+    upper, lower = np.log(magnitude[index - 1]), np.log(magnitude[index])
+    fraction = upper / (upper - lower)
+    log_freq = np.log(freq[index - 1]) + fraction * np.log(freq[index] / freq[index - 1])
+    ugf = math.exp(log_freq)
+    pm = 180 + phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return ugf, pm
+
+
+def measure_loop(folder):
+    paths = sorted(Path(folder).glob("loop_*.dat"))
+    follower, gain, figures = {}, {}, {}
+    for path in paths:
+        tag = path.stem[len("loop_"):]
+        if not re.fullmatch(r"[fg]\w*", tag):
+            raise MeasureError(f"{path}: neither a follower (loop_f*) "
+                               f"nor a gain (loop_g*) case")
+        ugf, pm = loop_margin(path)
+        (follower if tag[0] == "f" else gain)[tag] = (ugf, pm)
+        figures[f"pm_deg_{tag}"] = pm
+    if not follower:
+        raise MeasureError(f"{folder}: no follower loop file (loop_f*.dat)")
+    if not gain:
+        raise MeasureError(f"{folder}: no gain loop file (loop_g*.dat)")
+
+    summary = {
+        "pm_follower_deg": min(pm for _, pm in follower.values()),
+        "ugf_mhz":         min(ugf for ugf, _ in follower.values()) / 1e6,
+        "pm_gain_deg":     min(pm for _, pm in gain.values()),
+    }
+    return {**summary, **figures}
+
+
+# ----------------------------------------------------------------------------
+# Input noise
+# ----------------------------------------------------------------------------
+
+def measure_noise(folder):
+    path = Path(folder) / "noise.dat"
+    _, (vcm, density) = read_table(path, 2)
+    if np.any(density <= 0):
+        raise MeasureError(f"{path}: noise density is zero or negative")
+    worst = int(np.argmax(density))
+    return {
+        "en_1k_nv":    density[worst] * 1e9,
+        "vcm_worst_v": vcm[worst],
+    }
+
+
+# ----------------------------------------------------------------------------
+# Wake-up time
+# ----------------------------------------------------------------------------
+
+def wake_time(path):
+    _, (time, enable, out, inp) = read_table(path, 4, min_rows=3)
+    check_increasing(path, "time", time)
+
+    # Enable edge
+    threshold = enable[-1] / 2
+    if threshold <= 0:
+        raise MeasureError(f"{path}: en never rises")
+    if enable[0] >= threshold:
+        raise MeasureError(f"{path}: en is already high at the start")
+    rise = np.nonzero(enable >= threshold)[0][0]
+    t_en = crossing(time, enable, threshold, rise)
+
+    # Woken follower ends at its input
+    final = out[-1]
+    if abs(final - inp[-1]) > 0.01 * abs(inp[-1]):
+        raise MeasureError(f"{path}: out ends at {final:g} V, inp at "
+                           f"{inp[-1]:g} V, the op-amp did not wake")
+    band = 1e-3 * abs(final)
+    if band == 0:
+        raise MeasureError(f"{path}: out ends at 0 V, no settling band")
+    outside = np.nonzero(np.abs(out - final) > band)[0]
+    if outside.size == 0:
+        raise MeasureError(f"{path}: out never leaves the 0.1% band")
+
+    # Last exit from the band
+    last = outside[-1] + 1
+    edge = final + math.copysign(band, out[last - 1] - final)
+    t_last = crossing(time, out, edge, last)
+    if t_last > time[-1] - 0.02 * (time[-1] - time[0]):
+        raise MeasureError(f"{path}: out is not settled over the last 2% "
+                           f"of the record")
+    if t_last <= t_en:
+        raise MeasureError(f"{path}: out settled before en rose")
+    return t_last - t_en
+
+
+def measure_wakeup(folder):
+    t_lo = wake_time(Path(folder) / "wakeup_lo.dat")
+    t_hi = wake_time(Path(folder) / "wakeup_hi.dat")
+    return {
+        "t_wake_us":    max(t_lo, t_hi) * 1e6,
+        "t_wake_lo_us": t_lo * 1e6,
+        "t_wake_hi_us": t_hi * 1e6,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Closed-loop gain error
+# ----------------------------------------------------------------------------
+
+def read_levels(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    levels = []
+    lines = path.read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0] != "fnlevel":
+            continue
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            values = []
+        if len(values) != 4 or not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"{path}:{number}: expected fnlevel GAIN VIN "
+                               f"VOUT VOUT_PP, got: {line.strip()}")
+        gain, vin, vout, vout_pp = values
+        if gain not in GAINS or vout_pp < 0:
+            raise MeasureError(f"{path}:{number}: bad gain or VOUT_PP: "
+                               f"{line.strip()}")
+        levels.append(Level(number, int(gain), vin, vout, vout_pp))
+    if not levels:
+        raise MeasureError(f"{path}: no fnlevel lines")
+    return levels
+
+
+def segment_error(path, segment, settle):
+    gain = segment[0].gain
+    if len(segment) < 2:
+        raise MeasureError(f"{path}:{segment[0].line}: gain {gain} segment "
+                           f"holds a single level")
+    if any(level.vout_pp > settle for level in segment):
+        return 100.0
+
+    errors = []
+    for first, second in zip(segment, segment[1:]):
+        if second.vin == first.vin:
+            raise MeasureError(f"{path}:{second.line}: VIN equals the "
+                               f"previous level's")
+        measured = (second.vout - first.vout) / (second.vin - first.vin)
+        errors.append(100 * abs(measured / gain - 1))
+    return max(errors)
+
+
+def measure_function(folder, vdd):
+    path = Path(folder) / "run.log"
+    levels = read_levels(path)
+    check_positive("VDD", vdd)
+
+    # Segments of consecutive levels at one gain
+    segments = [[levels[0]]]
+    for level in levels[1:]:
+        if level.gain == segments[-1][-1].gain:
+            segments[-1].append(level)
+        else:
+            segments.append([level])
+
+    worst = {}
+    for segment in segments:
+        gain = segment[0].gain
+        error = segment_error(path, segment, 1e-3 * vdd)
+        worst[gain] = max(worst.get(gain, 0.0), error)
+    missing = [gain for gain in GAINS if gain not in worst]
+    if missing:
+        raise MeasureError(f"{path}: no segment at gain "
+                           f"{', '.join(str(gain) for gain in missing)}")
+
+    figures = {"gain_error_pct": max(worst.values())}
+    for gain in GAINS:
+        figures[f"gain_error_pct_g{gain}"] = worst[gain]
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Common-mode rejection and offset
+# ----------------------------------------------------------------------------
+
+def measure_cmrr(folder, vdd):
+    path = Path(folder) / "cmrr.dat"
+    _, (_, vos) = read_table(path, 2)
+    check_positive("VDD", vdd)
+    span = vos.max() - vos.min()
+    if span <= 0:
+        raise MeasureError(f"{path}: offset does not change, CMRR is unbounded")
+    return {
+        "cmrr_db":     20 * math.log10(vdd / span),
+        "vos_span_mv": span * 1e3,
+    }
+
+
+def measure_offset(folder):
+    path = Path(folder) / "offset.dat"
+    _, (_, vos) = read_table(path, 2, min_rows=1)
+    return {"vos_mv": vos[np.argmax(np.abs(vos))] * 1e3}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def supply(args):
+    text = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasureError("VDD unknown: give --vdd or set SIGNOFF_VDD")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"VDD is not a number: {text}") from None
+
+
+def run(args):
+    if not args.dir:
+        raise MeasureError("run folder unknown: give --dir or set SIGNOFF_DIR")
+    folder = Path(args.dir)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: not a folder")
+
+    if args.kind == "gm":
+        return measure_gm(folder, supply(args))
+    if args.kind == "ramps":
+        return measure_ramps(folder, args.nn, args.np)
+    if args.kind == "thd":
+        return measure_thd(folder, args.freq, args.periods)
+    if args.kind == "loop":
+        return measure_loop(folder)
+    if args.kind == "noise":
+        return measure_noise(folder)
+    if args.kind == "wakeup":
+        return measure_wakeup(folder)
+    if args.kind == "function":
+        return measure_function(folder, supply(args))
+    if args.kind == "cmrr":
+        return measure_cmrr(folder, supply(args))
+    return measure_offset(folder)
+
+
+def parse(argv):
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    full_scale = argparse.ArgumentParser(add_help=False)
+    full_scale.add_argument("--vdd", help="supply in V (default: $SIGNOFF_VDD)")
+
+    parser = argparse.ArgumentParser(
+        prog="sikrail_measure.py",
+        description="Print a Sikrail bench's figures as name = number.")
+    kinds = parser.add_subparsers(dest="kind", metavar="KIND", required=True)
+
+    kinds.add_parser("gm", parents=[common, full_scale],
+                     help="transconductance flatness from gm.dat")
+    ramps = kinds.add_parser("ramps", parents=[common],
+                             help="pair turn-on and cut-off from ramps.dat")
+    ramps.add_argument("--nn", type=float, default=1.16, help="N slope factor")
+    ramps.add_argument("--np", type=float, default=1.43, help="P slope factor")
+    thd = kinds.add_parser("thd", parents=[common],
+                           help="THD from thd.dat")
+    thd.add_argument("--freq", type=float, default=10e3, help="sine frequency in Hz")
+    thd.add_argument("--periods", type=int, default=4, help="periods analysed")
+    kinds.add_parser("loop", parents=[common],
+                     help="phase margin and UGF from loop_*.dat")
+    kinds.add_parser("noise", parents=[common],
+                     help="worst input noise from noise.dat")
+    kinds.add_parser("wakeup", parents=[common],
+                     help="wake-up time from wakeup_lo.dat and wakeup_hi.dat")
+    kinds.add_parser("function", parents=[common, full_scale],
+                     help="gain error from the fnlevel lines of run.log")
+    kinds.add_parser("cmrr", parents=[common, full_scale],
+                     help="CMRR from cmrr.dat")
+    kinds.add_parser("offset", parents=[common],
+                     help="worst offset from offset.dat")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse(argv)
+    try:
+        figures = run(args)
+    except MeasureError as error:
+        print(f"sikrail_measure {args.kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,23 @@
+* ============================================================================
+* sikrail_opamp.spice  -  Sikrail op-amp core: bias, input, summing, output
+* ============================================================================
+
+.subckt sikrail_opamp INP INN OUT IREF BIAS_EN BIAS_ENB OUT_EN OUT_ENB VDD VSS
+
+* bias lines
+xbias  IREF BIAS_EN BIAS_ENB VBN VBNC VBP VBPC VDD VSS
++      sikrail_bias
+
+* complementary input pairs
+xinput INP INN NDP NDN PDP PDN VBN VBP BIAS_EN BIAS_ENB VDD VSS
++      sikrail_input
+
+* folded-cascode summing stage
+xsum   NDP NDN PDP PDN OP ON VBNC VBP VBPC VABP VABN VDD VSS
++      sikrail_summing
+
+* class-AB output with Miller compensation and clamp
+xout   OP ON OUT VBN VBP VABP VABN BIAS_EN BIAS_ENB OUT_EN OUT_ENB VDD VSS
++      sikrail_output
+
+.ends sikrail_opamp

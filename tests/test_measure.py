@@ -1,0 +1,573 @@
+# ============================================================================
+# test_measure.py  -  Known answers for sikrail_measure.py
+# ============================================================================
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "sikrail_measure.py"
+CASES = Path(__file__).resolve().parent / "cases"
+
+sys.path.insert(0, str(SCRIPT.parent))
+import sikrail_measure as measure  # noqa: E402
+
+VDD = 3.3
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+def write_table(path, names, *columns):
+    """Write columns as ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    lines = ["".join(f" {name:<16}" for name in names)]
+    for row in zip(*columns):
+        lines.append("".join(f" {value: .10e}" for value in row) + " ")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def clean_env(**extra):
+    env = {key: value for key, value in os.environ.items()
+           if not key.startswith("SIGNOFF_")}
+    env.update(extra)
+    return env
+
+
+def cli(kind, folder, *options, env=None):
+    command = [sys.executable, str(SCRIPT), kind, "--dir", str(folder), *options]
+    return subprocess.run(command, capture_output=True, text=True,
+                          env=env or clean_env(), cwd=ROOT)
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def run_ok(kind, folder, *options, env=None):
+    done = cli(kind, folder, *options, env=env)
+    assert done.returncode == 0, done.stderr
+    assert done.stderr == ""
+    return figures(done.stdout)
+
+
+def run_fails(kind, folder, *options, says="", env=None):
+    done = cli(kind, folder, *options, env=env)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert says in done.stderr
+    return done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Synthetic benches
+# ----------------------------------------------------------------------------
+
+def gm_bench(folder, low=70e-6, dip=7):
+    vcm = np.round(np.arange(0, VDD + 0.025, 0.05), 6)
+    gm = np.full(vcm.size, 100e-6)
+    middle = vcm.size // 2
+    gm[middle:middle + dip] = low
+    write_table(folder / "gm.dat", ["v-sweep", "gm"], vcm, gm)
+    return vcm.size
+
+
+def ramps_bench(folder):
+    vcm = np.round(np.arange(0, VDD + 0.025, 0.05), 6)
+    i_n = 40e-6 * np.clip((vcm - 1.0) / 0.4, 0, 1)
+    i_p = 50e-6 * np.clip(np.minimum(0.02 + 0.98 * vcm / 0.2, (2.0 - vcm) / 0.5), 0, 1)
+    write_table(folder / "ramps.dat", ["v-sweep", "i_n", "i_p"], vcm, i_n, i_p)
+
+
+def thd_bench(folder, freq=10e3, periods=6, max_step=150e-9, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(20e-9, max_step, int(periods / freq / 20e-9))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= periods / freq]
+    phase = 2 * np.pi * freq * time
+    vout = (1.65 + 1.5 * np.sin(phase)
+            + 3.0e-3 * np.sin(2 * phase + 0.4)
+            + 1.5e-3 * np.cos(3 * phase)
+            + 15e-3 * np.sin(10 * phase)
+            + 0.3 * np.exp(-time / 20e-6) * np.sin(3 * phase))
+    write_table(folder / "thd.dat", ["time", "v(out)"], time, vout)
+
+
+def loop_gain(freq, dc_gain, *poles):
+    gain = np.full(freq.shape, dc_gain, dtype=complex)
+    for pole in poles:
+        gain /= 1 + 1j * freq / pole
+    return gain
+
+
+def loop_answer(dc_gain, *poles):
+    """Unity-gain frequency by bisection in log frequency, and its margin."""
+    low, high = 0.0, 10.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if abs(loop_gain(np.array([10 ** middle]), dc_gain, *poles)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    ugf = 10 ** low
+    pm = 180 - sum(math.degrees(math.atan(ugf / pole)) for pole in poles)
+    return ugf, pm
+
+
+def loop_file(path, dc_gain, *poles, names=("frequency", "t", "t")):
+    freq = np.logspace(0, 9, 9 * 20 + 1)
+    gain = loop_gain(freq, dc_gain, *poles)
+    write_table(path, names, freq, gain.real, gain.imag)
+
+
+def loop_bench(folder):
+    loop_file(folder / "loop_f03.dat", 1e4, 500, 8e6)
+    loop_file(folder / "loop_g2.dat", 5e3, 500, 8e6)
+
+
+def noise_bench(folder, worst_index=10):
+    vcm = np.round(np.arange(0.3, VDD - 0.3 + 0.05, 0.1), 6)
+    density = np.full(vcm.size, 20e-9)
+    density[worst_index] = 35e-9
+    write_table(folder / "noise.dat", ["vcm", "en"], vcm, density)
+    return vcm[worst_index]
+
+
+def wakeup_file(path, start, tau, delay=0.5e-6, final=VDD / 2, seed=2,
+                record=20e-6, woken=True, ripple=0.0):
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(5e-9, 20e-9, 2000))))
+    time = np.sort(np.concatenate((time[time < record], [2.0e-6, 2.01e-6, record])))
+    time = np.unique(time)
+    enable = np.interp(time, [0, 2.0e-6, 2.01e-6, record], [0, 0, 1.2, 1.2])
+    t_en = 2.005e-6
+    elapsed = np.maximum(time - t_en - delay, 0)
+    if woken:
+        out = (final + (start - final) * np.exp(-elapsed / tau)
+               + ripple * np.sin(2 * np.pi * 1e6 * elapsed))
+    else:
+        out = np.full(time.size, start)
+    inp = np.full(time.size, final)
+    write_table(path, ["time", "v(en)", "v(out)", "v(inp)"], time, enable, out, inp)
+    return delay + tau * math.log(abs(start - final) / (1e-3 * final))
+
+
+def function_log(folder, segments, spread=None):
+    """segments: (gain, input levels, error in % of each step).
+    spread: VOUT_PP of the levels of some segments, by index."""
+    spread = spread or {}
+    lines = ["", "Circuit: * sikrail function bench", ""]
+    for index, (gain, levels, errors) in enumerate(segments):
+        vout = 0.012 + gain * levels[0]
+        outputs = [vout]
+        for step, error in enumerate(errors):
+            vout += gain * (1 + error / 100) * (levels[step + 1] - levels[step])
+            outputs.append(vout)
+        for vin, vout in zip(levels, outputs):
+            lines.append(f"fnlevel {gain} {vin:.6f} {vout:.9f} "
+                         f"{spread.get(index, 20e-6):.3e}")
+        lines.append("No. of Data Rows : 1201")
+    lines.append("Note: Simulation executed from .control section")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+SEQUENCE = [
+    (1, [0.3, 3.0, 0.3], [0.05, 0.1]),
+    (8, [0.05, 0.35], [0.3]),
+    (1, [0.5, 2.5], [0.1]),
+    (2, [0.4, 1.4], [0.2]),
+    (4, [0.2, 0.7], [0.3]),
+    (8, [0.05, 0.35], [0.4]),
+]
+
+
+def cmrr_bench(folder):
+    vcm = np.round(np.arange(0, VDD + 0.025, 0.05), 6)
+    vos = 1.1e-3 + 0.1e-3 * np.sin(2 * np.pi * vcm / VDD)
+    write_table(folder / "cmrr.dat", ["v-sweep", "vos"], vcm, vos)
+    return vos.max() - vos.min()
+
+
+def offset_bench(folder, values=(0.5e-3, -2.1e-3, 1.7e-3)):
+    write_table(folder / "offset.dat", ["vcm", "vos"],
+                [0.3, VDD / 2, VDD - 0.3], values)
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_gm_dip(tmp_path):
+    points = gm_bench(tmp_path)
+    mean = 100 - 7 * 30 / points
+    result = run_ok("gm", tmp_path, "--vdd", "3.3")
+    assert result["gm_mean_us"] == pytest.approx(mean, rel=1e-5)
+    assert result["gm_deviation_pct"] == pytest.approx(100 * (mean - 70) / mean, rel=1e-5)
+    assert result["gm_min_us"] == pytest.approx(70, rel=1e-5)
+    assert result["gm_max_us"] == pytest.approx(100, rel=1e-5)
+
+
+def test_gm_needs_full_sweep(tmp_path):
+    gm_bench(tmp_path)
+    run_fails("gm", tmp_path, "--vdd", "3.6", says="not 0 to 3.6 V")
+    run_fails("gm", tmp_path, says="VDD unknown")
+
+
+def test_gm_negative_mean_fails(tmp_path):
+    vcm = np.linspace(0, VDD, 67)
+    write_table(tmp_path / "gm.dat", ["v-sweep", "gm"], vcm, np.full(67, -1e-4))
+    run_fails("gm", tmp_path, "--vdd", "3.3", says="not positive")
+
+
+def test_ramps_edges(tmp_path):
+    ramps_bench(tmp_path)
+    result = run_ok("ramps", tmp_path)
+    assert result["vcm_n95_v"] == pytest.approx(1.38, abs=1e-6)
+    assert result["vcm_p05_v"] == pytest.approx(1.975, abs=1e-6)
+
+
+def test_ramps_weighted_sum(tmp_path):
+    # Complementary ramps, symmetric about 1.2 V
+    vcm = np.round(np.arange(0, 2.4 + 0.005, 0.01), 6)
+    share = np.clip((vcm - 1.0) / 0.4, 0, 1)
+    write_table(tmp_path / "ramps.dat", ["v-sweep", "i_n", "i_p"],
+                vcm, 1.16 * 30e-6 * share, 1.43 * 30e-6 * (1 - share))
+    assert run_ok("ramps", tmp_path)["wsum_dev_pct"] == pytest.approx(0, abs=1e-6)
+    swapped = run_ok("ramps", tmp_path, "--nn", "1.43", "--np", "1.16")
+    assert swapped["wsum_dev_pct"] > 5
+
+    # Unweighted, the sum runs from 0.5 to 1 of its peak about a mean of 0.75
+    write_table(tmp_path / "ramps.dat", ["v-sweep", "i_n", "i_p"],
+                vcm, 30e-6 * share, 30e-6 * (1 - share))
+    result = run_ok("ramps", tmp_path, "--nn", "1", "--np", "2")
+    assert result["wsum_dev_pct"] == pytest.approx(100 / 3, rel=1e-5)
+
+
+def test_ramps_without_edges_fail(tmp_path):
+    vcm = np.linspace(0, VDD, 67)
+    on = np.full(67, 40e-6)
+    write_table(tmp_path / "ramps.dat", ["v-sweep", "i_n", "i_p"], vcm, on, on)
+    run_fails("ramps", tmp_path, says="first vcm")
+    write_table(tmp_path / "ramps.dat", ["v-sweep", "i_n", "i_p"],
+                vcm, np.clip(vcm - 1, 0, 1) * 1e-5, on)
+    run_fails("ramps", tmp_path, says="never falls")
+
+
+def test_thd_harmonics(tmp_path):
+    thd_bench(tmp_path)
+    expected = 20 * math.log10(math.hypot(3.0e-3, 1.5e-3) / 1.5)
+    result = run_ok("thd", tmp_path)
+    assert result["thd_dbc"] == pytest.approx(expected, abs=0.05)
+
+
+def test_thd_record_checks(tmp_path):
+    thd_bench(tmp_path)
+    run_fails("thd", tmp_path, "--periods", "7", says="shorter than 7 periods")
+    thd_bench(tmp_path, max_step=80e-9)
+    run_fails("thd", tmp_path, "--freq", "20e3", says="largest tone")
+    thd_bench(tmp_path, max_step=400e-9)
+    run_fails("thd", tmp_path, says="tmax")
+
+
+def test_loop_margin(tmp_path):
+    loop_file(tmp_path / "loop_f03.dat", 1e4, 500, 8e6)
+    loop_file(tmp_path / "loop_g2.dat", 5e3, 500, 8e6, names=("frequency", "real(t)", "imag(t)"))
+    ugf, pm = loop_answer(1e4, 500, 8e6)
+    _, pm_gain = loop_answer(5e3, 500, 8e6)
+    assert 50 < pm < 70 and pm_gain - pm > 5
+    result = run_ok("loop", tmp_path)
+    assert result["pm_follower_deg"] == pytest.approx(pm, abs=0.2)
+    assert result["pm_deg_f03"] == pytest.approx(pm, abs=0.2)
+    assert result["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=5e-3)
+    assert result["pm_gain_deg"] == pytest.approx(pm_gain, abs=0.2)
+    assert result["pm_deg_g2"] == pytest.approx(pm_gain, abs=0.2)
+
+
+def test_loop_unwraps_past_180(tmp_path):
+    loop_file(tmp_path / "loop_f03.dat", 1e4, 500, 1e6, 2e6)
+    loop_file(tmp_path / "loop_g2.dat", 5e3, 500, 8e6)
+    _, pm = loop_answer(1e4, 500, 1e6, 2e6)
+    assert pm < -5
+    assert run_ok("loop", tmp_path)["pm_follower_deg"] == pytest.approx(pm, abs=0.3)
+
+
+@pytest.mark.parametrize("worst_last", [False, True])
+def test_loop_worst_case(tmp_path, worst_last):
+    follower_poles = [8e6, 12e6, 16e6]
+    gain_poles = [2e6, 8e6, 20e6]
+    if worst_last:
+        follower_poles.reverse()
+        gain_poles.reverse()
+    cases = {}
+    for tag, pole in zip(["f03", "f17", "f30"], follower_poles):
+        cases[tag] = (1e4, pole)
+    for tag, dc_gain, pole in zip(["g2", "g4", "g8"], [5e3, 2.5e3, 1.25e3], gain_poles):
+        cases[tag] = (dc_gain, pole)
+    for tag, (dc_gain, pole) in cases.items():
+        loop_file(tmp_path / f"loop_{tag}.dat", dc_gain, 500, pole)
+    answers = {tag: loop_answer(dc_gain, 500, pole) for tag, (dc_gain, pole) in cases.items()}
+
+    # Worst case sits in the first or last file of each set
+    follower_pm = [answers[tag][1] for tag in ["f03", "f17", "f30"]]
+    gain_pm = [answers[tag][1] for tag in ["g2", "g4", "g8"]]
+    position = 2 if worst_last else 0
+    assert follower_pm.index(min(follower_pm)) == position
+    assert gain_pm.index(min(gain_pm)) == position
+
+    result = run_ok("loop", tmp_path)
+    assert result["pm_follower_deg"] == pytest.approx(min(follower_pm), abs=0.2)
+    assert result["pm_gain_deg"] == pytest.approx(min(gain_pm), abs=0.2)
+    slowest = min(answers[tag][0] for tag in ["f03", "f17", "f30"])
+    assert result["ugf_mhz"] == pytest.approx(slowest / 1e6, rel=5e-3)
+    for tag, (_, pm) in answers.items():
+        assert result[f"pm_deg_{tag}"] == pytest.approx(pm, abs=0.2)
+
+
+def test_loop_failures(tmp_path):
+    loop_file(tmp_path / "loop_g2.dat", 5e3, 500, 8e6)
+    run_fails("loop", tmp_path, says="no follower loop file")
+
+    loop_file(tmp_path / "loop_f03.dat", -1e4, 500, 8e6)
+    run_fails("loop", tmp_path, says="sign of T")
+    loop_file(tmp_path / "loop_f03.dat", 0.5, 500, 8e6)
+    run_fails("loop", tmp_path, says="not above 1")
+    loop_file(tmp_path / "loop_f03.dat", 1e12, 1e3)
+    run_fails("loop", tmp_path, says="no unity-gain crossing")
+
+    loop_file(tmp_path / "loop_f03.dat", 1e4, 500, 8e6)
+    (tmp_path / "loop_g2.dat").unlink()
+    run_fails("loop", tmp_path, says="no gain loop file")
+    loop_file(tmp_path / "loop_x1.dat", 1e4, 500, 8e6)
+    run_fails("loop", tmp_path, says="neither a follower")
+
+
+@pytest.mark.parametrize("worst_index", [0, 5, 27])
+def test_noise_worst(tmp_path, worst_index):
+    vcm = noise_bench(tmp_path, worst_index)
+    result = run_ok("noise", tmp_path)
+    assert result["en_1k_nv"] == pytest.approx(35, rel=1e-5)
+    assert result["vcm_worst_v"] == pytest.approx(vcm, abs=1e-6)
+
+
+def test_noise_negative_fails(tmp_path):
+    write_table(tmp_path / "noise.dat", ["vcm", "en"], [0.3, 1.65], [20e-9, -1e-9])
+    run_fails("noise", tmp_path, says="negative")
+
+
+@pytest.mark.parametrize("tau_lo, tau_hi", [(0.4e-6, 0.6e-6), (0.6e-6, 0.4e-6)])
+def test_wakeup_first_order(tmp_path, tau_lo, tau_hi):
+    expected_lo = wakeup_file(tmp_path / "wakeup_lo.dat", 0.0, tau_lo)
+    expected_hi = wakeup_file(tmp_path / "wakeup_hi.dat", VDD, tau_hi, seed=3)
+    result = run_ok("wakeup", tmp_path)
+    assert result["t_wake_lo_us"] == pytest.approx(expected_lo * 1e6, rel=0.01)
+    assert result["t_wake_hi_us"] == pytest.approx(expected_hi * 1e6, rel=0.01)
+    assert result["t_wake_us"] == pytest.approx(max(expected_lo, expected_hi) * 1e6, rel=0.01)
+
+
+def test_wakeup_failures(tmp_path):
+    wakeup_file(tmp_path / "wakeup_lo.dat", 0.0, 0.4e-6)
+    run_fails("wakeup", tmp_path, says="wakeup_hi.dat: missing")
+
+    wakeup_file(tmp_path / "wakeup_hi.dat", VDD, 0.4e-6, ripple=5e-3)
+    run_fails("wakeup", tmp_path, says="not settled")
+    wakeup_file(tmp_path / "wakeup_hi.dat", VDD, 0.4e-6, woken=False)
+    run_fails("wakeup", tmp_path, says="did not wake")
+
+    wakeup_file(tmp_path / "wakeup_hi.dat", VDD, 0.4e-6)
+    header, columns = measure.read_table(tmp_path / "wakeup_hi.dat", 4)
+    time, _, out, inp = columns
+    write_table(tmp_path / "wakeup_hi.dat", header, time, np.zeros(time.size), out, inp)
+    run_fails("wakeup", tmp_path, says="en never rises")
+    write_table(tmp_path / "wakeup_hi.dat", header, time, np.full(time.size, 1.2), out, inp)
+    run_fails("wakeup", tmp_path, says="already high")
+
+
+@pytest.mark.parametrize("worst", [0, 5])
+def test_function_worst_segment(tmp_path, worst):
+    segments = [(gain, levels, list(errors)) for gain, levels, errors in SEQUENCE]
+    segments[worst][2][-1] = -0.9
+    function_log(tmp_path, segments)
+    result = run_ok("function", tmp_path, "--vdd", "3.3")
+    assert result["gain_error_pct"] == pytest.approx(0.9, abs=1e-5)
+    expected = {1: 0.1, 2: 0.2, 4: 0.3, 8: 0.4}
+    expected[segments[worst][0]] = 0.9
+    for gain, error in expected.items():
+        assert result[f"gain_error_pct_g{gain}"] == pytest.approx(error, abs=1e-5)
+
+
+def test_function_settling_threshold(tmp_path):
+    # 0.1% of 3.3 V is 3.3 mV
+    function_log(tmp_path, SEQUENCE, spread={4: 2.5e-3})
+    result = run_ok("function", tmp_path, env=clean_env(SIGNOFF_VDD="3.3"))
+    assert result["gain_error_pct_g4"] == pytest.approx(0.3, abs=1e-5)
+    function_log(tmp_path, SEQUENCE, spread={4: 4.5e-3})
+    result = run_ok("function", tmp_path, env=clean_env(SIGNOFF_VDD="3.3"))
+    assert result["gain_error_pct_g4"] == 100
+    assert result["gain_error_pct"] == 100
+    assert result["gain_error_pct_g2"] == pytest.approx(0.2, abs=1e-5)
+    run_fails("function", tmp_path, says="VDD unknown")
+
+
+def test_function_inverted_output(tmp_path):
+    segments = [(gain, levels, list(errors)) for gain, levels, errors in SEQUENCE]
+    segments[3] = (2, [0.4, 1.4], [-200])
+    function_log(tmp_path, segments)
+    result = run_ok("function", tmp_path, "--vdd", "3.3")
+    assert result["gain_error_pct_g2"] == pytest.approx(200, abs=1e-5)
+
+
+def test_function_failures(tmp_path):
+    function_log(tmp_path, [segment for segment in SEQUENCE if segment[0] != 4])
+    run_fails("function", tmp_path, "--vdd", "3.3", says="no segment at gain 4")
+    function_log(tmp_path, SEQUENCE + [(2, [0.4], [])])
+    run_fails("function", tmp_path, "--vdd", "3.3", says="single level")
+    (tmp_path / "run.log").write_text("Circuit: * sikrail function bench\n")
+    run_fails("function", tmp_path, "--vdd", "3.3", says="no fnlevel lines")
+
+
+def test_cmrr_span(tmp_path):
+    span = cmrr_bench(tmp_path)
+    assert span == pytest.approx(0.2e-3, rel=0.01)
+    result = run_ok("cmrr", tmp_path, env=clean_env(SIGNOFF_VDD="3.3"))
+    assert result["vos_span_mv"] == pytest.approx(span * 1e3, rel=1e-5)
+    assert result["cmrr_db"] == pytest.approx(20 * math.log10(3.3 / span), abs=1e-4)
+    assert run_ok("cmrr", tmp_path, "--vdd", "3.6")["cmrr_db"] == pytest.approx(
+        20 * math.log10(3.6 / span), abs=1e-4)
+
+
+def test_cmrr_flat_fails(tmp_path):
+    write_table(tmp_path / "cmrr.dat", ["v-sweep", "vos"], [0, 1.65, 3.3], [1e-3] * 3)
+    run_fails("cmrr", tmp_path, "--vdd", "3.3", says="unbounded")
+
+
+@pytest.mark.parametrize("values, expected", [
+    ((0.5e-3, -2.1e-3, 1.7e-3), -2.1),
+    ((-2.1e-3, 0.5e-3, 1.7e-3), -2.1),
+    ((-0.4e-3, 1.0e-3, 2.5e-3), 2.5),
+    ((2.5e-3, -0.4e-3, 1.0e-3), 2.5),
+])
+def test_offset_sign_kept(tmp_path, values, expected):
+    offset_bench(tmp_path, values)
+    assert run_ok("offset", tmp_path)["vos_mv"] == pytest.approx(expected, rel=1e-5)
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled input
+# ----------------------------------------------------------------------------
+
+def wakeup_bench(folder):
+    wakeup_file(folder / "wakeup_lo.dat", 0.0, 0.4e-6)
+    wakeup_file(folder / "wakeup_hi.dat", VDD, 0.6e-6)
+
+
+def function_bench(folder):
+    function_log(folder, SEQUENCE)
+
+
+# Builder, file to damage, options, and what a missing file reports
+BENCHES = {
+    "gm":       (gm_bench,       "gm.dat",        ["--vdd", "3.3"], "gm.dat"),
+    "ramps":    (ramps_bench,    "ramps.dat",     [],               "ramps.dat"),
+    "thd":      (thd_bench,      "thd.dat",       [],               "thd.dat"),
+    "loop":     (loop_bench,     "loop_f03.dat",  [],               "no follower loop file"),
+    "noise":    (noise_bench,    "noise.dat",     [],               "noise.dat"),
+    "wakeup":   (wakeup_bench,   "wakeup_hi.dat", [],               "wakeup_hi.dat"),
+    "function": (function_bench, "run.log",       ["--vdd", "3.3"], "run.log"),
+    "cmrr":     (cmrr_bench,     "cmrr.dat",      ["--vdd", "3.3"], "cmrr.dat"),
+    "offset":   (offset_bench,   "offset.dat",    [],               "offset.dat"),
+}
+
+
+def damage(path, how):
+    lines = path.read_text().splitlines()
+    if how == "empty":
+        path.write_text("")
+        return
+    if how == "short":
+        path.write_text("\n".join(lines[:2]) + "\n")
+        return
+
+    if path.name == "run.log":
+        rows = [index for index, line in enumerate(lines) if line.startswith("fnlevel")]
+    else:
+        rows = list(range(1, len(lines)))
+    row = rows[len(rows) // 2]
+    fields = lines[row].split()
+    if how == "text":
+        fields[-1] = "x1.5e-3"
+    elif how == "nan":
+        fields[-1] = "nan"
+    else:
+        fields = fields[:-1]
+    lines[row] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("kind", sorted(BENCHES))
+def test_clean_bench_passes(tmp_path, kind):
+    build, _, options, _ = BENCHES[kind]
+    build(tmp_path)
+    assert run_ok(kind, tmp_path, *options)
+
+
+@pytest.mark.parametrize("kind", sorted(BENCHES))
+def test_missing_input_fails(tmp_path, kind):
+    build, name, options, says = BENCHES[kind]
+    build(tmp_path)
+    (tmp_path / name).unlink()
+    run_fails(kind, tmp_path, *options, says=says)
+
+
+# One offset point is a whole record, so offset has no short case
+GARBLED = [(kind, how) for kind in sorted(BENCHES)
+           for how in ["empty", "short", "text", "nan", "columns"]
+           if (kind, how) != ("offset", "short")]
+
+
+@pytest.mark.parametrize("kind, how", GARBLED)
+def test_garbled_input_fails(tmp_path, kind, how):
+    build, name, options, _ = BENCHES[kind]
+    build(tmp_path)
+    damage(tmp_path / name, how)
+    run_fails(kind, tmp_path, *options, says=name)
+
+
+def test_missing_folder_fails(tmp_path):
+    run_fails("noise", tmp_path / "absent", says="not a folder")
+    done = subprocess.run([sys.executable, str(SCRIPT), "noise"],
+                          capture_output=True, text=True, env=clean_env(), cwd=ROOT)
+    assert done.returncode != 0 and "SIGNOFF_DIR" in done.stderr
+
+
+def test_signoff_dir_default(tmp_path):
+    noise_bench(tmp_path)
+    done = subprocess.run([sys.executable, str(SCRIPT), "noise"], capture_output=True,
+                          text=True, env=clean_env(SIGNOFF_DIR=str(tmp_path)), cwd=ROOT)
+    assert done.returncode == 0
+    assert figures(done.stdout)["en_1k_nv"] == pytest.approx(35, rel=1e-5)
+
+
+@pytest.mark.parametrize("case, kind, name, says", [
+    ("gm_inf.dat",                "gm",       "gm.dat",        "NaN or infinite"),
+    ("gm_nan.dat",                "gm",       "gm.dat",        "NaN or infinite"),
+    ("gm_complex.dat",            "gm",       "gm.dat",        "3 columns"),
+    ("gm_truncated.dat",          "gm",       "gm.dat",        "1 columns"),
+    ("thd_no_vecnames.dat",       "thd",      "thd.dat",       "no header"),
+    ("wakeup_no_singlescale.dat", "wakeup",   "wakeup_lo.dat", "6 columns"),
+    ("loop_magphase.dat",         "loop",     "loop_f03.dat",  "one complex vector"),
+    ("function_garbled.txt",      "function", "run.log",       "expected fnlevel"),
+])
+def test_garbled_cases(tmp_path, case, kind, name, says):
+    shutil.copy(CASES / case, tmp_path / name)
+    run_fails(kind, tmp_path, says=says, env=clean_env(SIGNOFF_VDD="1.0"))
