@@ -3,13 +3,16 @@
 # ============================================================================
 
 PDK          := ihp-sg13g2
-PDK_ROOT     ?= /opt/pdk
 XSCHEMRC     := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD        := build
 CELLS        := sikrail_bias sikrail_input sikrail_summing sikrail_output \
                 sikrail_fbstring sikrail_lshift
 NETLISTS     := $(CELLS:%=$(BUILD)/cells/%.spice)
 LVS_NETLISTS := $(CELLS:%=$(BUILD)/lvs/%.spice)
+
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must point at the process kits)
+endif
 
 export PDK PDK_ROOT
 
@@ -70,14 +73,14 @@ $(BUILD)/ctrl/sikrail_ctrl.vvp: rtl/sikrail_ctrl.sv
 	iverilog -g2012 -Wall -s sikrail_ctrl -o $@ $<
 
 seq-check: ctrl
-	signoff sim signoff/sikrail.toml seq_check --corner tt
+	signoff sim runs/sikrail_runs.toml seq_check --corner tt
 
 # ----------------------------------------------------------------------------
 # Level shifter and string checks
 # ----------------------------------------------------------------------------
 # Short decks for the two leaf cells, outside the sign-off rows.
 
-CELL_CHECK_CONFIG  := runs/extra.toml
+CELL_CHECK_CONFIG  := runs/sikrail_runs.toml
 CELL_CHECK_CORNERS := tt ss_cold ff_hot
 CELL_CHECK_CELLS   := $(BUILD)/cells/sikrail_lshift.spice \
                       $(BUILD)/cells/sikrail_fbstring.spice
@@ -113,3 +116,31 @@ function: cells ctrl
 	signoff sim signoff/sikrail.toml function --corner tt
 
 check: signoff test
+
+# ----------------------------------------------------------------------------
+# Design-review runs
+# ----------------------------------------------------------------------------
+# Recorded runs outside sign-off. Their results are kept in
+# doc/design_review.rst.
+
+RUNS := runs/sikrail_runs.toml
+
+.PHONY: review-gm review-noise review-wake-gain8
+
+review-gm: cells
+	for supply in 3.0 3.3 3.6; do \
+	  signoff sim $(RUNS) gm --corner tt --at vdd=$$supply || exit 1; \
+	done
+	for corner in ss_cold ff_hot; do \
+	  signoff sim $(RUNS) gm --corner $$corner || exit 1; \
+	done
+
+review-noise: cells
+	for corner in tt ss_hot ff_hot; do \
+	  signoff sim $(RUNS) noise_shares --corner $$corner || exit 1; \
+	done
+
+review-wake-gain8: cells ctrl
+	for corner in tt ss_hot; do \
+	  signoff sim $(RUNS) wake_gain8 --corner $$corner || exit 1; \
+	done

@@ -56,7 +56,7 @@ cl    out 0 10p
 .control
 set num_threads = 1
 save v(out) v(inp)
-tran 10n 152u
+tran 50n 152u
 compose gains values 1 1 1 8 8 8 1 1 2 2 4 4 8 8
 let k = 0
 while k < 14

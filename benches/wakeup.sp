@@ -43,7 +43,7 @@ cl    out 0 10p
 .control
 set num_threads = 1
 save v(en) v(out) v(inp)
-tran 5n 35u
+tran 20n 35u
 
 * first run up to 16 us, second run from 18 us with the macro asleep and
 * OUT at VDD
