@@ -6,6 +6,11 @@
 
 .csparam supply = {vdd}
 
+* The kit's rppd model leaves internal nodes singular at ff_cold, and gmin
+* stepping then fails, so a small shunt on every node keeps the operating
+* point defined.
+.option rshunt=1e12
+
 vdd   vdd  0 {vdd}
 vddd  vddd 0 {vddd}
 vref  vdd_ref 0 {vdd}

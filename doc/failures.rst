@@ -42,9 +42,11 @@ from 61 to 50 degrees. A larger Miller capacitance alone brought it back
 only to 57 degrees, because the right-half-plane zero of the Miller path
 stayed.
 
-Fix: a 3.9 kOhm rppd resistor in series with each Miller capacitor (RZP,
-RZN in sikrail_output) moves the zero into the left half-plane. The margin
-is 67 degrees at VDD/2 and 82 degrees at 0.3 V at the typical corner.
+Fix: an rppd resistor in series with each Miller capacitor (RZP, RZN in
+sikrail_output) moves the zero into the left half-plane. At 3.9 kOhm the
+margin was 64 degrees at tt but 52 degrees at ff_cold, where the output
+pole is lowest against the unity-gain frequency. At 5.5 kOhm the worst
+follower margin is 68 degrees at tt and 59 degrees at ff_hot.
 
 4 Input noise of 58.6 nV/rtHz at 0.3 V
 --------------------------------------
@@ -76,7 +78,19 @@ The first offset deck gathered its values with compose, which read the list
 of negative numbers as one arithmetic expression and wrote a single wrong
 value. The benches now fill vectors made in the const plot before the loop.
 
-7 Transconductance flatness over supply and corners (open)
+7 Operating point lost at ff_cold
+--------------------------------
+
+The loop and noise benches failed at ff_cold with a singular matrix on the
+internal nodes of the string's rppd resistors, after which gmin and source
+stepping failed and the transient fallback ran out of time steps.
+
+Fix: every macro bench adds a 1 TOhm shunt on each node (rshunt), which
+keeps the operating point defined without loading any node measurably. The
+power-down bench is left without it, so that its nanoamp figure carries no
+shunt current.
+
+8 Transconductance flatness over supply and corners (open)
 ----------------------------------------------------------
 
 The P tail's release is referenced to VDD and the N tail's to VSS. Aligned

@@ -1,0 +1,156 @@
+.. ===========================================================================
+.. design_review.rst  -  Plan review findings and the runs that cover them
+.. ===========================================================================
+
+Design review
+=============
+
+1 Scope
+-------
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. They worked failing cases by hand and reported
+only faults that they could show. A second review of the plan added cases
+C1 to C3. The table in section 2 gives each finding, its severity, the fix
+as built in the first cut, and the run that covers it with its result.
+
+Results are from the schematic at the typical corner (tt, 3.3 V, 27 C)
+unless a corner is named. Runs named ``signoff sim`` use
+``signoff/sikrail.toml``; runs named ``make review-*`` use
+``runs/sikrail_runs.toml`` and are not part of CI.
+
+2 Findings
+----------
+
+The findings are listed in the order of the plan review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Run and result
+   * - R1
+     - Saturation-point release not referenced to VDD. Aligned at 3.3 V,
+       the N and P ramps part at 3.0 V and 3.6 V and further at ss_cold
+       and ff_hot.
+     - Blocks gm_flatness
+     - Not closed. The first cut aligns the ramps at 3.3 V with plain
+       followers. The replica-referenced followers are not built.
+     - ``make review-gm``: gm deviation 29.6 % at 3.0 V, 6.0 % at 3.3 V,
+       17.9 % at 3.6 V; 35.1 % at ss_cold and 42.4 % at ff_hot. Release
+       points at 3.3 V: I_N reaches 95 % at 2.48 V, I_P falls to 5 % at
+       2.38 V. Listed in signoff/pending.
+   * - R2
+     - Weak-inversion gm is proportional to current, so square-law ramps
+       dip by 44 % mid-window or hump by 55 %.
+     - Blocks gm_flatness
+     - Series devices M3N and M3P sized in the gm sweep so that the two
+       tail ramps are complementary across a window of about 1.5 V.
+     - gm bench: 6.0 % at tt. The weighted sum I_N/1.16 + I_P/1.43 from
+       the ramps run deviates 13.0 %, so the slope factors of the built
+       pairs differ from the plan's.
+   * - R3
+     - Equal tails give plateaus 1.23 times apart.
+     - Risks gm_flatness
+     - P pair wells tied to their common source. P tail 20 uA against
+       16 uA for the N tail, P pair of 400 um2 per device.
+     - gm bench: 218.6 uS at 0.2 V against 203.8 uS at 3.1 V, 7.0 % apart,
+       outside the 3 % target. Not closed.
+   * - R4
+     - A large differential input turns both tails off and the amplifier
+       stalls.
+     - Blocks normal use
+     - Keepers of 0.25 uA hold each common source defined, and a bypass
+       device across each series device turns on when the two common
+       sources come within about 1.1 V of each other, which happens only
+       for inputs far apart.
+     - function bench: wake at gain 1 with INP at 0.3 V, steps to
+       VDD - 0.3 V and back, gain 1 to 8 and 8 to 1 at INP 0.3 V. No stall
+       at any of the five corners; gain error 0.14 % at tt and 0.60 % at
+       ff_hot.
+   * - R5
+     - Noise budget 2.7 times over with 60 um2 input devices.
+     - Blocks noise
+     - N inputs 700 um2, P inputs 400 um2, folded-cascode sources 350 um2
+       and sinks 400 um2, all with long channels.
+     - noise bench: 46.0 nV/rtHz worst at tt (0.3 V). ``make
+       review-noise`` at ss_hot: 58.1 nV/rtHz at 0.3 V and 51.2 nV/rtHz at
+       VDD - 0.3 V, each device's share listed in the run log. Inside the
+       gm hole of R1 the figure reaches 90.9 nV/rtHz at ss_hot and 82.2 at
+       ff_hot, listed in signoff/pending. The one-device check of a 60 um2
+       NMOS was not run.
+   * - R6
+     - A lead capacitor below the gain-2 tap costs 20 to 35 degrees.
+     - Risks phase_margin_gain
+     - cap_cmim of 1.5 pF from OUT to the gain-2 tap only.
+     - loop bench: 80.8, 77.5 and 92.9 degrees at gains 2, 4 and 8 at tt,
+       71.6 degrees worst (ff_cold). The sweep of the lead capacitor at
+       ff_cold was not run.
+   * - R7
+     - The gain-1 TG inside the follower loop adds 18 degrees of lag at
+       ss_cold if it is minimum size.
+     - Risks phase_margin
+     - Gain-1 TG of 5 um NMOS and 12 um PMOS, at most 988 Ohm at ss_cold
+       and 1177 Ohm at ss_hot over FBN from 0 V to VDD.
+     - fbstring_check (``make fbstring-check``); loop bench: 68.2 degrees
+       worst as a follower at tt, 59.2 degrees at ff_hot. The TG width
+       sweep was not run. The ss_cold loop run reached its operating point
+       through ngspice's transient fallback, and its margins (71.3 degrees)
+       sit between those of the other corners.
+   * - R8
+     - A clamp to VSS would sink 180 uA from the load in power-down.
+     - Risks powerdown_current
+     - OUT_EN low holds both output gates off, so OUT is high-impedance,
+       and the string's REF switch opens.
+     - powerdown bench, load in place, IREF on and off: 4.87 nA at
+       ff_hot.
+   * - R9
+     - Without VDDD the level shifters keep a random state.
+     - Product fault
+     - A VDD-domain detector in each shifter forces OUT low whenever VDDD
+       is absent.
+     - lshift_check at tt, ss_cold and ff_hot (``make lshift-check``): VDD
+       ramps of 1 and 100 us with VDDD at 0 and VDDD lost while running
+       all end in the off state, at most 0.37 nA per shifter with VDDD
+       absent. The detector holds its state on a capacitor, so a bench
+       must start from 0 V supplies to test VDDD loss.
+   * - R10
+     - VDD alone misses the VDDD leakage.
+     - Risks powerdown_current
+     - The row is the sum of both pins.
+     - powerdown bench prints both: 1.58 nA at VDD and 0.06 nA at VDDD.
+   * - R11
+     - The 4 MHz stretch is out of reach at ss_hot.
+     - Minor (stretch)
+     - Cc is not trimmed against the phase margin.
+     - loop bench: 3.23 MHz at tt, so the stretch row is unmet already at
+       the typical corner, and 1.34 MHz at ss_hot, where the gm hole of R1
+       lowers it further.
+   * - C1
+     - The wake-up row passes even if the op-amp never wakes, because
+       the load holds OUT at its final value.
+     - Blocks wakeup
+     - The wakeup bench returns the load to VSS, then to VDD in a second
+       wake-up, times the last exit from the 0.1 % band and fails if OUT
+       does not end at INP.
+     - wakeup bench: 6.96 us at tt (the run from VDD), 7.27 us worst
+       (ff_cold).
+   * - C2
+     - ready rises before OUT settles after a wake-up at gain 8.
+     - Product fault
+     - READY_WAIT of 32 cycles (4 us) after out_en.
+     - ``make review-wake-gain8`` at ss_hot: OUT within 0.020 % of its
+       final value when ready rises.
+   * - C3
+     - ready stays high through a gain change.
+     - Product fault
+     - ready falls before the new tap turns on and the full READY_WAIT
+       restarts on every change. The longest delay from a gain write to
+       ready falling is three cycles (375 ns).
+     - seq_check (``make seq-check``): ready falls 125 ns before the new
+       tap. The self-checking ctrl_tb is not built yet and is listed in
+       signoff/pending.

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+# ============================================================================
+# plot_datasheet.py  -  Datasheet curves from the sign-off run folders
+# ============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        sys.exit(f"plot_datasheet: {path}: missing")
+    table = np.loadtxt(path, skiprows=1)
+    return table.T
+
+
+def plot_gm(runs, corner, out):
+    vcm, gm = read(runs / "gm" / corner / "gm.dat")
+    _, i_n, i_p = read(runs / "gm" / corner / "ramps.dat")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
+    top.plot(vcm, gm * 1e6)
+    top.axhline(gm.mean() * 1.12e6, color="grey", linestyle=":")
+    top.axhline(gm.mean() * 0.88e6, color="grey", linestyle=":")
+    top.set_ylabel("Gm (uS)")
+    top.set_title(f"Input transconductance, schematic, {corner}")
+    bottom.plot(vcm, i_n * 1e6, label="N tail")
+    bottom.plot(vcm, i_p * 1e6, label="P tail")
+    bottom.set_xlabel("Common mode (V)")
+    bottom.set_ylabel("Tail current (uA)")
+    bottom.legend()
+    figure.tight_layout()
+    figure.savefig(out / f"gm_{corner}.png", dpi=80)
+
+
+def plot_loop(runs, corner, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
+    for tag, label in (("f03", "follower, 0.3 V"), ("fmid", "follower, VDD/2"),
+                       ("fhi", "follower, VDD - 0.3 V"), ("g8", "gain 8")):
+        freq, real, imag = read(runs / "loop" / corner / f"loop_{tag}.dat")
+        gain = real + 1j * imag
+        top.semilogx(freq, 20 * np.log10(np.abs(gain)), label=label)
+        bottom.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))))
+    top.axhline(0, color="grey", linestyle=":")
+    top.set_ylabel("Loop gain (dB)")
+    top.set_title(f"Loop gain, schematic, {corner}")
+    top.legend(fontsize=7)
+    bottom.set_xlabel("Frequency (Hz)")
+    bottom.set_ylabel("Phase (deg)")
+    figure.tight_layout()
+    figure.savefig(out / f"loop_{corner}.png", dpi=80)
+
+
+def plot_wakeup(runs, corner, out):
+    figure, axis = plt.subplots(figsize=(5, 3))
+    for name, label in (("wakeup_lo", "load to VSS"), ("wakeup_hi", "load to VDD")):
+        time, enable, vout, _ = read(runs / "wakeup" / corner / f"{name}.dat")
+        start = time[np.nonzero(enable > enable.max() / 2)[0][0]]
+        axis.plot((time - start) * 1e6, vout, label=label)
+    axis.set_xlim(-1, 12)
+    axis.set_xlabel("Time from enable (us)")
+    axis.set_ylabel("OUT (V)")
+    axis.set_title(f"Wake-up as a follower at VDD/2, schematic, {corner}")
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(out / f"wakeup_{corner}.png", dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default="build/signoff/sikrail/spec",
+                        help="folder of the sign-off bench runs")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default="doc/plots")
+    args = parser.parse_args()
+    runs, out = Path(args.runs), Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    plot_gm(runs, args.corner, out)
+    plot_loop(runs, args.corner, out)
+    plot_wakeup(runs, args.corner, out)
+
+
+if __name__ == "__main__":
+    main()
