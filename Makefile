@@ -127,20 +127,28 @@ RUNS := runs/sikrail_runs.toml
 
 .PHONY: review-gm review-noise review-wake-gain8
 
+# A missed row does not stop the other runs of a target, but still fails it.
+
 review-gm: cells
+	status=0; \
 	for supply in 3.0 3.3 3.6; do \
-	  signoff sim $(RUNS) gm --corner tt --at vdd=$$supply || exit 1; \
-	done
+	  signoff sim $(RUNS) gm --corner tt --at vdd=$$supply || status=1; \
+	done; \
 	for corner in ss_cold ff_hot; do \
-	  signoff sim $(RUNS) gm --corner $$corner || exit 1; \
-	done
+	  signoff sim $(RUNS) gm --corner $$corner || status=1; \
+	done; \
+	exit $$status
 
 review-noise: cells
+	status=0; \
 	for corner in tt ss_hot ff_hot; do \
-	  signoff sim $(RUNS) noise_shares --corner $$corner || exit 1; \
-	done
+	  signoff sim $(RUNS) noise_shares --corner $$corner || status=1; \
+	done; \
+	exit $$status
 
 review-wake-gain8: cells ctrl
+	status=0; \
 	for corner in tt ss_hot; do \
-	  signoff sim $(RUNS) wake_gain8 --corner $$corner || exit 1; \
-	done
+	  signoff sim $(RUNS) wake_gain8 --corner $$corner || status=1; \
+	done; \
+	exit $$status

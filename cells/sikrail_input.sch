@@ -93,13 +93,13 @@ C {lab_pin.sym} 720 180 0 1 {name=l36 lab=XP}
 T {W/L 7/4 aligns the P ramp
 with the N ramp (gm sweep)} 740 220 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 340 0 0 {name=M2P l=4u w=2u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 340 0 0 {name=M2P l=4u w=1.86u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 310 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 680 340 0 0 {name=l38 lab=VBP}
 C {lab_pin.sym} 720 370 0 1 {name=l39 lab=XP}
 C {lab_pin.sym} 720 340 0 1 {name=l40 lab=VDD}
-T {10 units: 20 uA, P plateau gm
-equal to the N plateau} 740 380 0 0 0.2 0.2 {}
+T {10 units of 1.86/4: 18.6 uA, P plateau
+within 1.2 % of the N plateau (gm sweep)} 740 380 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 180 0 0 {name=MKP l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 150 0 1 {name=l41 lab=VDD}

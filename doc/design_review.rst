@@ -40,26 +40,26 @@ The findings are listed in the order of the plan review.
      - Blocks gm_flatness
      - Not closed. The first cut aligns the ramps at 3.3 V with plain
        followers. The replica-referenced followers are not built.
-     - ``make review-gm``: gm deviation 29.6 % at 3.0 V, 6.0 % at 3.3 V,
-       17.9 % at 3.6 V; 35.1 % at ss_cold and 42.4 % at ff_hot. Release
-       points at 3.3 V: I_N reaches 95 % at 2.48 V, I_P falls to 5 % at
-       2.38 V. Listed in signoff/pending.
+     - ``make review-gm``: gm deviation 28.8 % at 3.0 V, 5.1 % at 3.3 V,
+       19.8 % at 3.6 V; 34.3 % at ss_cold and 45.1 % at ff_hot. I_P falls
+       to 5 % at 2.02, 2.39 and 2.75 V for 3.0, 3.3 and 3.6 V, while I_N
+       reaches 95 % at 2.47 V at all three. Listed in signoff/pending.
    * - R2
      - Weak-inversion gm is proportional to current, so square-law ramps
        dip by 44 % mid-window or hump by 55 %.
      - Blocks gm_flatness
      - Series devices M3N and M3P sized in the gm sweep so that the two
        tail ramps are complementary across a window of about 1.5 V.
-     - gm bench: 6.0 % at tt. The weighted sum I_N/1.16 + I_P/1.43 from
-       the ramps run deviates 13.0 %, so the slope factors of the built
+     - gm bench: 5.1 % at tt. The weighted sum I_N/1.16 + I_P/1.43 from
+       the ramps run deviates 12.0 %, so the slope factors of the built
        pairs differ from the plan's.
    * - R3
      - Equal tails give plateaus 1.23 times apart.
      - Risks gm_flatness
-     - P pair wells tied to their common source. P tail 20 uA against
+     - P pair wells tied to their common source. P tail 18.6 uA against
        16 uA for the N tail, P pair of 400 um2 per device.
-     - gm bench: 218.6 uS at 0.2 V against 203.8 uS at 3.1 V, 7.0 % apart,
-       outside the 3 % target. Not closed.
+     - gm bench: 206.3 uS at 0.2 V against 203.8 uS at 3.1 V, 1.2 % apart
+       at tt. With 20 uA in the P tail they were 7.0 % apart.
    * - R4
      - A large differential input turns both tails off and the amplifier
        stalls.
@@ -70,25 +70,26 @@ The findings are listed in the order of the plan review.
        for inputs far apart.
      - function bench: wake at gain 1 with INP at 0.3 V, steps to
        VDD - 0.3 V and back, gain 1 to 8 and 8 to 1 at INP 0.3 V. No stall
-       at any of the five corners; gain error 0.14 % at tt and 0.60 % at
+       at any of the five corners; gain error 0.14 % at tt and 0.62 % at
        ff_hot.
    * - R5
      - Noise budget 2.7 times over with 60 um2 input devices.
      - Blocks noise
      - N inputs 700 um2, P inputs 400 um2, folded-cascode sources 350 um2
        and sinks 400 um2, all with long channels.
-     - noise bench: 46.0 nV/rtHz worst at tt (0.3 V). ``make
+     - noise bench: 47.2 nV/rtHz worst at tt (0.3 V). ``make
        review-noise`` at ss_hot: 58.1 nV/rtHz at 0.3 V and 51.2 nV/rtHz at
        VDD - 0.3 V, each device's share listed in the run log. Inside the
-       gm hole of R1 the figure reaches 90.9 nV/rtHz at ss_hot and 82.2 at
-       ff_hot, listed in signoff/pending. The one-device check of a 60 um2
+       gm hole of R1 the figure reaches 91.6 nV/rtHz at ss_hot and 85.1 at
+       ff_hot, listed in signoff/pending. The ss_hot shares were taken with
+       20 uA in the P tail. The one-device check of a 60 um2
        NMOS was not run.
    * - R6
      - A lead capacitor below the gain-2 tap costs 20 to 35 degrees.
      - Risks phase_margin_gain
      - cap_cmim of 1.5 pF from OUT to the gain-2 tap only.
-     - loop bench: 80.8, 77.5 and 92.9 degrees at gains 2, 4 and 8 at tt,
-       71.6 degrees worst (ff_cold). The sweep of the lead capacitor at
+     - loop bench: 81.2, 78.8 and 93.0 degrees at gains 2, 4 and 8 at tt,
+       73.0 degrees worst (ff_cold). The sweep of the lead capacitor at
        ff_cold was not run.
    * - R7
      - The gain-1 TG inside the follower loop adds 18 degrees of lag at
@@ -97,7 +98,7 @@ The findings are listed in the order of the plan review.
      - Gain-1 TG of 5 um NMOS and 12 um PMOS, at most 988 Ohm at ss_cold
        and 1177 Ohm at ss_hot over FBN from 0 V to VDD.
      - fbstring_check (``make fbstring-check``); loop bench: 68.2 degrees
-       worst as a follower at tt, 59.2 degrees at ff_hot. The TG width
+       worst as a follower at tt, 59.3 degrees at ff_hot. The TG width
        sweep was not run. The ss_cold loop run reached its operating point
        through ngspice's transient fallback, and its margins (71.3 degrees)
        sit between those of the other corners.
@@ -106,7 +107,7 @@ The findings are listed in the order of the plan review.
      - Risks powerdown_current
      - OUT_EN low holds both output gates off, so OUT is high-impedance,
        and the string's REF switch opens.
-     - powerdown bench, load in place, IREF on and off: 4.87 nA at
+     - powerdown bench, load in place, IREF on and off: 4.85 nA at
        ff_hot.
    * - R9
      - Without VDDD the level shifters keep a random state.
@@ -128,7 +129,7 @@ The findings are listed in the order of the plan review.
      - Minor (stretch)
      - Cc is not trimmed against the phase margin.
      - loop bench: 3.23 MHz at tt, so the stretch row is unmet already at
-       the typical corner, and 1.34 MHz at ss_hot, where the gm hole of R1
+       the typical corner, and 1.33 MHz at ss_hot, where the gm hole of R1
        lowers it further.
    * - C1
      - The wake-up row passes even if the op-amp never wakes, because
@@ -137,7 +138,7 @@ The findings are listed in the order of the plan review.
      - The wakeup bench returns the load to VSS, then to VDD in a second
        wake-up, times the last exit from the 0.1 % band and fails if OUT
        does not end at INP.
-     - wakeup bench: 6.96 us at tt (the run from VDD), 7.27 us worst
+     - wakeup bench: 6.95 us at tt (the run from VDD), 7.27 us worst
        (ff_cold).
    * - C2
      - ready rises before OUT settles after a wake-up at gain 8.

@@ -47,18 +47,18 @@ are aligned at 3.3 V and tt only (doc/design_review.rst, R1).
 
 | Row | Limit | tt | Worst of the five corners | Status |
 |---|---|---|---|---|
-| Gain error, gains 1 to 8, woken by the sequencer | at most 1 % | 0.14 % | 0.60 % (ff_hot) | met |
-| Input transconductance deviation, 0 V to VDD | at most 12 % | 5.95 % | 42.5 % (ss_hot) | met at tt only |
-| Phase margin, follower | at least 55 deg | 68.2 deg | 59.2 deg (ff_hot) | met |
-| Phase margin, gains 2, 4, 8 | at least 55 deg | 77.5 deg | 71.6 deg (ff_cold) | met |
-| THD, 10 kHz, 0.15 V to VDD - 0.15 V | at most -60 dBc | -75.6 dBc | -56.8 dBc (ss_hot) | met except ss_hot |
-| Input noise at 1 kHz | at most 60 nV/rtHz | 46.0 nV/rtHz | 90.9 nV/rtHz (ss_hot) | met at tt, ss_cold, ff_cold |
-| Wake-up to 0.1 % | at most 10 us | 6.96 us | 7.27 us (ff_cold) | met |
-| Power-down current (ff_hot only) | at most 200 nA | | 4.87 nA (ff_hot) | met |
-| Quiescent current (tt only) | at most 250 uA | 114.5 uA | | met |
-| CMRR (stretch) | at least 75 dB | 71.1 dB (worst of 20 samples) | | unmet |
-| Unity-gain frequency (stretch) | at least 4 MHz | 3.23 MHz | 1.34 MHz (ss_hot) | unmet |
-| Untrimmed offset, 3 sigma of 30 samples (reported) | none | 2.03 mV | | reported |
+| Gain error, gains 1 to 8, woken by the sequencer | at most 1 % | 0.14 % | 0.62 % (ff_hot) | met |
+| Input transconductance deviation, 0 V to VDD | at most 12 % | 5.06 % | 45.1 % (ff_hot) | met at tt only |
+| Phase margin, follower | at least 55 deg | 68.2 deg | 59.3 deg (ff_hot) | met |
+| Phase margin, gains 2, 4, 8 | at least 55 deg | 78.8 deg | 73.0 deg (ff_cold) | met |
+| THD, 10 kHz, 0.15 V to VDD - 0.15 V | at most -60 dBc | -74.9 dBc | -56.9 dBc (ss_hot) | met except ss_hot |
+| Input noise at 1 kHz | at most 60 nV/rtHz | 47.2 nV/rtHz | 91.6 nV/rtHz (ss_hot) | met at tt, ss_cold, ff_cold |
+| Wake-up to 0.1 % | at most 10 us | 6.95 us | 7.27 us (ff_cold) | met |
+| Power-down current (ff_hot only) | at most 200 nA | | 4.85 nA (ff_hot) | met |
+| Quiescent current (tt only) | at most 250 uA | 113.1 uA | | met |
+| CMRR (stretch) | at least 75 dB | 71.2 dB (worst of 20 samples) | | unmet |
+| Unity-gain frequency (stretch) | at least 4 MHz | 3.23 MHz | 1.33 MHz (ss_hot) | unmet |
+| Untrimmed offset, 3 sigma of 30 samples (reported) | none | 2.05 mV | | reported |
 | Model against transistors | at most 10 % | | | not built |
 | Sequencer bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack 0 | | | not built |
 
