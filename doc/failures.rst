@@ -99,3 +99,14 @@ hump, 17.9%), and by more at the slow and fast corners. The fix named in the
 design review (each follower referenced to the opposite rail through a
 replica of the opposite tail stack) is not built in the first cut, so the
 row is listed in signoff/pending.
+
+A first attempt at the fix was run at tt with the gm bench and not kept. The
+N tail's follower MF1 was replaced by a transfer of the P headroom to VSS: a
+PMOS follower from SP drove a 500 kOhm rhigh resistor from VDD, and its
+current, mirrored into a second 500 kOhm resistor at VB1 against a fixed
+current, set VB1 = K - (VDD - SP). The N release then follows VDD by
+construction, but the unity transfer made the N ramp steeper than the P
+ramp (1.35 to 2.4 V against 0.9 to 2.4 V), and the best deviation found over
+the fixed current and the M3N width was 17.2 % at tt, against 5.1 % with
+the follower. The follower's body effect had been giving the N ramp a slope
+of about 0.8, which matched the P ramp.
