@@ -78,11 +78,10 @@ The findings are listed in the order of the plan review.
      - N inputs 700 um2, P inputs 400 um2, folded-cascode sources 350 um2
        and sinks 400 um2, all with long channels.
      - noise bench: 47.2 nV/rtHz worst at tt (0.3 V). ``make
-       review-noise`` at ss_hot: 58.1 nV/rtHz at 0.3 V and 51.2 nV/rtHz at
+       review-noise`` at ss_hot: 59.8 nV/rtHz at 0.3 V and 51.2 nV/rtHz at
        VDD - 0.3 V, each device's share listed in the run log. Inside the
        gm hole of R1 the figure reaches 91.6 nV/rtHz at ss_hot and 85.1 at
-       ff_hot, listed in signoff/pending. The ss_hot shares were taken with
-       20 uA in the P tail. The one-device check of a 60 um2
+       ff_hot, listed in signoff/pending. The one-device check of a 60 um2
        NMOS was not run.
    * - R6
      - A lead capacitor below the gain-2 tap costs 20 to 35 degrees.
@@ -144,7 +143,7 @@ The findings are listed in the order of the plan review.
      - ready rises before OUT settles after a wake-up at gain 8.
      - Product fault
      - READY_WAIT of 32 cycles (4 us) after out_en.
-     - ``make review-wake-gain8`` at ss_hot: OUT within 0.020 % of its
+     - ``make review-wake-gain8`` at ss_hot: OUT within 0.032 % of its
        final value when ready rises.
    * - C3
      - ready stays high through a gain change.
