@@ -82,20 +82,20 @@ value. The benches now fill vectors made in the const plot before the loop.
 --------------------------------
 
 The loop and noise benches failed at ff_cold with a singular matrix on the
-internal nodes of the string's rppd resistors, after which gmin and source
+internal nodes of the rppd resistors, after which gmin and source
 stepping failed and the transient fallback ran out of time steps.
 
-Fix: every macro bench adds a 1 TOhm shunt on each node (rshunt), which
-keeps the operating point defined without loading any node measurably. The
-power-down bench is left without it, so that its nanoamp figure carries no
-shunt current.
+Fix: every sign-off bench but power-down adds a 1 TOhm shunt on each node
+(rshunt), which keeps the operating point defined without loading any node
+measurably. The power-down bench is left without it, so that its nanoamp
+figure carries no shunt current.
 
 8 Transconductance flatness over supply and corners (open)
 ----------------------------------------------------------
 
 The P tail's release is referenced to VDD and the N tail's to VSS. Aligned
-at 3.3 V, they part at 3.0 V (a hole, 29.6% deviation) and at 3.6 V (a
-hump, 17.9%), and by more at the slow and fast corners. The fix named in the
+at 3.3 V, they part at 3.0 V (a hole, 28.8% deviation) and at 3.6 V (a
+hump, 19.8%), and by more at the slow and fast corners. The fix named in the
 design review (each follower referenced to the opposite rail through a
 replica of the opposite tail stack) is not built in the first cut, so the
 row is listed in signoff/pending.
