@@ -2,6 +2,11 @@
 * The op-amp is built from its blocks so that the summing nodes OP and ON can
 * be AC-grounded. A resistive loop holds OUT near VDD/2 at DC.
 
+* leaf cells, so the deck also serves a configuration that lists one of them
+.include $ROOT/build/cells/sikrail_bias.spice
+.include $ROOT/build/cells/sikrail_input.spice
+.include $ROOT/build/cells/sikrail_summing.spice
+.include $ROOT/build/cells/sikrail_output.spice
 .include $ROOT/spice/sikrail_opamp.spice
 
 .param vstep = 0.05

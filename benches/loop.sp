@@ -2,6 +2,13 @@
 * The zero-volt probe sits between the op-amp output (aout) and OUT, so the
 * gain-1 TG, the string and fbn are inside the loop.
 
+* leaf cells, so the deck also serves a configuration that lists one of them
+.include $ROOT/build/cells/sikrail_bias.spice
+.include $ROOT/build/cells/sikrail_input.spice
+.include $ROOT/build/cells/sikrail_summing.spice
+.include $ROOT/build/cells/sikrail_output.spice
+.include $ROOT/build/cells/sikrail_fbstring.spice
+.include $ROOT/build/cells/sikrail_lshift.spice
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
 
