@@ -1,6 +1,6 @@
 * noise_shares  -  each device's share of the follower noise at 1 kHz
-* Lists every contribution at 0.3 V and VDD - 0.3 V. The shares are output
-* densities in V/rtHz, which equal input densities at gain 1.
+* Lists every contribution at 0.3 V, 0.9 V and VDD - 0.3 V. The shares are
+* output densities in V/rtHz, which equal input densities at gain 1.
 
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
@@ -37,6 +37,11 @@ set num_threads = 1
 noise v(out) vin lin 1 1k 1k 1
 let en_low_nv = inoise_spectrum*1e9
 echo "en_low_nv = $&en_low_nv"
+print all
+alter vin dc = 0.9
+noise v(out) vin lin 1 1k 1k 1
+let en_mid_nv = inoise_spectrum*1e9
+echo "en_mid_nv = $&en_mid_nv"
 print all
 alter vin dc = supply - 0.3
 noise v(out) vin lin 1 1k 1k 1

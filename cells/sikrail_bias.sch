@@ -47,13 +47,13 @@ C {lab_pin.sym} 120 150 0 1 {name=l15 lab=VBP}
 C {lab_pin.sym} 120 120 0 1 {name=l16 lab=VDD}
 T {unit PMOS diode, 2 uA} 140 160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 120 0 0 {name=M8 l=12u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 120 0 0 {name=M8 l=7u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 90 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 280 120 0 0 {name=l18 lab=VBPC}
 C {lab_pin.sym} 320 150 0 1 {name=l19 lab=VBPC}
 C {lab_pin.sym} 320 120 0 1 {name=l20 lab=VDD}
-T {W/L 1/12, one Vdsat more than
-VBP: cascode gate} 340 160 0 0 0.2 0.2 {}
+T {W/L 1/7: folding nodes 0.67 V below VDD,
+N pair keeps 0.25 V of drain at 3.0 V} 340 160 0 0 0.2 0.2 {}
 
 T {NMOS lines} 0 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 340 0 0 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -77,12 +77,13 @@ C {lab_pin.sym} 320 370 0 1 {name=l31 lab=VBNC}
 C {lab_pin.sym} 320 340 0 1 {name=l32 lab=VDD}
 T {unit, 2 uA} 340 380 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 480 0 0 {name=M6 l=12u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 480 0 0 {name=M6 l=5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 450 0 1 {name=l33 lab=VBNC}
 C {lab_pin.sym} 280 480 0 0 {name=l34 lab=VBNC}
 C {lab_pin.sym} 320 510 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 320 480 0 1 {name=l36 lab=VSS}
-T {W/L 1/12: cascode gate} 340 520 0 0 0.2 0.2 {}
+T {W/L 1/5: PDN 0.25 V below the P pair
+at VCM = 0 V, also the tail of the summing regulator} 340 520 0 0 0.2 0.2 {}
 
 T {Power-down pulls: every line to its off rail} 600 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 120 0 0 {name=M9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -110,3 +110,40 @@ ramp (1.35 to 2.4 V against 0.9 to 2.4 V), and the best deviation found over
 the fixed current and the M3N width was 17.2 % at tt, against 5.1 % with
 the follower. The follower's body effect had been giving the N ramp a slope
 of about 0.8, which matched the P ramp.
+
+9 Summing branch current against common mode
+--------------------------------------------
+
+The first summing stage had fixed top sources of 14 uA and a bottom mirror
+that followed the P pair, so the output branch carried 13.5 uA at 0 V and
+5.0 uA at VDD (tt). The left branch's floating source, a replica of the
+class-AB pair, had no defined share of its current. At ff_hot it pushed L1
+to 3.19 V at low common mode and to 0.77 V at high common mode, with MC1 or
+MC3 in triode, and its 2 um2 PMOS then gave 30 nV/rtHz of the 70.6 nV/rtHz
+at 0.3 V (noise_shares). The folding levels left the P pair 0.038 V of drain
+at VCM = 0 V (ff_hot) and the N pair 0.001 V at VCM = VDD (ff, 3.0 V,
+105 C).
+
+Fix: the top sources are regulated by a small loop (MS1 to MS3) that holds
+the mean folding level at the level of a one-third replica of the PMOS
+cascode at 2 uA, so each cascode carries 6 uA. The left branch runs
+straight from MC1 into the mirror, and CAB ties OP to ON at the crossover.
+The cascode gates were moved (M8 W/L 1/7, M6 W/L 1/5).
+
+Three sizings of the bottom mirror were run and not kept (scratch sweeps of
+the noise_shares and loop decks, ff_hot):
+
+* 400 um2 sinks of W/L 25: 63.2 nV/rtHz at 0.3 V, 36 nV/rtHz from each sink.
+* 1600 um2 sinks with 3.3 kOhm rppd degeneration: 46.3 nV/rtHz, but the
+  mirror pole cut the follower margin to 56.6 deg at VDD/2.
+* 1000 um2 sinks with 3.3 kOhm rppd degeneration: 53.2 nV/rtHz and 59.8
+  deg, but the loop gain at gains 2, 4 and 8 turned negative below 100 Hz
+  (-179 deg at 1 Hz), which the sinks without rppd do not show. Below 0.25 V
+  of drain the degeneration took off too little noise to pay for it.
+
+The kept sizing (1000 um2, no degeneration) still misses the noise margin
+at ss_hot (59.3 nV/rtHz at 0.3 V, 65.7 at 0.9 V, 31 to 36 nV/rtHz from each
+sink). The sinks carry 6 uA plus half the P tail, and more area lowers the
+mirror pole. A PMOS mirror at the top with regulated NMOS sinks below would
+take the sinks out of the signal path, so their area would no longer cost
+phase margin. That was not built.

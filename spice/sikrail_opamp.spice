@@ -13,7 +13,7 @@ xinput INP INN NDP NDN PDP PDN VBN VBP BIAS_EN BIAS_ENB VDD VSS
 +      sikrail_input
 
 * folded-cascode summing stage
-xsum   NDP NDN PDP PDN OP ON VBNC VBP VBPC VABP VABN VDD VSS
+xsum   NDP NDN PDP PDN OP ON VBNC VBP VBPC VDD VSS
 +      sikrail_summing
 
 * class-AB output with Miller compensation and clamp
