@@ -129,14 +129,20 @@ RUNS := runs/sikrail_runs.toml
 
 # A missed row does not stop the other runs of a target, but still fails it.
 
+# The five corners, tt at both supply ends, and the two crossings (slow and
+# cold at 3.6 V, fast and hot at 3.0 V). Runs of one bench share a folder, so
+# they go one after another.
+
 review-gm: cells
 	status=0; \
-	for supply in 3.0 3.3 3.6; do \
-	  signoff sim $(RUNS) gm --corner tt --at vdd=$$supply || status=1; \
-	done; \
-	for corner in ss_cold ff_hot; do \
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  signoff sim $(RUNS) gm --corner $$corner || status=1; \
 	done; \
+	for supply in 3.0 3.6; do \
+	  signoff sim $(RUNS) gm --corner tt --at vdd=$$supply || status=1; \
+	done; \
+	signoff sim $(RUNS) gm --corner ss_cold --at vdd=3.6 || status=1; \
+	signoff sim $(RUNS) gm --corner ff_hot --at vdd=3.0 || status=1; \
 	exit $$status
 
 review-noise: cells

@@ -116,26 +116,26 @@ C {lab_pin.sym} 960 340 0 1 {name=l48 lab=VSS}
 T {bypass of M3P, large inputs only} 980 380 0 0 0.2 0.2 {}
 
 T {Followers: SP drives the N tail, SN drives the P tail} 0 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MF1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MF1 l=2.5u w=20u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 570 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 80 600 0 0 {name=l50 lab=SP}
-C {lab_pin.sym} 120 630 0 1 {name=l51 lab=VB1}
+C {lab_pin.sym} 120 630 0 1 {name=l51 lab=F1}
 C {lab_pin.sym} 120 600 0 1 {name=l52 lab=VSS}
-T {one VGS with body effect, 1 V} 140 640 0 0 0.2 0.2 {}
+T {weak inversion like MN1, 2 uA + I_R} 140 640 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 760 0 0 {name=MF1S l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 730 0 1 {name=l53 lab=VB1}
+C {lab_pin.sym} 120 730 0 1 {name=l53 lab=F1}
 C {lab_pin.sym} 80 760 0 0 {name=l54 lab=VBN}
 C {lab_pin.sym} 120 790 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 120 760 0 1 {name=l56 lab=VSS}
 T {unit, 2 uA} 140 800 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 600 0 0 {name=MF2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 600 0 0 {name=MF2 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 570 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 320 600 0 0 {name=l58 lab=VB1}
+C {lab_pin.sym} 320 600 0 0 {name=l58 lab=F1}
 C {lab_pin.sym} 360 630 0 1 {name=l59 lab=BYN}
 C {lab_pin.sym} 360 600 0 1 {name=l60 lab=VSS}
-T {second shift for the bypass gate} 380 640 0 0 0.2 0.2 {}
+T {W/L 1/2: bypass off for equal inputs} 380 640 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 760 0 0 {name=MF2S l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 730 0 1 {name=l61 lab=BYN}
@@ -144,26 +144,26 @@ C {lab_pin.sym} 360 790 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 360 760 0 1 {name=l64 lab=VSS}
 T {unit, 2 uA} 380 800 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 600 0 0 {name=MG1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 570 0 1 {name=l65 lab=VB2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 600 0 0 {name=MG1 l=1u w=25u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 570 0 1 {name=l65 lab=G1}
 C {lab_pin.sym} 680 600 0 0 {name=l66 lab=SN}
 C {lab_pin.sym} 720 630 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 720 600 0 1 {name=l68 lab=VB2}
-T {one VSG, well at source} 740 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 600 0 1 {name=l68 lab=G1}
+T {weak inversion like MP1, well at source} 740 640 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 760 0 0 {name=MG1S l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 730 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 680 760 0 0 {name=l70 lab=VBP}
-C {lab_pin.sym} 720 790 0 1 {name=l71 lab=VB2}
+C {lab_pin.sym} 720 790 0 1 {name=l71 lab=G1}
 C {lab_pin.sym} 720 760 0 1 {name=l72 lab=VDD}
 T {unit, 2 uA} 740 800 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 600 0 0 {name=MG2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 600 0 0 {name=MG2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 570 0 1 {name=l73 lab=BYP}
-C {lab_pin.sym} 920 600 0 0 {name=l74 lab=VB2}
+C {lab_pin.sym} 920 600 0 0 {name=l74 lab=G1}
 C {lab_pin.sym} 960 630 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 960 600 0 1 {name=l76 lab=BYP}
-T {second shift for the bypass gate} 980 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 600 0 1 {name=l76 lab=VDD}
+T {well at VDD: body effect adds the bypass shift} 980 640 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 760 0 0 {name=MG2S l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 730 0 1 {name=l77 lab=VDD}
@@ -222,3 +222,118 @@ C {lab_pin.sym} 1540 210 0 1 {name=l110 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1660 180 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1660 150 0 1 {name=l111 lab=INN}
 C {lab_pin.sym} 1660 210 0 1 {name=l112 lab=VSS}
+T {Supply-tracking level shift} 1800 480 0 0 0.3 0.3 {}
+T {Each follower adds I_R x 215 um of rhigh to its VGS, with I_R = (VDD - Vrep) / RR1. Vrep is a replica of
+both series devices at their ramp density plus one weak-inversion drop, so both ramps move with VDD
+and with the series devices' thresholds over process and temperature.} 1800 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 620 0 0 {name=RF1 w=0.5e-6 l=215e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 590 0 1 {name=l201 lab=F1}
+C {lab_pin.sym} 1800 650 0 1 {name=l202 lab=VB1}
+T {N shift, 0.8 x RR1} 1830 630 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2050 620 0 0 {name=MFN1 l=4u w=1.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2070 590 0 1 {name=l203 lab=VB1}
+C {lab_pin.sym} 2030 620 0 0 {name=l204 lab=RN}
+C {lab_pin.sym} 2070 650 0 1 {name=l205 lab=VSS}
+C {lab_pin.sym} 2070 620 0 1 {name=l206 lab=VSS}
+T {copy of MRN} 2090 660 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 620 0 0 {name=MFC1 l=4u w=1.86u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 590 0 1 {name=l207 lab=VDD}
+C {lab_pin.sym} 2280 620 0 0 {name=l208 lab=VBP}
+C {lab_pin.sym} 2320 650 0 1 {name=l209 lab=VB1}
+C {lab_pin.sym} 2320 620 0 1 {name=l210 lab=VDD}
+T {unit back: I_R alone in RF1} 2340 660 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rhigh.sym} 2550 620 0 0 {name=RG1 w=0.5e-6 l=215e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2550 590 0 1 {name=l211 lab=VB2}
+C {lab_pin.sym} 2550 650 0 1 {name=l212 lab=G1}
+T {P shift, 0.8 x RR1} 2580 630 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 620 0 0 {name=MGP1 l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 590 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 2780 620 0 0 {name=l214 lab=RP}
+C {lab_pin.sym} 2820 650 0 1 {name=l215 lab=VB2}
+C {lab_pin.sym} 2820 620 0 1 {name=l216 lab=VDD}
+T {copy of MRP} 2840 660 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3050 620 0 0 {name=MGC1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3070 590 0 1 {name=l217 lab=VB2}
+C {lab_pin.sym} 3030 620 0 0 {name=l218 lab=VBN}
+C {lab_pin.sym} 3070 650 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 3070 620 0 1 {name=l220 lab=VSS}
+T {unit back: I_R alone in RG1} 3090 660 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 880 0 0 {name=MRP l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 850 0 1 {name=l221 lab=VDD}
+C {lab_pin.sym} 1780 880 0 0 {name=l222 lab=RP}
+C {lab_pin.sym} 1820 910 0 1 {name=l223 lab=RP}
+C {lab_pin.sym} 1820 880 0 1 {name=l224 lab=VDD}
+T {M3P replica at ramp density} 1840 920 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2050 880 0 0 {name=MRPB l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2070 850 0 1 {name=l225 lab=RP}
+C {lab_pin.sym} 2030 880 0 0 {name=l226 lab=VBN}
+C {lab_pin.sym} 2070 910 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 2070 880 0 1 {name=l228 lab=VSS}
+T {unit: fixed density in MRP} 2090 920 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 880 0 0 {name=MSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 850 0 1 {name=l229 lab=RP}
+C {lab_pin.sym} 2280 880 0 0 {name=l230 lab=ENB}
+C {lab_pin.sym} 2320 910 0 1 {name=l231 lab=RS}
+C {lab_pin.sym} 2320 880 0 1 {name=l232 lab=VDD}
+T {opens in power-down} 2340 920 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2550 880 0 0 {name=MXD l=1u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2570 850 0 1 {name=l233 lab=RS}
+C {lab_pin.sym} 2530 880 0 0 {name=l234 lab=RS}
+C {lab_pin.sym} 2570 910 0 1 {name=l235 lab=RD}
+C {lab_pin.sym} 2570 880 0 1 {name=l236 lab=VSS}
+T {weak inversion: sets the temperature slope} 2590 920 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rhigh.sym} 2800 880 0 0 {name=RR1 w=0.5e-6 l=270e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 850 0 1 {name=l237 lab=RD}
+C {lab_pin.sym} 2800 910 0 1 {name=l238 lab=RN}
+T {I_R = (VDD - Vrep) / RR1} 2830 890 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3050 880 0 0 {name=MRN l=4u w=1.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3070 850 0 1 {name=l239 lab=RN}
+C {lab_pin.sym} 3030 880 0 0 {name=l240 lab=RN}
+C {lab_pin.sym} 3070 910 0 1 {name=l241 lab=VSS}
+C {lab_pin.sym} 3070 880 0 1 {name=l242 lab=VSS}
+T {M3N replica at ramp density} 3090 920 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1140 0 0 {name=MRNB l=4u w=1.86u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1110 0 1 {name=l243 lab=VDD}
+C {lab_pin.sym} 1780 1140 0 0 {name=l244 lab=VBP}
+C {lab_pin.sym} 1820 1170 0 1 {name=l245 lab=RN}
+C {lab_pin.sym} 1820 1140 0 1 {name=l246 lab=VDD}
+T {unit: fixed density in MRN} 1840 1180 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 1140 0 0 {name=MPUR l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2070 1110 0 1 {name=l247 lab=VDD}
+C {lab_pin.sym} 2030 1140 0 0 {name=l248 lab=EN}
+C {lab_pin.sym} 2070 1170 0 1 {name=l249 lab=RP}
+C {lab_pin.sym} 2070 1140 0 1 {name=l250 lab=VDD}
+T {pull: MRP copies off} 2090 1180 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1140 0 0 {name=MPDR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1110 0 1 {name=l251 lab=RN}
+C {lab_pin.sym} 2280 1140 0 0 {name=l252 lab=ENB}
+C {lab_pin.sym} 2320 1170 0 1 {name=l253 lab=VSS}
+C {lab_pin.sym} 2320 1140 0 1 {name=l254 lab=VSS}
+T {pull: MRN copies off} 2340 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 1300 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1800 1270 0 1 {name=l300 lab=F1}
+C {lab_pin.sym} 1800 1330 0 1 {name=l301 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1920 1300 0 0 {name=C10 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1920 1270 0 1 {name=l302 lab=G1}
+C {lab_pin.sym} 1920 1330 0 1 {name=l303 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2040 1300 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2040 1270 0 1 {name=l304 lab=RP}
+C {lab_pin.sym} 2040 1330 0 1 {name=l305 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2160 1300 0 0 {name=C12 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2160 1270 0 1 {name=l306 lab=RN}
+C {lab_pin.sym} 2160 1330 0 1 {name=l307 lab=VSS}
+T {wire loads of the level-shift nodes} 1800 1220 0 0 0.2 0.2 {}

@@ -172,6 +172,8 @@ def measure_ramps(folder, nn=1.16, np_=1.43):
     if n_index == 0:
         raise MeasureError(f"{path}: i_n is at 95% of its max at the first vcm")
     vcm_n95 = crossing(vcm, i_n, n_level, n_index)
+    n_half = np.nonzero(i_n >= 0.5 * n_max)[0][0]
+    vcm_n50 = crossing(vcm, i_n, 0.5 * n_max, n_half)
 
     # P pair cut-off
     p_level = 0.05 * p_max
@@ -180,11 +182,15 @@ def measure_ramps(folder, nn=1.16, np_=1.43):
     if below.size == 0:
         raise MeasureError(f"{path}: i_p never falls to 5% of its max")
     vcm_p05 = crossing(vcm, i_p, p_level, peak + below[0])
+    p_half = peak + np.nonzero(i_p[peak:] <= 0.5 * p_max)[0][0]
+    vcm_p50 = crossing(vcm, i_p, 0.5 * p_max, p_half)
 
     weighted = i_n / nn + i_p / np_
     return {
         "vcm_n95_v":    vcm_n95,
         "vcm_p05_v":    vcm_p05,
+        "vcm_n50_v":    vcm_n50,
+        "vcm_p50_v":    vcm_p50,
         "wsum_dev_pct": deviation_pct(weighted, "weighted tail sum"),
     }
 

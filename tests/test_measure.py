@@ -235,6 +235,26 @@ def test_ramps_edges(tmp_path):
     result = run_ok("ramps", tmp_path)
     assert result["vcm_n95_v"] == pytest.approx(1.38, abs=1e-6)
     assert result["vcm_p05_v"] == pytest.approx(1.975, abs=1e-6)
+    assert result["vcm_n50_v"] == pytest.approx(1.2, abs=1e-6)
+    assert result["vcm_p50_v"] == pytest.approx(1.75, abs=1e-6)
+
+
+def test_ramps_half_points_follow_each_pair(tmp_path):
+    # N ramp late and P ramp early: N50 lies above P50
+    vcm = np.round(np.arange(0, VDD + 0.025, 0.05), 6)
+    i_n = 20e-6 * np.clip((vcm - 1.6) / 0.4, 0, 1)
+    i_p = 20e-6 * np.clip((1.4 - vcm) / 0.4, 0, 1)
+    write_table(tmp_path / "ramps.dat", ["v-sweep", "i_n", "i_p"], vcm, i_n, i_p)
+    result = run_ok("ramps", tmp_path)
+    assert result["vcm_n50_v"] == pytest.approx(1.8, abs=1e-6)
+    assert result["vcm_p50_v"] == pytest.approx(1.2, abs=1e-6)
+
+    # the same currents swapped between the pairs
+    write_table(tmp_path / "ramps.dat", ["v-sweep", "i_n", "i_p"], vcm,
+                20e-6 * np.clip((vcm - 1.0) / 0.4, 0, 1), 20e-6 * np.clip((2.0 - vcm) / 0.4, 0, 1))
+    result = run_ok("ramps", tmp_path)
+    assert result["vcm_n50_v"] == pytest.approx(1.2, abs=1e-6)
+    assert result["vcm_p50_v"] == pytest.approx(1.8, abs=1e-6)
 
 
 def test_ramps_weighted_sum(tmp_path):
