@@ -14,6 +14,8 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must point at the process kits)
 endif
 
+PYTHON_EXE ?= python3
+
 export PDK PDK_ROOT
 
 .PHONY: all cells clean
@@ -48,6 +50,39 @@ $(BUILD)/lvs/%.spice: cells/%.sch | $(BUILD)/home/.xschem
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Drawn cells
+# ----------------------------------------------------------------------------
+# Magic writes its own files into the folder it runs in, so it runs in
+# build/gds. It stops without a GDS on a script error, so the old GDS is
+# removed first.
+
+MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_CELLS := sikrail_summing
+LAYOUT_GDS   := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+
+.PHONY: layout rule-check layout-plot
+
+layout: $(LAYOUT_GDS)
+
+$(BUILD)/gds/%.gds: scripts/draw_layout.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	cd $(dir $@) && LAYOUT_CELL=$* LAYOUT_DIR=. \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1
+	test -s $@
+
+# LU.b and the wide-metal spacing rules, measured apart from the kit's deck
+
+rule-check: $(LAYOUT_GDS)
+	$(PYTHON_EXE) scripts/rule_check.py $^
+
+layout-plot: $(LAYOUT_GDS)
+	for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/gds/$$cell.gds \
+	    doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -106,7 +141,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: signoff function check
 
-signoff: cells ctrl
+signoff: cells ctrl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
@@ -115,7 +150,7 @@ signoff: cells ctrl
 function: cells ctrl
 	signoff sim signoff/sikrail.toml function --corner tt
 
-check: signoff test
+check: signoff test rule-check
 
 # ----------------------------------------------------------------------------
 # Design-review runs

@@ -151,19 +151,3 @@ T {3.7 pF ties OP to ON at the crossover, so a
 current folded into either node sees the same
 Miller capacitance} 720 700 0 0 0.2 0.2 {}
 
-T {Estimated wire loads, dropped for LVS} 1400 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 40 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1500 10 0 1 {name=l67 lab=OP}
-C {lab_pin.sym} 1500 70 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1620 40 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1620 10 0 1 {name=l69 lab=ON}
-C {lab_pin.sym} 1620 70 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1740 40 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1740 10 0 1 {name=l71 lab=L2}
-C {lab_pin.sym} 1740 70 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1860 40 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1860 10 0 1 {name=l73 lab=VT}
-C {lab_pin.sym} 1860 70 0 1 {name=l74 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 1980 40 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1980 10 0 1 {name=l75 lab=VREF}
-C {lab_pin.sym} 1980 70 0 1 {name=l76 lab=VDD}

@@ -147,3 +147,17 @@ sink). The sinks carry 6 uA plus half the P tail, and more area lowers the
 mirror pole. A PMOS mirror at the top with regulated NMOS sinks below would
 take the sinks out of the signal path, so their area would no longer cost
 phase margin. That was not built.
+
+10 Thick-oxide gaps in the first summing layout
+-----------------------------------------------
+
+The first GDS of sikrail_summing from ``scripts/draw_layout.tcl`` failed the
+kit's KLayout deck with 4 TGO.e and 6 TGO.f errors and one M3.d error. Magic
+derives ThickGateOx by growing each thick-oxide diffusion, so the rows, tie
+strips and rings each got their own patch, with gaps and slivers under
+0.86 um between them. The Metal3 trunk of a net with a single bus was
+0.3 um long, 0.09 um2 against the 0.144 um2 minimum.
+
+Fix: each guard ring now carries one thick-oxide area over its whole inside,
+drawn as a Magic mask hint, and every trunk is at least 0.6 um long. The
+next run was clean in DRC and matched in LVS.

@@ -37,8 +37,11 @@ headroom.
 The table below gives each row of the specification at the typical corner
 (tt, 3.3 V, 27 C) and its worst value over the five corners of
 `signoff/sikrail.limits.toml`. Every figure comes from the schematic with
-estimated wire loads, in the `signoff run signoff/sikrail.toml` run of this
-revision. Nothing is drawn or extracted yet. The binding rows that are not
+estimated wire loads, in a `signoff run signoff/sikrail.toml` run made
+before the summing stage was drawn. That configuration now takes the
+extracted summing stage and has not been rerun since. The drawn stage's
+own run gives the follower's phase margin on the extracted layout
+(doc/datasheet.rst, section 6). The binding rows that are not
 met, and the parts not yet built, are listed in `signoff/pending` with their
 best figures and reasons. The two stretch rows are printed by signoff as
 notes and gate nothing. The transconductance misses, and with them the
@@ -76,8 +79,13 @@ builds everything from source, runs `signoff run` on each configuration in
 
     bash .ci/run
 
+The summing stage is drawn. `make layout` writes its GDS to build/gds,
+`signoff run signoff/sikrail_summing.toml` checks it (DRC, LVS and the
+follower's phase margin on the extracted netlist), and `make rule-check`
+measures LU.b and the wide-metal spacing rules on it.
+
 The project needs these tools, all present on the chip machine: `signoff`
-(the sign-off command), ngspice 45 with the kit's OSDI models, xschem, Icarus
+(the sign-off command), ngspice 45 with the kit's OSDI models, xschem, Magic, Icarus
 Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` ends with one
 verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`.
@@ -92,8 +100,8 @@ The repository is laid out as follows.
 | spice/ | Hand-written SPICE levels: the op-amp core, the macro, the sequencer's co-simulation wrapper |
 | rtl/ | The sequencer, sikrail_ctrl.sv |
 | benches/ | ngspice decks, one for each row of the specification, and block checks |
-| scripts/ | Bench measurements (sikrail_measure.py) and the datasheet plots |
+| scripts/ | Bench measurements (sikrail_measure.py), the datasheet plots, the Magic drawing script (draw_layout.tcl), the LU.b and wide-metal rule check (rule_check.py) and the layout picture |
 | signoff/ | Sign-off configuration, the locked limits, the pending list |
 | runs/ | Configuration of the recorded runs outside sign-off (make review-*, make lshift-check) |
 | doc/ | Datasheet, design review, design failures |
-| tests/ | Tests of the measurement code; tests/cases holds their inputs |
+| tests/ | Tests of the measurement code and the rule check; tests/cases holds their inputs, tests/faults the planted faults |
