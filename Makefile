@@ -125,7 +125,8 @@ check: signoff test
 
 RUNS := runs/sikrail_runs.toml
 
-.PHONY: review-gm review-noise review-wake-gain8
+.PHONY: review-gm review-noise review-wake-gain8 review-noise-device review-lead-cap \
+        review-tg-width
 
 # A missed row does not stop the other runs of a target, but still fails it.
 
@@ -150,5 +151,18 @@ review-wake-gain8: cells ctrl
 	status=0; \
 	for corner in tt ss_hot; do \
 	  signoff sim $(RUNS) wake_gain8 --corner $$corner || status=1; \
+	done; \
+	exit $$status
+
+review-noise-device:
+	signoff sim $(RUNS) noise_device --corner tt
+
+review-lead-cap: cells
+	signoff sim $(RUNS) lead_cap --corner ff_cold
+
+review-tg-width: cells
+	status=0; \
+	for corner in ss_cold ss_hot; do \
+	  signoff sim $(RUNS) tg_width --corner $$corner || status=1; \
 	done; \
 	exit $$status

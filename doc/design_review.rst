@@ -13,6 +13,7 @@ requirements and the plan. They worked failing cases by hand and reported
 only faults that they could show. A second review of the plan added cases
 C1 to C3. The table in section 2 gives each finding, its severity, the fix
 as built in the first cut, and the run that covers it with its result.
+Rows F5 and F6 come from the review of the first cut.
 
 Results are from the schematic at the typical corner (tt, 3.3 V, 27 C)
 unless a corner is named. Runs named ``signoff sim`` use
@@ -81,26 +82,32 @@ The findings are listed in the order of the plan review.
        review-noise`` at ss_hot: 59.8 nV/rtHz at 0.3 V and 51.2 nV/rtHz at
        VDD - 0.3 V, each device's share listed in the run log. Inside the
        gm hole of R1 the figure reaches 91.6 nV/rtHz at ss_hot and 85.1 at
-       ff_hot, listed in signoff/pending. The one-device check of a 60 um2
-       NMOS was not run.
+       ff_hot, listed in signoff/pending. ``make review-noise-device``: one
+       sg13_hv_nmos of 20/3 um at 1.00 uA (gm/Id 19.9 /V) gives
+       86.6 nV/rtHz at 1 kHz and 27 C, against the hand figure of
+       85 nV/rtHz.
    * - R6
      - A lead capacitor below the gain-2 tap costs 20 to 35 degrees.
      - Risks phase_margin_gain
      - cap_cmim of 1.5 pF from OUT to the gain-2 tap only.
      - loop bench: 81.2, 78.8 and 93.0 degrees at gains 2, 4 and 8 at tt,
-       73.0 degrees worst (ff_cold). The sweep of the lead capacitor at
-       ff_cold was not run.
+       73.0 degrees worst (ff_cold). ``make review-lead-cap`` at ff_cold,
+       gain-2 margin for 0, 0.5, 1.0, 1.5, 2.0, 2.5 and 3.0 pF: 34.3,
+       59.4, 73.0, 77.8, 78.7, 78.3 and 77.5 degrees. The built 1.5 pF
+       sits on the flat top, and the margin falls below 55 degrees only
+       under about 0.5 pF.
    * - R7
      - The gain-1 TG inside the follower loop adds 18 degrees of lag at
        ss_cold if it is minimum size.
      - Risks phase_margin
      - Gain-1 TG of 5 um NMOS and 12 um PMOS, at most 988 Ohm at ss_cold
        and 1177 Ohm at ss_hot over FBN from 0 V to VDD.
-     - fbstring_check (``make fbstring-check``); loop bench: 68.2 degrees
-       worst as a follower at tt, 59.3 degrees at ff_hot. The TG width
-       sweep was not run. The ss_cold loop run reached its operating point
-       through ngspice's transient fallback, and its margins (71.3 degrees)
-       sit between those of the other corners.
+     - fbstring_check (``make fbstring-check``); loop bench: 66.5 degrees
+       worst as a follower at tt, 59.1 degrees at ff_hot. ``make
+       review-tg-width`` at VDD/2 with the gain-1 TG at 0.5, 1 and 2 times
+       its width: 79.4, 80.2 and 80.5 degrees at ss_cold, 78.1, 78.8 and
+       79.2 degrees at ss_hot. The TG costs under 1 degree, because the
+       unity-gain frequency at VDD/2 is only 2.5 and 1.3 MHz there.
    * - R8
      - A clamp to VSS would sink 180 uA from the load in power-down.
      - Risks powerdown_current
@@ -127,9 +134,9 @@ The findings are listed in the order of the plan review.
      - The 4 MHz stretch is out of reach at ss_hot.
      - Minor (stretch)
      - Cc is not trimmed against the phase margin.
-     - loop bench: 3.23 MHz at tt, so the stretch row is unmet already at
-       the typical corner, and 1.33 MHz at ss_hot, where the gm hole of R1
-       lowers it further.
+     - loop bench: 2.73 MHz at tt (at the gm peak, 2.39 V), so the
+       stretch row is unmet already at the typical corner, and 1.33 MHz
+       at ss_hot, where the gm hole of R1 lowers it further.
    * - C1
      - The wake-up row passes even if the op-amp never wakes, because
        the load holds OUT at its final value.
@@ -154,3 +161,27 @@ The findings are listed in the order of the plan review.
      - seq_check (``make seq-check``): ready falls 125 ns before the new
        tap. The self-checking ctrl_tb is not built yet and is listed in
        signoff/pending.
+   * - F5
+     - The loop bench checked the follower at three common-mode points
+       and missed the transition, where gm peaks.
+     - Risks phase_margin
+     - The loop bench runs the follower every 0.3 V from 0.3 V to
+       VDD - 0.3 V and at the gm peak and dip. A second op-amp in the
+       deck, with ammeters on the pair drains, finds them from
+       I_N/1.16 + I_P/1.43 in a DC sweep. It places the ss_cold hole at
+       1.48 V, where the gm bench has its minimum at 1.5 to 1.6 V.
+     - loop bench, worst follower margin and unity-gain frequency: 66.5
+       degrees and 2.73 MHz at tt, 69.4 degrees and 2.52 MHz at ss_cold,
+       66.6 degrees and 1.33 MHz at ss_hot, 60.8 degrees and 3.96 MHz at
+       ff_cold (peak at 1.92 V), 59.1 degrees and 2.57 MHz at ff_hot.
+       Each point's figures are printed as pm_deg_TAG and ugf_mhz_TAG.
+   * - F6
+     - The loop bench's operating point at ss_cold came from ngspice's
+       transient fallback.
+     - Risks phase_margin
+     - A nodeset of INN, OUT and the op-amp output at their expected
+       values. The gm copy has supplies of its own and is off during the
+       loop cases (note 9 of doc/failures.rst).
+     - loop bench at tt, ss_cold, ss_hot, ff_cold and ff_hot: every
+       operating point found by gmin stepping, no transient
+       fallback.

@@ -110,3 +110,24 @@ ramp (1.35 to 2.4 V against 0.9 to 2.4 V), and the best deviation found over
 the fixed current and the M3N width was 17.2 % at tt, against 5.1 % with
 the follower. The follower's body effect had been giving the N ramp a slope
 of about 0.8, which matched the P ramp.
+
+9 Loop bench operating point by the transient fallback
+-------------------------------------------------------
+
+At ss_cold the loop bench's follower at 0.3 V found its operating point
+only through ngspice's transient fallback. Newton diverged from the all-zero
+start, and gmin and source stepping both failed, so the margins at that
+corner (71.3 degrees worst) rested on an unchecked state.
+
+A first fix placed the gm copy of the reworked bench in the same circuit as
+the macro, powered throughout. Each of the two converged alone by gmin
+stepping at 0.3 V, but together gmin stepping failed again. With itl1 and
+itl2 raised to 500 the follower points converged, but the first point of the
+gm sweep and the gain-8 case still fell back, and the run took 4 min 23 s at
+ss_cold against 45 s with the fix below.
+
+Fix: a nodeset puts INN, OUT and the op-amp output at the expected answer
+before Newton starts, and the gm copy runs on supplies of its own that are
+switched off for the loop cases. Its DC sweeps start at VDD/2. No operating
+point of the loop bench falls back to a transient at any of the five
+corners.

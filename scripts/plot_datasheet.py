@@ -40,10 +40,16 @@ def plot_gm(runs, corner, out):
 
 
 def plot_loop(runs, corner, out):
+    folder = runs / "loop" / corner
+    grid = sorted(folder.glob("loop_f[0-9]p[0-9].dat"))
+    if not grid:
+        sys.exit(f"plot_datasheet: {folder}: no follower loop files")
+    highest = grid[-1].stem[len("loop_f"):].replace("p", ".")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
-    for tag, label in (("f03", "follower, 0.3 V"), ("fmid", "follower, VDD/2"),
-                       ("fhi", "follower, VDD - 0.3 V"), ("g8", "gain 8")):
-        freq, real, imag = read(runs / "loop" / corner / f"loop_{tag}.dat")
+    for tag, label in (("f0p3", "follower, 0.3 V"), ("fpeak", "follower, gm peak"),
+                       (grid[-1].stem[len("loop_"):], f"follower, {highest} V"),
+                       ("g8", "gain 8")):
+        freq, real, imag = read(folder / f"loop_{tag}.dat")
         gain = real + 1j * imag
         top.semilogx(freq, 20 * np.log10(np.abs(gain)), label=label)
         bottom.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))))

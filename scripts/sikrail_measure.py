@@ -29,7 +29,7 @@ import numpy as np
 #   gm.dat          wrdata gm.dat gm                after dc vcm ..., gm real
 #   ramps.dat       wrdata ramps.dat i_n i_p        after dc vcm ...
 #   thd.dat         wrdata thd.dat v(out)           after tran
-#   loop_TAG.dat    wrdata loop_f03.dat t           after ac, t complex
+#   loop_TAG.dat    wrdata loop_f0p3.dat t          after ac, t complex
 #   noise.dat       wrdata noise.dat en             see below
 #   wakeup_lo.dat   wrdata wakeup_lo.dat v(en) v(out) v(inp)    after tran
 #   cmrr.dat        wrdata cmrr.dat vos             after dc vcm ...
@@ -280,6 +280,7 @@ def measure_loop(folder):
         ugf, pm = loop_margin(path)
         (follower if tag[0] == "f" else gain)[tag] = (ugf, pm)
         figures[f"pm_deg_{tag}"] = pm
+        figures[f"ugf_mhz_{tag}"] = ugf / 1e6
     if not follower:
         raise MeasureError(f"{folder}: no follower loop file (loop_f*.dat)")
     if not gain:

@@ -289,6 +289,7 @@ def test_loop_margin(tmp_path):
     result = run_ok("loop", tmp_path)
     assert result["pm_follower_deg"] == pytest.approx(pm, abs=0.2)
     assert result["pm_deg_f03"] == pytest.approx(pm, abs=0.2)
+    assert result["ugf_mhz_f03"] == pytest.approx(ugf / 1e6, rel=5e-3)
     assert result["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=5e-3)
     assert result["pm_gain_deg"] == pytest.approx(pm_gain, abs=0.2)
     assert result["pm_deg_g2"] == pytest.approx(pm_gain, abs=0.2)
@@ -330,8 +331,9 @@ def test_loop_worst_case(tmp_path, worst_last):
     assert result["pm_gain_deg"] == pytest.approx(min(gain_pm), abs=0.2)
     slowest = min(answers[tag][0] for tag in ["f03", "f17", "f30"])
     assert result["ugf_mhz"] == pytest.approx(slowest / 1e6, rel=5e-3)
-    for tag, (_, pm) in answers.items():
+    for tag, (ugf, pm) in answers.items():
         assert result[f"pm_deg_{tag}"] == pytest.approx(pm, abs=0.2)
+        assert result[f"ugf_mhz_{tag}"] == pytest.approx(ugf / 1e6, rel=5e-3)
 
 
 def test_loop_failures(tmp_path):
