@@ -110,7 +110,7 @@ vndp_t   ndp_t ndp_t_s 0
 vndn_t   ndn_t ndn_t_s 0
 vpdp_t   pdp_t pdp_t_s 0
 vpdn_t   pdn_t pdn_t_s 0
-xsum_t   ndp_t_s ndn_t_s pdp_t_s pdn_t_s op_t on_t vbnc_t vbp_t vbpc_t vabp_t vabn_t
+xsum_t   ndp_t_s ndn_t_s pdp_t_s pdn_t_s op_t on_t vbnc_t vbp_t vbpc_t
 +        vdd_t 0 sikrail_summing
 xout_t   op_t on_t out_t vbn_t vbp_t vabp_t vabn_t en_t enb_t oen_t oenb_t vdd_t 0
 +        sikrail_output
