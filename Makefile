@@ -160,7 +160,7 @@ check: signoff test rule-check
 
 RUNS := runs/sikrail_runs.toml
 
-.PHONY: review-gm review-noise review-wake-gain8 review-noise-device review-lead-cap \
+.PHONY: review-gm review-noise review-wake-gain8 review-crossings review-noise-device review-lead-cap \
         review-tg-width
 
 # A missed row does not stop the other runs of a target, but still fails it.
@@ -205,5 +205,20 @@ review-tg-width: cells
 	status=0; \
 	for corner in ss_cold ss_hot; do \
 	  signoff sim $(RUNS) tg_width --corner $$corner || status=1; \
+	done; \
+	exit $$status
+
+# Each block's shortest bench at the crossings that the ranges allow: slow and
+# cold at 3.6 V, fast and hot at 3.0 V, and the passives against the
+# transistors.
+
+CROSSINGS := "ss_cold --at vdd=3.6" "ff_hot --at vdd=3.0" ss_bcs_hot ff_wcs_cold
+
+review-crossings: cells layout
+	status=0; \
+	for bench in gm loop lshift_check fbstring_check; do \
+	  for crossing in $(CROSSINGS); do \
+	    signoff sim $(RUNS) $$bench --corner $$crossing || status=1; \
+	  done; \
 	done; \
 	exit $$status

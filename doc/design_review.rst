@@ -181,7 +181,187 @@ The findings are listed in the order of the plan review.
      - Risks phase_margin
      - A nodeset of INN, OUT and the op-amp output at their expected
        values. The gm copy has supplies of its own and is off during the
-       loop cases (note 9 of doc/failures.rst).
+       loop cases (note 11 of doc/failures.rst).
      - loop bench at tt, ss_cold, ss_hot, ff_cold and ff_hot: every
        operating point found by gmin stepping, no transient
        fallback.
+   * - F1
+     - gm flat at tt and 3.3 V only. The ramps' half points part with
+       supply, process and temperature.
+     - Blocks gm_flatness, thd, noise
+     - Each follower adds I_R x 215 um of rhigh to its shift, with
+       I_R = (VDD - Vrep) / RR1 from a replica of both series devices at
+       their ramp density and one weak-inversion drop (sikrail_input,
+       note 8 of doc/failures.rst). Both ramps then move with VDD and
+       with the series devices' thresholds.
+     - ``make review-gm``: met at all nine cases of section 4, worst
+       10.3 % at ss_hot. N50 - P50 stays within 0.1 V of its tt value
+       (0.14 V) at 3.0 and 3.6 V, ff_cold, ff_hot and ff at 3.0 V, 105 C,
+       but not at ss_cold (-0.04 V), ss_hot (0.31 V) and ss at 3.6 V,
+       -40 C (-0.02 V).
+   * - F2
+     - The rail ends lose gm at the fast, hot corner (105 uS at 0 V
+       against a mean of 191 uS).
+     - Blocks gm_flatness
+     - Folding levels moved (sikrail_bias M8 W/L 1/7, M6 W/L 1/5) and the
+       top sources regulated, so each pair's drain keeps 0.18 V or more
+       at its own rail (note 9 of doc/failures.rst).
+     - gm bench at ff_hot: 162 uS at 0 V and 177 uS at VDD against a mean
+       of 171 uS; at ff, 3.0 V, 105 C the deviation is 8.8 %. The drain
+       keeps 0.182 V at ff_hot against a saturation voltage of 0.133 V,
+       so V_DS exceeds 0.15 V but V_DS - V_DSsat is only 0.05 V there.
+   * - F3
+     - The summing stage's output branch ran from 14 to 6 uA over common
+       mode, and the unity-gain frequency with it.
+     - Blocks model_ugf
+     - Regulated top sources and a left branch without the floating
+       source: 5.9 to 6.0 uA over common mode at tt, within 2.6 % at every
+       corner (note 9 of doc/failures.rst).
+     - loop bench: unity-gain frequency at every point. With gm within
+       4.6 % at ff_cold it still falls from 6.3 MHz at 0.3 V to 4.5 MHz
+       at 3.3 V, so the output side of the loop moves with common mode
+       after the branch currents no longer do. The model takes its
+       output-side transfer at each common-mode point for this reason.
+   * - F4
+     - Noise misses at the P end at both hot corners.
+     - Blocks noise
+     - Folded sinks of 1000 um2 (MB1, MB2), the floating source removed
+       from the signal path, the P end budgeted from the shares of
+       ``make review-noise``.
+     - noise bench: 53.3 nV/rtHz at ff_hot (0.3 V) and 59.8 nV/rtHz at
+       ss_hot (1.0 V), so the row is met but without the 10 % in hand at
+       ss_hot. The sinks give 31 to 36 nV/rtHz each there. A PMOS mirror
+       at the top with the sinks out of the signal path is the next step,
+       not built.
+
+3 Natural overlap of the pairs
+------------------------------
+
+The natural overlap is the common-mode range in which both tails hold 95 %
+of their current with the series devices fully on (M3N's gate at VDD,
+M3P's at VSS). It was measured once, on the first cut's input and summing
+stages, with a scratch copy of the gm deck. The tail ramps of the built
+stage must hand over inside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - N at 95 % (V)
+     - P at 95 % (V)
+     - Overlap (V)
+   * - tt, 3.3 V, 27 C
+     - 1.09
+     - 2.26
+     - 1.17
+   * - tt, 3.0 V, 27 C
+     - 1.08
+     - 1.94
+     - 0.86
+   * - tt, 3.6 V, 27 C
+     - 1.10
+     - 2.56
+     - 1.47
+   * - ss_cold
+     - 1.13
+     - 1.86
+     - 0.73
+   * - ss_hot
+     - 1.16
+     - 1.91
+     - 0.74
+   * - ff_cold
+     - 1.08
+     - 2.60
+     - 1.52
+   * - ff_hot
+     - 1.02
+     - 2.67
+     - 1.65
+   * - ss, 3.6 V, -40 C
+     - 1.17
+     - 2.48
+     - 1.31
+   * - ff, 3.0 V, 105 C
+     - 1.02
+     - 2.04
+     - 1.02
+
+The middle of the overlap sits within 0.05 V of VDD/2 in every case, which
+is why each follower's shift carries the supply change and the two ramps
+move together.
+
+4 Transconductance over corners and crossings
+---------------------------------------------
+
+The table below is from ``make review-gm`` on the schematic of the built
+input and summing stages. N50 and P50 are the common-mode voltages where
+each tail crosses half its plateau.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Deviation (%)
+     - Mean (uS)
+     - N50 (V)
+     - P50 (V)
+     - N50 - P50 (V)
+   * - tt, 3.3 V, 27 C
+     - 3.78
+     - 205.2
+     - 1.955
+     - 1.814
+     - 0.141
+   * - tt, 3.0 V, 27 C
+     - 3.52
+     - 203.8
+     - 1.766
+     - 1.637
+     - 0.129
+   * - tt, 3.6 V, 27 C
+     - 5.55
+     - 205.3
+     - 2.161
+     - 1.978
+     - 0.183
+   * - ss_cold
+     - 10.05
+     - 258.7
+     - 1.629
+     - 1.673
+     - -0.044
+   * - ss_hot
+     - 10.33
+     - 153.8
+     - 1.905
+     - 1.597
+     - 0.309
+   * - ff_cold
+     - 4.58
+     - 263.4
+     - 2.071
+     - 1.987
+     - 0.084
+   * - ff_hot
+     - 6.03
+     - 171.3
+     - 2.159
+     - 1.988
+     - 0.171
+   * - ss, 3.6 V, -40 C
+     - 9.45
+     - 260.4
+     - 2.010
+     - 2.027
+     - -0.017
+   * - ff, 3.0 V, 105 C
+     - 8.78
+     - 163.6
+     - 1.847
+     - 1.615
+     - 0.232
+
+At ss_hot N50 lies at the upper edge of the natural overlap, so the P pair
+is already losing its own headroom while the N tail is half on. That case
+sets the worst figure.

@@ -90,26 +90,46 @@ Fix: every sign-off bench but power-down adds a 1 TOhm shunt on each node
 measurably. The power-down bench is left without it, so that its nanoamp
 figure carries no shunt current.
 
-8 Transconductance flatness over supply and corners (open)
-----------------------------------------------------------
+8 Transconductance flatness over supply and corners
+---------------------------------------------------
 
-The P tail's release is referenced to VDD and the N tail's to VSS. Aligned
-at 3.3 V, they part at 3.0 V (a hole, 28.8% deviation) and at 3.6 V (a
-hump, 19.8%), and by more at the slow and fast corners. The fix named in the
-design review (each follower referenced to the opposite rail through a
-replica of the opposite tail stack) is not built in the first cut, so the
-row is listed in signoff/pending.
+The first cut's P tail release was referenced to VDD and its N tail release
+to VSS. Aligned at 3.3 V, they parted at 3.0 V (a hole, 28.8% deviation) and
+at 3.6 V (a hump, 19.8%), and by more at the slow and fast corners. Three
+attempts were made at the fix, each run with the gm bench at the typical
+corner and then at ss_hot and ff_cold.
 
-A first attempt at the fix was run at tt with the gm bench and not kept. The
-N tail's follower MF1 was replaced by a transfer of the P headroom to VSS: a
-PMOS follower from SP drove a 500 kOhm rhigh resistor from VDD, and its
-current, mirrored into a second 500 kOhm resistor at VB1 against a fixed
-current, set VB1 = K - (VDD - SP). The N release then follows VDD by
-construction, but the unity transfer made the N ramp steeper than the P
-ramp (1.35 to 2.4 V against 0.9 to 2.4 V), and the best deviation found over
-the fixed current and the M3N width was 17.2 % at tt, against 5.1 % with
-the follower. The follower's body effect had been giving the N ramp a slope
-of about 0.8, which matched the P ramp.
+The first attempt replaced the N follower MF1 by a transfer of the P
+headroom to VSS: a PMOS follower from SP drove a 500 kOhm rhigh resistor
+from VDD, and its current, mirrored into a second 500 kOhm resistor at VB1
+against a fixed current, set VB1 = K - (VDD - SP). The N release then
+followed VDD by construction, but the unity transfer made the N ramp
+steeper than the P ramp (1.35 to 2.4 V against 0.9 to 2.4 V), and the best
+deviation found over the fixed current and the M3N width was 17.2 % at tt,
+against 5.1 % with the follower. The follower's body effect had been giving
+the N ramp a slope of about 0.8, which matched the P ramp.
+
+The second attempt kept both followers and added an rhigh resistor in
+series with each, carrying I_R = (VDD - VSG - VGS) / R from a replica branch
+of one PMOS and one NMOS diode with R below them. The bypass gates still
+followed VB1 and so turned on in normal operation, which was mended by
+taking them from the follower source F1 (and G1) ahead of the resistor. The
+replica diodes carried I_R alone, so their drops took a third of every
+supply change: the shift grew 0.42 to 0.62 V from 3.0 to 3.6 V instead of
+0.3 V per side. N50 moved 0.10 V per 0.3 V of supply against 0.26 V for
+P50, and the separation N50 - P50 ran from 0.18 V (ff_hot) to 1.06 V
+(ss_cold). The gm bench gave 38.3 % at tt and 45.0 % at 3.0 V.
+
+Fix, the third attempt: each replica diode is a copy of its series device
+at the series device's ramp density (MRN of M3N, MRP of M3P), held there by
+a bias unit added at the replica node and taken back at the follower's
+resistor, so that RF1 and RG1 carry I_R alone. A weak-inversion drop (MXD)
+in the replica branch gives Vrep the temperature slope of the series
+devices' thresholds. Before MXD was added, a scratch DC sweep of the tail
+currents put the separation at +0.24 V at ss_cold and -0.33 V at ff_hot
+(16.6 % worst, weighted tail sum). With it, the gm bench meets the row at
+the five corners, at tt 3.0 and 3.6 V and at both crossings, worst 10.3 %
+at ss_hot (``make review-gm``, schematic, doc/design_review.rst).
 
 9 Summing branch current against common mode
 --------------------------------------------
