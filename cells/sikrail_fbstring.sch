@@ -23,33 +23,34 @@ C {iopin.sym} 40 -480 0 0 {name=p13 lab=VDD}
 C {iopin.sym} 40 -450 0 0 {name=p14 lab=VSS}
 
 T {String} 0 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 100 -250 0 0 {name=R1 w=0.5e-6 l=59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -250 0 0 {name=R1 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -280 0 1 {name=l1 lab=OUT}
 C {lab_pin.sym} 100 -220 0 1 {name=l2 lab=N1}
-C {sg13g2_pr/rppd.sym} 100 -150 0 0 {name=R2 w=0.5e-6 l=59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -150 0 0 {name=R2 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -180 0 1 {name=l3 lab=N1}
 C {lab_pin.sym} 100 -120 0 1 {name=l4 lab=N2}
-C {sg13g2_pr/rppd.sym} 100 -50 0 0 {name=R3 w=0.5e-6 l=59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -50 0 0 {name=R3 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -80 0 1 {name=l5 lab=N2}
 C {lab_pin.sym} 100 -20 0 1 {name=l6 lab=N3}
-C {sg13g2_pr/rppd.sym} 100 50 0 0 {name=R4 w=0.5e-6 l=59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 50 0 0 {name=R4 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 20 0 1 {name=l7 lab=N3}
 C {lab_pin.sym} 100 80 0 1 {name=l8 lab=N4}
-C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=R5 w=0.5e-6 l=59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=R5 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 120 0 1 {name=l9 lab=N4}
 C {lab_pin.sym} 100 180 0 1 {name=l10 lab=N5}
-C {sg13g2_pr/rppd.sym} 100 250 0 0 {name=R6 w=0.5e-6 l=59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 250 0 0 {name=R6 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 220 0 1 {name=l11 lab=N5}
 C {lab_pin.sym} 100 280 0 1 {name=l12 lab=N6}
-C {sg13g2_pr/rppd.sym} 100 350 0 0 {name=R7 w=0.5e-6 l=59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 350 0 0 {name=R7 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 320 0 1 {name=l13 lab=N6}
 C {lab_pin.sym} 100 380 0 1 {name=l14 lab=N7}
-C {sg13g2_pr/rppd.sym} 100 450 0 0 {name=R8 w=0.5e-6 l=59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 450 0 0 {name=R8 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 420 0 1 {name=l15 lab=N7}
 C {lab_pin.sym} 100 480 0 1 {name=l16 lab=BOT}
-T {R1 to R8 0.5u x 59u, 30 kOhm each:
+T {R1 to R8 1u x 118u, 30 kOhm each:
 240 kOhm, about 7 uA at gain 8
-with OUT at VDD/2} 140 -280 0 0 0.2 0.2 {}
+with OUT at VDD/2. 1u wide for about
+0.15% sigma per unit, 0.38% at 0.5u} 140 -280 0 0 0.2 0.2 {}
 
 T {REF switch} 300 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=MREF l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
