@@ -104,7 +104,7 @@ fbstring-check: $(CELL_CHECK_CELLS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: signoff function check
+.PHONY: signoff function gain startup check
 
 signoff: cells ctrl
 	@for config in $(CONFIGS); do \
@@ -114,6 +114,12 @@ signoff: cells ctrl
 
 function: cells ctrl
 	signoff sim signoff/sikrail.toml function --corner tt
+
+gain: cells
+	signoff sim signoff/sikrail.toml gain --corner tt
+
+startup: cells
+	signoff sim signoff/sikrail.toml startup --corner tt
 
 check: signoff test
 
