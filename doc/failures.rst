@@ -110,3 +110,19 @@ ramp (1.35 to 2.4 V against 0.9 to 2.4 V), and the best deviation found over
 the fixed current and the M3N width was 17.2 % at tt, against 5.1 % with
 the follower. The follower's body effect had been giving the N ramp a slope
 of about 0.8, which matched the P ramp.
+
+9 Function levels of 6 us unsettled at gain 8, ss_hot
+-----------------------------------------------------
+
+The function bench's levels were shortened from 10 to 6 us to save CI time.
+At tt the gain error stayed at 0.149 % (0.142 % with 10 us levels), and at
+ss_cold it read 0.093 %. At ss_hot the run read 100 %, because the level
+after the change from gain 1 to gain 8 (OUT from 0.3 to 2.4 V) still moved
+by 4.7 mV within its 2 us window, against 3.0 mV allowed. With the unity-gain
+frequency at 1.33 MHz there, gain 8 settles with a time constant near
+0.6 us, so 3.6 us after the tap change is too early.
+
+Fix: the gain-8 levels last 8 us and the others 6 us, 106 us of transient in
+place of 152 us. Every level at ss_hot then moves by 81 uV at most within
+its window, and the gain error reads 0.240 % there and 0.142 % at tt. The
+tt run takes 601 s, against 845 s with 10 us levels.
