@@ -4,7 +4,7 @@
 * ============================================================================
 * Each gain has its own copy of the macro, read at two input levels, so the
 * copy's offset drops out of the gain. Copies at one level each would add the
-* offset difference of two draws, about 2 % at gain 8.
+* offset difference of two draws, about 0.5 % sigma at gain 8.
 
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
