@@ -139,7 +139,7 @@ fbstring-check: $(CELL_CHECK_CELLS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: signoff function check
+.PHONY: signoff function gain startup check
 
 signoff: cells ctrl layout
 	@for config in $(CONFIGS); do \
@@ -149,6 +149,12 @@ signoff: cells ctrl layout
 
 function: cells ctrl
 	signoff sim signoff/sikrail.toml function --corner tt
+
+gain: cells
+	signoff sim signoff/sikrail.toml gain --corner tt
+
+startup: cells
+	signoff sim signoff/sikrail.toml startup --corner tt
 
 check: signoff test rule-check
 
