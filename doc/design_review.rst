@@ -39,20 +39,21 @@ The findings are listed in the order of the plan review.
        the N and P ramps part at 3.0 V and 3.6 V and further at ss_cold
        and ff_hot.
      - Blocks gm_flatness
-     - Not closed. The first cut aligns the ramps at 3.3 V with plain
-       followers. The replica-referenced followers are not built.
-     - ``make review-gm``: gm deviation 28.8 % at 3.0 V, 5.1 % at 3.3 V,
-       19.8 % at 3.6 V; 34.3 % at ss_cold and 45.1 % at ff_hot. I_P falls
-       to 5 % at 2.02, 2.39 and 2.75 V for 3.0, 3.3 and 3.6 V, while I_N
-       reaches 95 % at 2.47 V at all three. Listed in signoff/pending.
+     - Each follower's shift carries I_R = (VDD - Vrep) / RR1 through an
+       rhigh resistor, with Vrep from a replica of both series devices
+       (row F1).
+     - ``make review-gm``: 3.5 %, 3.8 % and 5.6 % at 3.0, 3.3 and 3.6 V
+       (tt), 10.0 % at ss_cold and 6.0 % at ff_hot. The first cut gave
+       28.8 %, 5.1 %, 19.8 %, 34.3 % and 45.1 %.
    * - R2
      - Weak-inversion gm is proportional to current, so square-law ramps
        dip by 44 % mid-window or hump by 55 %.
      - Blocks gm_flatness
-     - Series devices M3N and M3P sized in the gm sweep so that the two
-       tail ramps are complementary across a window of about 1.5 V.
-     - gm bench: 5.1 % at tt. The weighted sum I_N/1.16 + I_P/1.43 from
-       the ramps run deviates 12.0 %, so the slope factors of the built
+     - Series devices M3N (2/4) and M3P (7/4) set the ramp slopes, and
+       both followers keep their body-effect slope (about 0.85), so the
+       two ramps stay complementary as they move.
+     - gm bench: 3.8 % at tt. The weighted sum I_N/1.16 + I_P/1.43 from
+       the ramps run deviates 10.1 %, so the slope factors of the built
        pairs differ from the plan's.
    * - R3
      - Equal tails give plateaus 1.23 times apart.
@@ -161,30 +162,6 @@ The findings are listed in the order of the plan review.
      - seq_check (``make seq-check``): ready falls 125 ns before the new
        tap. The self-checking ctrl_tb is not built yet and is listed in
        signoff/pending.
-   * - F5
-     - The loop bench checked the follower at three common-mode points
-       and missed the transition, where gm peaks.
-     - Risks phase_margin
-     - The loop bench runs the follower every 0.3 V from 0.3 V to
-       VDD - 0.3 V and at the gm peak and dip. A second op-amp in the
-       deck, with ammeters on the pair drains, finds them from
-       I_N/1.16 + I_P/1.43 in a DC sweep. It places the ss_cold hole at
-       1.48 V, where the gm bench has its minimum at 1.5 to 1.6 V.
-     - loop bench, worst follower margin and unity-gain frequency: 66.5
-       degrees and 2.73 MHz at tt, 69.4 degrees and 2.52 MHz at ss_cold,
-       66.6 degrees and 1.33 MHz at ss_hot, 60.8 degrees and 3.96 MHz at
-       ff_cold (peak at 1.92 V), 59.1 degrees and 2.57 MHz at ff_hot.
-       Each point's figures are printed as pm_deg_TAG and ugf_mhz_TAG.
-   * - F6
-     - The loop bench's operating point at ss_cold came from ngspice's
-       transient fallback.
-     - Risks phase_margin
-     - A nodeset of INN, OUT and the op-amp output at their expected
-       values. The gm copy has supplies of its own and is off during the
-       loop cases (note 11 of doc/failures.rst).
-     - loop bench at tt, ss_cold, ss_hot, ff_cold and ff_hot: every
-       operating point found by gmin stepping, no transient
-       fallback.
    * - F1
      - gm flat at tt and 3.3 V only. The ramps' half points part with
        supply, process and temperature.
@@ -233,6 +210,63 @@ The findings are listed in the order of the plan review.
        ss_hot. The sinks give 31 to 36 nV/rtHz each there. A PMOS mirror
        at the top with the sinks out of the signal path is the next step,
        not built.
+   * - F5
+     - The loop bench checked the follower at three common-mode points
+       and missed the transition, where gm peaks.
+     - Risks phase_margin
+     - The loop bench runs the follower every 0.3 V from 0.3 V to
+       VDD - 0.3 V and at the gm peak and dip. A second op-amp in the
+       deck, with ammeters on the pair drains, finds them from
+       I_N/1.16 + I_P/1.43 in a DC sweep. It places the ss_cold hole at
+       1.48 V, where the gm bench has its minimum at 1.5 to 1.6 V.
+     - loop bench, worst follower margin and unity-gain frequency: 66.5
+       degrees and 2.73 MHz at tt, 69.4 degrees and 2.52 MHz at ss_cold,
+       66.6 degrees and 1.33 MHz at ss_hot, 60.8 degrees and 3.96 MHz at
+       ff_cold (peak at 1.92 V), 59.1 degrees and 2.57 MHz at ff_hot.
+       Each point's figures are printed as pm_deg_TAG and ugf_mhz_TAG.
+   * - F6
+     - The loop bench's operating point at ss_cold came from ngspice's
+       transient fallback.
+     - Risks phase_margin
+     - A nodeset of INN, OUT and the op-amp output at their expected
+       values. The gm copy has supplies of its own and is off during the
+       loop cases (note 11 of doc/failures.rst).
+     - loop bench at tt, ss_cold, ss_hot, ff_cold and ff_hot: every
+       operating point found by gmin stepping, no transient
+       fallback.
+   * - F7
+     - The cross-coupled tail control has a latched-off state, and
+       start-up was shown only at 0.3 V and VDD/2.
+     - Blocks startup
+     - Keepers on both common sources (note 1 of doc/failures.rst). The
+       replica branch of the level shift has a switch and pulls of its
+       own, so it starts from the bias lines alone.
+     - startup bench: the follower woken from power-down at twelve
+       common-mode points, with the enables driven through the level
+       shifters in the sequencer's order. No point stuck at any corner.
+   * - F8
+     - String mismatch was not measured and reached the gain limit at
+       3 sigma.
+     - Risks gain_mismatch
+     - String units of 1 by 118 um rppd (30 kOhm each, 243 kOhm in all
+       at tt).
+     - gain bench, 20 samples at tt: sigma 0.076 % and worst sample
+       0.386 %, against 0.166 % and 0.657 % with 0.5 by 59 um units. The
+       gain-2 margin moved from 81.2 to 81.0 degrees (loop bench, tt).
+   * - F9
+     - CI time past 30 minutes.
+     - Minor (CI)
+     - Function levels of 6 us (8 us at gain 8, note 12 of
+       doc/failures.rst), a time-out for each bench from its slowest
+       corner, start-up points as parallel runs, and the three
+       configurations run side by side by ``make signoff``.
+     - Clean-clone time of ``.ci/run`` in the README.
+   * - F10
+     - ready 16 cycles after out_en is too short at gain 8.
+     - Minor
+     - READY_WAIT of 32 cycles in rtl/sikrail_ctrl.sv.
+     - ``make review-wake-gain8`` (row C2). The self-checking ctrl_tb is
+       not built yet and is listed in signoff/pending.
 
 3 Natural overlap of the pairs
 ------------------------------
