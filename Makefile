@@ -141,11 +141,26 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: signoff function gain startup check
 
+# The configurations run side by side, each logging to its own file, which is
+# printed once all have ended. The worst exit status is kept.
+
 signoff: cells ctrl layout
+	@mkdir -p $(BUILD)/logs
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(BUILD)/logs/$$name.log 2>&1; \
+	    echo $$? > $(BUILD)/logs/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit $$?; \
-	done
+	  cat $(BUILD)/logs/$$name.log; \
+	  code=$$(cat $(BUILD)/logs/$$name.status 2>/dev/null || echo 2); \
+	  [ "$$code" -gt "$$status" ] && status=$$code; \
+	done; \
+	exit $$status
 
 function: cells ctrl
 	signoff sim signoff/sikrail.toml function --corner tt

@@ -399,3 +399,61 @@ each tail crosses half its plateau.
 At ss_hot N50 lies at the upper edge of the natural overlap, so the P pair
 is already losing its own headroom while the N tail is half on. That case
 sets the worst figure.
+
+5 Crossings
+-----------
+
+Each block's shortest bench was run once at the four crossings that the
+ranges allow (``make review-crossings``, runs/sikrail_runs.toml, with the
+summing stage extracted and the other blocks as schematic). Two crossings
+combine the supply end with the other temperature, and two combine the
+transistor corner with the opposite passive corner (ss_bcs_hot and
+ff_wcs_cold, corners of that configuration). The table gives the gm
+deviation (gm bench), the follower and gain phase margins and the lowest
+unity-gain frequency (loop bench), the slowest level-shifter edge
+(lshift_check) and the gain-8 error with the gain-1 TG resistance
+(fbstring_check).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - gm (%)
+     - PM follower (deg)
+     - PM gain (deg)
+     - UGF (MHz)
+     - Shifter edge (ns)
+     - Gain 8 (%), TG (Ohm)
+   * - ss, 3.6 V, -40 C
+     - 9.45
+     - 72.6
+     - 74.2
+     - 3.82
+     - 2.98
+     - -0.077, 728
+   * - ff, 3.0 V, 105 C
+     - 8.78
+     - 61.0
+     - 74.3
+     - 2.97
+     - 1.94
+     - -0.144, 789
+   * - ss_bcs_hot (3.0 V, 105 C)
+     - 8.34
+     - 60.8
+     - 74.9
+     - 2.82
+     - 3.35
+     - -0.163, 1177
+   * - ff_wcs_cold (3.6 V, -40 C)
+     - 5.52
+     - 73.8
+     - 73.4
+     - 4.02
+     - 1.31
+     - -0.068, 473
+
+Every block works and meets its rows at the four crossings. The unity-gain
+frequency stretch row is missed at three of them, as at the slow and hot
+corners. The level shift of sikrail_input is set by resistor ratios, so the
+passives' corner moves the gm figure by less than 2 %.
