@@ -456,4 +456,4 @@ unity-gain frequency (loop bench), the slowest level-shifter edge
 Every block works and meets its rows at the four crossings. The unity-gain
 frequency stretch row is missed at three of them, as at the slow and hot
 corners. The level shift of sikrail_input is set by resistor ratios, so the
-passives' corner moves the gm figure by less than 2 %.
+passives' corner moves the gm figure by 2 % at most.
