@@ -56,22 +56,24 @@ clean:
 # ----------------------------------------------------------------------------
 # Magic writes its own files into the folder it runs in, so it runs in
 # build/gds. It stops without a GDS on a script error, so the old GDS is
-# removed first.
+# removed first. Magic leaves nSD and EXTBlock off rhigh, and
+# rhigh_layers.py adds them.
 
 MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_CELLS := sikrail_summing
+LAYOUT_CELLS := sikrail_summing sikrail_input
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
 .PHONY: layout rule-check layout-plot
 
 layout: $(LAYOUT_GDS)
 
-$(BUILD)/gds/%.gds: scripts/draw_layout.tcl
+$(BUILD)/gds/%.gds: scripts/draw_layout.tcl scripts/rhigh_layers.py
 	mkdir -p $(dir $@)
 	rm -f $@
 	cd $(dir $@) && LAYOUT_CELL=$* LAYOUT_DIR=. \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1
 	test -s $@
+	$(PYTHON_EXE) scripts/rhigh_layers.py $@
 
 # LU.b and the wide-metal spacing rules, measured apart from the kit's deck
 

@@ -197,39 +197,10 @@ C {lab_pin.sym} 1520 790 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1520 760 0 1 {name=l96 lab=VSS}
 T {minimum pulls} 1340 800 0 0 0.2 0.2 {}
 
-T {Estimated wire loads, dropped for LVS} 1200 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=C1 model=cparasitic C=40f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1300 -30 0 1 {name=l97 lab=SN}
-C {lab_pin.sym} 1300 30 0 1 {name=l98 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1420 0 0 0 {name=C2 model=cparasitic C=40f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1420 -30 0 1 {name=l99 lab=SP}
-C {lab_pin.sym} 1420 30 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1540 0 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1540 -30 0 1 {name=l101 lab=NDP}
-C {lab_pin.sym} 1540 30 0 1 {name=l102 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1660 0 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1660 -30 0 1 {name=l103 lab=NDN}
-C {lab_pin.sym} 1660 30 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 180 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1300 150 0 1 {name=l105 lab=PDP}
-C {lab_pin.sym} 1300 210 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1420 180 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1420 150 0 1 {name=l107 lab=PDN}
-C {lab_pin.sym} 1420 210 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1540 180 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1540 150 0 1 {name=l109 lab=INP}
-C {lab_pin.sym} 1540 210 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1660 180 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1660 150 0 1 {name=l111 lab=INN}
-C {lab_pin.sym} 1660 210 0 1 {name=l112 lab=VSS}
 T {Supply-tracking level shift} 1800 480 0 0 0.3 0.3 {}
-T {Each follower adds I_R x 215 um of rhigh to its VGS, with I_R = (VDD - Vrep) / RR1. Vrep is a replica of
+T {Each follower adds I_R x 216 um of rhigh to its VGS, with I_R = (VDD - Vrep) / RR1. Vrep is a replica of
 both series devices at their ramp density plus one weak-inversion drop, so both ramps move with VDD
 and with the series devices' thresholds over process and temperature.} 1800 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1800 620 0 0 {name=RF1 w=0.5e-6 l=215e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 590 0 1 {name=l201 lab=F1}
-C {lab_pin.sym} 1800 650 0 1 {name=l202 lab=VB1}
-T {N shift, 0.8 x RR1} 1830 630 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2050 620 0 0 {name=MFN1 l=4u w=1.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2070 590 0 1 {name=l203 lab=VB1}
@@ -244,11 +215,6 @@ C {lab_pin.sym} 2280 620 0 0 {name=l208 lab=VBP}
 C {lab_pin.sym} 2320 650 0 1 {name=l209 lab=VB1}
 C {lab_pin.sym} 2320 620 0 1 {name=l210 lab=VDD}
 T {unit back: I_R alone in RF1} 2340 660 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/rhigh.sym} 2550 620 0 0 {name=RG1 w=0.5e-6 l=215e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2550 590 0 1 {name=l211 lab=VB2}
-C {lab_pin.sym} 2550 650 0 1 {name=l212 lab=G1}
-T {P shift, 0.8 x RR1} 2580 630 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 620 0 0 {name=MGP1 l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 590 0 1 {name=l213 lab=VDD}
@@ -292,11 +258,6 @@ C {lab_pin.sym} 2570 910 0 1 {name=l235 lab=RD}
 C {lab_pin.sym} 2570 880 0 1 {name=l236 lab=VSS}
 T {weak inversion: sets the temperature slope} 2590 920 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rhigh.sym} 2800 880 0 0 {name=RR1 w=0.5e-6 l=270e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 850 0 1 {name=l237 lab=RD}
-C {lab_pin.sym} 2800 910 0 1 {name=l238 lab=RN}
-T {I_R = (VDD - Vrep) / RR1} 2830 890 0 0 0.2 0.2 {}
-
 C {sg13g2_pr/sg13_hv_nmos.sym} 3050 880 0 0 {name=MRN l=4u w=1.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3070 850 0 1 {name=l239 lab=RN}
 C {lab_pin.sym} 3030 880 0 0 {name=l240 lab=RN}
@@ -324,16 +285,165 @@ C {lab_pin.sym} 2280 1140 0 0 {name=l252 lab=ENB}
 C {lab_pin.sym} 2320 1170 0 1 {name=l253 lab=VSS}
 C {lab_pin.sym} 2320 1140 0 1 {name=l254 lab=VSS}
 T {pull: MRN copies off} 2340 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1300 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1800 1270 0 1 {name=l300 lab=F1}
-C {lab_pin.sym} 1800 1330 0 1 {name=l301 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 1300 0 0 {name=C10 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1920 1270 0 1 {name=l302 lab=G1}
-C {lab_pin.sym} 1920 1330 0 1 {name=l303 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2040 1300 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 2040 1270 0 1 {name=l304 lab=RP}
-C {lab_pin.sym} 2040 1330 0 1 {name=l305 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2160 1300 0 0 {name=C12 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 2160 1270 0 1 {name=l306 lab=RN}
-C {lab_pin.sym} 2160 1330 0 1 {name=l307 lab=VSS}
-T {wire loads of the level-shift nodes} 1800 1220 0 0 0.2 0.2 {}
+
+T {Level-shift resistors in 13.5 um units} 1800 1440 0 0 0.3 0.3 {}
+T {The three resistors are drawn side by side from one unit, so RF1/RR1 and RG1/RR1 match.} 1800 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 1560 0 0 {name=RF1_1 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1530 0 1 {name=l400 lab=F1}
+C {lab_pin.sym} 1800 1590 0 1 {name=l401 lab=rf1_1}
+C {sg13g2_pr/rhigh.sym} 1880 1560 0 0 {name=RF1_2 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1880 1530 0 1 {name=l402 lab=rf1_1}
+C {lab_pin.sym} 1880 1590 0 1 {name=l403 lab=rf1_2}
+C {sg13g2_pr/rhigh.sym} 1960 1560 0 0 {name=RF1_3 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1960 1530 0 1 {name=l404 lab=rf1_2}
+C {lab_pin.sym} 1960 1590 0 1 {name=l405 lab=rf1_3}
+C {sg13g2_pr/rhigh.sym} 2040 1560 0 0 {name=RF1_4 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 1530 0 1 {name=l406 lab=rf1_3}
+C {lab_pin.sym} 2040 1590 0 1 {name=l407 lab=rf1_4}
+C {sg13g2_pr/rhigh.sym} 2120 1560 0 0 {name=RF1_5 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 1530 0 1 {name=l408 lab=rf1_4}
+C {lab_pin.sym} 2120 1590 0 1 {name=l409 lab=rf1_5}
+C {sg13g2_pr/rhigh.sym} 2200 1560 0 0 {name=RF1_6 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1530 0 1 {name=l410 lab=rf1_5}
+C {lab_pin.sym} 2200 1590 0 1 {name=l411 lab=rf1_6}
+C {sg13g2_pr/rhigh.sym} 2280 1560 0 0 {name=RF1_7 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2280 1530 0 1 {name=l412 lab=rf1_6}
+C {lab_pin.sym} 2280 1590 0 1 {name=l413 lab=rf1_7}
+C {sg13g2_pr/rhigh.sym} 2360 1560 0 0 {name=RF1_8 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2360 1530 0 1 {name=l414 lab=rf1_7}
+C {lab_pin.sym} 2360 1590 0 1 {name=l415 lab=rf1_8}
+C {sg13g2_pr/rhigh.sym} 2440 1560 0 0 {name=RF1_9 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2440 1530 0 1 {name=l416 lab=rf1_8}
+C {lab_pin.sym} 2440 1590 0 1 {name=l417 lab=rf1_9}
+C {sg13g2_pr/rhigh.sym} 2520 1560 0 0 {name=RF1_10 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 1530 0 1 {name=l418 lab=rf1_9}
+C {lab_pin.sym} 2520 1590 0 1 {name=l419 lab=rf1_10}
+C {sg13g2_pr/rhigh.sym} 2600 1560 0 0 {name=RF1_11 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 1530 0 1 {name=l420 lab=rf1_10}
+C {lab_pin.sym} 2600 1590 0 1 {name=l421 lab=rf1_11}
+C {sg13g2_pr/rhigh.sym} 2680 1560 0 0 {name=RF1_12 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2680 1530 0 1 {name=l422 lab=rf1_11}
+C {lab_pin.sym} 2680 1590 0 1 {name=l423 lab=rf1_12}
+C {sg13g2_pr/rhigh.sym} 2760 1560 0 0 {name=RF1_13 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2760 1530 0 1 {name=l424 lab=rf1_12}
+C {lab_pin.sym} 2760 1590 0 1 {name=l425 lab=rf1_13}
+C {sg13g2_pr/rhigh.sym} 2840 1560 0 0 {name=RF1_14 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2840 1530 0 1 {name=l426 lab=rf1_13}
+C {lab_pin.sym} 2840 1590 0 1 {name=l427 lab=rf1_14}
+C {sg13g2_pr/rhigh.sym} 2920 1560 0 0 {name=RF1_15 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2920 1530 0 1 {name=l428 lab=rf1_14}
+C {lab_pin.sym} 2920 1590 0 1 {name=l429 lab=rf1_15}
+C {sg13g2_pr/rhigh.sym} 3000 1560 0 0 {name=RF1_16 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 1530 0 1 {name=l430 lab=rf1_15}
+C {lab_pin.sym} 3000 1590 0 1 {name=l431 lab=VB1}
+T {N shift, 16 units: 0.8 x RR1} 1800 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 1720 0 0 {name=RG1_1 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1690 0 1 {name=l432 lab=VB2}
+C {lab_pin.sym} 1800 1750 0 1 {name=l433 lab=rg1_1}
+C {sg13g2_pr/rhigh.sym} 1880 1720 0 0 {name=RG1_2 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1880 1690 0 1 {name=l434 lab=rg1_1}
+C {lab_pin.sym} 1880 1750 0 1 {name=l435 lab=rg1_2}
+C {sg13g2_pr/rhigh.sym} 1960 1720 0 0 {name=RG1_3 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1960 1690 0 1 {name=l436 lab=rg1_2}
+C {lab_pin.sym} 1960 1750 0 1 {name=l437 lab=rg1_3}
+C {sg13g2_pr/rhigh.sym} 2040 1720 0 0 {name=RG1_4 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 1690 0 1 {name=l438 lab=rg1_3}
+C {lab_pin.sym} 2040 1750 0 1 {name=l439 lab=rg1_4}
+C {sg13g2_pr/rhigh.sym} 2120 1720 0 0 {name=RG1_5 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 1690 0 1 {name=l440 lab=rg1_4}
+C {lab_pin.sym} 2120 1750 0 1 {name=l441 lab=rg1_5}
+C {sg13g2_pr/rhigh.sym} 2200 1720 0 0 {name=RG1_6 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1690 0 1 {name=l442 lab=rg1_5}
+C {lab_pin.sym} 2200 1750 0 1 {name=l443 lab=rg1_6}
+C {sg13g2_pr/rhigh.sym} 2280 1720 0 0 {name=RG1_7 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2280 1690 0 1 {name=l444 lab=rg1_6}
+C {lab_pin.sym} 2280 1750 0 1 {name=l445 lab=rg1_7}
+C {sg13g2_pr/rhigh.sym} 2360 1720 0 0 {name=RG1_8 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2360 1690 0 1 {name=l446 lab=rg1_7}
+C {lab_pin.sym} 2360 1750 0 1 {name=l447 lab=rg1_8}
+C {sg13g2_pr/rhigh.sym} 2440 1720 0 0 {name=RG1_9 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2440 1690 0 1 {name=l448 lab=rg1_8}
+C {lab_pin.sym} 2440 1750 0 1 {name=l449 lab=rg1_9}
+C {sg13g2_pr/rhigh.sym} 2520 1720 0 0 {name=RG1_10 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 1690 0 1 {name=l450 lab=rg1_9}
+C {lab_pin.sym} 2520 1750 0 1 {name=l451 lab=rg1_10}
+C {sg13g2_pr/rhigh.sym} 2600 1720 0 0 {name=RG1_11 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 1690 0 1 {name=l452 lab=rg1_10}
+C {lab_pin.sym} 2600 1750 0 1 {name=l453 lab=rg1_11}
+C {sg13g2_pr/rhigh.sym} 2680 1720 0 0 {name=RG1_12 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2680 1690 0 1 {name=l454 lab=rg1_11}
+C {lab_pin.sym} 2680 1750 0 1 {name=l455 lab=rg1_12}
+C {sg13g2_pr/rhigh.sym} 2760 1720 0 0 {name=RG1_13 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2760 1690 0 1 {name=l456 lab=rg1_12}
+C {lab_pin.sym} 2760 1750 0 1 {name=l457 lab=rg1_13}
+C {sg13g2_pr/rhigh.sym} 2840 1720 0 0 {name=RG1_14 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2840 1690 0 1 {name=l458 lab=rg1_13}
+C {lab_pin.sym} 2840 1750 0 1 {name=l459 lab=rg1_14}
+C {sg13g2_pr/rhigh.sym} 2920 1720 0 0 {name=RG1_15 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2920 1690 0 1 {name=l460 lab=rg1_14}
+C {lab_pin.sym} 2920 1750 0 1 {name=l461 lab=rg1_15}
+C {sg13g2_pr/rhigh.sym} 3000 1720 0 0 {name=RG1_16 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 1690 0 1 {name=l462 lab=rg1_15}
+C {lab_pin.sym} 3000 1750 0 1 {name=l463 lab=G1}
+T {P shift, 16 units: 0.8 x RR1} 1800 1770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 1880 0 0 {name=RR1_1 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1850 0 1 {name=l464 lab=RD}
+C {lab_pin.sym} 1800 1910 0 1 {name=l465 lab=rr1_1}
+C {sg13g2_pr/rhigh.sym} 1880 1880 0 0 {name=RR1_2 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1880 1850 0 1 {name=l466 lab=rr1_1}
+C {lab_pin.sym} 1880 1910 0 1 {name=l467 lab=rr1_2}
+C {sg13g2_pr/rhigh.sym} 1960 1880 0 0 {name=RR1_3 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1960 1850 0 1 {name=l468 lab=rr1_2}
+C {lab_pin.sym} 1960 1910 0 1 {name=l469 lab=rr1_3}
+C {sg13g2_pr/rhigh.sym} 2040 1880 0 0 {name=RR1_4 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 1850 0 1 {name=l470 lab=rr1_3}
+C {lab_pin.sym} 2040 1910 0 1 {name=l471 lab=rr1_4}
+C {sg13g2_pr/rhigh.sym} 2120 1880 0 0 {name=RR1_5 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 1850 0 1 {name=l472 lab=rr1_4}
+C {lab_pin.sym} 2120 1910 0 1 {name=l473 lab=rr1_5}
+C {sg13g2_pr/rhigh.sym} 2200 1880 0 0 {name=RR1_6 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1850 0 1 {name=l474 lab=rr1_5}
+C {lab_pin.sym} 2200 1910 0 1 {name=l475 lab=rr1_6}
+C {sg13g2_pr/rhigh.sym} 2280 1880 0 0 {name=RR1_7 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2280 1850 0 1 {name=l476 lab=rr1_6}
+C {lab_pin.sym} 2280 1910 0 1 {name=l477 lab=rr1_7}
+C {sg13g2_pr/rhigh.sym} 2360 1880 0 0 {name=RR1_8 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2360 1850 0 1 {name=l478 lab=rr1_7}
+C {lab_pin.sym} 2360 1910 0 1 {name=l479 lab=rr1_8}
+C {sg13g2_pr/rhigh.sym} 2440 1880 0 0 {name=RR1_9 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2440 1850 0 1 {name=l480 lab=rr1_8}
+C {lab_pin.sym} 2440 1910 0 1 {name=l481 lab=rr1_9}
+C {sg13g2_pr/rhigh.sym} 2520 1880 0 0 {name=RR1_10 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 1850 0 1 {name=l482 lab=rr1_9}
+C {lab_pin.sym} 2520 1910 0 1 {name=l483 lab=rr1_10}
+C {sg13g2_pr/rhigh.sym} 2600 1880 0 0 {name=RR1_11 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 1850 0 1 {name=l484 lab=rr1_10}
+C {lab_pin.sym} 2600 1910 0 1 {name=l485 lab=rr1_11}
+C {sg13g2_pr/rhigh.sym} 2680 1880 0 0 {name=RR1_12 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2680 1850 0 1 {name=l486 lab=rr1_11}
+C {lab_pin.sym} 2680 1910 0 1 {name=l487 lab=rr1_12}
+C {sg13g2_pr/rhigh.sym} 2760 1880 0 0 {name=RR1_13 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2760 1850 0 1 {name=l488 lab=rr1_12}
+C {lab_pin.sym} 2760 1910 0 1 {name=l489 lab=rr1_13}
+C {sg13g2_pr/rhigh.sym} 2840 1880 0 0 {name=RR1_14 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2840 1850 0 1 {name=l490 lab=rr1_13}
+C {lab_pin.sym} 2840 1910 0 1 {name=l491 lab=rr1_14}
+C {sg13g2_pr/rhigh.sym} 2920 1880 0 0 {name=RR1_15 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2920 1850 0 1 {name=l492 lab=rr1_14}
+C {lab_pin.sym} 2920 1910 0 1 {name=l493 lab=rr1_15}
+C {sg13g2_pr/rhigh.sym} 3000 1880 0 0 {name=RR1_16 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 1850 0 1 {name=l494 lab=rr1_15}
+C {lab_pin.sym} 3000 1910 0 1 {name=l495 lab=rr1_16}
+C {sg13g2_pr/rhigh.sym} 3080 1880 0 0 {name=RR1_17 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3080 1850 0 1 {name=l496 lab=rr1_16}
+C {lab_pin.sym} 3080 1910 0 1 {name=l497 lab=rr1_17}
+C {sg13g2_pr/rhigh.sym} 3160 1880 0 0 {name=RR1_18 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3160 1850 0 1 {name=l498 lab=rr1_17}
+C {lab_pin.sym} 3160 1910 0 1 {name=l499 lab=rr1_18}
+C {sg13g2_pr/rhigh.sym} 3240 1880 0 0 {name=RR1_19 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3240 1850 0 1 {name=l500 lab=rr1_18}
+C {lab_pin.sym} 3240 1910 0 1 {name=l501 lab=rr1_19}
+C {sg13g2_pr/rhigh.sym} 3320 1880 0 0 {name=RR1_20 w=0.5e-6 l=13.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3320 1850 0 1 {name=l502 lab=rr1_19}
+C {lab_pin.sym} 3320 1910 0 1 {name=l503 lab=RN}
+T {I_R = (VDD - Vrep) / RR1, 20 units} 1800 1930 0 0 0.2 0.2 {}

@@ -10,12 +10,17 @@ set outdir $env(LAYOUT_DIR)
 # ----------------------------------------------------------------------------
 # Device tables
 # ----------------------------------------------------------------------------
-# Each entry is a region or a MIM capacitor {cap top bottom w l}.
-# A region is one guard ring around rows of a single device type. Rows are
-# listed from the bottom up, and a row holds segments of shared diffusion
-# from left to right. A segment is {w l nets}, where nets alternates strip
-# and gate nets: {S G D G S ...}. A finger whose strips and gate all sit on
-# the rail is a dummy, and LVS drops it.
+# Each entry is a region, a resistor array or a MIM capacitor
+# {cap top bottom w l}. A region is one guard ring around rows of a single
+# device type. Rows are listed from the bottom up, and a row holds segments
+# of shared diffusion from left to right. A segment is {w l nets}, where nets
+# alternates strip and gate nets: {S G D G S ...}. A finger whose strips and
+# gate all sit on the rail is a dummy, and LVS drops it.
+#
+# A resistor array {resistors rail w l chains order} is a row of equal rhigh
+# units in a substrate ring. Chains maps each letter of order to the two end
+# nets of one resistor, and the units of a letter are joined in series from
+# left to right.
 
 set table(sikrail_summing) {
     {region nmos VSS {
@@ -56,6 +61,88 @@ set table(sikrail_summing) {
     {cap OP ON 50 50}
 }
 set ports(sikrail_summing) {NDP NDN PDP PDN OP ON VBNC VBP VBPC VDD VSS}
+
+# Pairs in common centroid, MN1 on INN and MN2 on INP, MP1 on INN and MP2 on
+# INP, with dummies at the row ends. The N pair's rows have drains at their
+# ends, so its dummies stand on their own diffusion.
+
+set table(sikrail_input) {
+    {region nmos VSS {
+        {
+            {2 4 {F1 VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN
+                  VSS VBN BYN}}
+            {2 4 {VB2 VBN VSS VBN RP}}
+            {1.65 4 {VB1 RN VSS RN RN}}
+            {1 0.45 {VB2 ENB VSS ENB BYP}}
+            {1 0.45 {RN ENB VSS}}
+        }
+        {
+            {20 2.5 {VSS VSS VSS}}
+            {20 2.5 {NDN INN SN INP NDP INP SN INN NDN INN SN INP NDP INP SN INN NDN
+                     INN SN INP NDP INP SN INN NDN INN SN INP NDP}}
+            {20 2.5 {VSS VSS VSS}}
+        }
+        {
+            {20 2.5 {VSS VSS VSS}}
+            {20 2.5 {NDP INP SN INN NDN INN SN INP NDP INP SN INN NDN INN SN INP NDP
+                     INP SN INN NDN INN SN INP NDP INP SN INN NDN}}
+            {20 2.5 {VSS VSS VSS}}
+        }
+        {
+            {20 2.5 {F1 SP VDD SP F1 SP VDD}}
+            {12 1 {RS RS RD}}
+            {4 1 {XP BYP SP}}
+            {2 4 {SN VB1 XN}}
+            {1 2 {VDD F1 BYN}}
+            {0.5 8 {SN VBN VSS}}
+        }
+    }}
+    {region pmos SP {
+        {
+            {25 1 {SP SP SP INN PDN INN SP INP PDP INP SP INN PDN INN SP INP PDP INP SP
+                   INN PDN INN SP INP PDP INP SP INN PDN INN SP INP PDP INP SP SP SP}}
+        }
+        {
+            {25 1 {SP SP SP INP PDP INP SP INN PDN INN SP INP PDP INP SP INN PDN INN SP
+                   INP PDP INP SP INN PDN INN SP INP PDP INP SP INN PDN INN SP SP SP}}
+        }
+    }}
+    {region pmos VDD {
+        {
+            {1.86 4 {VB1 VBP VDD VBP XP VBP VDD VBP XP VBP VDD VBP XP VBP VDD VBP XP
+                     VBP VDD VBP XP VBP VDD VBP RN}}
+            {2 4 {G1 VBP VDD VBP BYP}}
+            {0.5 8 {SP VBP VDD}}
+        }
+        {
+            {3 4 {VB2 RP VDD RP RP}}
+            {1 2 {VSS G1 BYP}}
+            {2 0.45 {RS ENB RP}}
+            {1 0.45 {VB1 EN VDD EN BYN}}
+            {1 0.45 {RP EN VDD}}
+        }
+    }}
+    {region pmos SN {
+        {
+            {4 1 {XN BYN SN}}
+        }
+    }}
+    {region pmos XP {
+        {
+            {7 4 {SP VB2 XP}}
+        }
+    }}
+    {region pmos G1 {
+        {
+            {25 1 {VSS SN G1 SN VSS SN G1 SN VSS}}
+        }
+    }}
+    {resistors VSS 0.5 13.5 {F {F1 VB1} G {VB2 G1} R {RD RN}} {
+        R F G R F G R F G R F G R R F G R F G R F G R F G R
+        R G F R G F R G F R G F R R G F R G F R G F R G F R
+    }}
+}
+set ports(sikrail_input) {INP INN NDP NDN PDP PDN VBN VBP EN ENB VDD VSS}
 
 # ----------------------------------------------------------------------------
 # Rules and pitches
@@ -227,15 +314,19 @@ proc draw_row {kind row x0 ybase} {
 # well inside the 20 um latch-up distance. Each strip leaves the ring on a
 # Metal1 tab to its own Metal2 line to the rail.
 
+# Resistor arrays sit in thin-oxide rings, outside the thick-oxide areas
+
+proc tie_types {kind} {
+    switch $kind {
+        nmos     {return {hvpsd hvpsc}}
+        pmos     {return {hvnsd hvnsc}}
+        resistor {return {psd psc}}
+    }
+}
+
 proc tie_strip {kind x1 x2 y} {
     global tie_height surround contact
-    if {$kind eq "nmos"} {
-        set plus hvpsd
-        set plus_contact hvpsc
-    } else {
-        set plus hvnsd
-        set plus_contact hvnsc
-    }
+    lassign [tie_types $kind] plus plus_contact
     rect metal1 $x1 [expr {$y + 0.02}] $x2 [expr {$y + $tie_height - 0.02}]
     rect $plus $x1 $y $x2 [expr {$y + $tie_height}]
     rect $plus_contact [expr {$x1 + $surround}] [expr {$y + $surround}] \
@@ -244,18 +335,29 @@ proc tie_strip {kind x1 x2 y} {
 
 proc tie_post {kind x y1 y2} {
     global tie_height surround
-    if {$kind eq "nmos"} {
-        set plus hvpsd
-        set plus_contact hvpsc
-    } else {
-        set plus hvnsd
-        set plus_contact hvnsc
-    }
+    lassign [tie_types $kind] plus plus_contact
     set x2 [expr {$x + $tie_height}]
     rect metal1 [expr {$x + 0.02}] $y1 [expr {$x2 - 0.02}] $y2
     rect $plus $x $y1 $x2 $y2
     rect $plus_contact [expr {$x + $surround}] [expr {$y1 + $surround}] \
                        [expr {$x2 - $surround}] [expr {$y2 - $surround}]
+}
+
+# Each strip is tied to the rail on its right end
+
+proc draw_ring {kind rail x_left x_ring y_bottom y_top ties} {
+    global tie_height wire
+    foreach y $ties {
+        tie_strip $kind $x_left [expr {$x_ring + $tie_height}] $y
+        set y_mid [expr {$y + $tie_height / 2.0}]
+        set tab [expr {$x_ring + $tie_height + 0.70}]
+        rect metal1 $x_ring [expr {$y_mid - 0.15}] [expr {$tab + 0.15}] [expr {$y_mid + 0.15}]
+        via via1 $tab $y_mid
+        add_bus $rail metal2 [expr {$y_mid - $wire / 2.0}] [expr {$y_mid + $wire / 2.0}] \
+            [expr {$tab - 0.15}]
+    }
+    tie_post $kind $x_left $y_bottom $y_top
+    tie_post $kind $x_ring $y_bottom $y_top
 }
 
 proc draw_region {kind rail rows x_left y_bottom} {
@@ -275,19 +377,7 @@ proc draw_region {kind rail rows x_left y_bottom} {
     }
     set x_ring [expr {$x_right + $ring_gap}]
     set y_top [expr {$y + $tie_height}]
-
-    # Ring and strips, each strip tied to the rail on its right end
-    foreach y $ties {
-        tie_strip $kind $x_left [expr {$x_ring + $tie_height}] $y
-        set y_mid [expr {$y + $tie_height / 2.0}]
-        set tab [expr {$x_ring + $tie_height + 0.70}]
-        rect metal1 $x_ring [expr {$y_mid - 0.15}] [expr {$tab + 0.15}] [expr {$y_mid + 0.15}]
-        via via1 $tab $y_mid
-        add_bus $rail metal2 [expr {$y_mid - $wire / 2.0}] [expr {$y_mid + $wire / 2.0}] \
-            [expr {$tab - 0.15}]
-    }
-    tie_post $kind $x_left $y_bottom $y_top
-    tie_post $kind $x_ring $y_bottom $y_top
+    draw_ring $kind $rail $x_left $x_ring $y_bottom $y_top $ties
 
     # One thick-oxide area over the whole ring, instead of the generated
     # patches whose gaps and slivers break TGO.e and TGO.f
@@ -299,6 +389,127 @@ proc draw_region {kind rail rows x_left y_bottom} {
         rect nwell [expr {$x_left - $well_margin}] [expr {$y_bottom - $well_margin}] \
                    [expr {$x_ring + $tie_height + $well_margin}] [expr {$y_top + $well_margin}]
     }
+    return [list [expr {$x_ring + $tie_height + 1.0}] $y_top]
+}
+
+# ----------------------------------------------------------------------------
+# Resistor array
+# ----------------------------------------------------------------------------
+# Units are painted in place rather than taken from the kit's generator,
+# which adds a Metal2 pad under the 0.144 um2 minimum on each head. Joins
+# alternate between the top and the bottom, and each resistor owns one
+# Metal2 track on either side, so the joins of a resistor never overlap.
+# Magic writes no nSD or EXTBlock over rhigh, and rhigh_layers.py adds both
+# to the GDS.
+
+set res_pitch    1.00
+set res_ring_gap 1.20
+set head_length  0.43
+set head_gap     0.50
+
+proc draw_resistors {rail w l chains order x_left y_bottom} {
+    global tie_height tie_gap wire wire_pitch res_pitch res_ring_gap head_length head_gap
+
+    # Units of each resistor, left to right
+    set position 0
+    foreach letter $order {
+        lappend units($letter) $position
+        incr position
+    }
+
+    # Track of each unit end, a join or an end net
+    set tracks(bottom) {}
+    set tracks(top) {}
+    foreach {letter ends} $chains {
+        lassign $ends first last
+        set members $units($letter)
+        set count [llength $members]
+        lappend tracks(top) join$letter
+        lappend tracks(bottom) join$letter
+        set end_of([lindex $members 0],bottom) $first
+        for {set j 0} {$j < $count - 1} {incr j} {
+            set side [expr {$j % 2 == 0 ? "top" : "bottom"}]
+            set end_of([lindex $members $j],$side) join$letter
+            set end_of([lindex $members [expr {$j + 1}]],$side) join$letter
+        }
+        set last_side [expr {$count % 2 == 0 ? "bottom" : "top"}]
+        set end_of([lindex $members end],$last_side) $last
+        lappend tracks(bottom) $first
+        lappend tracks($last_side) $last
+    }
+
+    # Heights
+    set y_track(bottom) [expr {$y_bottom + $tie_height + $tie_gap}]
+    set y_body [expr {$y_track(bottom) + $wire_pitch * [llength $tracks(bottom)]
+                      + $head_gap + $head_length}]
+    set y_head_top [expr {$y_body + $l + $head_length}]
+    set y_track(top) [expr {$y_head_top + $head_gap}]
+    foreach side {bottom top} {
+        set index 0
+        foreach track $tracks($side) {
+            set track_y($side,$track) [expr {$y_track($side) + $wire_pitch * $index}]
+            incr index
+        }
+    }
+    set y_tie [expr {$y_track(top) + $wire_pitch * ([llength $tracks(top)] - 1)
+                     + $wire + $tie_gap}]
+
+    # Units
+    set x0 [expr {$x_left + $tie_height + $res_ring_gap + $w / 2.0}]
+    for {set i 0} {$i < [llength $order]} {incr i} {
+        set xc [expr {$x0 + $res_pitch * $i}]
+        rect xres [expr {$xc - $w / 2.0}] $y_body [expr {$xc + $w / 2.0}] [expr {$y_body + $l}]
+        foreach side {bottom top} {
+            if {$side eq "bottom"} {
+                set y_edge $y_body
+                set sign -1
+            } else {
+                set y_edge [expr {$y_body + $l}]
+                set sign 1
+            }
+            set y_far [expr {$y_edge + $sign * $head_length}]
+            rect poly [expr {$xc - $w / 2.0}] [expr {min($y_edge, $y_far)}] \
+                      [expr {$xc + $w / 2.0}] [expr {max($y_edge, $y_far)}]
+            set pad_a [expr {$y_edge + $sign * 0.095}]
+            set pad_b [expr {$y_edge + $sign * 0.385}]
+            rect metal1 [expr {$xc - 0.23}] [expr {min($pad_a, $pad_b)}] \
+                        [expr {$xc + 0.23}] [expr {max($pad_a, $pad_b)}]
+            set cut_a [expr {$y_edge + $sign * 0.20}]
+            set cut_b [expr {$y_edge + $sign * 0.36}]
+            rect pc [expr {$xc - 0.08}] [expr {min($cut_a, $cut_b)}] \
+                    [expr {$xc + 0.08}] [expr {max($cut_a, $cut_b)}]
+
+            # Stub to the unit's track
+            set ty $track_y($side,$end_of($i,$side))
+            set stub_a [expr {$y_edge + $sign * 0.30}]
+            set stub_b [expr {$side eq "bottom" ? $ty : $ty + $wire}]
+            rect metal1 [expr {$xc - 0.13}] [expr {min($stub_a, $stub_b)}] \
+                        [expr {$xc + 0.13}] [expr {max($stub_a, $stub_b)}]
+            via via1 $xc [expr {$ty + $wire / 2.0}]
+            lappend taps_at($side,$end_of($i,$side)) $xc
+        }
+    }
+
+    # Joins stay local, end nets run to their trunks
+    foreach side {bottom top} {
+        foreach track $tracks($side) {
+            if {![info exists taps_at($side,$track)]} continue
+            set ty $track_y($side,$track)
+            set taps [lsort -real $taps_at($side,$track)]
+            if {[string match join* $track]} {
+                foreach {a b} $taps {
+                    rect metal2 [expr {$a - 0.15}] $ty [expr {$b + 0.15}] [expr {$ty + $wire}]
+                }
+            } else {
+                add_bus $track metal2 $ty [expr {$ty + $wire}] [expr {[lindex $taps 0] - 0.15}]
+            }
+        }
+    }
+
+    # Ring
+    set x_ring [expr {$x0 + $res_pitch * ([llength $order] - 1) + $w / 2.0 + $res_ring_gap}]
+    set y_top [expr {$y_tie + $tie_height}]
+    draw_ring resistor $rail $x_left $x_ring $y_bottom $y_top [list $y_bottom $y_tie]
     return [list [expr {$x_ring + $tie_height + 1.0}] $y_top]
 }
 
@@ -412,12 +623,19 @@ load $cell
 set y 0.0
 set x_right 0.0
 foreach entry $table($cell) {
-    if {[lindex $entry 0] eq "region"} {
-        lassign $entry keyword kind rail rows
-        lassign [draw_region $kind $rail $rows 0.0 $y] region_right region_top
-        set x_right [expr {max($x_right, $region_right)}]
-        set y [expr {$region_top + $region_gap + $well_margin}]
+    switch [lindex $entry 0] {
+        region {
+            lassign $entry keyword kind rail rows
+            lassign [draw_region $kind $rail $rows 0.0 $y] region_right region_top
+        }
+        resistors {
+            lassign $entry keyword rail w l chains order
+            lassign [draw_resistors $rail $w $l $chains $order 0.0 $y] region_right region_top
+        }
+        default continue
     }
+    set x_right [expr {max($x_right, $region_right)}]
+    set y [expr {$region_top + $region_gap + $well_margin}]
 }
 set y_top [expr {$y - $region_gap - $well_margin}]
 

@@ -2,7 +2,7 @@
 # ============================================================================
 # plot_layout.py  -  Picture of a drawn cell for the datasheet
 # ============================================================================
-"""Usage: plot_layout.py GDS PNG [--width PIXELS]"""
+"""Usage: plot_layout.py GDS PNG [--size PIXELS]"""
 
 import argparse
 import os
@@ -16,7 +16,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write a PNG of a GDS file")
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--size", type=int, default=900, help="longer side in pixels")
     arguments = parser.parse_args(argv)
 
     if not Path(arguments.gds).is_file():
@@ -37,10 +37,15 @@ def main(argv=None):
 
     # Keep the picture's aspect to the cell's
     box = view.active_cellview().cell.dbbox()
-    height = max(1, int(arguments.width * box.height() / box.width()))
+    if box.width() >= box.height():
+        width = arguments.size
+        height = max(1, int(arguments.size * box.height() / box.width()))
+    else:
+        height = arguments.size
+        width = max(1, int(arguments.size * box.width() / box.height()))
     Path(arguments.png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(arguments.png, arguments.width, height)
-    print(f"wrote {arguments.png} ({arguments.width} x {height})")
+    view.save_image(arguments.png, width, height)
+    print(f"wrote {arguments.png} ({width} x {height})")
     return 0
 
 

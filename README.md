@@ -79,10 +79,12 @@ builds everything from source, runs `signoff run` on each configuration in
 
     bash .ci/run
 
-The summing stage is drawn. `make layout` writes its GDS to build/gds,
-`signoff run signoff/sikrail_summing.toml` checks it (DRC, LVS and the
-follower's phase margin on the extracted netlist), and `make rule-check`
-measures LU.b and the wide-metal spacing rules on it.
+The summing and input stages are drawn. `make layout` writes their GDS
+files to build/gds, `signoff run signoff/sikrail_summing.toml` checks the
+summing stage (DRC, LVS and the follower's phase margin on the extracted
+netlist), `signoff run signoff/sikrail_input.toml` checks the input stage
+(DRC, LVS and the transconductance flatness on the extracted netlist), and
+`make rule-check` measures LU.b and the wide-metal spacing rules on both.
 
 The project needs these tools, all present on the chip machine: `signoff`
 (the sign-off command), ngspice 45 with the kit's OSDI models, xschem, Magic, Icarus
@@ -100,7 +102,7 @@ The repository is laid out as follows.
 | spice/ | Hand-written SPICE levels: the op-amp core, the macro, the sequencer's co-simulation wrapper |
 | rtl/ | The sequencer, sikrail_ctrl.sv |
 | benches/ | ngspice decks, one for each row of the specification, and block checks |
-| scripts/ | Bench measurements (sikrail_measure.py), the datasheet plots, the Magic drawing script (draw_layout.tcl), the LU.b and wide-metal rule check (rule_check.py) and the layout picture |
+| scripts/ | Bench measurements (sikrail_measure.py), the datasheet plots, the Magic drawing script (draw_layout.tcl), the nSD and EXTBlock layers over rhigh (rhigh_layers.py), the LU.b and wide-metal rule check (rule_check.py) and the layout picture |
 | signoff/ | Sign-off configuration, the locked limits, the pending list |
 | runs/ | Configuration of the recorded runs outside sign-off (make review-*, make lshift-check) |
 | doc/ | Datasheet, design review, design failures |
