@@ -17,6 +17,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from gds_layout import GdsError, merged, read_gds
+
 # ----------------------------------------------------------------------------
 # Kit layers
 # ----------------------------------------------------------------------------
@@ -25,33 +27,6 @@ PSD      = (14, 0)
 NSD      = (7, 0)
 EXTBLOCK = (111, 0)
 POLYRES  = (128, 0)
-
-
-class LayerError(Exception):
-    """An input that can't be read."""
-
-
-def read_gds(path):
-    if not Path(path).is_file():
-        raise LayerError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayerError(f"{path}: can't read GDS ({error})") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayerError(f"{path}: expected one top cell, found {len(tops)}")
-    return layout, tops[0]
-
-
-def merged(layout, top, numbers):
-    index = layout.find_layer(*numbers)
-    if index is None:
-        return db.Region()
-    shapes = db.Region(top.begin_shapes_rec(index))
-    shapes.merge()
-    return shapes
 
 
 def add_layers(layout, top):
@@ -78,7 +53,7 @@ def main(argv=None):
 
     try:
         layout, top = read_gds(arguments.gds)
-    except LayerError as error:
+    except GdsError as error:
         print(f"rhigh_layers: {error}", file=sys.stderr)
         return 2
 

@@ -19,6 +19,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from gds_layout import GdsError, merged, read_gds
+
 # ----------------------------------------------------------------------------
 # Rule values
 # ----------------------------------------------------------------------------
@@ -86,29 +88,6 @@ def read_layers(path):
     return layers
 
 
-def read_gds(path):
-    if not Path(path).is_file():
-        raise RuleError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RuleError(f"{path}: can't read GDS ({error})") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RuleError(f"{path}: expected one top cell, found {len(tops)}")
-    return layout, tops[0]
-
-
-def region(layout, top, numbers):
-    index = layout.find_layer(*numbers)
-    if index is None:
-        return db.Region()
-    shapes = db.Region(top.begin_shapes_rec(index))
-    shapes.merge()
-    return shapes
-
-
 # ----------------------------------------------------------------------------
 # LU.b
 # ----------------------------------------------------------------------------
@@ -124,10 +103,10 @@ def latchup(layout, top, layers):
 
     None means that there is no such N+ area.
     """
-    active = region(layout, top, layers["Activ.drawing"])
-    psd = region(layout, top, layers["pSD.drawing"])
-    nsd_block = region(layout, top, layers["nSD.block"])
-    well = region(layout, top, layers["NWell.drawing"])
+    active = merged(layout, top, layers["Activ.drawing"])
+    psd = merged(layout, top, layers["pSD.drawing"])
+    nsd_block = merged(layout, top, layers["nSD.block"])
+    well = merged(layout, top, layers["NWell.drawing"])
     nplus = active - psd - nsd_block - well
     ties = (active & psd) - well
     if nplus.is_empty():
@@ -162,7 +141,7 @@ def latchup(layout, top, layers):
 def wide_spaces(layout, top, numbers, wider, reach, run):
     """Return the spaces, in um, beside parts wider than `wider`."""
     dbu = layout.dbu
-    metal = region(layout, top, numbers)
+    metal = merged(layout, top, numbers)
     half = int(round(wider / 2 / dbu))
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
@@ -228,7 +207,7 @@ def main(argv=None):
         violations = []
         for path in arguments.gds:
             violations += check_file(path, layers)
-    except RuleError as error:
+    except (RuleError, GdsError) as error:
         print(f"rule_check: {error}", file=sys.stderr)
         return 2
 

@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-klayout = pytest.importorskip("klayout.db")
+import klayout.db as klayout
+
+from gds_boxes import write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "rhigh_layers.py"
@@ -24,19 +26,6 @@ POLYRES  = (128, 0)
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-
-def write_gds(path, boxes):
-    """Write boxes {(layer, datatype): [(x1, y1, x2, y2), ...]} in um."""
-    layout = klayout.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("top")
-    for numbers, shapes in boxes.items():
-        index = layout.layer(*numbers)
-        for box in shapes:
-            top.shapes(index).insert(klayout.DBox(*box))
-    layout.write(str(path))
-    return path
-
 
 def read_layer(path, numbers):
     layout = klayout.Layout()

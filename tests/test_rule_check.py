@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-klayout = pytest.importorskip("klayout.db")
+from gds_boxes import write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "rule_check.py"
@@ -41,19 +41,6 @@ def layer_file(tmp_path_factory):
                       "</properties>" for name, source in numbers.items())
     path = tmp_path_factory.mktemp("layers") / "layers.lyp"
     path.write_text(f"<?xml version='1.0'?><layer-properties>{entries}</layer-properties>")
-    return path
-
-
-def write_gds(path, boxes):
-    """Write boxes {(layer, datatype): [(x1, y1, x2, y2), ...]} in um."""
-    layout = klayout.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("top")
-    for numbers, shapes in boxes.items():
-        index = layout.layer(*numbers)
-        for box in shapes:
-            top.shapes(index).insert(klayout.DBox(*box))
-    layout.write(str(path))
     return path
 
 
@@ -177,23 +164,24 @@ def test_metal1_threshold_is_03(tmp_path, layer_file):
     assert figure(output, "Metal1 beside >0.3") == pytest.approx(0.20, abs=0.002)
 
 
-def test_very_wide_lines_need_060(tmp_path, layer_file):
-    boxes = wide_pair(METAL2, 0.50, wide_width=12.0, narrow_width=12.0, run_length=12.0)
-    status, output = run(layer_file, write_gds(tmp_path / "fat.gds", boxes))
-    assert status == 1, output
-    assert figure(output, "Metal2 beside >10") == pytest.approx(0.50, abs=0.002)
-    boxes = wide_pair(METAL2, 0.70, wide_width=12.0, narrow_width=12.0, run_length=12.0)
-    status, output = run(layer_file, write_gds(tmp_path / "fat.gds", boxes))
-    assert status == 0, output
+# layer, failing and passing space, line sizes, figure name
+LARGE_RULES = [
+    (METAL2, 0.50, 0.70, dict(wide_width=12.0, narrow_width=12.0, run_length=12.0),
+     "Metal2 beside >10"),
+    (TOPMETAL2, 4.0, 5.5, dict(wide_width=6.0, narrow_width=2.0, run_length=60.0),
+     "TopMetal2"),
+]
 
 
-def test_topmetal2_needs_5_um(tmp_path, layer_file):
-    boxes = wide_pair(TOPMETAL2, 4.0, wide_width=6.0, narrow_width=2.0, run_length=60.0)
-    status, output = run(layer_file, write_gds(tmp_path / "tm2.gds", boxes))
+@pytest.mark.parametrize("layer, failing, passing, sizes, name", LARGE_RULES)
+def test_large_lines_need_their_own_space(tmp_path, layer_file, layer, failing,
+                                          passing, sizes, name):
+    path = write_gds(tmp_path / "large.gds", wide_pair(layer, failing, **sizes))
+    status, output = run(layer_file, path)
     assert status == 1, output
-    assert figure(output, "TopMetal2") == pytest.approx(4.0, abs=0.002)
-    boxes = wide_pair(TOPMETAL2, 5.5, wide_width=6.0, narrow_width=2.0, run_length=60.0)
-    status, output = run(layer_file, write_gds(tmp_path / "tm2.gds", boxes))
+    assert figure(output, name) == pytest.approx(failing, abs=0.002)
+    path = write_gds(tmp_path / "large.gds", wide_pair(layer, passing, **sizes))
+    status, output = run(layer_file, path)
     assert status == 0, output
 
 
