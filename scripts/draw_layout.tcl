@@ -26,14 +26,12 @@ set table(sikrail_summing) {
             {4 1 {PDP VBNC ON}}
         }
         {
-            {10 5 {VSS VSS VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2
-                   VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2 VSS L2
-                   PDN L2 VSS L2 PDP L2 VSS VSS VSS}}
+            {12 8 {VSS VSS VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2
+                   VSS L2 PDN L2 VSS VSS VSS}}
         }
         {
-            {10 5 {VSS VSS VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2
-                   VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2 VSS L2
-                   PDP L2 VSS L2 PDN L2 VSS VSS VSS}}
+            {12 8 {VSS VSS VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2
+                   VSS L2 PDP L2 VSS VSS VSS}}
         }
     }}
     {region pmos VDD {
