@@ -72,9 +72,9 @@ C {lab_pin.sym} 80 560 0 0 {name=l26 lab=L2}
 C {lab_pin.sym} 120 590 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 120 560 0 1 {name=l28 lab=VSS}
 T {10 units, up to 16 uA at 0.25 V of drain.
-W/L 15 at 960 um2 halves gm per uA against
-the noise. Wider fingers keep the L2 bus short,
-and a lower W/L would leave under 0.05 V of drain} 140 600 0 0 0.2 0.2 {}
+W/L 15 at 960 um2 takes a quarter off gm for
+flicker noise. A lower W/L leaves under 0.05 V
+of drain, and wide fingers keep the L2 bus short} 140 600 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 560 0 0 {name=MB2 l=8u w=12u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 530 0 1 {name=l29 lab=PDP}
