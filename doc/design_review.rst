@@ -202,14 +202,19 @@ The findings are listed in the order of the plan review.
    * - F4
      - Noise misses at the P end at both hot corners.
      - Blocks noise
-     - Folded sinks of 1000 um2 (MB1, MB2), the floating source removed
-       from the signal path, the P end budgeted from the shares of
-       ``make review-noise``.
-     - noise bench: 53.3 nV/rtHz at ff_hot (0.3 V) and 59.8 nV/rtHz at
-       ss_hot (1.0 V), so the row is met but without the 10 % in hand at
-       ss_hot. The sinks give 31 to 36 nV/rtHz each there. A PMOS mirror
-       at the top with the sinks out of the signal path is the next step,
-       not built.
+     - Folded sinks (MB1, MB2) of 10 x 12/8 um, W/L 15 at 960 um2, in
+       place of 20 x 10/5 um, so their gm falls by a quarter at the same
+       current. The floating source is out of the signal path, and the P
+       end is budgeted from the shares of ``make review-noise`` (note 13
+       of doc/failures.rst).
+     - noise bench with the extracted summing stage: 52.4 nV/rtHz at
+       ss_hot (1.0 V), 47.4 at ff_hot (0.3 V) and 42.5 at tt, against
+       59.8, 53.3 and 48.4 before. ``make review-noise`` at ss_hot, 0.9 V:
+       24.5 nV/rtHz from each sink (31.7 before) and 25.8 from each P
+       input. The sinks keep at least 0.059 V of V_DS - V_DSsat from
+       0.3 V to VDD - 0.3 V at the five corners (scratch operating
+       points). Extracted follower margin 59.8 degrees at ff_hot and
+       61.6 at ff_cold.
    * - F5
      - The loop bench checked the follower at three common-mode points
        and missed the transition, where gm peaks.

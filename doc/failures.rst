@@ -218,3 +218,38 @@ Fix: the gain-8 levels last 8 us and the others 6 us, 106 us of transient in
 place of 152 us. Every level at ss_hot then moves by 81 uV at most within
 its window, and the gain error reads 0.240 % there and 0.142 % at tt. The
 tt run takes 601 s, against 845 s with 10 us levels.
+
+13 Sink sizings for the noise margin at the P end
+-------------------------------------------------
+
+At ss_hot the noise bench read 59.8 nV/rtHz at 1.0 V against the 54 nV/rtHz
+that a 10 % margin allows. ``make review-noise`` at 0.9 V put 31.7 nV/rtHz
+on each sink (MB1, MB2) and 25.8 nV/rtHz on each P input (MP1, MP2), 95 %
+of the total between them. The sinks carry 14 to 16 uA there at a W/L of 40
+and a gm/Id of 12.5 /V.
+
+Sizings of the sinks were first swept in scratch decks at ss_hot, with the
+drain margin V_DS - V_DSsat read at 0.3 V at ss_cold. Those below missed:
+
+============ ========= ================= ==================== ============
+W/L (um)     Area      Noise at ss_hot   Drain margin ss_cold Miss
+============ ========= ================= ==================== ============
+20 x 7/7     980 um2   54.3 nV/rtHz      0.076 V              noise
+20 x 5/7     700 um2   55.5 nV/rtHz      0.061 V              noise
+20 x 4/6     480 um2   60.2 nV/rtHz      0.058 V              noise
+20 x 5/10    1000 um2  49.4 nV/rtHz      0.042 V              drain
+20 x 5/9     900 um2   50.9 nV/rtHz      0.048 V              drain
+20 x 4/8     640 um2   53.5 nV/rtHz      0.042 V              drain
+20 x 10/10   2000 um2  48.1 nV/rtHz      0.076 V              mirror pole
+============ ========= ================= ==================== ============
+
+The first sizing built was 20 fingers of 6/8 um, drawn as two rows of 20
+fingers like the old sinks. The noise bench read 52.4 nV/rtHz at ss_hot
+and 47.3 at ff_hot, but the extracted follower margin at ff_hot fell from
+61.3 to 58.0 degrees, against 62.1 degrees on the schematic. The rows grew
+from about 120 to about 190 um, and the longer L2, PDN and PDP buses loaded the mirror
+pole, which had already moved down by a third with the lower gm.
+
+Fix: the same W/L of 15 as 10 fingers of 12/8 um, in two rows of 10. The
+rows are about 100 um long, and the extracted margin at ff_hot is
+59.8 degrees with the noise unchanged (52.4 nV/rtHz at ss_hot).
