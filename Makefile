@@ -144,13 +144,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: signoff function gain startup check
 
 # The configurations run side by side, each logging to its own file, which is
-# printed once all have ended. The worst exit status is kept.
+# printed once all have ended. The macro's configuration takes six cores and
+# each drawn cell's one, so the eight cores are not oversubscribed. The worst
+# exit status is kept.
 
 signoff: cells ctrl layout
 	@mkdir -p $(BUILD)/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > $(BUILD)/logs/$$name.log 2>&1; \
+	  case $$name in sikrail) jobs=6 ;; *) jobs=1 ;; esac; \
+	  ( signoff run -j $$jobs $$config > $(BUILD)/logs/$$name.log 2>&1; \
 	    echo $$? > $(BUILD)/logs/$$name.status ) & \
 	done; \
 	wait; \
