@@ -248,3 +248,14 @@ review-crossings: cells layout
 	  done; \
 	done; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+# Drawn from the bench folders of the last signoff run of
+# signoff/sikrail.toml. Needs matplotlib from PyPI.
+
+.PHONY: plots
+
+plots:
+	python3 scripts/plot_datasheet.py

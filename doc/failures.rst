@@ -253,3 +253,19 @@ pole, which had already moved down by a third with the lower gm.
 Fix: the same W/L of 15 as 10 fingers of 12/8 um, in two rows of 10. The
 rows are about 100 um long, and the extracted margin at ff_hot is
 59.8 degrees with the noise unchanged (52.4 nV/rtHz at ss_hot).
+
+14 Time-outs in the first clean-clone run
+-----------------------------------------
+
+The first ``.ci/run`` on a clean clone ended in SIGNOFF FAIL after 1452 s,
+with no failed figure: function, wakeup, some gain samples and the gm and
+loop runs at one fast corner each stopped at their time-outs. The three
+configurations ran side by side and each spread its runs over all eight
+cores, so up to 24 ngspice processes shared them and every run took about
+three times as long as alone (gm 90 to 119 s against a 2 minute time-out,
+wakeup 341 s against 6). The planted gm fault then failed as well, because
+gm_flatness had no value without the patch either.
+
+Fix: ``make signoff`` gives the macro's configuration six cores and each
+drawn cell's configuration one, and each bench's time-out now holds its
+slowest run on the extracted cells in that sharing with room to spare.
