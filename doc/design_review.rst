@@ -135,9 +135,9 @@ The findings are listed in the order of the plan review.
      - The 4 MHz stretch is out of reach at ss_hot.
      - Minor (stretch)
      - Cc is not trimmed against the phase margin.
-     - loop bench: 2.73 MHz at tt (at the gm peak, 2.39 V), so the
-       stretch row is unmet already at the typical corner, and 1.33 MHz
-       at ss_hot, where the gm hole of R1 lowers it further.
+     - loop bench in the clean-clone CI run, extracted input and summing
+       stages: 3.06 MHz at tt and 2.26 MHz at ss_hot, 4.00 MHz at
+       ff_cold, so the stretch row is unmet at four corners.
    * - C1
      - The wake-up row passes even if the op-amp never wakes, because
        the load holds OUT at its final value.
@@ -194,10 +194,11 @@ The findings are listed in the order of the plan review.
      - Regulated top sources and a left branch without the floating
        source: 5.9 to 6.0 uA over common mode at tt, within 2.6 % at every
        corner (note 9 of doc/failures.rst).
-     - loop bench: unity-gain frequency at every point. With gm within
-       4.6 % at ff_cold it still falls from 6.3 MHz at 0.3 V to 4.5 MHz
-       at 3.3 V, so the output side of the loop moves with common mode
-       after the branch currents no longer do. The model takes its
+     - loop bench in the clean-clone CI run: unity-gain frequency at
+       every point. With gm within 4.5 % at ff_cold it still falls from
+       5.7 MHz at 0.3 V to 4.0 MHz at 3.3 V, and at tt from 4.1 to
+       3.1 MHz, so the output side of the loop moves with common mode
+       after the branch currents no longer do. The model must take its
        output-side transfer at each common-mode point for this reason.
    * - F4
      - Noise misses at the P end at both hot corners.
@@ -224,11 +225,12 @@ The findings are listed in the order of the plan review.
        deck, with ammeters on the pair drains, finds them from
        I_N/1.16 + I_P/1.43 in a DC sweep. It places the ss_cold hole at
        1.48 V, where the gm bench has its minimum at 1.5 to 1.6 V.
-     - loop bench, worst follower margin and unity-gain frequency: 66.5
-       degrees and 2.73 MHz at tt, 69.4 degrees and 2.52 MHz at ss_cold,
-       66.6 degrees and 1.33 MHz at ss_hot, 60.8 degrees and 3.96 MHz at
-       ff_cold (peak at 1.92 V), 59.1 degrees and 2.57 MHz at ff_hot.
-       Each point's figures are printed as pm_deg_TAG and ugf_mhz_TAG.
+     - loop bench in the clean-clone CI run, extracted input and summing
+       stages, worst follower margin and unity-gain frequency: 64.8
+       degrees and 3.06 MHz at tt, 68.7 degrees and 3.40 MHz at ss_cold,
+       67.4 degrees and 2.26 MHz at ss_hot, 61.5 degrees and 4.00 MHz at
+       ff_cold, 59.7 degrees and 2.71 MHz at ff_hot. Each point's figures
+       are printed as pm_deg_TAG and ugf_mhz_TAG.
    * - F6
      - The loop bench's operating point at ss_cold came from ngspice's
        transient fallback.
@@ -265,7 +267,10 @@ The findings are listed in the order of the plan review.
        doc/failures.rst), a time-out for each bench from its slowest
        corner, start-up points as parallel runs, and the three
        configurations run side by side by ``make signoff``.
-     - Clean-clone time of ``.ci/run`` in the README.
+     - Clean-clone run of ``.ci/run``: 28 minutes (1698 s) on 8 cores
+       (README). The first clean-clone run stopped at time-outs with the
+       configurations oversubscribing the cores (note 14 of
+       doc/failures.rst).
    * - F10
      - ready 16 cycles after out_en is too short at gain 8.
      - Minor

@@ -8,7 +8,9 @@ around each conversion burst. Its input stage holds the input
 transconductance flat from 0 V to VDD by saturation-point control: each
 pair's tail runs through an extra series device whose gate follows the other
 pair's common source, so one tail saturates where the other pair runs out of
-headroom.
+headroom. Each follower's level shift carries a current that tracks VDD less
+a replica of both series devices, so the hand-over stays in place over
+supply, process and temperature.
 
 ```
                  IREF (2 uA in)                        VDD 3.0-3.6 V
@@ -36,34 +38,40 @@ headroom.
 
 The table below gives each row of the specification at the typical corner
 (tt, 3.3 V, 27 C) and its worst value over the five corners of
-`signoff/sikrail.limits.toml`. Every figure comes from the schematic with
-estimated wire loads, in a `signoff run signoff/sikrail.toml` run made
-before the summing stage was drawn. That configuration now takes the
-extracted summing stage and has not been rerun since. The drawn stage's
-own run gives the follower's phase margin on the extracted layout
-(doc/datasheet.rst, section 6). The binding rows that are not
-met, and the parts not yet built, are listed in `signoff/pending` with their
-best figures and reasons. The two stretch rows are printed by signoff as
-notes and gate nothing. The transconductance misses, and with them the
-noise and THD misses at the hot corners, come from tail release points that
-are aligned at 3.3 V and tt only (doc/design_review.rst, R1).
+`signoff/sikrail.limits.toml`. Every figure comes from the clean-clone run
+of `.ci/run` for this revision (`signoff run signoff/sikrail.toml`), with
+the input and summing stages extracted from their layouts (capacitance
+only) and the other blocks as schematics. The binding rows that are not
+built yet are listed in `signoff/pending`. The two stretch rows are printed
+by signoff as notes and gate nothing, and both are unmet.
 
 | Row | Limit | tt | Worst of the five corners | Status |
 |---|---|---|---|---|
-| Gain error, gains 1 to 8, woken by the sequencer | at most 1 % | 0.14 % | 0.62 % (ff_hot) | met |
-| Input transconductance deviation, 0 V to VDD | at most 12 % | 5.06 % | 45.1 % (ff_hot) | met at tt only |
-| Phase margin, follower | at least 55 deg | 68.2 deg | 59.3 deg (ff_hot) | met |
-| Phase margin, gains 2, 4, 8 | at least 55 deg | 78.8 deg | 73.0 deg (ff_cold) | met |
-| THD, 10 kHz, 0.15 V to VDD - 0.15 V | at most -60 dBc | -74.9 dBc | -56.9 dBc (ss_hot) | met except ss_hot |
-| Input noise at 1 kHz | at most 60 nV/rtHz | 47.2 nV/rtHz | 91.6 nV/rtHz (ss_hot) | met at tt, ss_cold, ff_cold |
-| Wake-up to 0.1 % | at most 10 us | 6.95 us | 7.27 us (ff_cold) | met |
-| Power-down current (ff_hot only) | at most 200 nA | | 4.85 nA (ff_hot) | met |
-| Quiescent current (tt only) | at most 250 uA | 113.1 uA | | met |
-| CMRR (stretch) | at least 75 dB | 71.2 dB (worst of 20 samples) | | unmet |
-| Unity-gain frequency (stretch) | at least 4 MHz | 3.23 MHz | 1.33 MHz (ss_hot) | unmet |
-| Untrimmed offset, 3 sigma of 30 samples (reported) | none | 2.05 mV | | reported |
+| Gain error, gains 1 to 8, woken by the sequencer | at most 1 % | 0.10 % | 0.14 % (ss_hot) | met |
+| Gain error from DC levels, 20 mismatch samples at tt | at most 1 % | 0.28 % (worst sample) | | met |
+| Start-up at twelve common-mode points | 0 stuck points | 0 | 0 | met |
+| Input transconductance deviation, 0 V to VDD | at most 12 % | 3.92 % | 10.32 % (ss_hot) | met |
+| Phase margin, follower, every common-mode point | at least 55 deg | 64.8 deg | 59.7 deg (ff_hot) | met |
+| Phase margin, gains 2, 4, 8 | at least 55 deg | 74.2 deg | 67.6 deg (ff_cold) | met |
+| THD, 10 kHz, 0.15 V to VDD - 0.15 V | at most -60 dBc | -77.6 dBc | -72.1 dBc (ss_hot) | met |
+| Input noise at 1 kHz, worst common mode | at most 60 nV/rtHz | 42.5 nV/rtHz | 52.5 nV/rtHz (ss_hot) | met |
+| Wake-up to 0.1 % | at most 10 us | 8.34 us | 8.92 us (ff_hot) | met |
+| Power-down current (ff_hot only) | at most 200 nA | | 7.27 nA (ff_hot) | met |
+| Quiescent current (tt only) | at most 250 uA | 180.6 uA | | met |
+| CMRR (stretch) | at least 75 dB | 71.8 dB (worst of 20 samples) | | unmet |
+| Unity-gain frequency (stretch) | at least 4 MHz | 3.06 MHz | 2.26 MHz (ss_hot) | unmet |
+| Untrimmed offset, 3 sigma of 30 samples (reported) | none | 1.91 mV | | reported |
 | Model against transistors | at most 10 % | | | not built |
 | Sequencer bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack 0 | | | not built |
+
+The drawn cells pass their own configurations: `signoff/sikrail_input.toml`
+(DRC, LVS, and the transconductance row on the extracted stage, worst
+10.41 % at ss_hot) and `signoff/sikrail_summing.toml` (DRC, LVS, and the
+follower's phase margin on the extracted stage, worst 59.8 deg at ff_hot).
+The planted faults of both are caught.
+
+The clean-clone run of `.ci/run` on 8 cores took 28 minutes (1698 s), with
+the three configurations running side by side.
 
 ## 2 Use
 
@@ -85,6 +93,10 @@ summing stage (DRC, LVS and the follower's phase margin on the extracted
 netlist), `signoff run signoff/sikrail_input.toml` checks the input stage
 (DRC, LVS and the transconductance flatness on the extracted netlist), and
 `make rule-check` measures LU.b and the wide-metal spacing rules on both.
+Runs outside CI are make targets whose results are kept in
+doc/design_review.rst (`make review-gm`, `make review-crossings`,
+`make review-noise` and the others). `make plots` redraws the datasheet
+curves from the last sign-off run and needs matplotlib from PyPI.
 
 The project needs these tools, all present on the chip machine: `signoff`
 (the sign-off command), ngspice 45 with the kit's OSDI models, xschem, Magic, Icarus
