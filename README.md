@@ -66,8 +66,9 @@ by signoff as notes and gate nothing, and both are unmet.
 
 The drawn cells pass their own configurations: `signoff/sikrail_input.toml`
 (DRC, LVS, and the transconductance row on the extracted stage, worst
-10.41 % at ss_hot) and `signoff/sikrail_summing.toml` (DRC, LVS, and the
-follower's phase margin on the extracted stage, worst 59.8 deg at ff_hot).
+10.32 % at ss_hot) and `signoff/sikrail_summing.toml` (DRC, LVS, and the
+follower's phase margin with that stage alone extracted, worst 60.6 deg at
+ff_hot), both in the same clean-clone run.
 The planted faults of both are caught.
 
 The clean-clone run of `.ci/run` on 8 cores took 28 minutes (1698 s), with
