@@ -173,6 +173,8 @@ def measure_ramps(folder, nn=1.16, np_=1.43):
         raise MeasureError(f"{path}: i_n is at 95% of its max at the first vcm")
     vcm_n95 = crossing(vcm, i_n, n_level, n_index)
     n_half = np.nonzero(i_n >= 0.5 * n_max)[0][0]
+    if n_half == 0:
+        raise MeasureError(f"{path}: i_n is at half its max at the first vcm")
     vcm_n50 = crossing(vcm, i_n, 0.5 * n_max, n_half)
 
     # P pair cut-off

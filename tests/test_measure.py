@@ -274,6 +274,15 @@ def test_ramps_weighted_sum(tmp_path):
     assert result["wsum_dev_pct"] == pytest.approx(100 / 3, rel=1e-5)
 
 
+def test_ramps_n_half_at_first_point_fails(tmp_path):
+    # N tail already above half its plateau at 0 V, but not at 95 %
+    vcm = np.round(np.arange(0, VDD + 0.025, 0.05), 6)
+    i_n = 20e-6 * np.clip(0.6 + vcm, 0, 1)
+    i_p = 20e-6 * np.clip((2.0 - vcm) / 0.4, 0, 1)
+    write_table(tmp_path / "ramps.dat", ["v-sweep", "i_n", "i_p"], vcm, i_n, i_p)
+    run_fails("ramps", tmp_path, says="half its max")
+
+
 def test_ramps_without_edges_fail(tmp_path):
     vcm = np.linspace(0, VDD, 67)
     on = np.full(67, 40e-6)
