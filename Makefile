@@ -191,20 +191,24 @@ RUNS := runs/sikrail_runs.toml
 
 # A missed row does not stop the other runs of a target, but still fails it.
 
-# The five corners, tt at both supply ends, and the two crossings (slow and
-# cold at 3.6 V, fast and hot at 3.0 V). Runs of one bench share a folder, so
-# they go one after another.
+# Crossings that the ranges allow: slow and cold at 3.6 V, fast and hot at
+# 3.0 V, and the passives against the transistors (corners of the runs
+# configuration).
+
+SUPPLY_CROSSINGS  := "ss_cold --at vdd=3.6" "ff_hot --at vdd=3.0"
+PASSIVE_CROSSINGS := ss_bcs_hot ff_wcs_cold
+
+# The five corners, tt at both supply ends, and the two supply crossings.
+# Runs of one bench share a folder, so they go one after another.
+
+GM_CASES := tt ss_cold ss_hot ff_cold ff_hot "tt --at vdd=3.0" "tt --at vdd=3.6" \
+            $(SUPPLY_CROSSINGS)
 
 review-gm: cells
 	status=0; \
-	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-	  signoff sim $(RUNS) gm --corner $$corner || status=1; \
+	for case in $(GM_CASES); do \
+	  signoff sim $(RUNS) gm --corner $$case || status=1; \
 	done; \
-	for supply in 3.0 3.6; do \
-	  signoff sim $(RUNS) gm --corner tt --at vdd=$$supply || status=1; \
-	done; \
-	signoff sim $(RUNS) gm --corner ss_cold --at vdd=3.6 || status=1; \
-	signoff sim $(RUNS) gm --corner ff_hot --at vdd=3.0 || status=1; \
 	exit $$status
 
 review-noise: cells
@@ -234,16 +238,12 @@ review-tg-width: cells
 	done; \
 	exit $$status
 
-# Each block's shortest bench at the crossings that the ranges allow: slow and
-# cold at 3.6 V, fast and hot at 3.0 V, and the passives against the
-# transistors.
-
-CROSSINGS := "ss_cold --at vdd=3.6" "ff_hot --at vdd=3.0" ss_bcs_hot ff_wcs_cold
+# Each block's shortest bench at every crossing
 
 review-crossings: cells layout
 	status=0; \
 	for bench in gm loop lshift_check fbstring_check; do \
-	  for crossing in $(CROSSINGS); do \
+	  for crossing in $(SUPPLY_CROSSINGS) $(PASSIVE_CROSSINGS); do \
 	    signoff sim $(RUNS) $$bench --corner $$crossing || status=1; \
 	  done; \
 	done; \
