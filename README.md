@@ -71,7 +71,7 @@ follower's phase margin with that stage alone extracted, worst 60.6 deg at
 ff_hot), both in the same clean-clone run.
 The planted faults of both are caught.
 
-The clean-clone run of `.ci/run` on 8 cores took 28 minutes (1698 s), with
+The clean-clone run of `.ci/run` on 8 cores took 28 and 30 minutes in two runs (1698 and 1801 s), with
 the three configurations running side by side.
 
 ## 2 Use
