@@ -113,6 +113,17 @@ seq-check: ctrl
 	signoff sim runs/sikrail_runs.toml seq_check --corner tt
 
 # ----------------------------------------------------------------------------
+# Sequencer layout
+# ----------------------------------------------------------------------------
+# The stock OpenROAD flow into build/flow, up to the final reports. The
+# ctrl_flow bench runs the same script in its own folder.
+
+.PHONY: ctrl-flow
+
+ctrl-flow:
+	$(PYTHON_EXE) scripts/ctrl_flow.py
+
+# ----------------------------------------------------------------------------
 # Level shifter and string checks
 # ----------------------------------------------------------------------------
 # Short decks for the two leaf cells, outside the sign-off rows.
