@@ -136,12 +136,23 @@ let middle   = supply/2
 let top      = supply - 0.3
 let step     = 0
 
+* The model's comparison (ngspice -D model_points=1) needs only the follower
+* at 0.3 V, VDD/2 and VDD - 0.3 V.
+let model_mode = 0
+set tags = ( f0p3 f0p6 f0p9 f1p2 f1p5 f1p8 f2p1 f2p4 f2p7 f3p0 f3p3 fpeak fdip g2 g4 g8 )
+set limits = ( 0.3 $&top )
+if $?model_points
+  let model_mode = 1
+  set tags = ( mlow mmid mhigh )
+  set limits = ( )
+end
+
 * ----------------------------------------------------------------------------
 * gm peak and dip, 0.3 V to VDD - 0.3 V
 * ----------------------------------------------------------------------------
 * Both halves start at VDD/2, where the operating point is easy to find.
 
-foreach limit 0.3 $&top
+foreach limit $limits
   setplot const
   let step = 0.02
   if $limit < middle
@@ -176,7 +187,7 @@ echo "vcm_dip_v = $&vcm_dip"
 * 2, 4 and 8 with OUT at VDD/2. Points above VDD - 0.3 V are skipped.
 
 alterparam spare = 0
-foreach tag f0p3 f0p6 f0p9 f1p2 f1p5 f1p8 f2p1 f2p4 f2p7 f3p0 f3p3 fpeak fdip g2 g4 g8
+foreach tag $tags
   setplot const
   let case = case + 1
   let level = 0.3*case
@@ -190,6 +201,9 @@ foreach tag f0p3 f0p6 f0p9 f1p2 f1p5 f1p8 f2p1 f2p4 f2p7 f3p0 f3p3 fpeak fdip g2
   if case > 13
     let setting = 2^(case - 13)
     let level = supply/(2*setting)
+  end
+  if model_mode
+    let level = 0.3 + (case - 1)*(supply/2 - 0.3)
   end
 
   if level < supply - 0.29

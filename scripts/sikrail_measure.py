@@ -240,6 +240,28 @@ def measure_thd(folder, freq=10e3, periods=4):
 # Loop gain and phase margin
 # ----------------------------------------------------------------------------
 
+def unity_gain(freq, gain):
+    """Unity-gain frequency and phase margin of a complex loop gain, by
+    log-frequency interpolation between the samples around the crossing."""
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasureError("|T| is zero")
+    if magnitude[0] <= 1:
+        raise MeasureError("|T| is not above 1 at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("no unity-gain crossing")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+
+    index = below[0]
+    upper, lower = np.log(magnitude[index - 1]), np.log(magnitude[index])
+    fraction = upper / (upper - lower)
+    log_freq = np.log(freq[index - 1]) + fraction * np.log(freq[index] / freq[index - 1])
+    ugf = math.exp(log_freq)
+    pm = 180 + phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return ugf, pm
+
+
 def loop_margin(path):
     header, (freq, real, imag) = read_table(path, 3, min_rows=3)
     complex_pair = header[1] == header[2] or (
@@ -251,30 +273,16 @@ def loop_margin(path):
     if freq[0] <= 0:
         raise MeasureError(f"{path}: frequency must be positive")
 
-    gain = real + 1j * imag
-    magnitude = np.abs(gain)
-    if np.any(magnitude == 0):
-        raise MeasureError(f"{path}: |T| is zero")
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-
     # T must be large and positive at low frequency
-    if abs(phase[0]) > 45:
-        raise MeasureError(f"{path}: phase of T is {phase[0]:.1f} deg at the "
+    gain = real + 1j * imag
+    if abs(np.degrees(np.angle(gain[0]))) > 45:
+        raise MeasureError(f"{path}: phase of T is "
+                           f"{np.degrees(np.angle(gain[0])):.1f} deg at the "
                            f"lowest frequency, not near 0 (sign of T?)")
-    if magnitude[0] <= 1:
-        raise MeasureError(f"{path}: |T| is not above 1 at the lowest frequency")
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
-        raise MeasureError(f"{path}: no unity-gain crossing")
-
-    # Log-frequency interpolation
-    index = below[0]
-    upper, lower = np.log(magnitude[index - 1]), np.log(magnitude[index])
-    fraction = upper / (upper - lower)
-    log_freq = np.log(freq[index - 1]) + fraction * np.log(freq[index] / freq[index - 1])
-    ugf = math.exp(log_freq)
-    pm = 180 + phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    return ugf, pm
+    try:
+        return unity_gain(freq, gain)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 def measure_loop(folder):
