@@ -18,9 +18,9 @@ from sikrail_measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Frequency at which the Miller capacitance is read, where the output-side
-# transfer is a plain integrator at every corner
-MILLER_HZ = 100e3
+# The Miller capacitance is read an octave below the crossing, above the
+# doublet of the folding nodes and below the non-dominant poles
+MILLER_OCTAVES = 1
 
 # Output-side levels of the block runs' file model_level_K.dat, in order
 LEVEL_FILE = "model_level_{}.dat"
@@ -159,9 +159,9 @@ def fit_level(freq, gop, gon, zop, zon):
     gm = abs(gop[0] + gon[0])
     if not gm > 0:
         raise MeasureError("gm is not positive")
-    transfer = loop / gm
-    miller = 1 / (2 * math.pi * MILLER_HZ * at_frequency(freq, transfer, MILLER_HZ))
     crossing, margin = measure.unity_gain(freq, loop)
+    below = crossing / 2 ** MILLER_OCTAVES
+    miller = gm / (2 * math.pi * below * at_frequency(freq, loop, below))
     excess = gm / (2 * math.pi * crossing * miller)
     if excess <= 1:
         raise MeasureError(f"loop crosses unity at {crossing:g} Hz, above "
@@ -268,8 +268,11 @@ def block_parameters(folder, log_text, vdd, vddd):
         raise MeasureError(f"model_taps.dat: ratios {ratio} are not near 1, 1/2, 1/4, 1/8")
     parameters["tap"] = list(enumerate(ratio))
 
+    # VDD/2 can fall on the 0.3 V grid, and its second run is left out
     rows = []
     for number, level in sorted(level_values(log_text).items(), key=lambda item: item[1]):
+        if rows and abs(level - rows[-1][0]) < 1e-6:
+            continue
         path = folder / LEVEL_FILE.format(number)
         freq, vectors = complex_columns(path, ("gop", "gon", "zop", "zon"))
         try:
