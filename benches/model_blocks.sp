@@ -146,22 +146,31 @@ destroy all
 * gop and gon are the currents into the AC-grounded summing nodes for 1 V at
 * INP. zop and zon are OUT for 1 A into each summing node, with INP quiet.
 
-let levels = vector(13)
+let levels = vector(16)
 let levels[0] = 0.15
-let levels[1] = 0.3
-let k = 2
-while k < 11
+let k = 1
+while k < 12
   let levels[k] = 0.3*k
   let k = k + 1
 end
-let levels[11] = supply/2
-let levels[12] = supply - 0.15
+let levels[12] = supply/2
+let levels[13] = supply - 0.3
+let levels[14] = supply - 0.2
+let levels[15] = supply - 0.15
 let const.levels = levels
 
+* The 0.3 V grid stops short of VDD - 0.3 V and leaves out VDD/2, which
+* have their own runs.
 let k = 0
-while const.k < 13
+while const.k < 16
   let level = const.levels[const.k]
-  if level <= const.supply - 0.15
+  let run = 1
+  if const.k > 0 & const.k < 12
+    if level > const.supply - 0.31 | abs(level - const.supply/2) < 0.01
+      let run = 0
+    end
+  end
+  if run
     alter vcmsrc dc = $&level
     alter vloop dc = $&level
     alter cop c = 1

@@ -54,5 +54,21 @@ setscale vcm
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat en
+
+* density at the worst point, for the datasheet, from the spectrum plot
+* that comes ahead of the integrated one
+let worst = vcm[0]
+let k = 0
+while const.k < const.points
+  if const.en[const.k] >= vecmax(const.en)
+    let const.worst = const.vcm[const.k]
+  end
+  let const.k = const.k + 1
+end
+alter vin dc = const.worst
+noise v(out) vin dec 10 10 10meg
+setplot previous
+wrdata noise_density.dat inoise_spectrum
+echo "noise_density_vcm $&const.worst"
 .endc
 .end
