@@ -112,6 +112,14 @@ $(BUILD)/ctrl/sikrail_ctrl.vvp: rtl/sikrail_ctrl.sv
 seq-check: ctrl
 	signoff sim runs/sikrail_runs.toml seq_check --corner tt
 
+# The sequencer's Icarus benches by hand, as the ctrl_tb and ctrl_reset
+# benches of signoff/sikrail.toml run them
+
+.PHONY: ctrl-tb ctrl-reset
+
+ctrl-reset:
+	scripts/ctrl_bench.sh reset $(BUILD)/ctrl
+
 # ----------------------------------------------------------------------------
 # Level shifter and string checks
 # ----------------------------------------------------------------------------

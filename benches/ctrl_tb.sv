@@ -239,8 +239,9 @@ module ctrl_tb;
     error     = out_at_ready - final_out;
     $display("%s: OUT %.4f V at ready, %.4f V final, error %.4f %%",
              name, out_at_ready, final_out, 100.0 * error / final_out);
-    if (final_out < MARGIN || final_out > vdd - MARGIN) fail({name, "_range"});
-    if (error > TOLERANCE * final_out || -error > TOLERANCE * final_out) fail(name);
+    // written so that a NaN fails
+    if (!(final_out >= MARGIN && final_out <= vdd - MARGIN)) fail({name, "_range"});
+    if (!(error <= TOLERANCE * final_out && -error <= TOLERANCE * final_out)) fail(name);
   endtask
 
   task automatic wake(input string name, input logic [1:0] code, input real share);
