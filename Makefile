@@ -113,9 +113,23 @@ seq-check: ctrl
 	signoff sim runs/sikrail_runs.toml seq_check --corner tt
 
 # The sequencer's Icarus benches by hand, as the ctrl_tb and ctrl_reset
-# benches of signoff/sikrail.toml run them
+# benches of signoff/sikrail.toml run them. Only a signoff run can write the
+# model's parameter file, because its block runs need the corner's header,
+# so ctrl-tb takes the one of the last signoff run or ctrl_tb or model
+# bench at tt, with that file's supply.
+
+MODEL_PARAMS ?= $(firstword $(wildcard \
+                  $(BUILD)/signoff/sikrail/spec/ctrl_tb/tt/model_params.txt \
+                  $(BUILD)/signoff/sikrail.sim.ctrl_tb/spec/ctrl_tb/tt/model_params.txt \
+                  $(BUILD)/signoff/sikrail.sim.model/spec/model/tt/model_params.txt))
 
 .PHONY: ctrl-tb ctrl-reset
+
+ctrl-tb:
+	@test -n "$(MODEL_PARAMS)" || { echo "ctrl-tb: no model_params.txt, run" \
+	  "signoff sim signoff/sikrail.toml ctrl_tb --corner tt first"; exit 1; }
+	SIGNOFF_VDD=$$(awk '$$1 == "vdd" { print $$2 }' $(MODEL_PARAMS)) \
+	  MODEL_PARAMS=$(MODEL_PARAMS) scripts/ctrl_bench.sh tb $(BUILD)/ctrl
 
 ctrl-reset:
 	scripts/ctrl_bench.sh reset $(BUILD)/ctrl

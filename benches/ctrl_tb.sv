@@ -82,10 +82,16 @@ module ctrl_tb;
   int gain_edges    = 0;
   int release_edges = 0;
 
+  // gain at the last three rising edges, newest first
+  logic [1:0] gain_seen [3];
+
   always @(posedge clk) begin
     en_edges++;
     gain_edges++;
     release_edges++;
+    gain_seen[2] = gain_seen[1];
+    gain_seen[1] = gain_seen[0];
+    gain_seen[0] = gain;
   end
 
   always @(en)           en_edges = 0;
@@ -131,11 +137,16 @@ module ctrl_tb;
     logic [3:0] turned_off;
     int         en_age;
     int         gain_age;
+    logic       gain_pending;
 
     turned_on  = tap & ~last_tap;
     turned_off = last_tap & ~tap;
     en_age     = en_edges < release_edges ? en_edges : release_edges;
     gain_age   = gain_edges < release_edges ? gain_edges : release_edges;
+
+    gain_pending = 1'b0;
+    for (int index = 0; index < 3 && index < release_edges; index++)
+      if (decode(gain_seen[index]) != last_tap) gain_pending = 1'b1;
 
     if (!en && en_age == 3) stop = cycle;
     if (tap != last_tap) tap_change = cycle;
@@ -171,8 +182,7 @@ module ctrl_tb;
     // ready against gain writes
     if (turned_on != 0 && last_ready) fail("ready_before_tap");
     if (ready && tap != decode(gain) && gain_age >= 3) fail("ready_after_gain_write");
-    if (!ready && last_ready && out_en && !(gain_age <= 3 && tap != decode(gain)))
-      fail("ready_dropped");
+    if (!ready && last_ready && out_en && !gain_pending) fail("ready_dropped");
 
     // enable synchroniser
     if (bias_en && !last_bias && en && en_age < 3) fail("wake_early");
