@@ -94,8 +94,8 @@ module ctrl_tb;
     gain_seen[0] = gain;
   end
 
-  always @(en)           en_edges = 0;
-  always @(gain)         gain_edges = 0;
+  always @(en)            en_edges = 0;
+  always @(gain)          gain_edges = 0;
   always @(posedge rst_n) release_edges = 0;
 
   // A reset pulse between two samples still clears the history
@@ -103,16 +103,13 @@ module ctrl_tb;
 
   always @(negedge rst_n) reset_seen = 1'b1;
 
-  realtime bias_time, out_fall_time, ready_time;
+  realtime bias_time, out_fall_time;
   real     out_at_ready;
 
   always @(posedge bias_en) bias_time = $realtime;
   always @(negedge out_en)  out_fall_time = $realtime;
 
-  always @(posedge ready) begin
-    ready_time   = $realtime;
-    out_at_ready = out;
-  end
+  always @(posedge ready) out_at_ready = out;
 
   // --------------------------------------------------------------------------
   // Monitor
