@@ -269,3 +269,33 @@ gm_flatness had no value without the patch either.
 Fix: ``make signoff`` gives the macro's configuration six cores and each
 drawn cell's configuration one, and each bench's time-out now holds its
 slowest run on the extracted cells in that sharing with room to spare.
+
+15 Model fit at the top rail
+----------------------------
+
+The first model read the Miller capacitance from the blocks' loop gain at
+100 kHz and placed one pole so that the model crossed unity where the
+blocks did. At tt the model and the transistors' loop agreed within 0.8 %,
+but at ss_hot the fit stopped at the level VDD - 0.15 V: the blocks
+crossed unity at 1.41 MHz, above gm / (2 pi Cm) = 1.40 MHz, so no pole
+could be placed. Near the rails and at the low end, a doublet of the
+folding nodes lifts the loop gain by up to 7 % between 100 kHz and 1 MHz.
+A single pole also gave the model 52 degrees of phase margin at VDD - 0.3 V
+against 67 degrees in the blocks.
+
+Fix: the Miller capacitance is read an octave below the crossing, and a
+pole and a zero are placed so that the model matches the blocks' magnitude
+and phase at the crossing (a pole alone where no zero can do both). Every
+level of the five corners then fits.
+
+16 Model level grid short of VDD - 0.3 V
+----------------------------------------
+
+The output-side runs stood on a 0.3 V grid from 0.3 V, plus VDD/2 and
+VDD - 0.15 V. At 3.6 V the comparison point VDD - 0.3 V = 3.3 V fell
+between 3.0 V and 3.45 V, where the output stage's transfer bends, and the
+model read 3.25 MHz against the transistors' 4.00 MHz at ff_cold
+(18.7 %, limit 10 %).
+
+Fix: the grid has its own runs at VDD/2, VDD - 0.3 V, VDD - 0.2 V and
+VDD - 0.15 V. ff_cold then agrees within 1.3 %.
