@@ -278,8 +278,9 @@ The first model read the Miller capacitance from the blocks' loop gain at
 blocks did. At tt the model and the transistors' loop agreed within 0.8 %,
 but at ss_hot the fit stopped at the level VDD - 0.15 V: the blocks
 crossed unity at 1.41 MHz, above gm / (2 pi Cm) = 1.40 MHz, so no pole
-could be placed. Near the rails and at the low end, a doublet of the
-folding nodes lifts the loop gain by up to 7 % between 100 kHz and 1 MHz.
+could be placed. Between 100 kHz and 1 MHz the blocks' loop gain rises
+above the integrator's line by up to 7 % (ss_hot, 0.3 V), so a capacitance
+read at 100 kHz is too large for the crossing.
 A single pole also gave the model 52 degrees of phase margin at VDD - 0.3 V
 against 67 degrees in the blocks.
 
