@@ -270,3 +270,62 @@ review-crossings: cells layout
 
 plots:
 	python3 scripts/plot_datasheet.py
+
+# ----------------------------------------------------------------------------
+# Model records
+# ----------------------------------------------------------------------------
+# Long runs of the real-number model, alone or around the sequencer, kept as
+# records outside sign-off. A figure that breaks a limit is printed as MISS
+# and written to the CSV, and the target still exits 0, because the records
+# are kept whatever they show. A failed run or measurement fails the target.
+# The parameter files come from the model bench, one corner at a time. Its
+# own row may miss and the parameters are still kept, so its exit status is
+# not checked, only its parameter file. ss_hot is left out because the model
+# bench stops there at its level fit (OUT at 2.85 V) and writes no file.
+
+MODEL         := $(BUILD)/model
+MODEL_CASES   := tt tt_3v0 tt_3v6 ff_hot
+MODEL_PARAMS  := $(MODEL_CASES:%=$(MODEL)/%/model_params.txt)
+MODEL_RECORDS := python3 scripts/model_records.py
+MODEL_INPUTS  := $(NETLISTS) $(LAYOUT_GDS) $(wildcard spice/*.spice) \
+                 benches/model_blocks.sp benches/model_wake.sp \
+                 rtl/sikrail_model.sv scripts/sikrail_model.py
+
+model_corner_tt     := tt
+model_corner_tt_3v0 := tt --at vdd=3.0
+model_corner_tt_3v6 := tt --at vdd=3.6
+model_corner_ff_hot := ff_hot
+
+model_case = $(foreach case,$(1),--case $(case)=$(MODEL)/$(case)/model_params.txt)
+
+.PHONY: model-params model-sfdr model-settling model-wake
+.SECONDARY: $(MODEL_PARAMS) $(MODEL)/thd/thd.log
+
+model-params: $(MODEL_PARAMS)
+
+$(MODEL)/%/model_params.txt: $(MODEL_INPUTS)
+	mkdir -p $(dir $@)
+	rm -f $@
+	-signoff sim signoff/sikrail.toml model --corner $(model_corner_$*) \
+	  --out $(MODEL)/$*/run > $(MODEL)/$*/model.log 2>&1
+	cat $(MODEL)/$*/model.log
+	cp $(MODEL)/$*/run/spec/model/*/model_params.txt $@
+
+# The transistors' THD point, read from the thd bench's folder
+
+$(MODEL)/thd/thd.log: $(NETLISTS) $(LAYOUT_GDS) $(wildcard spice/*.spice) benches/thd.sp
+	mkdir -p $(dir $@)
+	-signoff sim signoff/sikrail.toml thd --corner tt --out $(MODEL)/thd/run > $@ 2>&1
+	cat $@
+
+model-sfdr: $(MODEL)/tt/model_params.txt $(MODEL)/thd/thd.log
+	$(MODEL_RECORDS) sfdr $(call model_case,tt) --thd-run $(MODEL)/thd/run \
+	  --folder $(MODEL)/sfdr --csv $(MODEL)/model_sfdr.csv --plot doc/plots/model_sfdr.png
+
+model-settling: $(MODEL_PARAMS) rtl/sikrail_ctrl.sv
+	$(MODEL_RECORDS) settling $(call model_case,$(MODEL_CASES)) \
+	  --folder $(MODEL)/settling --csv $(MODEL)/model_settling.csv
+
+model-wake: $(MODEL_PARAMS) rtl/sikrail_ctrl.sv
+	$(MODEL_RECORDS) wake $(call model_case,$(MODEL_CASES)) \
+	  --folder $(MODEL)/wake --csv $(MODEL)/model_wake.csv --plot doc/plots/model_wake.png
