@@ -18,8 +18,9 @@ outside sign-off. Each leaves a CSV in build/model/, prints its table, and
 exits 0 when a figure misses a limit, with the figure marked MISS.
 
 The targets, the parameter cases they use and their wall time on one core
-are listed below. Every parameter file takes about 3 minutes, and the
-targets share them.
+are listed below. Every parameter file takes about 2.5 minutes, and the
+targets share them. The times were taken from a clean build/model, with
+model-wake run first and the other two reusing its parameter files.
 
 .. list-table::
    :header-rows: 1
@@ -30,13 +31,13 @@ targets share them.
      - Wall time
    * - ``make model-sfdr``
      - tt
-     - WALL_SFDR
+     - 8 min 15 s, with the thd bench (34 s)
    * - ``make model-settling``
      - tt, tt at 3.0 V, tt at 3.6 V, ff_hot
-     - WALL_SETTLING
+     - 45 s
    * - ``make model-wake``
      - tt, tt at 3.0 V, tt at 3.6 V, ff_hot
-     - WALL_WAKE
+     - 10 min 23 s, with the four parameter files
 
 No record exists at ss_hot. The model bench stops there at its fit of the
 level at OUT = 2.85 V, where the loop crosses unity at 1.409 MHz, just above
@@ -263,7 +264,14 @@ Wake-up times in us are given below. The limit is 10 us.
      - 6.939
      - met
 
-WAKE_COMPARE
+The transistors' wakeup bench at tt
+(``signoff sim signoff/sikrail.toml wakeup --corner tt``, with sikrail_input
+and sikrail_summing extracted) gave 6.59 us with the load to VSS and 8.34 us
+with the load to VDD. The model is faster by 0.46 us and 1.61 us. The gap is
+largest when OUT starts at VDD, which points at the output stage's recovery
+from the rail after release, which the model does not hold. That cause was
+not run on its own. The model's wake-up figures are therefore no bound for
+the transistors'.
 
 .. figure:: plots/model_wake.png
 

@@ -128,9 +128,10 @@ def settle_time(time, out, start, band=BAND):
 
 def gain_changes(time, gain, ready, out, inp, band=BAND):
     """Every change of the written gain: settling, ready's fall and rise."""
-    for name, values in (("gain", gain), ("ready", ready)):
-        if not np.all(np.isin(values, GAINS if name == "gain" else (0, 1))):
-            raise MeasureError(f"{name} holds a value outside {GAINS if name == 'gain' else (0, 1)}")
+    if not np.all(np.isin(gain, GAINS)):
+        raise MeasureError("gain holds a value other than 1, 2, 4 or 8")
+    if not np.all(np.isin(ready, (0, 1))):
+        raise MeasureError("ready holds a value other than 0 or 1")
     writes = np.nonzero(np.diff(gain) != 0)[0] + 1
     if writes.size == 0:
         raise MeasureError("the gain is never written")
@@ -331,7 +332,7 @@ def sfdr(args):
             print(f"model  {case}  gain {gain}  {amplitude:5.3f} V  SFDR {figures['sfdr_dbc']:6.1f} dBc"
                   f"  THD {figures['thd_dbc']:6.1f} dBc  largest H{figures['harmonic']}", flush=True)
 
-    (thd, netlist), own = transistor_point(args.thd_run)
+    (thd, _), own = transistor_point(args.thd_run)
     largest = sweep_amplitudes(vdd)[-1]
     rows.append(["transistors", 1, largest, own["sfdr_dbc"], thd, own["harmonic"]])
     model_point = next(row for row in rows if row[:3] == ["model", 1, largest])
@@ -344,7 +345,7 @@ def sfdr(args):
 
     print()
     print(f"Gain 1, {largest:.2f} V at {case}, 0.15 V to VDD - 0.15 V:")
-    print(f"  transistors  thd_dbc {thd:7.2f} dBc (thd bench, {netlist} row), "
+    print(f"  transistors  thd_dbc {thd:7.2f} dBc (thd bench), "
           f"SFDR {own['sfdr_dbc']:6.1f} dBc from its record")
     print(f"  model        THD     {model_point[4]:7.2f} dBc, SFDR {model_point[3]:6.1f} dBc")
     return 0
@@ -360,6 +361,7 @@ def settling(args):
     image = compile_bench(folder, "model_settling.sv", ctrl=True)
 
     rows = []
+    changes = []
     misses = 0
     print(f"{'case':<8} {'change':>7} {'settle us':>10} {'ready fall us':>14} "
           f"{'ready us':>9} {'margin us':>10}  verdict")
@@ -368,6 +370,7 @@ def settling(args):
         run_vvp(image, folder, [f"+model_params={params}", f"+settling_inp={SETTLING_INP}",
                                 f"+settling_out={record.name}"])
         for change in read_settling(record):
+            changes.append(dict(change, case=case))
             fall = change["ready_fall"]
             rise = change["ready_rise"]
             margin = None if rise is None else rise - change["settle"]
@@ -386,6 +389,12 @@ def settling(args):
 
     write_csv(args.csv, ["case", "from_gain", "to_gain", "write_us", "final_v", "settle_us",
                          "ready_fall_us", "ready_rise_us", "margin_us", "verdict"], rows)
+    longest, least = worst_settling(changes)
+    print(f"longest settling {longest['settle'] * 1e6:.3f} us, gain {longest['from']} to "
+          f"{longest['to']} at {longest['case']}")
+    if least is not None:
+        print(f"least margin to ready {(least['ready_rise'] - least['settle']) * 1e6:.3f} us, "
+              f"gain {least['from']} to {least['to']} at {least['case']}")
     print(f"{misses} MISS" if misses else "every gain change settled before ready rose")
     return 0
 
