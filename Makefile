@@ -302,11 +302,10 @@ plots:
 # are kept whatever they show. A failed run or measurement fails the target.
 # The parameter files come from the model bench, one corner at a time. Its
 # own row may miss and the parameters are still kept, so its exit status is
-# not checked, only its parameter file. ss_hot is left out because the model
-# bench stops there at its level fit (OUT at 2.85 V) and writes no file.
+# not checked, only its parameter file.
 
 MODEL         := $(BUILD)/model
-MODEL_CASES   := tt tt_3v0 tt_3v6 ff_hot
+MODEL_CASES   := tt tt_3v0 tt_3v6 ss_hot ff_hot
 MODEL_PARAMS  := $(MODEL_CASES:%=$(MODEL)/%/model_params.txt)
 MODEL_RECORDS := python3 scripts/model_records.py
 MODEL_INPUTS  := $(NETLISTS) $(LAYOUT_GDS) $(wildcard spice/*.spice) \
@@ -316,6 +315,7 @@ MODEL_INPUTS  := $(NETLISTS) $(LAYOUT_GDS) $(wildcard spice/*.spice) \
 model_corner_tt     := tt
 model_corner_tt_3v0 := tt --at vdd=3.0
 model_corner_tt_3v6 := tt --at vdd=3.6
+model_corner_ss_hot := ss_hot
 model_corner_ff_hot := ff_hot
 
 model_case = $(foreach case,$(1),--case $(case)=$(MODEL)/$(case)/model_params.txt)
