@@ -1,7 +1,9 @@
 * model_wake  -  bias settling and output release for the op-amp model
 * The macro runs as a follower at VDD/2 into its load. BIAS_EN rises at
 * 0.5 us and OUT_EN at 6.5 us, both at the macro's 1.2 V pins through 1 kOhm.
-* The model's script adds the corner's header and cells ahead of this deck.
+* OUT_EN then falls and rises again twice, with the load returned to VDD and
+* then to VSS, so OUT starts from each rail. The model's script adds the
+* corner's header and cells ahead of this deck.
 
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
@@ -17,7 +19,8 @@ iref  vdd_ref iref 2u
 
 vben  ben_s  0 pwl(0 0 0.5u 0 0.5002u {vddd})
 rben  ben_s  ben  1k
-voen  oen_s  0 pwl(0 0 6.5u 0 6.5002u {vddd})
+voen  oen_s  0 pwl(0 0 6.5u 0 6.5002u {vddd} 10u {vddd} 10.0002u 0 12u 0 12.0002u {vddd}
++                  16u {vddd} 16.0002u 0 18u 0 18.0002u {vddd})
 roen  oen_s  oen  1k
 vtap0 tap0_s 0 {vddd}
 rtap0 tap0_s tap0 1k
@@ -32,7 +35,7 @@ xdut  inp inn out 0 iref ben oen tap3 tap2 tap1 tap0 vddd vdd 0 sikrail
 cinn  inn 0 0.2p
 
 rl    out mid 10k
-vmid  mid 0 {vdd/2}
+vmid  mid 0 pwl(0 {vdd/2} 10u {vdd/2} 10.01u {vdd} 16u {vdd} 16.01u 0)
 cl    out 0 10p
 
 .control
@@ -40,12 +43,13 @@ set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 save v(ben) v(oen) v(out) v(xdut.xcore.xamp.op) v(xdut.xcore.xamp.on) i(vdd)
-tran 5n 10u
+tran 5n 22u
 let ben = v(ben)
 let oen = v(oen)
+let out = v(out)
 let op = v(xdut.xcore.xamp.op)
 let on = v(xdut.xcore.xamp.on)
 let idd = -i(vdd)
-wrdata model_wake.dat ben oen op on idd
+wrdata model_wake.dat ben oen out op on idd
 .endc
 .end

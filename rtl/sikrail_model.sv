@@ -19,7 +19,10 @@
 // vstat is the static input needed to hold OUT (finite gain, offset against
 // common mode and the output stage's headroom), so the integrator itself has
 // no leak. While OUT_EN is low, or before the bias has settled, OUT is
-// high-impedance and follows the load (r_load, c_load to v_load).
+// high-impedance and follows the load (r_load, c_load to v_load). Once both
+// are high, the output gates leave their clamp after a dead time that grows
+// from t_release, with OUT at its target, to t_release_fall or
+// t_release_rise, with OUT half a supply above or below it.
 
 module sikrail_model #(
   parameter real STEP_NS = 1.0    // integration step
@@ -42,7 +45,7 @@ module sikrail_model #(
 
   real vdd, r_load, c_load, v_load;
   real slew_rise, slew_fall;
-  real t_bias, t_release;
+  real t_bias, t_release, t_release_fall, t_release_rise;
   real beta [4];
 
   // gm against common mode
@@ -131,6 +134,8 @@ module sikrail_model #(
       else if (key == "slew_fall") begin slew_fall = a; seen |= 32;  end
       else if (key == "t_bias")    begin t_bias    = a; seen |= 64;  end
       else if (key == "t_release") begin t_release = a; seen |= 128; end
+      else if (key == "t_release_fall") begin t_release_fall = a; seen |= 4096; end
+      else if (key == "t_release_rise") begin t_release_rise = a; seen |= 8192; end
       else if (key == "tap") begin
         index = int'(a);
         if (fields != 3 || index < 0 || index > 3)
@@ -165,7 +170,7 @@ module sikrail_model #(
     end
     $fclose(file);
 
-    if (seen != 'hfff) $fatal(1, "sikrail_model: %s lacks scalars or taps (%h)", path, seen);
+    if (seen != 'h3fff) $fatal(1, "sikrail_model: %s lacks scalars or taps (%h)", path, seen);
     if (gm_rows < 2 || level_rows < 2 || static_rows < 2)
       $fatal(1, "sikrail_model: %s has fewer than two rows in a table", path);
     if (!(slew_rise > 0 && slew_fall > 0 && r_load > 0 && c_load > 0))
@@ -178,20 +183,20 @@ module sikrail_model #(
   // --------------------------------------------------------------------------
   // Wake-up
   // --------------------------------------------------------------------------
-  // The output is released t_release after OUT_EN rises or the bias settles,
-  // whichever is later.
+  // The dead time starts when OUT_EN rises or the bias settles, whichever is
+  // later, and is fixed then from how far OUT stands from its target.
 
-  realtime bias_rise, release_rise;
-  logic    driving;
+  realtime bias_rise;
+  real     release_start, dead_time;
+  logic    releasing, driving;
 
-  always @(posedge BIAS_EN) bias_rise    = $realtime;
-  always @(posedge OUT_EN)  release_rise = $realtime;
+  always @(posedge BIAS_EN) bias_rise = $realtime;
 
-  function automatic logic released(input real now);
-    real biased, start;
-    biased = bias_rise * 1e-9 + t_bias;
-    start  = release_rise * 1e-9 > biased ? release_rise * 1e-9 : biased;
-    return BIAS_EN && OUT_EN && now >= biased && now >= start + t_release;
+  function automatic real dead(input real offset);
+    real share;
+    share = 2.0 * (offset >= 0 ? offset : -offset) / vdd;
+    if (share > 1.0) share = 1.0;
+    return t_release + share * ((offset >= 0 ? t_release_fall : t_release_rise) - t_release);
   endfunction
 
   // --------------------------------------------------------------------------
@@ -209,15 +214,15 @@ module sikrail_model #(
     static_rows  = 0;
     read_parameters();
     bias_rise    = 0;
-    release_rise = 0;
+    releasing    = 1'b0;
     OUT          = v_load;
     miller       = v_load;
   end
 
   always #(STEP_NS) begin
-    real step, settle;
-    step    = STEP_NS * 1e-9;
-    driving = released($realtime * 1e-9);
+    real step, settle, now;
+    step = STEP_NS * 1e-9;
+    now  = $realtime * 1e-9;
 
     taps_on = 0;
     beta_on = 0;
@@ -227,6 +232,18 @@ module sikrail_model #(
         beta_on += beta[k];
       end
     fbn = taps_on == 0 ? INN : REF + beta_on / taps_on * (OUT - REF);
+
+    // release
+    if (!(BIAS_EN && OUT_EN)) begin
+      releasing = 1'b0;
+      driving   = 1'b0;
+    end else if (!releasing && now >= bias_rise * 1e-9 + t_bias) begin
+      releasing     = 1'b1;
+      release_start = now;
+      dead_time     = dead(taps_on == 0 ? OUT - INP
+                                        : OUT - REF - (INP - REF) * taps_on / beta_on);
+    end
+    if (releasing && now >= release_start + dead_time) driving = 1'b1;
 
     if (driving) begin
       vd      = INP - fbn - lookup(STATIC, OUT);

@@ -207,16 +207,44 @@ def first_after(time, condition, start):
     return time[found[0]]
 
 
-def wake_delays(time, bias_en, out_en, op, on, idd, vdd, vddd, tolerance=0.01):
-    """Bias settling from BIAS_EN, and output release from OUT_EN.
+def edges(time, signal, level):
+    """Times at which signal rises through level."""
+    above = signal > level
+    return time[1:][above[1:] & ~above[:-1]]
+
+
+def rail_release(time, out, start, target):
+    """Dead time from start until OUT, leaving a rail for target, begins to
+    slew: the line through its 20 % and 50 % crossings, taken back to where
+    OUT stood at start. A kick that moves OUT faster than its slew at first
+    takes the line back before start, and leaves no dead time."""
+    origin = np.interp(start, time, out)
+    swing = target - origin
+    if abs(swing) < 0.5:
+        raise MeasureError(f"OUT stands at {origin:.3f} V at {start:g} s, "
+                           f"not near a rail")
+    moved = (out - origin) / swing
+    fifth = first_after(time, moved >= 0.2, start)
+    half = first_after(time, moved >= 0.5, fifth)
+    return max(0.0, fifth - (half - fifth) * 0.2 / 0.3 - start)
+
+
+def wake_delays(time, bias_en, out_en, out, op, on, idd, vdd, vddd, tolerance=0.01):
+    """Bias settling from BIAS_EN, and output release from each OUT_EN rise.
 
     The bias has settled once the supply current stays within tolerance of
-    its value just before OUT_EN. The output is released once both output
-    gates have gone nine tenths of the way from their clamp rail to their
-    final level.
+    its value just before the first OUT_EN. With OUT at its target, the
+    output is released once both output gates have gone nine tenths of the
+    way from their clamp rail to their level before OUT_EN falls again. With
+    OUT at VDD and then at VSS, the release is the dead time before OUT
+    slews.
     """
     bias_at = first_after(time, bias_en > vddd / 2, time[0])
-    release_at = first_after(time, out_en > vddd / 2, bias_at)
+    rises = edges(time, out_en, vddd / 2)
+    falls = edges(time, -out_en, -vddd / 2)
+    if len(rises) != 3 or len(falls) < 2:
+        raise MeasureError(f"expected three OUT_EN pulses, found {len(rises)} rises")
+    release_at = rises[0]
     before = time < release_at - 50e-9
     final = idd[before][-1]
     if not final > 0:
@@ -227,12 +255,17 @@ def wake_delays(time, bias_en, out_en, op, on, idd, vdd, vddd, tolerance=0.01):
         raise MeasureError("supply current never moved after BIAS_EN")
     settled = time[outside[-1] + 1]
 
-    op_final, on_final = op[-1], on[-1]
+    driven = time < falls[0] - 50e-9
+    op_final, on_final = op[driven][-1], on[driven][-1]
     if not (op_final < vdd and on_final > 0):
-        raise MeasureError("output gates end at their clamp rails")
+        raise MeasureError("output gates stay at their clamp rails")
     gates = ((vdd - op) >= 0.9 * (vdd - op_final)) & (on >= 0.9 * on_final)
     released = first_after(time, gates, release_at)
-    return settled - bias_at, released - release_at
+
+    from_top = rail_release(time, out, rises[1], vdd / 2)
+    from_bottom = rail_release(time, out, rises[2], vdd / 2)
+    return {"t_bias": settled - bias_at, "t_release": released - release_at,
+            "t_release_fall": from_top, "t_release_rise": from_bottom}
 
 
 # ----------------------------------------------------------------------------
@@ -291,10 +324,8 @@ def block_parameters(folder, log_text, vdd, vddd):
     parameters["slew_rise"] = rise * miller
     parameters["slew_fall"] = fall * miller
 
-    header, columns = measure.read_table(folder / "model_wake.dat", 6, min_rows=10)
-    t_bias, t_release = wake_delays(*columns, vdd=vdd, vddd=vddd)
-    parameters["t_bias"] = t_bias
-    parameters["t_release"] = t_release
+    header, columns = measure.read_table(folder / "model_wake.dat", 7, min_rows=10)
+    parameters.update(wake_delays(*columns, vdd=vdd, vddd=vddd))
     return parameters
 
 
@@ -302,17 +333,17 @@ def write_parameters(path, parameters, corner_name):
     lines = [f"# Sikrail op-amp model parameters at {corner_name}, "
              f"written by scripts/sikrail_model.py from block runs"]
     for key in ("vdd", "r_load", "c_load", "v_load", "slew_rise", "slew_fall",
-                "t_bias", "t_release"):
-        lines.append(f"{key:<10} {parameters[key]:.6e}")
+                "t_bias", "t_release", "t_release_fall", "t_release_rise"):
+        lines.append(f"{key:<14} {parameters[key]:.6e}")
     for index, ratio in parameters["tap"]:
-        lines.append(f"tap        {index} {ratio:.8f}")
+        lines.append(f"{'tap':<14} {index} {ratio:.8f}")
     for vcm, gm in parameters["gm"]:
-        lines.append(f"gm         {vcm:.4f} {gm:.6e}")
+        lines.append(f"{'gm':<14} {vcm:.4f} {gm:.6e}")
     for level, fit in parameters["level"]:
-        lines.append(f"level      {level:.4f} {fit['cm']:.6e} {fit['f2']:.6e} "
+        lines.append(f"{'level':<14} {level:.4f} {fit['cm']:.6e} {fit['f2']:.6e} "
                      f"{fit['tz']:.6e}")
     for out, vd in parameters["static"]:
-        lines.append(f"static     {out:.6f} {vd:.6e}")
+        lines.append(f"{'static':<14} {out:.6f} {vd:.6e}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -405,6 +436,8 @@ def bench(args):
     figures["slew_fall_v_us"] = parameters["slew_fall"] / figures["cm_pf_mid"] * 1e6
     figures["t_bias_us"] = parameters["t_bias"] * 1e6
     figures["t_release_us"] = parameters["t_release"] * 1e6
+    figures["t_release_fall_us"] = parameters["t_release_fall"] * 1e6
+    figures["t_release_rise_us"] = parameters["t_release_rise"] * 1e6
     figures["ugf_error_pct"] = worst
     return figures
 

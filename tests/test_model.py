@@ -168,29 +168,56 @@ def test_slew_rates_fails_without_a_response():
         model.slew_rates(time, np.full(time.shape, 1.15), 200e-9, 2.2e-6)
 
 
-def wake_trace(t_bias, t_release, vdd=VDD, vddd=1.2):
-    time = np.arange(0, 10e-6, 5e-9)
+def wake_trace(t_bias, t_release, dead_fall, dead_rise, vdd=VDD, vddd=1.2):
+    """BIAS_EN at 0.5 us, OUT_EN pulses from 6.5, 12 and 18 us, OUT slewing
+    at 1 V/us after each rail release's dead time."""
+    time = np.arange(0, 22e-6, 5e-9)
     bias_en = np.where(time >= 0.5e-6, vddd, 0.0)
-    out_en = np.where(time >= 6.5e-6, vddd, 0.0)
+    enabled = ((time >= 6.5e-6) & (time < 10e-6)) | ((time >= 12e-6) & (time < 16e-6)) | \
+              (time >= 18e-6)
+    out_en = np.where(enabled, vddd, 0.0)
     idd = np.where(time < 0.5e-6, 1e-9, 100e-6)
     idd = idd * np.where(time < 0.5e-6 + t_bias, 0.5, 1.0)
-    op = np.where(time < 6.5e-6 + t_release, vdd, vdd - 0.9)
-    on = np.where(time < 6.5e-6 + t_release, 0.0, 0.8)
-    return time, bias_en, out_en, op, on, idd
+    clamped = time < 6.5e-6 + t_release
+    op = np.where(clamped, vdd, vdd - 0.9)
+    on = np.where(clamped, 0.0, 0.8)
+    out = np.full(time.shape, vdd / 2)
+    fall = (time >= 10e-6) & (time < 18e-6)
+    out[fall] = np.maximum(vdd - 1e6 * np.maximum(time[fall] - 12e-6 - dead_fall, 0), vdd / 2)
+    rise = time >= 16e-6
+    out[rise] = np.minimum(1e6 * np.maximum(time[rise] - 18e-6 - dead_rise, 0), vdd / 2)
+    return time, bias_en, out_en, out, op, on, idd
 
 
-@pytest.mark.parametrize("t_bias, t_release", [(2e-6, 0.15e-6), (0.15e-6, 2e-6)])
-def test_wake_delays_known_answer(t_bias, t_release):
-    got_bias, got_release = model.wake_delays(*wake_trace(t_bias, t_release), vdd=VDD, vddd=1.2)
-    assert got_bias == pytest.approx(t_bias, abs=10e-9)
-    assert got_release == pytest.approx(t_release, abs=10e-9)
+@pytest.mark.parametrize("t_bias, t_release, dead_fall, dead_rise",
+                         [(2e-6, 0.15e-6, 1.2e-6, 0.4e-6), (0.15e-6, 2e-6, 0.4e-6, 1.2e-6)])
+def test_wake_delays_known_answer(t_bias, t_release, dead_fall, dead_rise):
+    got = model.wake_delays(*wake_trace(t_bias, t_release, dead_fall, dead_rise),
+                            vdd=VDD, vddd=1.2)
+    assert got["t_bias"] == pytest.approx(t_bias, abs=10e-9)
+    assert got["t_release"] == pytest.approx(t_release, abs=10e-9)
+    assert got["t_release_fall"] == pytest.approx(dead_fall, abs=20e-9)
+    assert got["t_release_rise"] == pytest.approx(dead_rise, abs=20e-9)
+
+
+def test_rail_release_leaves_no_dead_time_after_a_kick():
+    time = np.arange(0, 2e-6, 5e-9)
+    out = np.where(time < 0.5e-6, 0.0, np.minimum(0.4 + 1e6 * (time - 0.5e-6), VDD / 2))
+    assert model.rail_release(time, out, 0.5e-6, VDD / 2) == 0.0
 
 
 def test_wake_delays_fails_when_the_gates_stay_clamped():
-    time, bias_en, out_en, op, on, idd = wake_trace(2e-6, 0.15e-6)
+    time, bias_en, out_en, out, op, on, idd = wake_trace(2e-6, 0.15e-6, 1e-6, 1e-6)
     with pytest.raises(MeasureError, match="clamp rails"):
-        model.wake_delays(time, bias_en, out_en, np.full(time.shape, VDD), on, idd,
+        model.wake_delays(time, bias_en, out_en, out, np.full(time.shape, VDD), on, idd,
                           vdd=VDD, vddd=1.2)
+
+
+def test_wake_delays_fails_without_three_pulses():
+    time, bias_en, out_en, out, op, on, idd = wake_trace(2e-6, 0.15e-6, 1e-6, 1e-6)
+    out_en = np.where(time >= 6.5e-6, 1.2, 0.0)
+    with pytest.raises(MeasureError, match="three OUT_EN pulses"):
+        model.wake_delays(time, bias_en, out_en, out, op, on, idd, vdd=VDD, vddd=1.2)
 
 
 # ----------------------------------------------------------------------------
@@ -250,6 +277,7 @@ def typed_parameters(gm=200e-6, miller=7.7e-12, pole=1e9):
     return {
         "vdd": VDD, "r_load": 10e3, "c_load": 10e-12, "v_load": VDD / 2,
         "slew_rise": 20e-6, "slew_fall": 20e-6, "t_bias": 2e-6, "t_release": 0.2e-6,
+        "t_release_fall": 1e-6, "t_release_rise": 0.5e-6,
         "tap": list(enumerate([1, 0.5, 0.25, 0.125])),
         "gm": [(0.0, gm), (VDD, gm)],
         "level": [(0.15, {"cm": miller, "f2": pole, "tz": 0.0}),
