@@ -287,7 +287,7 @@ against 67 degrees in the blocks.
 Fix: the Miller capacitance is read an octave below the crossing, and a
 pole and a zero are placed so that the model matches the blocks' magnitude
 and phase at the crossing (a pole alone where no zero can do both). Every
-level of the five corners then fits.
+level of the five corners then fits. Note 17 takes this further.
 
 16 Model level grid short of VDD - 0.3 V
 ----------------------------------------
@@ -300,3 +300,23 @@ model read 3.25 MHz against the transistors' 4.00 MHz at ff_cold
 
 Fix: the grid has its own runs at VDD/2, VDD - 0.3 V, VDD - 0.2 V and
 VDD - 0.15 V. ff_cold then agrees within 1.3 %.
+
+17 Model distortion from its own Miller capacitance
+---------------------------------------------------
+
+With the Miller capacitance read an octave below the crossing (note 15),
+it rose from 7.2 pF at 0.3 V to 8.9 pF at VDD - 0.3 V at tt, while the
+blocks' loop gain at 100 kHz moves by less than 1 % between 0.6 and 2.7 V.
+The model's integrator then changed its gain with OUT at 10 kHz as well,
+and ``make model-sfdr`` gave 77.2 dBc of SFDR at gain 1 and 1.5 V against
+the transistors' 81.4 dBc, and 59.1 dBc at gain 8. With the capacitance
+held at its VDD/2 value the model gave 89.2 and 91.6 dBc, so the
+variation set the model's distortion.
+
+Fix: the integrator takes the Miller capacitance at 100 kHz, and a doublet
+with its corner midway between 100 kHz and the octave below the crossing
+carries it to the value there (a gain of 0.88 to 1.08). The pole and zero
+are then placed as before. The five corners still agree with the
+transistors within 1.9 %, and at gain 1, 1.5 V and tt the model gives
+-77.1 dBc of THD and 79.2 dBc of SFDR against the transistors' -77.6 and
+81.4 dBc, with the 5th harmonic the largest in both.

@@ -11,8 +11,10 @@
 //
 //   vd   = INP - FBN - vstat(OUT)
 //   i    = isr * tanh(gm(INP) * vd / isr)         isr: rise or fall slew current
-//   dV/dt   = i / cm(OUT)                         Miller integrator
-//   W    = V + tz(OUT) * i / cm(OUT)              zero
+//   dL/dt   = 2 pi fd(OUT) * (i - L)              doublet: i at low frequency,
+//   ib   = i + (boost(OUT) - 1) * (i - L)         boost * i at high frequency
+//   dV/dt   = ib / cm(OUT)                        Miller integrator
+//   W    = V + tz(OUT) * ib / cm(OUT)             zero
 //   dOUT/dt = 2 pi f2(OUT) * (W - OUT)            non-dominant pole
 //   FBN  = REF + beta(TAP) * (OUT - REF)          INN while no tap is on
 //
@@ -53,19 +55,21 @@ module sikrail_model #(
   real gm_vcm [ROWS];
   real gm_s   [ROWS];
 
-  // Miller capacitance, non-dominant pole and zero time constant against OUT
+  // Miller capacitance, doublet, non-dominant pole and zero against OUT
   int  level_rows;
-  real level_v [ROWS];
-  real level_cm[ROWS];
-  real level_f2[ROWS];
-  real level_tz[ROWS];
+  real level_v    [ROWS];
+  real level_cm   [ROWS];
+  real level_boost[ROWS];
+  real level_fd   [ROWS];
+  real level_f2   [ROWS];
+  real level_tz   [ROWS];
 
   // static input against OUT
   int  static_rows;
   real static_out[ROWS];
   real static_vd [ROWS];
 
-  localparam int GM = 0, CM = 1, F2 = 2, TZ = 3, STATIC = 4;
+  localparam int GM = 0, CM = 1, BOOST = 2, FD = 3, F2 = 4, TZ = 5, STATIC = 6;
 
   function automatic real abscissa(input int curve, input int row);
     case (curve)
@@ -79,6 +83,8 @@ module sikrail_model #(
     case (curve)
       GM:      return gm_s[row];
       CM:      return level_cm[row];
+      BOOST:   return level_boost[row];
+      FD:      return level_fd[row];
       F2:      return level_f2[row];
       TZ:      return level_tz[row];
       default: return static_vd[row];
@@ -87,7 +93,7 @@ module sikrail_model #(
 
   // Linear between rows and held beyond the ends. The search starts at the
   // row last used, because x moves little from one step to the next.
-  int last [5];
+  int last [7];
 
   function automatic real lookup(input int curve, input real x);
     int  rows, row;
@@ -108,13 +114,13 @@ module sikrail_model #(
   // --------------------------------------------------------------------------
   // Parameter file
   // --------------------------------------------------------------------------
-  // Scalars are "name value", table rows "gm VCM S", "level OUT F HZ S",
+  // Scalars are "name value", table rows "gm VCM S", "level OUT F 1 HZ HZ S",
   // "static OUT V" and "tap INDEX RATIO", each table in rising order.
 
   task automatic read_parameters;
     string path, line, key;
     int    file, fields, row, seen, index;
-    real   a, b, c, d;
+    real   a, b, c, d, e, f;
 
     if (!$value$plusargs("model_params=%s", path))
       $fatal(1, "sikrail_model: no +model_params=FILE");
@@ -123,7 +129,7 @@ module sikrail_model #(
 
     seen = 0;
     while ($fgets(line, file)) begin
-      fields = $sscanf(line, "%s %f %f %f %f", key, a, b, c, d);
+      fields = $sscanf(line, "%s %f %f %f %f %f %f", key, a, b, c, d, e, f);
       if (fields <= 0 || key.substr(0, 0) == "#") continue;
       if (fields < 2) $fatal(1, "sikrail_model: bad line in %s: %s", path, line);
       if      (key == "vdd")       begin vdd       = a; seen |= 1;   end
@@ -151,12 +157,14 @@ module sikrail_model #(
         gm_rows++;
       end
       else if (key == "level") begin
-        if (fields != 5 || level_rows == ROWS)
+        if (fields != 7 || level_rows == ROWS)
           $fatal(1, "sikrail_model: bad line in %s: %s", path, line);
-        level_v[level_rows]  = a;
-        level_cm[level_rows] = b;
-        level_f2[level_rows] = c;
-        level_tz[level_rows] = d;
+        level_v[level_rows]     = a;
+        level_cm[level_rows]    = b;
+        level_boost[level_rows] = c;
+        level_fd[level_rows]    = d;
+        level_f2[level_rows]    = e;
+        level_tz[level_rows]    = f;
         level_rows++;
       end
       else if (key == "static") begin
@@ -203,12 +211,12 @@ module sikrail_model #(
   // Loop
   // --------------------------------------------------------------------------
 
-  real fbn, vd, drive, current, miller, lead;
+  real fbn, vd, drive, current, slow, boosted, miller, lead;
   real beta_on;
   int  taps_on;
 
   initial begin
-    last         = '{0, 0, 0, 0, 0};
+    last         = '{0, 0, 0, 0, 0, 0, 0};
     gm_rows      = 0;
     level_rows   = 0;
     static_rows  = 0;
@@ -217,6 +225,7 @@ module sikrail_model #(
     releasing    = 1'b0;
     OUT          = v_load;
     miller       = v_load;
+    slow         = 0;
   end
 
   always #(STEP_NS) begin
@@ -250,16 +259,19 @@ module sikrail_model #(
       drive   = lookup(GM, INP) * vd;
       current = drive >= 0 ? slew_rise * $tanh(drive / slew_rise)
                            : slew_fall * $tanh(drive / slew_fall);
-      miller  = miller + current * step / lookup(CM, OUT);
+      slow    = slow + (current - slow) * (1.0 - $exp(-2.0 * PI * lookup(FD, OUT) * step));
+      boosted = current + (lookup(BOOST, OUT) - 1.0) * (current - slow);
+      miller  = miller + boosted * step / lookup(CM, OUT);
       if (miller > static_out[static_rows - 1]) miller = static_out[static_rows - 1];
       if (miller < static_out[0])               miller = static_out[0];
-      lead    = miller + lookup(TZ, OUT) * current / lookup(CM, OUT);
+      lead    = miller + lookup(TZ, OUT) * boosted / lookup(CM, OUT);
       settle  = 1.0 - $exp(-2.0 * PI * lookup(F2, OUT) * step);
       OUT     = OUT + (lead - OUT) * settle;
     end else begin
       settle  = 1.0 - $exp(-step / (r_load * c_load));
       OUT     = OUT + (v_load - OUT) * settle;
       miller  = OUT;
+      slow    = 0;
     end
   end
 

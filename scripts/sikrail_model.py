@@ -18,8 +18,11 @@ from sikrail_measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The Miller capacitance is read an octave below the crossing, above the
-# doublet of the folding nodes and below the non-dominant poles
+# The Miller capacitance is read at 100 kHz, where the loop is a plain
+# integrator at every corner. Its value an octave below the crossing, which
+# differs by up to a fifth near the rails, sets the doublet's high-frequency
+# gain, and the doublet's corner lies midway between the two on a log scale.
+MILLER_HZ = 100e3
 MILLER_OCTAVES = 1
 
 # Output-side levels of the block runs' file model_level_K.dat, in order
@@ -147,13 +150,15 @@ def pole_and_zero(magnitude, lag):
 
 
 def fit_level(freq, gop, gon, zop, zon):
-    """gm, Miller capacitance, non-dominant pole and the zero's time
-    constant (0 for none) of one level.
+    """gm, Miller capacitance, doublet, non-dominant pole and the zero's
+    time constant (0 for none) of one level.
 
     The loop gain is the pairs' current into each summing node times that
-    node's transfer to OUT. The pole and zero are placed so that the model's
-    loop crosses unity where the blocks' product does, with the same phase
-    where a zero can give it.
+    node's transfer to OUT. The doublet (1 + s boost/wd)/(1 + s/wd) carries
+    the integrator from its Miller capacitance at 100 kHz to its value an
+    octave below the crossing. The pole and zero are then placed so that the
+    model's loop crosses unity where the blocks' product does, with the same
+    phase where a zero can give it.
     """
     loop = gop * zop + gon * zon
     gm = abs(gop[0] + gon[0])
@@ -161,14 +166,25 @@ def fit_level(freq, gop, gon, zop, zon):
         raise MeasureError("gm is not positive")
     crossing, margin = measure.unity_gain(freq, loop)
     below = crossing / 2 ** MILLER_OCTAVES
-    miller = gm / (2 * math.pi * below * at_frequency(freq, loop, below))
-    excess = gm / (2 * math.pi * crossing * miller)
-    if excess <= 1:
-        raise MeasureError(f"loop crosses unity at {crossing:g} Hz, above "
-                           f"gm/(2 pi Cm) = {crossing * excess:g} Hz")
-    pole, zero = pole_and_zero(1 / excess, math.radians(90 - margin))
-    return {"gm": gm, "cm": miller, "f2": crossing / pole,
-            "tz": zero / (2 * math.pi * crossing), "ugf": crossing, "pm": margin}
+    if not below > MILLER_HZ:
+        raise MeasureError(f"crossing at {crossing:g} Hz leaves no octave above "
+                           f"{MILLER_HZ:g} Hz")
+    miller = gm / (2 * math.pi * MILLER_HZ * at_frequency(freq, loop, MILLER_HZ))
+    boost = miller * 2 * math.pi * below * at_frequency(freq, loop, below) / gm
+    corner = math.sqrt(MILLER_HZ * below)
+
+    # what the pole and zero must add at the crossing
+    s = 2j * math.pi * crossing
+    doublet = (1 + s * boost / (2 * math.pi * corner)) / (1 + s / (2 * math.pi * corner))
+    rest = 1 / (gm / (s * miller) * doublet)
+    lag = math.remainder(math.radians(180 - margin) - np.angle(rest), 2 * math.pi)
+    if abs(rest) >= 1:
+        raise MeasureError(f"loop crosses unity at {crossing:g} Hz, where the "
+                           f"integrator and doublet alone give {1 / abs(rest):.3f}")
+    pole, zero = pole_and_zero(abs(rest), lag)
+    return {"gm": gm, "cm": miller, "boost": boost, "fd": corner,
+            "f2": crossing / pole, "tz": zero / (2 * math.pi * crossing),
+            "ugf": crossing, "pm": margin}
 
 
 def static_rows(vin, vout, spacing=0.05):
@@ -340,8 +356,8 @@ def write_parameters(path, parameters, corner_name):
     for vcm, gm in parameters["gm"]:
         lines.append(f"{'gm':<14} {vcm:.4f} {gm:.6e}")
     for level, fit in parameters["level"]:
-        lines.append(f"{'level':<14} {level:.4f} {fit['cm']:.6e} {fit['f2']:.6e} "
-                     f"{fit['tz']:.6e}")
+        lines.append(f"{'level':<14} {level:.4f} {fit['cm']:.6e} {fit['boost']:.6f} "
+                     f"{fit['fd']:.6e} {fit['f2']:.6e} {fit['tz']:.6e}")
     for out, vd in parameters["static"]:
         lines.append(f"{'static':<14} {out:.6f} {vd:.6e}")
     Path(path).write_text("\n".join(lines) + "\n")

@@ -280,8 +280,8 @@ def typed_parameters(gm=200e-6, miller=7.7e-12, pole=1e9):
         "t_release_fall": 1e-6, "t_release_rise": 0.5e-6,
         "tap": list(enumerate([1, 0.5, 0.25, 0.125])),
         "gm": [(0.0, gm), (VDD, gm)],
-        "level": [(0.15, {"cm": miller, "f2": pole, "tz": 0.0}),
-                  (VDD - 0.15, {"cm": miller, "f2": pole, "tz": 0.0})],
+        "level": [(0.15, {"cm": miller, "boost": 1.0, "fd": 1e6, "f2": pole, "tz": 0.0}),
+                  (VDD - 0.15, {"cm": miller, "boost": 1.0, "fd": 1e6, "f2": pole, "tz": 0.0})],
         "static": [(0.01, 0.0), (VDD - 0.01, 1e-5)],
     }
 
