@@ -52,9 +52,12 @@ FREQ = np.logspace(3, 8, 101)
 # ----------------------------------------------------------------------------
 
 def implied(fit, freq):
-    """The fitted two-pole loop with its zero, at freq."""
+    """The fitted loop with its doublet, pole and zero, at freq."""
     s = 2j * math.pi * freq
-    return fit["gm"] * (1 + s * fit["tz"]) / (s * fit["cm"] * (1 + s / (2 * math.pi * fit["f2"])))
+    corner = 2 * math.pi * fit["fd"]
+    doublet = (1 + s * fit["boost"] / corner) / (1 + s / corner)
+    return (fit["gm"] * doublet * (1 + s * fit["tz"]) /
+            (s * fit["cm"] * (1 + s / (2 * math.pi * fit["f2"]))))
 
 
 def test_fit_level_known_answer():
@@ -75,6 +78,18 @@ def test_fit_level_known_zero():
     assert fit["tz"] > 0
     assert abs(implied(fit, fit["ugf"])) == pytest.approx(1, rel=1e-3)
     assert 180 + math.degrees(np.angle(implied(fit, fit["ugf"]))) == pytest.approx(fit["pm"], abs=0.1)
+
+
+@pytest.mark.parametrize("boost", [0.9, 1.08])
+def test_fit_level_known_doublet(boost):
+    gop, gon, zop, zon = two_pole(FREQ, 200e-6, 7.7e-12, 16e6, 0.3)
+    s = 2j * math.pi * FREQ
+    corner = 2 * math.pi * 300e3
+    doublet = (1 + s * boost / corner) / (1 + s / corner)
+    fit = model.fit_level(FREQ, gop, gon, zop * doublet, zon * doublet)
+    assert fit["cm"] == pytest.approx(7.7e-12, rel=0.02)
+    assert fit["boost"] == pytest.approx(boost, rel=0.03)
+    assert abs(implied(fit, fit["ugf"])) == pytest.approx(1, rel=1e-3)
 
 
 @pytest.mark.parametrize("magnitude, lag", [(0.8, 0.4), (0.95, 0.2), (0.5, 0.9)])
