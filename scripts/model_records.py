@@ -6,7 +6,6 @@
 import argparse
 import csv
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sikrail_measure as measure  # noqa: E402
 from sikrail_measure import MeasureError  # noqa: E402
+from sikrail_model import build_model_bench as compile_bench, run_vvp  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -217,28 +217,6 @@ def parameter(path, key):
     raise MeasureError(f"{path}: no {key}")
 
 
-def compile_bench(folder, bench, ctrl=False):
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / f"{Path(bench).stem}.vvp"
-    sources = [ROOT / "rtl" / "sikrail_model.sv"]
-    if ctrl:
-        sources.append(ROOT / "rtl" / "sikrail_ctrl.sv")
-    command = ["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources),
-               str(ROOT / "benches" / bench)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasureError(f"iverilog failed on {bench}: {result.stderr.strip()}")
-    return image
-
-
-def run_vvp(image, folder, plusargs):
-    result = subprocess.run(["vvp", "-n", str(image.resolve()), *plusargs], cwd=folder,
-                            capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    if result.returncode != 0 or "FATAL" in text or "ERROR" in text:
-        raise MeasureError(f"vvp {image.name} {' '.join(plusargs)} failed: {text.strip()[-400:]}")
-
-
 def write_csv(path, names, rows):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -285,6 +263,17 @@ def transistor_point(run):
     return thd, figures
 
 
+def save_figure(figure, axes, path):
+    import matplotlib.pyplot as plt
+
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def plot_sfdr(path, rows, point):
     import matplotlib
     matplotlib.use("Agg")
@@ -300,12 +289,7 @@ def plot_sfdr(path, rows, point):
     axes.set_xlabel("output amplitude (V)")
     axes.set_ylabel("SFDR (dBc)")
     axes.set_title("SFDR at 10 kHz, tt, 3.3 V")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save_figure(figure, axes, path)
 
 
 def sfdr(args):
@@ -415,12 +399,7 @@ def plot_wake(path, traces):
     axes.set_xlabel("time (us), en rises at 1.03 us")
     axes.set_ylabel("OUT (V)")
     axes.set_title("Model wake-up at tt, load to VSS while asleep")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save_figure(figure, axes, path)
 
 
 def wake(args):

@@ -377,9 +377,15 @@ def make_parameters(folder, corner):
 # Model runs
 # ----------------------------------------------------------------------------
 
-def build_model_bench(folder, bench):
-    image = Path(folder) / f"{Path(bench).stem}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "sikrail_model.sv"),
+def build_model_bench(folder, bench, ctrl=False):
+    """Compile a bench of benches/ with the model, and the sequencer if asked."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{Path(bench).stem}.vvp"
+    sources = [ROOT / "rtl" / "sikrail_model.sv"]
+    if ctrl:
+        sources.append(ROOT / "rtl" / "sikrail_ctrl.sv")
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources),
                str(ROOT / "benches" / bench)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -388,11 +394,12 @@ def build_model_bench(folder, bench):
 
 
 def run_vvp(image, folder, plusargs):
-    result = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder,
+    result = subprocess.run(["vvp", "-n", str(Path(image).resolve()), *plusargs], cwd=folder,
                             capture_output=True, text=True)
-    if result.returncode != 0 or "FATAL" in result.stdout or "FATAL" in result.stderr:
-        raise MeasureError(f"vvp {Path(image).name} failed: "
-                           f"{(result.stdout + result.stderr).strip()[-400:]}")
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or "FATAL" in text or "ERROR" in text:
+        raise MeasureError(f"vvp {Path(image).name} {' '.join(plusargs)} failed: "
+                           f"{text.strip()[-400:]}")
     return result.stdout
 
 

@@ -316,10 +316,10 @@ def test_model_stops_on_a_garbled_file(tmp_path):
     model.write_parameters(params, typed_parameters(), "typed")
     text = params.read_text().replace("slew_fall", "slew_fal")
     params.write_text(text)
-    with pytest.raises(MeasureError, match="vvp model_ugf.vvp failed"):
+    with pytest.raises(MeasureError, match="vvp model_ugf.vvp .* failed"):
         model.model_ugf(tmp_path, params, VDD)
 
 
 def test_model_stops_on_a_missing_file(tmp_path):
-    with pytest.raises(MeasureError, match="vvp model_ugf.vvp failed"):
+    with pytest.raises(MeasureError, match="vvp model_ugf.vvp .* failed"):
         model.model_ugf(tmp_path, tmp_path / "absent.txt", VDD)
