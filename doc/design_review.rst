@@ -160,8 +160,9 @@ The findings are listed in the order of the plan review.
        restarts on every change. The longest delay from a gain write to
        ready falling is three cycles (375 ns).
      - seq_check (``make seq-check``): ready falls 125 ns before the new
-       tap. The self-checking ctrl_tb is not built yet and is listed in
-       signoff/pending.
+       tap. ctrl_tb checks ready against every gain write on every cycle
+       (0 failures), and the planted fault ready_kept_through_gain_change
+       makes it fail.
    * - F1
      - gm flat at tt and 3.3 V only. The ramps' half points part with
        supply, process and temperature.
@@ -197,9 +198,14 @@ The findings are listed in the order of the plan review.
      - loop bench in the clean-clone CI run: unity-gain frequency at
        every point. With gm within 4.5 % at ff_cold it still falls from
        5.7 MHz at 0.3 V to 4.0 MHz at 3.3 V, and at tt from 4.1 to
-       3.1 MHz, so the output side of the loop moves with common mode
-       after the branch currents no longer do. The model must take its
-       output-side transfer at each common-mode point for this reason.
+       3.1 MHz. The model's block runs show why: at the crossing the pairs'
+       current into the summing nodes has fallen below its 1 kHz value, and
+       the output stage's transfer changes with the output level, which is
+       the common mode as a follower (at tt the pole and zero that the
+       model needs move from 8.5 MHz and 4.5 ns at 0.3 V to 4.7 MHz and
+       10.5 ns at 3.0 V). The model takes these at each level, and the
+       model bench agrees with the transistors' loop within 1.9 % at the
+       five corners (datasheet section 6.3).
    * - F4
      - Noise misses at the P end at both hot corners.
      - Blocks noise
@@ -267,16 +273,30 @@ The findings are listed in the order of the plan review.
        doc/failures.rst), a time-out for each bench from its slowest
        corner, start-up points as parallel runs, and the three
        configurations run side by side by ``make signoff``.
-     - Clean-clone run of ``.ci/run``: 28 minutes (1698 s) on 8 cores
-       (README). The first clean-clone run stopped at time-outs with the
+     - Clean-clone run of ``.ci/run``: 35 minutes (2085 s) on 8 cores
+       with the model, the sequencer's benches and flow and four faults,
+       and the model's records running beside it (README). The first clean-clone run stopped at time-outs with the
        configurations oversubscribing the cores (note 14 of
        doc/failures.rst).
    * - F10
      - ready 16 cycles after out_en is too short at gain 8.
      - Minor
      - READY_WAIT of 32 cycles in rtl/sikrail_ctrl.sv.
-     - ``make review-wake-gain8`` (row C2). The self-checking ctrl_tb is
-       not built yet and is listed in signoff/pending.
+     - ``make review-wake-gain8`` (row C2). ctrl_tb finds OUT within
+       0.1 % when ready rises at every gain (model at tt), and
+       ``make model-settling`` finds every gain change settled before ready
+       at five supply and process cases, with 0.4 us in hand at ss_hot for
+       gain 1 to 8.
+
+The plan review also noted three points without rows of their own. The
+sequencer allows three cycles for the enable's synchroniser, and ctrl_tb
+checks that bias_en rises neither early nor late. The bias wait is 40
+cycles, and the model bench measures the bias settling at 1.7 to 2.2 us
+over the five corners. The model takes no slew current from the tail
+currents: it reads the rise and fall slew rates of a 1 V follower step on
+the transistors, times its Miller capacitance, and the dead time before OUT
+slews away from each rail after release (1.39 us from VDD at tt). The
+tails' share of these figures was not measured on its own.
 
 3 Natural overlap of the pairs
 ------------------------------

@@ -41,9 +41,9 @@ The table below gives each row of the specification at the typical corner
 `signoff/sikrail.limits.toml`. Every figure comes from the clean-clone run
 of `.ci/run` for this revision (`signoff run signoff/sikrail.toml`), with
 the input and summing stages extracted from their layouts (capacitance
-only) and the other blocks as schematics. The binding rows that are not
-built yet are listed in `signoff/pending`. The two stretch rows are printed
-by signoff as notes and gate nothing, and both are unmet.
+only) and the other blocks as schematics. Every binding row is met, and
+`signoff/pending` is empty. The two stretch rows are printed by signoff as
+notes and gate nothing, and both are unmet.
 
 | Row | Limit | tt | Worst of the five corners | Status |
 |---|---|---|---|---|
@@ -61,18 +61,27 @@ by signoff as notes and gate nothing, and both are unmet.
 | CMRR (stretch) | at least 75 dB | 71.8 dB (worst of 20 samples) | | unmet |
 | Unity-gain frequency (stretch) | at least 4 MHz | 3.06 MHz | 2.26 MHz (ss_hot) | unmet |
 | Untrimmed offset, 3 sigma of 30 samples (reported) | none | 1.91 mV | | reported |
-| Model against transistors | at most 10 % | | | not built |
-| Sequencer bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack 0 | | | not built |
+| Model against transistors, unity-gain frequency at three points | at most 10 % | 1.04 % | 1.84 % (ss_cold) | met |
+| Sequencer testbench around the model (ctrl_tb) | 0 failures | 0 | | met |
+| Sequencer reset test in Icarus (ctrl_reset) | 0 unknown outputs | 0 | | met |
+| Sequencer through the stock flow, slow and fast corners, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 98.25 ns, hold 0.131 ns | | met |
 
 The drawn cells pass their own configurations: `signoff/sikrail_input.toml`
 (DRC, LVS, and the transconductance row on the extracted stage, worst
 10.32 % at ss_hot) and `signoff/sikrail_summing.toml` (DRC, LVS, and the
 follower's phase margin with that stage alone extracted, worst 60.6 deg at
 ff_hot), both in the same clean-clone run.
-The planted faults of both are caught.
+The planted faults of both are caught, and so are the two of the macro's
+configuration (both Miller capacitors at half size, caught by the follower's
+phase margin, and ready left high through a gain change, caught by
+ctrl_tb). All three configurations end in SIGNOFF PASS.
 
-The clean-clone run of `.ci/run` on 8 cores took 28 and 30 minutes in two runs (1698 and 1801 s), with
-the three configurations running side by side.
+The clean-clone run of `.ci/run` for this revision took 35 minutes
+(2085 s) on 8 cores, with the three configurations running side by side
+and the model's records (`make model-sfdr`, `model-settling`, `model-wake`)
+running beside it at low priority. The run of the revision before, whose
+model differed only in its fit, took 28 minutes (1658 s) in the same
+conditions.
 
 ## 2 Use
 
@@ -96,12 +105,19 @@ netlist), `signoff run signoff/sikrail_input.toml` checks the input stage
 `make rule-check` measures LU.b and the wide-metal spacing rules on both.
 Runs outside CI are make targets whose results are kept in
 doc/design_review.rst (`make review-gm`, `make review-crossings`,
-`make review-noise` and the others). `make plots` redraws the datasheet
-curves from the last sign-off run and needs matplotlib from PyPI.
+`make review-noise` and the others). The op-amp's real-number model,
+rtl/sikrail_model.sv, takes its parameters from block runs at a corner
+(`signoff sim signoff/sikrail.toml model --corner tt`), and its records are
+make targets kept in the datasheet: `make model-sfdr`, `make
+model-settling` and `make model-wake`. `make ctrl-tb`, `make ctrl-reset`
+and `make ctrl-flow` run the sequencer's benches and flow by hand. `make
+plots` redraws the datasheet curves from the last sign-off run and, like
+the records' plots, needs matplotlib from PyPI.
 
 The project needs these tools, all present on the chip machine: `signoff`
 (the sign-off command), ngspice 45 with the kit's OSDI models, xschem, Magic, Icarus
-Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` ends with one
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and
+the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` ends with one
 verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`.
 
@@ -113,9 +129,10 @@ The repository is laid out as follows.
 |---|---|
 | cells/ | Leaf cells as xschem schematics: bias, input, summing, output, feedback string, level shifter |
 | spice/ | Hand-written SPICE levels: the op-amp core, the macro, the sequencer's co-simulation wrapper |
-| rtl/ | The sequencer, sikrail_ctrl.sv |
-| benches/ | ngspice decks, one for each row of the specification, and block checks |
-| scripts/ | Bench measurements (sikrail_measure.py), the datasheet plots, the Magic drawing script (draw_layout.tcl), the nSD and EXTBlock layers over rhigh (rhigh_layers.py), the LU.b and wide-metal rule check (rule_check.py) and the layout picture |
+| rtl/ | The sequencer, sikrail_ctrl.sv, and the op-amp's real-number model, sikrail_model.sv |
+| flow/ | The sequencer's settings and constraints for the stock OpenROAD flow |
+| benches/ | ngspice decks, one for each row of the specification, the model's block runs, block checks, and the SystemVerilog benches of the sequencer and the model |
+| scripts/ | Bench measurements (sikrail_measure.py), the model's parameters and comparison (sikrail_model.py), its records (model_records.py), the sequencer's benches and flow (ctrl_bench.sh, ctrl_flow.py), the datasheet plots, the Magic drawing script (draw_layout.tcl), the nSD and EXTBlock layers over rhigh (rhigh_layers.py), the LU.b and wide-metal rule check (rule_check.py) and the layout picture |
 | signoff/ | Sign-off configuration, the locked limits, the pending list |
 | runs/ | Configuration of the recorded runs outside sign-off (make review-*, make lshift-check) |
 | doc/ | Datasheet, design review, design failures |
