@@ -79,7 +79,7 @@ of negative numbers as one arithmetic expression and wrote a single wrong
 value. The benches now fill vectors made in the const plot before the loop.
 
 7 Operating point lost at ff_cold
---------------------------------
+---------------------------------
 
 The loop and noise benches failed at ff_cold with a singular matrix on the
 internal nodes of the rppd resistors, after which gmin and source
