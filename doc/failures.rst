@@ -320,3 +320,19 @@ are then placed as before. The five corners still agree with the
 transistors within 1.9 %, and at gain 1, 1.5 V and tt the model gives
 -77.1 dBc of THD and 79.2 dBc of SFDR against the transistors' -77.6 and
 81.4 dBc, with the 5th harmonic the largest in both.
+
+18 CI time past its aim
+-----------------------
+
+With the model bench, ctrl_tb (which runs the model's block runs at tt),
+ctrl_flow and two more planted faults, the clean-clone ``.ci/run`` took 28,
+35 and 40 minutes in three runs (1658, 2085 and 2421 s), against an aim of
+30. The macro's configuration is bound by CPU time on its six cores: the
+function bench takes about 105 CPU-minutes, the start-up row about 50, the
+wakeup bench about 35, and the model bench about 30, and each run is about
+twice as slow under that load as alone. The drawn cells' configurations
+end after 7 and 24 minutes and leave their cores idle after that.
+
+Not fixed yet. The model's block runs spend most of their time in
+operating points (three for each level), and one AC run of the open-loop
+transfer for each level would remove two thirds of them.
