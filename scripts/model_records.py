@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sikrail_measure as measure  # noqa: E402
-from sikrail_measure import MeasureError  # noqa: E402
+from sikrail_measure import MeasureError, harmonic_amplitudes  # noqa: E402
 from sikrail_model import build_model_bench as compile_bench, run_vvp  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,40 +36,6 @@ SETTLING_INP = 0.35
 # Spectrum
 # ----------------------------------------------------------------------------
 
-def harmonic_amplitudes(time, out, freq, periods, points=1024, highest=HIGHEST):
-    """Amplitudes of harmonics 1 to highest over the last whole periods.
-
-    The record is resampled on points per period. Where the record's own
-    samples lie on that grid, the resampling is exact.
-    """
-    measure.check_positive("freq", freq)
-    if periods < 1:
-        raise MeasureError(f"periods must be at least 1, got {periods}")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase monotonically")
-    if 2 * highest >= points:
-        raise MeasureError(f"{points} points per period cannot resolve harmonic {highest}")
-
-    span = periods / freq
-    start = time[-1] - span
-    if start < time[0] - 1e-9 * span:
-        raise MeasureError(f"record of {time[-1] - time[0]:g} s is shorter than "
-                           f"{periods} periods")
-
-    # linear resampling adds distortion of about (w h)^2 / 8
-    first = max(np.searchsorted(time, start, side="right") - 1, 0)
-    step = np.diff(time[first:]).max()
-    if step > 1 / (500 * freq):
-        raise MeasureError(f"time step of {step:g} s is over period / 500")
-
-    count = points * periods
-    grid = start + np.arange(count) * span / count
-    spectrum = 2 * np.abs(np.fft.rfft(np.interp(grid, time, out))) / count
-    if np.argmax(spectrum[1:]) + 1 != periods:
-        raise MeasureError(f"the largest tone is not at {freq:g} Hz")
-    return spectrum[periods:(highest + 1) * periods:periods]
-
-
 def spur_figures(amplitudes):
     """SFDR and THD in dBc, and the largest harmonic, fundamental first."""
     amplitudes = np.asarray(amplitudes, dtype=float)
@@ -90,7 +56,7 @@ def spur_figures(amplitudes):
 def record_figures(path, freq=SINE_HZ, periods=2, points=1000):
     _, (time, out) = measure.read_table(path, 2, min_rows=3)
     try:
-        return spur_figures(harmonic_amplitudes(time, out, freq, periods, points))
+        return spur_figures(harmonic_amplitudes(time, out, freq, periods, points, HIGHEST))
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 

@@ -201,36 +201,51 @@ def measure_ramps(folder, nn=1.16, np_=1.43):
 # Harmonic distortion
 # ----------------------------------------------------------------------------
 
-def measure_thd(folder, freq=10e3, periods=4):
-    path = Path(folder) / "thd.dat"
-    _, (time, vout) = read_table(path, 2, min_rows=3)
-    check_increasing(path, "time", time)
+def harmonic_amplitudes(time, out, freq, periods, points=1024, highest=10):
+    """Amplitudes of harmonics 1 to highest over the last whole periods.
+
+    The record is resampled on points per period. Where the record's own
+    samples lie on that grid, the resampling is exact.
+    """
     check_positive("freq", freq)
     if periods < 1:
         raise MeasureError(f"periods must be at least 1, got {periods}")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase monotonically")
+    if 2 * highest >= points:
+        raise MeasureError(f"{points} points per period cannot resolve harmonic {highest}")
 
     span = periods / freq
     start = time[-1] - span
     if start < time[0] - 1e-9 * span:
-        raise MeasureError(f"{path}: record of {time[-1] - time[0]:g} s is "
-                           f"shorter than {periods} periods")
+        raise MeasureError(f"record of {time[-1] - time[0]:g} s is shorter than "
+                           f"{periods} periods")
 
-    # Linear resampling adds distortion of about (w h)^2 / 8, so the time step
-    # over the window is capped at period / 500 (tmax in the deck).
+    # linear resampling adds distortion of about (w h)^2 / 8
     first = max(np.searchsorted(time, start, side="right") - 1, 0)
     step = np.diff(time[first:]).max()
     if step > 1 / (500 * freq):
-        raise MeasureError(f"{path}: time step of {step:g} s is over "
-                           f"period / 500, set tmax lower")
+        raise MeasureError(f"time step of {step:g} s is over period / 500, "
+                           f"set tmax lower")
 
-    count = 1024 * periods
+    count = points * periods
     grid = start + np.arange(count) * span / count
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, vout)))
+    spectrum = 2 * np.abs(np.fft.rfft(np.interp(grid, time, out))) / count
     if np.argmax(spectrum[1:]) + 1 != periods:
-        raise MeasureError(f"{path}: the largest tone is not at {freq:g} Hz")
+        raise MeasureError(f"the largest tone is not at {freq:g} Hz")
+    return spectrum[periods:(highest + 1) * periods:periods]
 
-    harmonics = spectrum[2 * periods:10 * periods:periods]
-    ratio = np.sqrt(np.sum(harmonics ** 2)) / spectrum[periods]
+
+def measure_thd(folder, freq=10e3, periods=4):
+    path = Path(folder) / "thd.dat"
+    _, (time, vout) = read_table(path, 2, min_rows=3)
+    check_increasing(path, "time", time)
+    try:
+        amplitudes = harmonic_amplitudes(time, vout, freq, periods, highest=9)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+    ratio = np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0]
     if ratio <= 0:
         raise MeasureError(f"{path}: no harmonic content at all")
     return {"thd_dbc": 20 * math.log10(ratio)}

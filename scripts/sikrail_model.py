@@ -337,6 +337,7 @@ def block_parameters(folder, log_text, vdd, vddd):
     _, (time, out) = measure.read_table(folder / "model_slew.dat", 2, min_rows=10)
     rise, fall = slew_rates(time, out, 200e-9, 2.2e-6)
     miller = np.interp(vdd / 2, [level for level, _ in rows], [fit["cm"] for _, fit in rows])
+    parameters["cm_mid"] = miller
     parameters["slew_rise"] = rise * miller
     parameters["slew_fall"] = fall * miller
 
@@ -452,11 +453,9 @@ def bench(args):
         figures[f"model_ugf_mhz_{name}"] = model[name] / 1e6
         figures[f"transistor_ugf_mhz_{name}"] = transistors[name] / 1e6
         figures[f"ugf_error_pct_{name}"] = errors[name]
-    figures["cm_pf_mid"] = 1e12 * np.interp(corner["vdd"] / 2,
-                                            [level for level, _ in parameters["level"]],
-                                            [fit["cm"] for _, fit in parameters["level"]])
-    figures["slew_rise_v_us"] = parameters["slew_rise"] / figures["cm_pf_mid"] * 1e6
-    figures["slew_fall_v_us"] = parameters["slew_fall"] / figures["cm_pf_mid"] * 1e6
+    figures["cm_pf_mid"] = parameters["cm_mid"] * 1e12
+    figures["slew_rise_v_us"] = parameters["slew_rise"] / parameters["cm_mid"] * 1e-6
+    figures["slew_fall_v_us"] = parameters["slew_fall"] / parameters["cm_mid"] * 1e-6
     figures["t_bias_us"] = parameters["t_bias"] * 1e6
     figures["t_release_us"] = parameters["t_release"] * 1e6
     figures["t_release_fall_us"] = parameters["t_release_fall"] * 1e6
