@@ -273,9 +273,9 @@ The findings are listed in the order of the plan review.
        doc/failures.rst), a time-out for each bench from its slowest
        corner, start-up points as parallel runs, and the three
        configurations run side by side by ``make signoff``.
-     - Clean-clone run of ``.ci/run``: 40 minutes (2421 s) on 8 cores
+     - Clean-clone run of ``.ci/run``: 45 minutes (2707 s) on 8 cores
        with the model, the sequencer's benches and flow and four faults,
-       so the 30-minute aim is missed (28 and 35 minutes in the two runs
+       so the 30-minute aim is missed (28 to 40 minutes in the three runs
        before, README). The macro's configuration is bound by CPU time, of
        which the function bench takes about 105 CPU-minutes. The first clean-clone run stopped at time-outs with the
        configurations oversubscribing the cores (note 14 of

@@ -326,8 +326,8 @@ transistors within 1.9 %, and at gain 1, 1.5 V and tt the model gives
 
 With the model bench, ctrl_tb (which runs the model's block runs at tt),
 ctrl_flow and two more planted faults, the clean-clone ``.ci/run`` took 28,
-35 and 40 minutes in three runs (1658, 2085 and 2421 s), against an aim of
-30. The macro's configuration is bound by CPU time on its six cores: the
+35, 40 and 45 minutes in four runs (1658, 2085, 2421 and 2707 s), against an
+aim of 30. The macro's configuration is bound by CPU time on its six cores: the
 function bench takes about 105 CPU-minutes, the start-up row about 50, the
 wakeup bench about 35, and the model bench about 30, and each run is about
 twice as slow under that load as alone. The drawn cells' configurations

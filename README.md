@@ -76,12 +76,12 @@ configuration (both Miller capacitors at half size, caught by the follower's
 phase margin, and ready left high through a gain change, caught by
 ctrl_tb). All three configurations end in SIGNOFF PASS.
 
-The clean-clone run of `.ci/run` for this revision took 40 minutes
-(2421 s) on 8 cores, with the three configurations running side by side,
-so the 30-minute aim is missed. Two clean-clone runs of the revisions just
-before, whose figures are the same but for the model's fit, took 28 and 35
-minutes (1658 and 2085 s) with the model's records running beside them at
-low priority, so the time varies with the machine's load. The macro's
+The clean-clone run of `.ci/run` for this revision took 45 minutes
+(2707 s) on 8 cores, with the three configurations running side by side,
+so the 30-minute aim is missed. Three clean-clone runs of the revisions just
+before, whose figures are the same but for the model's fit, took 28, 35
+and 40 minutes (1658, 2085 and 2421 s), so the time varies with the
+machine's load. The macro's
 configuration is bound by its CPU time: the function bench alone takes
 about 105 CPU-minutes, the start-up row about 50, and the model bench,
 ctrl_tb and the two new faults add about 45.
