@@ -1,18 +1,31 @@
-* noise  -  input noise density at 1 kHz as a follower
-* Worst of the common-mode points from 0.3 V to VDD - 0.3 V in 0.1 V steps.
+* noise  -  input noise density at 1 kHz at every gain
+* ============================================================================
+* noise.sp  -  input noise at 1 kHz, gains 1 to 8, REF at VSS
+* ============================================================================
 
+.include $ROOT/build/cells/sikrail_bias.spice
+.include $ROOT/build/cells/sikrail_input.spice
+.include $ROOT/build/cells/sikrail_summing.spice
+.include $ROOT/build/cells/sikrail_output.spice
+.include $ROOT/build/cells/sikrail_fbstring.spice
+.include $ROOT/build/cells/sikrail_lshift.spice
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
 
 .csparam supply = {vdd}
+.csparam logic  = {vddd}
 
 * The kit's rppd model leaves internal nodes singular at ff_cold, and gmin
 * stepping then fails, so a small shunt on every node keeps the operating
 * point defined.
 .option rshunt=1e12
 
-vdd   vdd  0 {vdd}
-vddd  vddd 0 {vddd}
+* ----------------------------------------------------------------------------
+* Supplies and enables
+* ----------------------------------------------------------------------------
+
+vdd   vdd     0 {vdd}
+vddd  vddd    0 {vddd}
 vref  vdd_ref 0 {vdd}
 iref  vdd_ref iref 2u
 
@@ -20,13 +33,23 @@ vben  ben_s  0 {vddd}
 rben  ben_s  ben  1k
 voen  oen_s  0 {vddd}
 roen  oen_s  oen  1k
+
+* taps, set for each gain in the control block
 vtap0 tap0_s 0 {vddd}
 rtap0 tap0_s tap0 1k
-rtap1 tap1 0 1k
-rtap2 tap2 0 1k
-rtap3 tap3 0 1k
+vtap1 tap1_s 0 0
+rtap1 tap1_s tap1 1k
+vtap2 tap2_s 0 0
+rtap2 tap2_s tap2 1k
+vtap3 tap3_s 0 0
+rtap3 tap3_s tap3 1k
 
-* the source resistor is excluded from the input noise by keeping it small
+* ----------------------------------------------------------------------------
+* Macro under test
+* ----------------------------------------------------------------------------
+* The source resistor is kept at 1 Ohm so that its own noise stays out of
+* the input figure.
+
 vin   in_s 0 dc {vdd/2} ac 1
 rin   in_s inp 1
 
@@ -39,36 +62,74 @@ cl    out 0 10p
 
 .control
 set num_threads = 1
-let points = floor((supply - 0.6)/0.1 + 1e-6) + 1
-let vcm = 0.3 + vector(points)*0.1
-let en = vector(points)*0
-let k = 0
-while const.k < const.points
-  alter vin dc = const.vcm[const.k]
-  noise v(out) vin lin 1 1k 1k
-  let const.en[const.k] = inoise_spectrum
-  let const.k = const.k + 1
-end
-setplot const
-setscale vcm
 set wr_singlescale
 set wr_vecnames
-wrdata noise.dat en
 
-* density at the worst point, for the datasheet, from the spectrum plot
-* that comes ahead of the integrated one
-let worst = vcm[0]
-let k = 0
-while const.k < const.points
-  if const.en[const.k] >= vecmax(const.en)
-    let const.worst = const.vcm[const.k]
+let worst_en   = 0
+let worst_inp  = 0
+let worst_gain = 1
+
+* INP from 0.15 V to (VDD - 0.15 V)/gain in 50 mV steps at each gain
+foreach gain 1 2 4 8
+  alter vtap0 dc = 0
+  alter vtap1 dc = 0
+  alter vtap2 dc = 0
+  alter vtap3 dc = 0
+  if $gain = 1
+    alter vtap0 dc = logic
   end
-  let const.k = const.k + 1
+  if $gain = 2
+    alter vtap1 dc = logic
+  end
+  if $gain = 4
+    alter vtap2 dc = logic
+  end
+  if $gain = 8
+    alter vtap3 dc = logic
+  end
+
+  let points = floor(((supply - 0.15)/$gain - 0.15)/0.05 + 1e-6) + 1
+  let inp = 0.15 + vector(points)*0.05
+  let en = vector(points)*0
+  let k = 0
+  while const.k < const.points
+    alter vin dc = const.inp[const.k]
+    noise v(out) vin lin 1 1k 1k
+    let const.en[const.k] = inoise_spectrum
+    if const.en[const.k] > const.worst_en
+      let const.worst_en   = const.en[const.k]
+      let const.worst_inp  = const.inp[const.k]
+      let const.worst_gain = $gain
+    end
+    let const.k = const.k + 1
+  end
+
+  setplot const
+  setscale inp
+  wrdata noise_g{$gain}.dat en
 end
-alter vin dc = const.worst
+
+* density at the worst point, for the datasheet
+alter vtap0 dc = 0
+alter vtap1 dc = 0
+alter vtap2 dc = 0
+alter vtap3 dc = 0
+if const.worst_gain = 1
+  alter vtap0 dc = logic
+end
+if const.worst_gain = 2
+  alter vtap1 dc = logic
+end
+if const.worst_gain = 4
+  alter vtap2 dc = logic
+end
+if const.worst_gain = 8
+  alter vtap3 dc = logic
+end
+alter vin dc = const.worst_inp
 noise v(out) vin dec 10 10 10meg
 setplot previous
 wrdata noise_density.dat inoise_spectrum
-echo "noise_density_vcm $&const.worst"
+echo "noise_density_point gain $&const.worst_gain inp $&const.worst_inp"
 .endc
 .end

@@ -30,7 +30,7 @@ import numpy as np
 #   ramps.dat       wrdata ramps.dat i_n i_p        after dc vcm ...
 #   thd.dat         wrdata thd.dat v(out)           after tran
 #   loop_TAG.dat    wrdata loop_f0p3.dat t          after ac, t complex
-#   noise.dat       wrdata noise.dat en             see below
+#   noise_gG.dat    wrdata noise_g1.dat en          see below, one per gain
 #   wakeup_lo.dat   wrdata wakeup_lo.dat v(en) v(out) v(inp)    after tran
 #   cmrr.dat        wrdata cmrr.dat vos             after dc vcm ...
 #   offset.dat      wrdata offset.dat vos           see below
@@ -329,15 +329,29 @@ def measure_loop(folder):
 # Input noise
 # ----------------------------------------------------------------------------
 
-def measure_noise(folder):
-    path = Path(folder) / "noise.dat"
-    _, (vcm, density) = read_table(path, 2)
-    if np.any(density <= 0):
-        raise MeasureError(f"{path}: noise density is zero or negative")
-    worst = int(np.argmax(density))
+def measure_noise(folder, vdd, step=0.05):
+    figures = {}
+    worst = None
+    for gain in GAINS:
+        path = Path(folder) / f"noise_g{gain}.dat"
+        _, (inp, density) = read_table(path, 2)
+        check_increasing(path, "INP", inp)
+        if np.any(density <= 0):
+            raise MeasureError(f"{path}: noise density is zero or negative")
+        top = (vdd - 0.15) / gain
+        if inp[0] > 0.15 + 1e-6 or inp[-1] < top - step - 1e-6 or inp[-1] > top + 1e-6:
+            raise MeasureError(f"{path}: INP runs from {inp[0]:g} to {inp[-1]:g} V, "
+                               f"not 0.15 to {top:g} V")
+        index = int(np.argmax(density))
+        figures[f"en_g{gain}_nv"] = density[index] * 1e9
+        figures[f"inp_g{gain}_v"] = inp[index]
+        if worst is None or density[index] > worst[0]:
+            worst = (density[index], gain, inp[index])
     return {
-        "en_1k_nv":    density[worst] * 1e9,
-        "vcm_worst_v": vcm[worst],
+        "en_1k_nv":    worst[0] * 1e9,
+        "gain_worst":  worst[1],
+        "inp_worst_v": worst[2],
+        **figures,
     }
 
 
@@ -522,7 +536,7 @@ def run(args):
     if args.kind == "loop":
         return measure_loop(folder)
     if args.kind == "noise":
-        return measure_noise(folder)
+        return measure_noise(folder, supply(args))
     if args.kind == "wakeup":
         return measure_wakeup(folder)
     if args.kind == "function":
@@ -556,8 +570,8 @@ def parse(argv):
     thd.add_argument("--periods", type=int, default=4, help="periods analysed")
     kinds.add_parser("loop", parents=[common],
                      help="phase margin and UGF from loop_*.dat")
-    kinds.add_parser("noise", parents=[common],
-                     help="worst input noise from noise.dat")
+    kinds.add_parser("noise", parents=[common, full_scale],
+                     help="worst input noise over the gains from noise_g*.dat")
     kinds.add_parser("wakeup", parents=[common],
                      help="wake-up time from wakeup_lo.dat and wakeup_hi.dat")
     kinds.add_parser("function", parents=[common, full_scale],

@@ -136,12 +136,20 @@ def loop_bench(folder):
     loop_file(folder / "loop_g2.dat", 5e3, 500, 8e6)
 
 
-def noise_bench(folder, worst_index=10):
-    vcm = np.round(np.arange(0.3, VDD - 0.3 + 0.05, 0.1), 6)
-    density = np.full(vcm.size, 20e-9)
-    density[worst_index] = 35e-9
-    write_table(folder / "noise.dat", ["vcm", "en"], vcm, density)
-    return vcm[worst_index]
+def noise_bench(folder, worst_gain=2, worst_index=3, vdd=VDD):
+    """Flat 20 nV/rtHz at every gain, 35 at one point, 30 at another gain."""
+    for gain in (1, 2, 4, 8):
+        top = (vdd - 0.15) / gain
+        inp = np.round(np.arange(0.15, top + 1e-9, 0.05), 6)
+        density = np.full(inp.size, 20e-9)
+        if gain == worst_gain:
+            density[worst_index] = 35e-9
+        elif gain == 8:
+            density[-1] = 30e-9
+        else:
+            density[0] = 30e-9
+        write_table(folder / f"noise_g{gain}.dat", ["inp", "en"], inp, density)
+    return 0.15 + 0.05 * worst_index
 
 
 def wakeup_file(path, start, tau, delay=0.5e-6, final=VDD / 2, seed=2,
@@ -383,17 +391,40 @@ def test_loop_failures(tmp_path):
     run_fails("loop", tmp_path, says="neither a follower")
 
 
-@pytest.mark.parametrize("worst_index", [0, 5, 27])
-def test_noise_worst(tmp_path, worst_index):
-    vcm = noise_bench(tmp_path, worst_index)
-    result = run_ok("noise", tmp_path)
+@pytest.mark.parametrize("worst_gain, worst_index", [(1, 0), (1, 27), (2, 5), (8, 2)])
+def test_noise_worst(tmp_path, worst_gain, worst_index):
+    inp = noise_bench(tmp_path, worst_gain, worst_index)
+    result = run_ok("noise", tmp_path, "--vdd", "3.3")
     assert result["en_1k_nv"] == pytest.approx(35, rel=1e-5)
-    assert result["vcm_worst_v"] == pytest.approx(vcm, abs=1e-6)
+    assert result["gain_worst"] == worst_gain
+    assert result["inp_worst_v"] == pytest.approx(inp, abs=1e-6)
+    assert result[f"en_g{worst_gain}_nv"] == pytest.approx(35, rel=1e-5)
+    others = [gain for gain in (1, 2, 4, 8) if gain != worst_gain]
+    assert all(result[f"en_g{gain}_nv"] == pytest.approx(30, rel=1e-5) for gain in others)
+
+
+def test_noise_each_gain_read(tmp_path):
+    noise_bench(tmp_path, worst_gain=4, worst_index=1)
+    result = run_ok("noise", tmp_path, "--vdd", "3.3")
+    assert result["inp_g4_v"] == pytest.approx(0.2, abs=1e-6)
+    assert result["inp_g8_v"] == pytest.approx(0.35, abs=1e-6)
+    assert result["inp_g1_v"] == pytest.approx(0.15, abs=1e-6)
 
 
 def test_noise_negative_fails(tmp_path):
-    write_table(tmp_path / "noise.dat", ["vcm", "en"], [0.3, 1.65], [20e-9, -1e-9])
-    run_fails("noise", tmp_path, says="negative")
+    noise_bench(tmp_path)
+    write_table(tmp_path / "noise_g4.dat", ["inp", "en"], [0.15, 0.2], [20e-9, -1e-9])
+    run_fails("noise", tmp_path, "--vdd", "3.3", says="negative")
+
+
+def test_noise_short_range_fails(tmp_path):
+    noise_bench(tmp_path, vdd=3.0)
+    run_fails("noise", tmp_path, "--vdd", "3.3", says="not 0.15 to")
+
+
+def test_noise_needs_supply(tmp_path):
+    noise_bench(tmp_path)
+    run_fails("noise", tmp_path, says="VDD unknown")
 
 
 @pytest.mark.parametrize("tau_lo, tau_hi", [(0.4e-6, 0.6e-6), (0.6e-6, 0.4e-6)])
@@ -512,7 +543,7 @@ BENCHES = {
     "ramps":    (ramps_bench,    "ramps.dat",     [],               "ramps.dat"),
     "thd":      (thd_bench,      "thd.dat",       [],               "thd.dat"),
     "loop":     (loop_bench,     "loop_f03.dat",  [],               "no follower loop file"),
-    "noise":    (noise_bench,    "noise.dat",     [],               "noise.dat"),
+    "noise":    (noise_bench,    "noise_g2.dat",  ["--vdd", "3.3"], "noise_g2.dat"),
     "wakeup":   (wakeup_bench,   "wakeup_hi.dat", [],               "wakeup_hi.dat"),
     "function": (function_bench, "run.log",       ["--vdd", "3.3"], "run.log"),
     "cmrr":     (cmrr_bench,     "cmrr.dat",      ["--vdd", "3.3"], "cmrr.dat"),
@@ -584,7 +615,8 @@ def test_missing_folder_fails(tmp_path):
 def test_signoff_dir_default(tmp_path):
     noise_bench(tmp_path)
     done = subprocess.run([sys.executable, str(SCRIPT), "noise"], capture_output=True,
-                          text=True, env=clean_env(SIGNOFF_DIR=str(tmp_path)), cwd=ROOT)
+                          text=True, env=clean_env(SIGNOFF_DIR=str(tmp_path),
+                                                   SIGNOFF_VDD="3.3"), cwd=ROOT)
     assert done.returncode == 0
     assert figures(done.stdout)["en_1k_nv"] == pytest.approx(35, rel=1e-5)
 
