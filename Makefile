@@ -244,10 +244,18 @@ review-gm: cells
 	done; \
 	exit $$status
 
-review-noise: cells
+# Each gain's worst point at both hot corners, as the noise bench finds them
+
+NOISE_CASES := "ss_hot --at gain=1 --at inp=2.85" "ss_hot --at gain=2 --at inp=1.15" \
+               "ss_hot --at gain=4 --at inp=0.7"  "ss_hot --at gain=8 --at inp=0.35" \
+               "ff_hot --at gain=1 --at inp=3.45" "ff_hot --at gain=2 --at inp=1.7" \
+               "ff_hot --at gain=4 --at inp=0.85" "ff_hot --at gain=8 --at inp=0.4"
+
+review-noise: cells layout
 	status=0; \
-	for corner in tt ss_hot ff_hot; do \
-	  signoff sim $(RUNS) noise_shares --corner $$corner || status=1; \
+	for case in $(NOISE_CASES); do \
+	  signoff sim $(RUNS) noise_shares --corner $$case \
+	    --out $(BUILD)/review-noise/$$(echo $$case | tr -d ' -' | tr '=' '_') || status=1; \
 	done; \
 	exit $$status
 

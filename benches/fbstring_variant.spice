@@ -13,15 +13,15 @@
 .subckt fbstring_variant OUT FBN REF EN TAP0 TAP0B TAP1 TAP1B TAP2 TAP2B TAP3 TAP3B
 +                        VDD VSS
 
-* units, 30 kOhm each
-xr1 OUT N1  VSS rppd w=0.5e-6 l=59e-6 m=1 b=0
-xr2 N1  N2  VSS rppd w=0.5e-6 l=59e-6 m=1 b=0
-xr3 N2  N3  VSS rppd w=0.5e-6 l=59e-6 m=1 b=0
-xr4 N3  N4  VSS rppd w=0.5e-6 l=59e-6 m=1 b=0
-xr5 N4  N5  VSS rppd w=0.5e-6 l=59e-6 m=1 b=0
-xr6 N5  N6  VSS rppd w=0.5e-6 l=59e-6 m=1 b=0
-xr7 N6  N7  VSS rppd w=0.5e-6 l=59e-6 m=1 b=0
-xr8 N7  BOT VSS rppd w=0.5e-6 l=59e-6 m=1 b=0
+* units, 25.2 kOhm each
+xr1 OUT N1  VSS rppd w=2e-6 l=194e-6 m=1 b=0
+xr2 N1  N2  VSS rppd w=2e-6 l=194e-6 m=1 b=0
+xr3 N2  N3  VSS rppd w=2e-6 l=194e-6 m=1 b=0
+xr4 N3  N4  VSS rppd w=2e-6 l=194e-6 m=1 b=0
+xr5 N4  N5  VSS rppd w=2e-6 l=194e-6 m=1 b=0
+xr6 N5  N6  VSS rppd w=2e-6 l=194e-6 m=1 b=0
+xr7 N6  N7  VSS rppd w=2e-6 l=194e-6 m=1 b=0
+xr8 N7  BOT VSS rppd w=2e-6 l=194e-6 m=1 b=0
 
 * REF switch
 xmref BOT EN REF VSS sg13_hv_nmos w=40u l=0.45u ng=8 m=1
@@ -29,19 +29,20 @@ xmref BOT EN REF VSS sg13_hv_nmos w=40u l=0.45u ng=8 m=1
 * tap switches, gain 1 scaled
 xmn0 FBN TAP0  OUT VSS sg13_hv_nmos w={5u*tg_width}  l=0.45u ng=2 m=1
 xmp0 FBN TAP0B OUT VDD sg13_hv_pmos w={12u*tg_width} l=0.45u ng=2 m=1
-xmn1 FBN TAP1  N4  VSS sg13_hv_nmos w=2u             l=0.45u ng=2 m=1
-xmp1 FBN TAP1B N4  VDD sg13_hv_pmos w=5u             l=0.45u ng=2 m=1
+xmn1 FBN TAP1  N4  VSS sg13_hv_nmos w=4u             l=0.45u ng=2 m=1
+xmp1 FBN TAP1B N4  VDD sg13_hv_pmos w=10u            l=0.45u ng=2 m=1
 xmn2 FBN TAP2  N6  VSS sg13_hv_nmos w=1u             l=0.45u ng=1 m=1
 xmp2 FBN TAP2B N6  VDD sg13_hv_pmos w=2.5u           l=0.45u ng=1 m=1
 xmn3 FBN TAP3  N7  VSS sg13_hv_nmos w=1u             l=0.45u ng=1 m=1
 xmp3 FBN TAP3B N7  VDD sg13_hv_pmos w=2.5u           l=0.45u ng=1 m=1
 
-* Lead capacitor, a square scaled from the cell's 31.6 um for 1.5 pF at the
-* typical cap corner. Its perimeter share makes small values read slightly
-* high.
+* Lead capacitors. The gain-2 one is a square scaled from the cell's 44 um
+* for 2.9 pF at the typical cap corner; its perimeter share makes small
+* values read slightly high. The gain-4 one is the cell's.
 .if (clead > 0)
-xclead N4 OUT cap_cmim w={31.6u*sqrt(clead/1.5p)} l={31.6u*sqrt(clead/1.5p)} m=1
+xclead N4 OUT cap_cmim w={44u*sqrt(clead/2.9p)} l={44u*sqrt(clead/2.9p)} m=1
 .endif
+xclead4 N6 OUT cap_cmim w=23u l=23u m=1
 
 * wire loads
 xcw1 FBN VSS cparasitic C=20f

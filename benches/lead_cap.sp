@@ -11,7 +11,7 @@
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/benches/fbstring_variant.spice
 
-.param clead    = 1.5p
+.param clead    = 2.9p
 .param tg_width = 1
 
 .csparam supply = {vdd}
@@ -65,7 +65,7 @@ cl    out 0 10p
 set num_threads = 1
 
 let step = 0
-foreach tag c0p0 c0p5 c1p0 c1p5 c2p0 c2p5 c3p0
+foreach tag c0p0 c0p5 c1p0 c1p5 c2p0 c2p5 c3p0 c3p5 c4p0
   alterparam clead = $&step
   reset
 

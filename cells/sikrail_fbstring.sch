@@ -23,34 +23,35 @@ C {iopin.sym} 40 -480 0 0 {name=p13 lab=VDD}
 C {iopin.sym} 40 -450 0 0 {name=p14 lab=VSS}
 
 T {String} 0 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 100 -250 0 0 {name=R1 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -250 0 0 {name=R1 w=2e-6 l=194e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -280 0 1 {name=l1 lab=OUT}
 C {lab_pin.sym} 100 -220 0 1 {name=l2 lab=N1}
-C {sg13g2_pr/rppd.sym} 100 -150 0 0 {name=R2 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -150 0 0 {name=R2 w=2e-6 l=194e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -180 0 1 {name=l3 lab=N1}
 C {lab_pin.sym} 100 -120 0 1 {name=l4 lab=N2}
-C {sg13g2_pr/rppd.sym} 100 -50 0 0 {name=R3 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -50 0 0 {name=R3 w=2e-6 l=194e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -80 0 1 {name=l5 lab=N2}
 C {lab_pin.sym} 100 -20 0 1 {name=l6 lab=N3}
-C {sg13g2_pr/rppd.sym} 100 50 0 0 {name=R4 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 50 0 0 {name=R4 w=2e-6 l=194e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 20 0 1 {name=l7 lab=N3}
 C {lab_pin.sym} 100 80 0 1 {name=l8 lab=N4}
-C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=R5 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=R5 w=2e-6 l=194e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 120 0 1 {name=l9 lab=N4}
 C {lab_pin.sym} 100 180 0 1 {name=l10 lab=N5}
-C {sg13g2_pr/rppd.sym} 100 250 0 0 {name=R6 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 250 0 0 {name=R6 w=2e-6 l=194e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 220 0 1 {name=l11 lab=N5}
 C {lab_pin.sym} 100 280 0 1 {name=l12 lab=N6}
-C {sg13g2_pr/rppd.sym} 100 350 0 0 {name=R7 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 350 0 0 {name=R7 w=2e-6 l=194e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 320 0 1 {name=l13 lab=N6}
 C {lab_pin.sym} 100 380 0 1 {name=l14 lab=N7}
-C {sg13g2_pr/rppd.sym} 100 450 0 0 {name=R8 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 450 0 0 {name=R8 w=2e-6 l=194e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 420 0 1 {name=l15 lab=N7}
 C {lab_pin.sym} 100 480 0 1 {name=l16 lab=BOT}
-T {R1 to R8 1u x 118u, 30 kOhm each:
-240 kOhm, about 7 uA at gain 8
-with OUT at VDD/2. 1u wide for about
-0.15% sigma per unit, 0.38% at 0.5u} 140 -280 0 0 0.2 0.2 {}
+T {R1 to R8 2u x 194u, 25.2 kOhm each:
+201 kOhm, about 8 uA at gain 8 with OUT
+at VDD/2. 2u wide because rppd carrying
+DC has flicker noise, which falls with
+area, and for about 0.08% sigma per unit} 140 -280 0 0 0.2 0.2 {}
 
 T {REF switch} 300 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=MREF l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -76,19 +77,19 @@ T {gain 1, 5u + 12u: at most 1.0 kOhm at ss, -40 C
 and 1.2 kOhm at ss, 105 C over FBN 0 V to VDD,
 inside the follower loop. The shared drain
 of ng=2 faces FBN} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -200 0 0 {name=MN1 l=0.45u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -200 0 0 {name=MN1 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l29 lab=FBN}
 C {lab_pin.sym} 880 -200 0 0 {name=l30 lab=TAP1}
 C {lab_pin.sym} 920 -170 0 1 {name=l31 lab=N4}
 C {lab_pin.sym} 920 -200 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP1 l=0.45u w=5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP1 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l33 lab=N4}
 C {lab_pin.sym} 880 0 0 0 {name=l34 lab=TAP1B}
 C {lab_pin.sym} 920 30 0 1 {name=l35 lab=FBN}
 C {lab_pin.sym} 920 0 0 1 {name=l36 lab=VDD}
-T {gain 2, 2u + 5u: at most 2.8 kOhm at ss,
-so R C at FBN stays above 35 MHz
-behind the lead capacitor} 940 40 0 0 0.2 0.2 {}
+T {gain 2, 4u + 10u: at most 1.4 kOhm at ss,
+whose 4.6 nV/rtHz at 105 C adds to the
+tap's noise at the inverting input} 940 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -200 0 0 {name=MN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l37 lab=FBN}
 C {lab_pin.sym} 1180 -200 0 0 {name=l38 lab=TAP2}
@@ -110,17 +111,23 @@ C {lab_pin.sym} 1480 0 0 0 {name=l50 lab=TAP3B}
 C {lab_pin.sym} 1520 30 0 1 {name=l51 lab=FBN}
 C {lab_pin.sym} 1520 0 0 1 {name=l52 lab=VDD}
 T {gains 4 and 8, 1u + 2.5u: at most 5.6 kOhm at ss
-beside taps of 45 and 26 kOhm, small at FBN
+beside taps of 38 and 22 kOhm, small at FBN
 because no DC current flows} 1240 40 0 0 0.2 0.2 {}
 
 T {Lead capacitor} 1800 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 -200 0 0 {name=CLEAD model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 -200 0 0 {name=CLEAD model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -230 0 1 {name=l53 lab=N4}
 C {lab_pin.sym} 1900 -170 0 1 {name=l54 lab=OUT}
-T {31.6u square, 1.5 pF, equal to the 1.5 pF assumed at FBN
-(op-amp input plus TGs), because the gain-2 tap splits the
-string in equal halves. Resize once the input pair is drawn.
+T {44u square, 2.9 pF, equal to FBN's capacitance
+with the 800 um2 P inputs, because the gain-2
+tap splits the string in equal halves.
 Bottom plate on OUT, the low-impedance side} 1940 -160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=CLEAD4 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 70 0 1 {name=l90 lab=N6}
+C {lab_pin.sym} 1900 130 0 1 {name=l91 lab=OUT}
+T {23u square, 0.8 pF: lead for the gain-4 tap,
+where FBN's pole falls near that gain's crossover} 1940 140 0 0 0.2 0.2 {}
 
 T {Wire loads} 0 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 100 730 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}

@@ -69,16 +69,16 @@ T {bypass of M3N, on only when the
 inputs are far apart (SP - SN small)} 380 380 0 0 0.2 0.2 {}
 
 T {P pair and tail} 600 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=MP1 l=1u w=25u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=MP1 l=1.35u w=37u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l25 lab=SP}
 C {lab_pin.sym} 680 0 0 0 {name=l26 lab=INN}
 C {lab_pin.sym} 720 30 0 1 {name=l27 lab=PDN}
 C {lab_pin.sym} 720 0 0 1 {name=l28 lab=SP}
-T {400 um2 for flicker noise, W/L 400
-for weak inversion,
+T {800 um2 for flicker noise at 105 C,
+W/L 440 keeps weak inversion,
 well at source} 740 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 0 0 0 {name=MP2 l=1u w=25u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 0 0 0 {name=MP2 l=1.35u w=37u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -30 0 1 {name=l29 lab=SP}
 C {lab_pin.sym} 920 0 0 0 {name=l30 lab=INP}
 C {lab_pin.sym} 960 30 0 1 {name=l31 lab=PDP}

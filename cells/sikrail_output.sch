@@ -100,17 +100,19 @@ C {lab_pin.sym} 960 -30 0 1 {name=l41 lab=OUT}
 C {lab_pin.sym} 960 30 0 1 {name=l42 lab=ZP}
 T {3.5 pF, half of the Miller
 capacitance} 980 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1160 0 0 0 {name=RZP w=1e-6 l=21e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 0 0 0 {name=RZP w=1e-6 l=33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -30 0 1 {name=l71 lab=ZP}
 C {lab_pin.sym} 1160 30 0 1 {name=l72 lab=OP}
-T {3.9 kOhm moves the Miller zero into
-the left half-plane, PM 67 deg at tt} 1180 40 0 0 0.2 0.2 {}
+T {8.6 kOhm puts the Miller zero in the
+left half-plane near the crossover,
+which pays for the larger input and
+folding devices: PM 73 deg at tt} 1180 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CC2 model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 170 0 1 {name=l43 lab=OUT}
 C {lab_pin.sym} 960 230 0 1 {name=l44 lab=ZN}
 T {other half} 980 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1160 200 0 0 {name=RZN w=1e-6 l=21e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 200 0 0 {name=RZN w=1e-6 l=33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 170 0 1 {name=l73 lab=ZN}
 C {lab_pin.sym} 1160 230 0 1 {name=l74 lab=ON}
 T {matches RZP} 1180 240 0 0 0.2 0.2 {}

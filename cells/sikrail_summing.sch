@@ -19,16 +19,16 @@ C {ipin.sym} 40 -160 0 0 {name=p9 lab=VBPC}
 C {iopin.sym} 40 -130 0 0 {name=p10 lab=VDD}
 C {iopin.sym} 40 -100 0 0 {name=p11 lab=VSS}
 T {Top sources, N pair folds in here} 0 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 40 0 0 {name=MT1 l=10u w=5u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 40 0 0 {name=MT1 l=14u w=7u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 40 0 0 {name=l2 lab=VT}
 C {lab_pin.sym} 120 70 0 1 {name=l3 lab=NDN}
 C {lab_pin.sym} 120 40 0 1 {name=l4 lab=VDD}
 T {9 units: 6 uA branch plus up to 8.6 uA
-of the N pair at 0.3 V from VDD, 450 um2
+of the N pair at 0.3 V from VDD, 880 um2
 and long L for flicker noise} 140 80 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 40 0 0 {name=MT2 l=10u w=5u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 40 0 0 {name=MT2 l=14u w=7u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 10 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 320 40 0 0 {name=l6 lab=VT}
 C {lab_pin.sym} 360 70 0 1 {name=l7 lab=NDP}
@@ -66,17 +66,17 @@ C {lab_pin.sym} 360 430 0 1 {name=l23 lab=PDP}
 C {lab_pin.sym} 360 400 0 1 {name=l24 lab=VSS}
 T {matches MC3} 380 440 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 560 0 0 {name=MB1 l=8u w=12u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 560 0 0 {name=MB1 l=11.3u w=17u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 530 0 1 {name=l25 lab=PDN}
 C {lab_pin.sym} 80 560 0 0 {name=l26 lab=L2}
 C {lab_pin.sym} 120 590 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 120 560 0 1 {name=l28 lab=VSS}
 T {10 units, up to 16 uA at 0.25 V of drain.
-W/L 15 at 960 um2 takes a quarter off gm for
-flicker noise. A lower W/L leaves under 0.05 V
-of drain, and wide fingers keep the L2 bus short} 140 600 0 0 0.2 0.2 {}
+The headroom fixes gm at W/L 15, so only area
+lowers their flicker noise: 1920 um2. A lower
+W/L leaves under 0.05 V of drain} 140 600 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 560 0 0 {name=MB2 l=8u w=12u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 560 0 0 {name=MB2 l=11.3u w=17u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 530 0 1 {name=l29 lab=PDP}
 C {lab_pin.sym} 320 560 0 0 {name=l30 lab=L2}
 C {lab_pin.sym} 360 590 0 1 {name=l31 lab=VSS}

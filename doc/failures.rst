@@ -336,3 +336,63 @@ end after 7 and 24 minutes and leave their cores idle after that.
 Not fixed yet. The model's block runs spend most of their time in
 operating points (three for each level), and one AC run of the open-loop
 transfer for each level would remove two thirds of them.
+
+19 Input noise of 66.5 nV/rtHz at gain 2
+----------------------------------------
+
+With the noise bench run at every gain (REF at VSS, INP from 0.15 V to
+(VDD - 0.15 V)/gain in 50 mV steps), the macro gave 66.5 nV/rtHz at gain 2
+and INP 1.10 V at ss_hot, 64.0 at gain 4 (0.70 V), 59.8 at gain 8 (0.35 V)
+and 52.5 as a follower. At ff_hot gains 2 and 4 gave 60.3. The follower
+figure had hidden it, because at gains 2, 4 and 8 the string's resistance
+at the tap adds its own noise at the inverting input.
+
+The shares below are from ``make review-noise`` (noise_shares at each
+case), in nV/rtHz at the input, grouped by block.
+
+========================= ===== ====== ======= ======= ======== ====== ====
+Case                      Total P pair Sinks   Sources N pair   String TG
+                                       MB      MT
+========================= ===== ====== ======= ======= ======== ====== ====
+ss_hot, gain 2, 1.10 V    66.5  35.0   35.9    13.7    5.1      40.6   6.6
+ss_hot, gain 4, 0.70 V    63.9  36.9   34.2    11.8    1.9      36.5   8.0
+ff_hot, gain 2, 1.55 V    60.3  29.4   30.4    12.5    8.3      39.8   5.2
+ff_hot, gain 4, 0.85 V    60.2  34.2   31.9    11.2    2.2      35.3   6.8
+========================= ===== ====== ======= ======= ======== ====== ====
+
+Three findings shaped the fix. The sinks' gm (128 uS at ss_hot) is as
+large as the P pair's (135 uS), because their drain headroom is used up:
+at VCM = 0 V and ff_hot the P pair has 0.18 V of drain and the sinks
+0.26 V against a saturation voltage of 0.20 V, so neither a lower W/L nor
+rppd degeneration fits, and only area lowers their noise. The rppd string
+carries DC current, so it has flicker noise as well (at ss_hot, gain 2 and
+1.4 V each unit gives 14.6 nV/rtHz of 1/f noise beside 24.1 of thermal
+noise at the output), and it grows with OUT. Larger devices cost phase
+margin through the L2 mirror pole and the capacitance at FBN.
+
+Attempts, on the schematic, with the worst figure at ss_hot and the
+follower's and gains' worst margins at ff_hot (before: 62.9 and
+73.1 degrees on the schematic):
+
+1. String of 1 x 97 um units (201 kOhm), gain-2 TG 4 + 10 um, P pair 800
+   um2 (37/1.35 um), sinks 1920 um2 (17/11.3 um), top sources 880 um2
+   (7/14 um): 56.0 nV/rtHz at gain 2 and 1.40 V, the string alone 39.9.
+   The margins fell to 56.9 and 61.1 degrees and the unity-gain frequency
+   by 19 %. Without the larger sinks they were 60.7 and 69.1 degrees,
+   without the larger P pair 60.0 and 65.4 degrees.
+2. String of 2 x 194 um units for a quarter of the flicker noise, Miller
+   zero resistors of 7.0 kOhm: 53.5 nV/rtHz, margins 60.9 and 62.8 degrees
+   (gain 2).
+3. Lead capacitor of 2.9 pF to match FBN's capacitance with the larger P
+   pair, zero resistors of 8.6 kOhm: 64.8 and 70.2 degrees at ff_hot, but
+   gain 4 at ff_cold gave 60.4 degrees against 69.2 before. Narrower TGs at
+   gains 4 and 8 did not change it (60.0 degrees).
+
+Fix: attempt 3 with a second lead capacitor of 0.8 pF from OUT to the
+gain-4 tap. On the schematic the noise is 53.6 nV/rtHz at ss_hot (gain 2,
+1.15 V) and 48.4 at ff_hot, the follower's worst margin 64.8 degrees
+(ff_hot) and the gains' 70.9 degrees (ff_hot, gain 2), and the gm
+deviation 10.6 % at ss_cold (10.1 % before) and 10.4 % at ss_hot. With the
+input and summing stages drawn again and extracted, the margins at ff_hot
+are 60.8 and 68.9 degrees (59.7 and 67.6 before). The unity-gain frequency
+falls by 13 to 19 %, so the stretch row moves further from its 4 MHz.

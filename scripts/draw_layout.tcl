@@ -31,21 +31,21 @@ set table(sikrail_summing) {
             {4 1 {PDP VBNC ON}}
         }
         {
-            {12 8 {VSS VSS VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2
+            {17 11.3 {VSS VSS VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2
                    VSS L2 PDN L2 VSS VSS VSS}}
         }
         {
-            {12 8 {VSS VSS VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2
+            {17 11.3 {VSS VSS VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2
                    VSS L2 PDP L2 VSS VSS VSS}}
         }
     }}
     {region pmos VDD {
         {
-            {5 10 {NDN VT VDD VT NDP VT VDD VT NDN VT VDD VT NDP VT VDD VT NDN VT
+            {7 14 {NDN VT VDD VT NDP VT VDD VT NDN VT VDD VT NDP VT VDD VT NDN VT
                    VDD VDD VDD}}
         }
         {
-            {5 10 {VDD VDD VDD VT NDP VT VDD VT NDN VT VDD VT NDP VT VDD VT NDN VT
+            {7 14 {VDD VDD VDD VT NDP VT VDD VT NDN VT VDD VT NDP VT VDD VT NDN VT
                    VDD VT NDP}}
         }
         {
@@ -97,11 +97,11 @@ set table(sikrail_input) {
     }}
     {region pmos SP {
         {
-            {25 1 {SP SP SP INN PDN INN SP INP PDP INP SP INN PDN INN SP INP PDP INP SP
+            {37 1.35 {SP SP SP INN PDN INN SP INP PDP INP SP INN PDN INN SP INP PDP INP SP
                    INN PDN INN SP INP PDP INP SP INN PDN INN SP INP PDP INP SP SP SP}}
         }
         {
-            {25 1 {SP SP SP INP PDP INP SP INN PDN INN SP INP PDP INP SP INN PDN INN SP
+            {37 1.35 {SP SP SP INP PDP INP SP INN PDN INN SP INP PDP INP SP INN PDN INN SP
                    INP PDP INP SP INN PDN INN SP INP PDP INP SP INN PDN INN SP SP SP}}
         }
     }}
