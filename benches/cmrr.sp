@@ -32,7 +32,7 @@ vhalf half 0 {-vdd/2}
 rfb1  out inn 100k
 rfb2  inn loopref 100k
 
-xamp  inp inn out iref en enb oen oenb vdd 0 sikrail_opamp
+xamp  inp inn out iref en enb oen oenb vt vt l2 l2 vdd 0 sikrail_opamp
 rl    out mid 10k
 vmid  mid 0 {vdd/2}
 cl    out 0 10p

@@ -68,7 +68,7 @@ xls_tap2 TAP2    T2   T2B   VDDD VDD VSS sikrail_lshift
 xls_tap3 TAP3    T3   T3B   VDDD VDD VSS sikrail_lshift
 
 * op-amp
-xamp INP INN AOUT IREF BEN BENB OEN OENB VDD VSS sikrail_opamp
+xamp INP INN AOUT IREF BEN BENB OEN OENB VT VT L2 L2 VDD VSS sikrail_opamp
 
 * string
 xstring OUT INN REF OEN T0 T0B T1 T1B T2 T2B T3 T3B VDD VSS fbstring_variant

@@ -47,7 +47,7 @@ vndp   ndp ndp_s 0
 vndn   ndn ndn_s 0
 vpdp   pdp pdp_s 0
 vpdn   pdn pdn_s 0
-xsum   ndp_s ndn_s pdp_s pdn_s op on vbnc vbp vbpc vdd 0 sikrail_summing
+xsum   ndp_s ndn_s pdp_s pdn_s op on vbnc vbp vbpc vt vt l2 l2 vdd 0 sikrail_summing
 xout   op on out vbn vbp vabp vabn en enb oen oenb vdd 0 sikrail_output
 
 * summing nodes AC-grounded

@@ -64,7 +64,8 @@ rtap3 tap3_s tap3 1k
 vin   in_s 0 {vcm}
 rin   in_s inp 50
 
-xdut  inp inn aout out 0 iref ben oen tap3 tap2 tap1 tap0 vddd vdd 0 sikrail_core
+xdut  inp inn aout out 0 iref ben oen tap3 tap2 tap1 tap0 vt vt l2 l2 vddd vdd 0
++      sikrail_core
 cinn  inn 0 0.2p
 
 * probe
@@ -111,7 +112,7 @@ vndn_t   ndn_t ndn_t_s 0
 vpdp_t   pdp_t pdp_t_s 0
 vpdn_t   pdn_t pdn_t_s 0
 xsum_t   ndp_t_s ndn_t_s pdp_t_s pdn_t_s op_t on_t vbnc_t vbp_t vbpc_t
-+        vdd_t 0 sikrail_summing
++        vt_t vt_t l2_t l2_t vdd_t 0 sikrail_summing
 xout_t   op_t on_t out_t vbn_t vbp_t vabp_t vabn_t en_t enb_t oen_t oenb_t vdd_t 0
 +        sikrail_output
 

@@ -53,7 +53,7 @@ cinn   inn     0   1
 
 xbias  iref en enb vbn vbnc vbp vbpc vdd 0 sikrail_bias
 xinput inp inn ndp ndn pdp pdn vbn vbp en enb vdd 0 sikrail_input
-xsum   ndp ndn pdp pdn op on vbnc vbp vbpc vdd 0 sikrail_summing
+xsum   ndp ndn pdp pdn op on vbnc vbp vbpc vt vt l2 l2 vdd 0 sikrail_summing
 xout   op on out vbn vbp vabp vabn en enb oen oenb vdd 0 sikrail_output
 
 * summing nodes: AC ground for the transconductance runs, test currents for

@@ -16,12 +16,16 @@ C {opin.sym} 240 -250 0 0 {name=p6 lab=ON}
 C {ipin.sym} 40 -220 0 0 {name=p7 lab=VBNC}
 C {ipin.sym} 40 -190 0 0 {name=p8 lab=VBP}
 C {ipin.sym} 40 -160 0 0 {name=p9 lab=VBPC}
-C {iopin.sym} 40 -130 0 0 {name=p10 lab=VDD}
-C {iopin.sym} 40 -100 0 0 {name=p11 lab=VSS}
-T {Top sources, N pair folds in here} 0 -60 0 0 0.3 0.3 {}
+C {opin.sym} 240 -130 0 0 {name=p12 lab=VT}
+C {ipin.sym} 40 -130 0 0 {name=p13 lab=VTG}
+C {opin.sym} 240 -100 0 0 {name=p14 lab=L2}
+C {ipin.sym} 40 -100 0 0 {name=p15 lab=L2G}
+C {iopin.sym} 40 -70 0 0 {name=p10 lab=VDD}
+C {iopin.sym} 40 -40 0 0 {name=p11 lab=VSS}
+T {Top sources, N pair folds in here} 0 -10 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 40 0 0 {name=MT1 l=10u w=5u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 80 40 0 0 {name=l2 lab=VT}
+C {lab_pin.sym} 80 40 0 0 {name=l2 lab=VTG}
 C {lab_pin.sym} 120 70 0 1 {name=l3 lab=NDN}
 C {lab_pin.sym} 120 40 0 1 {name=l4 lab=VDD}
 T {9 units: 6 uA branch plus up to 8.6 uA
@@ -30,7 +34,7 @@ and long L for flicker noise} 140 80 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 40 0 0 {name=MT2 l=10u w=5u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 10 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 320 40 0 0 {name=l6 lab=VT}
+C {lab_pin.sym} 320 40 0 0 {name=l6 lab=VTG}
 C {lab_pin.sym} 360 70 0 1 {name=l7 lab=NDP}
 C {lab_pin.sym} 360 40 0 1 {name=l8 lab=VDD}
 T {matches MT1} 380 80 0 0 0.2 0.2 {}
@@ -68,7 +72,7 @@ T {matches MC3} 380 440 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 560 0 0 {name=MB1 l=8u w=12u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 530 0 1 {name=l25 lab=PDN}
-C {lab_pin.sym} 80 560 0 0 {name=l26 lab=L2}
+C {lab_pin.sym} 80 560 0 0 {name=l26 lab=L2G}
 C {lab_pin.sym} 120 590 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 120 560 0 1 {name=l28 lab=VSS}
 T {10 units, up to 16 uA at 0.25 V of drain.
@@ -78,7 +82,7 @@ of drain, and wide fingers keep the L2 bus short} 140 600 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 560 0 0 {name=MB2 l=8u w=12u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 530 0 1 {name=l29 lab=PDP}
-C {lab_pin.sym} 320 560 0 0 {name=l30 lab=L2}
+C {lab_pin.sym} 320 560 0 0 {name=l30 lab=L2G}
 C {lab_pin.sym} 360 590 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 360 560 0 1 {name=l32 lab=VSS}
 T {matches MB1} 380 600 0 0 0.2 0.2 {}
@@ -142,7 +146,9 @@ C {lab_pin.sym} 1200 390 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1200 360 0 1 {name=l64 lab=VSS}
 T {copy of M6 in sikrail_bias, 2 uA} 1220 400 0 0 0.2 0.2 {}
 
-T {The regulation loop is compensated by the gate capacitance of MT1 and MT2 on VT.} 600 480 0 0 0.2 0.2 {}
+T {The regulation loop is compensated by the gate capacitance of MT1 and MT2 on VTG.} 600 480 0 0 0.2 0.2 {}
+T {VT and VTG, and L2 and L2G, are joined outside the cell (sikrail, through sikrail_core),
+so that the loops testbench can break the source regulation and the bottom mirror.} 600 510 0 0 0.2 0.2 {}
 
 T {Coupling of the output gates} 600 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 700 660 0 0 {name=CAB model=cap_cmim w=50u l=50u m=1 spiceprefix=X}

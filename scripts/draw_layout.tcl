@@ -22,6 +22,10 @@ set outdir $env(LAYOUT_DIR)
 # nets of one resistor, and the units of a letter are joined in series from
 # left to right.
 
+# The top sources' gates (VTG) and the bottom sinks' gates (L2G) are nets of
+# their own, joined to VT and L2 above the cell, so that the loops testbench
+# can break the source regulation and the bottom mirror.
+
 set table(sikrail_summing) {
     {region nmos VSS {
         {
@@ -31,22 +35,22 @@ set table(sikrail_summing) {
             {4 1 {PDP VBNC ON}}
         }
         {
-            {12 8 {VSS VSS VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2
-                   VSS L2 PDN L2 VSS VSS VSS}}
+            {12 8 {VSS VSS VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G
+                   PDP L2G VSS L2G PDN L2G VSS VSS VSS}}
         }
         {
-            {12 8 {VSS VSS VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2
-                   VSS L2 PDP L2 VSS VSS VSS}}
+            {12 8 {VSS VSS VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G
+                   PDN L2G VSS L2G PDP L2G VSS VSS VSS}}
         }
     }}
     {region pmos VDD {
         {
-            {5 10 {NDN VT VDD VT NDP VT VDD VT NDN VT VDD VT NDP VT VDD VT NDN VT
-                   VDD VDD VDD}}
+            {5 10 {NDN VTG VDD VTG NDP VTG VDD VTG NDN VTG VDD VTG NDP VTG VDD VTG
+                   NDN VTG VDD VDD VDD}}
         }
         {
-            {5 10 {VDD VDD VDD VT NDP VT VDD VT NDN VT VDD VT NDP VT VDD VT NDN VT
-                   VDD VT NDP}}
+            {5 10 {VDD VDD VDD VTG NDP VTG VDD VTG NDN VTG VDD VTG NDP VTG VDD VTG
+                   NDN VTG VDD VTG NDP}}
         }
         {
             {3 1 {NDN VBPC L2 VBPC NDN VBPC L2}}
@@ -58,7 +62,7 @@ set table(sikrail_summing) {
     }}
     {cap OP ON 50 50}
 }
-set ports(sikrail_summing) {NDP NDN PDP PDN OP ON VBNC VBP VBPC VDD VSS}
+set ports(sikrail_summing) {NDP NDN PDP PDN OP ON VBNC VBP VBPC VT VTG L2 L2G VDD VSS}
 
 # Pairs in common centroid, MN1 on INN and MN2 on INP, MP1 on INN and MP2 on
 # INP, with dummies at the row ends. The N pair's rows have drains at their

@@ -2,7 +2,13 @@
 * sikrail_opamp.spice  -  Sikrail op-amp core: bias, input, summing, output
 * ============================================================================
 
-.subckt sikrail_opamp INP INN OUT IREF BIAS_EN BIAS_ENB OUT_EN OUT_ENB VDD VSS
+* VT and VTG (source regulation) and L2 and L2G (bottom mirror) are the two
+* halves of the summing stage's local loops. Each pair is joined above the
+* op-amp, in sikrail or in a testbench of the op-amp alone, and the loops
+* testbench breaks them with its probes.
+
+.subckt sikrail_opamp INP INN OUT IREF BIAS_EN BIAS_ENB OUT_EN OUT_ENB VT VTG L2 L2G
++                     VDD VSS
 
 * bias lines
 xbias  IREF BIAS_EN BIAS_ENB VBN VBNC VBP VBPC VDD VSS
@@ -13,7 +19,7 @@ xinput INP INN NDP NDN PDP PDN VBN VBP BIAS_EN BIAS_ENB VDD VSS
 +      sikrail_input
 
 * folded-cascode summing stage
-xsum   NDP NDN PDP PDN OP ON VBNC VBP VBPC VDD VSS
+xsum   NDP NDN PDP PDN OP ON VBNC VBP VBPC VT VTG L2 L2G VDD VSS
 +      sikrail_summing
 
 * class-AB output with Miller compensation and clamp
