@@ -30,6 +30,8 @@ import numpy as np
 #   ramps.dat       wrdata ramps.dat i_n i_p        after dc vcm ...
 #   thd.dat         wrdata thd.dat v(out)           after tran
 #   loop_TAG.dat    wrdata loop_f0p3.dat t          after ac, t complex
+#   loops_LOOP_POINT.dat  wrdata loops_mirror_low.dat t  after ac, t complex
+#   loops_tail.dat  wrdata loops_tail.dat tail      see below
 #   noise.dat       wrdata noise.dat en             see below
 #   wakeup_lo.dat   wrdata wakeup_lo.dat v(en) v(out) v(inp)    after tran
 #   cmrr.dat        wrdata cmrr.dat vos             after dc vcm ...
@@ -326,6 +328,57 @@ def measure_loop(folder):
 
 
 # ----------------------------------------------------------------------------
+# Local loops
+# ----------------------------------------------------------------------------
+# The loops bench writes one loop-gain file for each local loop and input
+# level, and one table of the tail control's DC loop gain, a row for each
+# level in the order of LOOPS_POINTS. The tail control is a positive-feedback
+# loop, so its gain must stay below one or the tails latch.
+
+LOOPS_NAMES = ("regulation", "mirror")
+LOOPS_POINTS = ("low", "middle", "high", "handover")
+
+
+def measure_loops(folder):
+    folder = Path(folder)
+    expected = {f"loops_{loop}_{point}.dat"
+                for loop in LOOPS_NAMES for point in LOOPS_POINTS}
+    for path in folder.glob("loops_*.dat"):
+        if path.name not in expected and path.name != "loops_tail.dat":
+            raise MeasureError(f"{path}: not a loop or point of the loops bench")
+
+    figures, margins = {}, {}
+    for loop in LOOPS_NAMES:
+        for point in LOOPS_POINTS:
+            path = folder / f"loops_{loop}_{point}.dat"
+            if not path.is_file():
+                raise MeasureError(f"{path}: missing")
+            ugf, pm = loop_margin(path)
+            margins[f"{loop}_{point}"] = pm
+            figures[f"pm_deg_{loop}_{point}"] = pm
+            figures[f"ugf_mhz_{loop}_{point}"] = ugf / 1e6
+
+    path = folder / "loops_tail.dat"
+    _, (level, gain) = read_table(path, 2, min_rows=len(LOOPS_POINTS))
+    if gain.size != len(LOOPS_POINTS):
+        raise MeasureError(f"{path}: {gain.size} rows, one for each of "
+                           f"{len(LOOPS_POINTS)} points expected")
+    for point, value, vcm in zip(LOOPS_POINTS, gain, level):
+        figures[f"tail_gain_{point}"] = value
+        figures[f"vcm_v_{point}"] = vcm
+    worst = int(np.argmax(gain))
+    if gain[worst] >= 1:
+        raise MeasureError(f"{path}: tail control loop gain {gain[worst]:.3g} "
+                           f"at {level[worst]:.3g} V is not below one")
+
+    summary = {
+        "pm_min_deg":    min(margins.values()),
+        "tail_gain_max": gain[worst],
+    }
+    return {**summary, **figures}
+
+
+# ----------------------------------------------------------------------------
 # Input noise
 # ----------------------------------------------------------------------------
 
@@ -521,6 +574,8 @@ def run(args):
         return measure_thd(folder, args.freq, args.periods)
     if args.kind == "loop":
         return measure_loop(folder)
+    if args.kind == "loops":
+        return measure_loops(folder)
     if args.kind == "noise":
         return measure_noise(folder)
     if args.kind == "wakeup":
@@ -556,6 +611,8 @@ def parse(argv):
     thd.add_argument("--periods", type=int, default=4, help="periods analysed")
     kinds.add_parser("loop", parents=[common],
                      help="phase margin and UGF from loop_*.dat")
+    kinds.add_parser("loops", parents=[common],
+                     help="local loops' margins and tail gain from loops_*.dat")
     kinds.add_parser("noise", parents=[common],
                      help="worst input noise from noise.dat")
     kinds.add_parser("wakeup", parents=[common],

@@ -136,6 +136,18 @@ def loop_bench(folder):
     loop_file(folder / "loop_g2.dat", 5e3, 500, 8e6)
 
 
+LOOPS_LEVELS = (0.3, VDD / 2, VDD - 0.3, 1.93)
+
+
+def loops_bench(folder, second_pole=None, tail=(1e-9, 0.006, 1e-6, 0.004)):
+    """Every local loop at 500 Hz and 20 MHz, unless second_pole moves one."""
+    for loop in ("regulation", "mirror"):
+        for point in ("low", "middle", "high", "handover"):
+            pole = (second_pole or {}).get(f"{loop}_{point}", 20e6)
+            loop_file(folder / f"loops_{loop}_{point}.dat", 1e3, 500, pole)
+    write_table(folder / "loops_tail.dat", ["level", "tail"], LOOPS_LEVELS, tail)
+
+
 def noise_bench(folder, worst_index=10):
     vcm = np.round(np.arange(0.3, VDD - 0.3 + 0.05, 0.1), 6)
     density = np.full(vcm.size, 20e-9)
@@ -383,6 +395,60 @@ def test_loop_failures(tmp_path):
     run_fails("loop", tmp_path, says="neither a follower")
 
 
+def test_loops_margins(tmp_path):
+    loops_bench(tmp_path, {"mirror_high": 1e6})
+    _, pm = loop_answer(1e3, 500, 20e6)
+    ugf, pm_worst = loop_answer(1e3, 500, 1e6)
+    assert pm_worst < pm - 20
+
+    result = run_ok("loops", tmp_path)
+    assert result["pm_min_deg"] == pytest.approx(pm_worst, abs=0.3)
+    assert result["pm_deg_mirror_high"] == pytest.approx(pm_worst, abs=0.3)
+    assert result["ugf_mhz_mirror_high"] == pytest.approx(ugf / 1e6, rel=0.01)
+    assert result["pm_deg_regulation_low"] == pytest.approx(pm, abs=0.3)
+    assert result["tail_gain_max"] == pytest.approx(0.006, rel=1e-6)
+    assert result["tail_gain_handover"] == pytest.approx(0.004, rel=1e-6)
+    assert result["vcm_v_handover"] == pytest.approx(1.93, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst", ["regulation_low", "mirror_handover"])
+def test_loops_worst_case(tmp_path, worst):
+    poles = {"regulation_middle": 4e6, "mirror_low": 3e6}
+    poles[worst] = 1e6
+    loops_bench(tmp_path, poles)
+    _, pm_worst = loop_answer(1e3, 500, 1e6)
+    assert run_ok("loops", tmp_path)["pm_min_deg"] == pytest.approx(pm_worst, abs=0.3)
+
+
+@pytest.mark.parametrize("tail, worst", [((0.2, 0.01, 0.0, 0.3), 0.3),
+                                         ((0.3, 0.01, 0.0, 0.2), 0.3)])
+def test_loops_tail_worst(tmp_path, tail, worst):
+    loops_bench(tmp_path, tail=tail)
+    assert run_ok("loops", tmp_path)["tail_gain_max"] == pytest.approx(worst, rel=1e-6)
+
+
+def test_loops_failures(tmp_path):
+    loops_bench(tmp_path, tail=(0.1, 1.02, 0.0, 0.5))
+    run_fails("loops", tmp_path, says="not below one")
+
+    loops_bench(tmp_path)
+    (tmp_path / "loops_mirror_middle.dat").unlink()
+    run_fails("loops", tmp_path, says="loops_mirror_middle.dat: missing")
+
+    loops_bench(tmp_path)
+    loop_file(tmp_path / "loops_regulation_high.dat", -1e3, 500, 20e6)
+    run_fails("loops", tmp_path, says="sign of T")
+
+    loops_bench(tmp_path)
+    loop_file(tmp_path / "loops_output_low.dat", 1e3, 500, 20e6)
+    run_fails("loops", tmp_path, says="not a loop or point")
+
+    (tmp_path / "loops_output_low.dat").unlink()
+    write_table(tmp_path / "loops_tail.dat", ["level", "tail"],
+                LOOPS_LEVELS + (2.5,), (0.1, 0.1, 0.1, 0.1, 0.1))
+    run_fails("loops", tmp_path, says="5 rows")
+
+
 @pytest.mark.parametrize("worst_index", [0, 5, 27])
 def test_noise_worst(tmp_path, worst_index):
     vcm = noise_bench(tmp_path, worst_index)
@@ -512,6 +578,7 @@ BENCHES = {
     "ramps":    (ramps_bench,    "ramps.dat",     [],               "ramps.dat"),
     "thd":      (thd_bench,      "thd.dat",       [],               "thd.dat"),
     "loop":     (loop_bench,     "loop_f03.dat",  [],               "no follower loop file"),
+    "loops":    (loops_bench,    "loops_tail.dat", [],              "loops_tail.dat"),
     "noise":    (noise_bench,    "noise.dat",     [],               "noise.dat"),
     "wakeup":   (wakeup_bench,   "wakeup_hi.dat", [],               "wakeup_hi.dat"),
     "function": (function_bench, "run.log",       ["--vdd", "3.3"], "run.log"),
