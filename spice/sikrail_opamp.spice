@@ -26,4 +26,13 @@ xsum   NDP NDN PDP PDN OP ON VBNC VBP VBPC VT VTG L2 L2G VDD VSS
 xout   OP ON OUT VBN VBP VABP VABN BIAS_EN BIAS_ENB OUT_EN OUT_ENB VDD VSS
 +      sikrail_output
 
+* Junctions of the input stage's wells at internal nodes, estimated in
+* sikrail_input's schematic. Magic's extraction carries no well capacitance,
+* so they are placed here on the stage's nets by name, which the extracted
+* netlist keeps, and every testbench of the op-amp gets them exactly once.
+xcwsp  xinput.sp VSS cparasitic c=145f
+xcwg1  xinput.g1 VSS cparasitic c=45f
+xcwxp  xinput.xp VSS cparasitic c=20f
+xcwsn  xinput.sn VSS cparasitic c=18f
+
 .ends sikrail_opamp
