@@ -6,6 +6,14 @@
 * (regulator output) from VTG (top sources' gates), and L2 (left branch) from
 * L2G (bottom sinks' gates). The drawn cell is simulated from its extraction,
 * so the break must be a port, and sikrail_core brings both pairs out.
+*
+* No other block has a local loop with gain. The bias cell holds diodes and
+* mirrors, the input stage's followers and replica close no loop beyond a
+* single device, and the output stage's floating class-AB pair (MABP, MABN)
+* is one floating current source between OP and ON set by a translinear loop
+* of gate-source voltages, which has no loop gain of its own. The input
+* stage's cross-coupled tail control is a positive-feedback loop, and its DC
+* loop gain is printed for each level.
 
 * leaf cells, so the deck also serves a configuration that lists one of them
 .include $ROOT/build/cells/sikrail_bias.spice

@@ -158,3 +158,11 @@ T {3.7 pF ties OP to ON at the crossover, so a
 current folded into either node sees the same
 Miller capacitance} 720 700 0 0 0.2 0.2 {}
 
+T {Bottom mirror compensation} 600 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CL2 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 870 0 1 {name=l67 lab=L2}
+C {lab_pin.sym} 700 930 0 1 {name=l68 lab=VSS}
+T {3 pF on L2 beside the sinks' 8 pF of gate: the mirror's own loop
+(MB1 into PDN, MC3 back to L2) then crosses below the pole at PDN,
+with 58 degrees or more at ff_cold} 720 940 0 0 0.2 0.2 {}
+

@@ -336,3 +336,25 @@ end after 7 and 24 minutes and leave their cores idle after that.
 Not fixed yet. The model's block runs spend most of their time in
 operating points (three for each level), and one AC run of the open-loop
 transfer for each level would remove two thirds of them.
+
+40 Bottom mirror's own loop at 54 degrees
+-----------------------------------------
+
+The bottom sinks MB1 and MB2 take their gate from L2, the drain of the left
+branch's cascode MC3, so MB1, PDN and MC3 close a local loop around L2. Broken
+at L2 by the loops bench (input and summing stages extracted, well junctions
+in place), it crossed unity at 5.3 to 6.5 MHz at ff_cold with 54.1 degrees of
+margin, against 56.2 at tt and 58.2 at ss_hot. About 8 pF of sink gate sets
+its dominant pole, and the pole at PDN, where the P pair's drains and the
+sinks' drains load MC3's source, lies only about an octave above the crossing.
+
+Capacitance from L2 to VSS, added in the bench at ff_cold, gave 55.0, 55.8,
+58.6 and 60.8 degrees for 0.5, 1, 3 and 5 pF.
+
+Fix: a 3 pF cap_cmim (45 x 45 um) from L2 to VSS in the summing stage, drawn
+above the coupling capacitor. The mirror's margin is 58.3 degrees at ff_cold.
+The lower mirror pole costs the main loop some bandwidth: at ff_hot the
+follower's margin went from 59.4 to 58.6 degrees, the gain settings' margin
+from 70.9 to 67.0 degrees and the unity-gain frequency from 2.72 to
+2.40 MHz. A wider MC3 would raise the pole at PDN instead, without that cost,
+but it changes a device of the noise budget and was not tried.

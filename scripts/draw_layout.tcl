@@ -61,6 +61,7 @@ set table(sikrail_summing) {
         }
     }}
     {cap OP ON 50 50}
+    {cap L2 VSS 45 45}
 }
 set ports(sikrail_summing) {NDP NDN PDP PDN OP ON VBNC VBP VBPC VT VTG L2 L2G VDD VSS}
 
@@ -524,7 +525,7 @@ proc draw_resistors {rail w l chains order x_left y_bottom} {
 
 proc draw_cap {top bottom w l x y} {
     global cell
-    set name ${cell}_cap
+    set name ${cell}_cap_${w}x${l}
     load $name
     set parameters [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l doports 0]]
     sg13g2::cap_cmim_draw $parameters
@@ -641,13 +642,17 @@ foreach entry $table($cell) {
 }
 set y_top [expr {$y - $region_gap - $well_margin}]
 
+# Capacitors stand in one column right of the trunks, from the bottom up
+
 set trunk_count 20
+set y_cap 0.0
 foreach entry $table($cell) {
     if {[lindex $entry 0] eq "cap"} {
         lassign $entry keyword cap_top cap_bottom cap_w cap_l
         set x_cap [expr {$x_right + $trunk_gap + $wire_pitch * $trunk_count + $cap_gap}]
-        lassign [draw_cap $cap_top $cap_bottom $cap_w $cap_l $x_cap 0.0] cap_right cap_top_y
+        lassign [draw_cap $cap_top $cap_bottom $cap_w $cap_l $x_cap $y_cap] cap_right cap_top_y
         set y_top [expr {max($y_top, $cap_top_y)}]
+        set y_cap [expr {$cap_top_y + $cap_gap}]
     }
 }
 draw_trunks [expr {$x_right + $trunk_gap}] $y_top $ports($cell)
