@@ -25,9 +25,9 @@
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
 
-* INP level, and the tail-current copy's supply (1 on, 0 off)
-.param vcm   = {vdd/2}
-.param spare = 1
+* INP level, and the tail-current copy (1 in the circuit, 0 left out)
+.param vcm  = {vdd/2}
+.param copy = 1
 
 .csparam supply = {vdd}
 
@@ -101,21 +101,24 @@ if1   0 xdut.xamp.xinput.f1 dc 0 ac 0
 * Tail-current copy for the hand-over point
 * ----------------------------------------------------------------------------
 * A second op-amp, built from its blocks with ammeters on the pair drains,
-* runs as a follower for one DC sweep. Its supplies are then turned off.
+* runs as a follower for one DC sweep. It is then left out of the circuit,
+* because it would double the time of every operating point.
 
-vdd_t   vdd_t    0 {spare*vdd}
-vmid_t  mid_t    0 {spare*vdd/2}
+.if (copy == 1)
+
+vdd_t   vdd_t    0 {vdd}
+vmid_t  mid_t    0 {vdd/2}
 iref_t  vdd_t    iref_t 2u
 ren_t   en_t_s   en_t   1k
-ven_t   en_t_s   0      {spare*vdd}
+ven_t   en_t_s   0      {vdd}
 renb_t  enb_t_s  enb_t  1k
 venb_t  enb_t_s  0      0
 roen_t  oen_t_s  oen_t  1k
-voen_t  oen_t_s  0      {spare*vdd}
+voen_t  oen_t_s  0      {vdd}
 roenb_t oenb_t_s oenb_t 1k
 voenb_t oenb_t_s 0      0
 
-vin_t   in_t_s 0 {spare*vdd/2}
+vin_t   in_t_s 0 {vdd/2}
 rin_t   in_t_s inp_t 50
 
 xbias_t  iref_t en_t enb_t vbn_t vbnc_t vbp_t vbpc_t vdd_t 0 sikrail_bias
@@ -132,7 +135,9 @@ xout_t   op_t on_t out_t vbn_t vbp_t vabp_t vabn_t en_t enb_t oen_t oenb_t vdd_t
 rl_t  out_t mid_t 10k
 cl_t  out_t 0     10p
 
-.nodeset v(out_t)={spare*vdd/2}
+.nodeset v(out_t)={vdd/2}
+
+.endif
 
 .control
 set num_threads = 1
@@ -142,10 +147,12 @@ set wr_vecnames
 let middle   = supply/2
 let top      = supply - 0.3
 let handover = -1
-let tail     = vector(4)*0
 let level    = vector(4)*0
 let case     = 0
-let which    = 0
+
+* A tail gain that is never measured stays at 10, which the post script
+* refuses as a latch.
+let tail     = vector(4)*0 + 10
 
 * ----------------------------------------------------------------------------
 * Hand-over point, where the N and P tail currents cross
@@ -185,7 +192,7 @@ echo "vcm_handover_v = $&handover"
 * Loops at each input level
 * ----------------------------------------------------------------------------
 
-alterparam spare = 0
+alterparam copy = 0
 set points = ( low middle high handover )
 foreach point $points
   setplot const
@@ -210,13 +217,13 @@ foreach point $points
   set load   = vtg
   foreach loop regulation mirror
     alter $source acmag = 1
-    ac dec 10 1k 300meg
+    ac dec 10 10 300meg
     let tv = -v($driven)/v($load)
     set vplot = $curplot
     alter $source acmag = 0
 
     alter $shunt acmag = 1
-    ac dec 10 1k 300meg
+    ac dec 10 10 300meg
     let i_load = -i($source)
     let ti = -(i_load - 1)/i_load
     let tvv = {$vplot}.tv
