@@ -37,8 +37,7 @@
 .option rshunt=1e12
 
 * Every AC run solves the operating point afresh, and plain Newton from zero
-* always ends in gmin stepping here, so it is skipped to save a third of the
-* run time.
+* always ends in gmin stepping here, so it is skipped.
 .option noopiter
 
 * ----------------------------------------------------------------------------
@@ -94,6 +93,7 @@ imir  0   l2 dc 0 ac 0
 * The tail control's loop passes through the gate of the follower MF1 (SP to
 * F1), which draws no current at DC, so two injections give its return
 * ratio: F1/SP with the current into SP, times SP/F1 with the current into F1.
+* Both nets are reached by name, which the extracted stage keeps.
 isp   0 xdut.xamp.xinput.sp dc 0 ac 0
 if1   0 xdut.xamp.xinput.f1 dc 0 ac 0
 
