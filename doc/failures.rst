@@ -356,5 +356,8 @@ above the coupling capacitor. The mirror's margin is 58.3 degrees at ff_cold.
 The lower mirror pole costs the main loop some bandwidth: at ff_hot the
 follower's margin went from 59.4 to 58.6 degrees, the gain settings' margin
 from 70.9 to 67.0 degrees and the unity-gain frequency from 2.72 to
-2.40 MHz. A wider MC3 would raise the pole at PDN instead, without that cost,
-but it changes a device of the noise budget and was not tried.
+2.40 MHz. The worst unity-gain frequency is now 2.66 MHz at tt and 1.95 MHz
+at ss_hot, against 3.06 and 2.26 MHz in the last clean-clone run, so the
+stretch row moves further out of reach. A wider MC3 would raise the pole at
+PDN instead, without that cost, but it changes a device of the noise budget
+and was not tried.
