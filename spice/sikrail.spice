@@ -3,7 +3,7 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Core with the op-amp output and the string top as separate pins
+* Core with the break points of the op-amp's loops as separate pins
 * ----------------------------------------------------------------------------
 * The loop bench breaks AOUT from OUT with its probe, and the loops bench
 * breaks VT from VTG and L2 from L2G. Everywhere else each pair is joined in
