@@ -396,3 +396,28 @@ deviation 10.6 % at ss_cold (10.1 % before) and 10.4 % at ss_hot. With the
 input and summing stages drawn again and extracted, the margins at ff_hot
 are 60.8 and 68.9 degrees (59.7 and 67.6 before). The unity-gain frequency
 falls by 13 to 19 %, so the stretch row moves further from its 4 MHz.
+
+20 Bottom mirror's own loop at 54 degrees
+-----------------------------------------
+
+The bottom sinks MB1 and MB2 take their gate from L2, the drain of the left
+branch's cascode MC3, so MB1, PDN and MC3 close a local loop around L2. Broken
+at L2 by the loops bench (input and summing stages extracted, well junctions
+in place), it crossed unity at 5.3 to 6.5 MHz at ff_cold with 54.1 degrees of
+margin, against 56.2 at tt and 58.2 at ss_hot. About 8 pF of sink gate sets
+its dominant pole, and the pole at PDN, where the P pair's drains and the
+sinks' drains load MC3's source, lies only about an octave above the crossing.
+
+Capacitance from L2 to VSS, added in the bench at ff_cold, gave 55.0, 55.8,
+58.6 and 60.8 degrees for 0.5, 1, 3 and 5 pF.
+
+Fix: a 3 pF cap_cmim (45 x 45 um) from L2 to VSS in the summing stage, drawn
+above the coupling capacitor. The mirror's margin is 58.3 degrees at ff_cold.
+The lower mirror pole costs the main loop some bandwidth: at ff_hot the
+follower's margin went from 59.4 to 58.6 degrees, the gain settings' margin
+from 70.9 to 67.0 degrees and the unity-gain frequency from 2.72 to
+2.40 MHz. The worst unity-gain frequency is now 2.66 MHz at tt and 1.95 MHz
+at ss_hot, against 3.06 and 2.26 MHz in the last clean-clone run, so the
+stretch row moves further out of reach. A wider MC3 would raise the pole at
+PDN instead, without that cost, but it changes a device of the noise budget
+and was not tried.

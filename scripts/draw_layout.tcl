@@ -22,6 +22,10 @@ set outdir $env(LAYOUT_DIR)
 # nets of one resistor, and the units of a letter are joined in series from
 # left to right.
 
+# The top sources' gates (VTG) and the bottom sinks' gates (L2G) are nets of
+# their own, joined to VT and L2 above the cell, so that the loops testbench
+# can break the source regulation and the bottom mirror.
+
 set table(sikrail_summing) {
     {region nmos VSS {
         {
@@ -31,22 +35,22 @@ set table(sikrail_summing) {
             {4 1 {PDP VBNC ON}}
         }
         {
-            {17 11.3 {VSS VSS VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2
-                   VSS L2 PDN L2 VSS VSS VSS}}
+            {17 11.3 {VSS VSS VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G
+                   PDP L2G VSS L2G PDN L2G VSS VSS VSS}}
         }
         {
-            {17 11.3 {VSS VSS VSS L2 PDP L2 VSS L2 PDN L2 VSS L2 PDP L2 VSS L2 PDN L2
-                   VSS L2 PDP L2 VSS VSS VSS}}
+            {17 11.3 {VSS VSS VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G
+                   PDN L2G VSS L2G PDP L2G VSS VSS VSS}}
         }
     }}
     {region pmos VDD {
         {
-            {7 14 {NDN VT VDD VT NDP VT VDD VT NDN VT VDD VT NDP VT VDD VT NDN VT
-                   VDD VDD VDD}}
+            {7 14 {NDN VTG VDD VTG NDP VTG VDD VTG NDN VTG VDD VTG NDP VTG VDD VTG
+                   NDN VTG VDD VDD VDD}}
         }
         {
-            {7 14 {VDD VDD VDD VT NDP VT VDD VT NDN VT VDD VT NDP VT VDD VT NDN VT
-                   VDD VT NDP}}
+            {7 14 {VDD VDD VDD VTG NDP VTG VDD VTG NDN VTG VDD VTG NDP VTG VDD VTG
+                   NDN VTG VDD VTG NDP}}
         }
         {
             {3 1 {NDN VBPC L2 VBPC NDN VBPC L2}}
@@ -57,8 +61,9 @@ set table(sikrail_summing) {
         }
     }}
     {cap OP ON 50 50}
+    {cap L2 VSS 45 45}
 }
-set ports(sikrail_summing) {NDP NDN PDP PDN OP ON VBNC VBP VBPC VDD VSS}
+set ports(sikrail_summing) {NDP NDN PDP PDN OP ON VBNC VBP VBPC VT VTG L2 L2G VDD VSS}
 
 # Pairs in common centroid, MN1 on INN and MN2 on INP, MP1 on INN and MP2 on
 # INP, with dummies at the row ends. The N pair's rows have drains at their
@@ -520,7 +525,7 @@ proc draw_resistors {rail w l chains order x_left y_bottom} {
 
 proc draw_cap {top bottom w l x y} {
     global cell
-    set name ${cell}_cap
+    set name ${cell}_cap_${w}x${l}
     load $name
     set parameters [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l doports 0]]
     sg13g2::cap_cmim_draw $parameters
@@ -637,13 +642,17 @@ foreach entry $table($cell) {
 }
 set y_top [expr {$y - $region_gap - $well_margin}]
 
+# Capacitors stand in one column right of the trunks, from the bottom up
+
 set trunk_count 20
+set y_cap 0.0
 foreach entry $table($cell) {
     if {[lindex $entry 0] eq "cap"} {
         lassign $entry keyword cap_top cap_bottom cap_w cap_l
         set x_cap [expr {$x_right + $trunk_gap + $wire_pitch * $trunk_count + $cap_gap}]
-        lassign [draw_cap $cap_top $cap_bottom $cap_w $cap_l $x_cap 0.0] cap_right cap_top_y
+        lassign [draw_cap $cap_top $cap_bottom $cap_w $cap_l $x_cap $y_cap] cap_right cap_top_y
         set y_top [expr {max($y_top, $cap_top_y)}]
+        set y_cap [expr {$cap_top_y + $cap_gap}]
     }
 }
 draw_trunks [expr {$x_right + $trunk_gap}] $y_top $ports($cell)
