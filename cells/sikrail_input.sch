@@ -71,7 +71,7 @@ inputs are far apart (SP - SN small)} 380 380 0 0 0.2 0.2 {}
 T {P pair and tail} 600 -120 0 0 0.3 0.3 {}
 T {Wells at internal nodes and their junction to the substrate, from the drawn wells at the least reverse bias
 from 0.3 V to VDD - 0.3 V (tt), with the NWell junction of the kit's isolbox (0.070 fF/um2 and 0.47 fF/um at 0 V):
-SP (MP1, MP2) 1829 um2, 184 um, 145 fF; G1 (MG1) 299 um2, 81 um, 45 fF; XP (M3P) 108 um2, 42 um, 20 fF;
+SP (MP1, MP2) 3075 um2, 244 um, 224 fF; G1 (MG1) 299 um2, 81 um, 45 fF; XP (M3P) 108 um2, 42 um, 20 fF;
 SN (MBYN) 54 um2, 30 um, 18 fF. Magic extracts no well junction, so the capacitors sit in sikrail_opamp,
 on this cell's nets by name, and reach the schematic and the extracted stage alike.} 1200 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=MP1 l=1.35u w=37u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}

@@ -139,12 +139,14 @@ C {lab_pin.sym} 1440 230 0 1 {name=l59 lab=CS}
 C {lab_pin.sym} 1440 200 0 1 {name=l60 lab=VSS}
 T {twice MS1} 1460 240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 360 0 0 {name=MST l=5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 360 0 0 {name=MST l=5u w=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 330 0 1 {name=l61 lab=CS}
 C {lab_pin.sym} 1160 360 0 0 {name=l62 lab=VBNC}
 C {lab_pin.sym} 1200 390 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1200 360 0 1 {name=l64 lab=VSS}
-T {copy of M6 in sikrail_bias, 2 uA} 1220 400 0 0 0.2 0.2 {}
+T {two copies of M6 in sikrail_bias, 4 uA:
+VT leaves VDD within 1.5 us of release
+across the top sources' 5 pF of gate} 1220 400 0 0 0.2 0.2 {}
 
 T {The regulation loop is compensated by the gate capacitance of MT1 and MT2 on VTG.} 600 480 0 0 0.2 0.2 {}
 T {VT and VTG, and L2 and L2G, are joined outside the cell (sikrail, through sikrail_core),
@@ -159,10 +161,9 @@ current folded into either node sees the same
 Miller capacitance} 720 700 0 0 0.2 0.2 {}
 
 T {Bottom mirror compensation} 600 800 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CL2 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CL2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 870 0 1 {name=l67 lab=L2}
 C {lab_pin.sym} 700 930 0 1 {name=l68 lab=VSS}
-T {3 pF on L2 beside the sinks' 8 pF of gate: the mirror's own loop
-(MB1 into PDN, MC3 back to L2) then crosses below the pole at PDN,
-with 58 degrees or more at ff_cold} 720 940 0 0 0.2 0.2 {}
+T {5 pF on L2 beside the sinks' 16 pF of gate: the mirror's own loop
+(MB1 into PDN, MC3 back to L2) then crosses below the pole at PDN} 720 940 0 0 0.2 0.2 {}
 

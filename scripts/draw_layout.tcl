@@ -31,7 +31,7 @@ set table(sikrail_summing) {
         {
             {4 1 {L2 VBNC PDN}}
             {2 2 {VT VREF CS NDN X NDP CS VREF VT}}
-            {1 5 {CS VBNC VSS}}
+            {1 5 {CS VBNC VSS VBNC CS}}
             {4 1 {PDP VBNC ON}}
         }
         {
@@ -61,7 +61,7 @@ set table(sikrail_summing) {
         }
     }}
     {cap OP ON 50 50}
-    {cap L2 VSS 45 45}
+    {cap L2 VSS 58 58}
 }
 set ports(sikrail_summing) {NDP NDN PDP PDN OP ON VBNC VBP VBPC VT VTG L2 L2G VDD VSS}
 

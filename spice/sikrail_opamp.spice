@@ -30,7 +30,7 @@ xout   OP ON OUT VBN VBP VABP VABN BIAS_EN BIAS_ENB OUT_EN OUT_ENB VDD VSS
 * sikrail_input's schematic. Magic's extraction carries no well capacitance,
 * so they are placed here on the stage's nets by name, which the extracted
 * netlist keeps, and every testbench of the op-amp gets them exactly once.
-xcwsp  xinput.sp VSS cparasitic c=145f
+xcwsp  xinput.sp VSS cparasitic c=224f
 xcwg1  xinput.g1 VSS cparasitic c=45f
 xcwxp  xinput.xp VSS cparasitic c=20f
 xcwsn  xinput.sn VSS cparasitic c=18f
