@@ -421,3 +421,27 @@ at ss_hot, against 3.06 and 2.26 MHz in the last clean-clone run, so the
 stretch row moves further out of reach. A wider MC3 would raise the pole at
 PDN instead, without that cost, but it changes a device of the noise budget
 and was not tried.
+
+With the sinks of note 19 (1920 um2), the mirror's loop at 3 pF gave
+57.1 degrees at ff_cold and 56.0 at ff_hot on the schematic, because the
+wider sinks load PDN as well as L2. At 5 pF (58 x 58 um) it gives 58.8 and
+57.5 degrees there, and the follower's margin at ff_hot is 66.4 degrees on
+the schematic.
+
+21 Wake-up of 10.0 us after the noise resizing
+----------------------------------------------
+
+After the resizing of note 19, the wakeup bench gave 10.01 us at ff_hot
+with the extracted stages (8.92 us before), all of it in the wake-up from
+OUT at VDD. While OUT_EN is low, OUT sits at VDD and INP at VDD/2, so the
+N pair steers its whole tail into NDN and the source regulation drives VT
+to VDD, which turns the top sources off. At release VT must come down by
+about 1.1 V, and its only pull is the regulation amplifier's 2 uA tail.
+Across the larger top sources' gates VT fell at 0.38 V/us, and OUT stayed
+within 0.15 V of VDD for 2.4 us before it slewed (schematic, ff_hot).
+With the old top sources VT fell at 0.66 V/us and the wake-up took
+8.50 us.
+
+Fix: the regulation amplifier's tail (MST) is two copies of the 2 uA unit,
+so VT falls twice as fast. The wake-up at ff_hot is 8.42 us on the
+schematic, and the regulation loop keeps 67.3 degrees or more at ff_hot.
