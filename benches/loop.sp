@@ -13,24 +13,18 @@
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
 
-* INP level and gain of the case under test, and the tail-current copy's
-* supply (1 on, 0 off), changed by alterparam
+* INP level and gain of the case under test, and the gm copy's supply
+* (1 on, 0 off), changed by alterparam
 .param vcm   = {vdd/2}
 .param gain  = 1
 .param spare = 1
 
-* weak-inversion slope factors of the N and P pairs
-.param slope_n = 1.16
-.param slope_p = 1.43
-
 .csparam supply  = {vdd}
-.csparam slope_n = {slope_n}
-.csparam slope_p = {slope_p}
 
 * The kit's rppd model leaves internal nodes singular at ff_cold, and gmin
 * stepping then fails, so a small shunt on every node keeps the operating
-* point defined.
-.option rshunt=1e12
+* point defined. KLU takes a third off every operating point.
+.option rshunt=1e12 klu
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -82,15 +76,16 @@ cl    out 0 10p
 .nodeset v(inn)={vcm} v(out)={vcm*gain} v(aout)={vcm*gain}
 
 * ----------------------------------------------------------------------------
-* Tail-current copy for the gm peak
+* Copy of the gm bench
 * ----------------------------------------------------------------------------
-* A second op-amp, built from its blocks with ammeters on the pair drains,
-* runs as a follower. Its gm is read as I_N/n_N + I_P/n_P from a DC sweep.
-* The copy has supplies of its own and is switched off for the loop cases,
-* where it would double the time of every operating point.
+* A second op-amp, built from its blocks, has its summing nodes AC-grounded
+* by 1 F and OUT held near VDD/2 by a resistive loop, as in benches/gm.sp.
+* Its gm is the current into the summing nodes for 1 V at INP, and the
+* ammeters on the pair drains split it between the N and P pairs. The copy
+* has supplies of its own and is switched off for the loop cases, where it
+* would double the time of every operating point.
 
 vdd_t   vdd_t    0 {spare*vdd}
-vmid_t  mid_t    0 {spare*vdd/2}
 iref_t  vdd_t    iref_t 2u
 ren_t   en_t_s   en_t   1k
 ven_t   en_t_s   0      {spare*vdd}
@@ -101,11 +96,15 @@ voen_t  oen_t_s  0      {spare*vdd}
 roenb_t oenb_t_s oenb_t 1k
 voenb_t oenb_t_s 0      0
 
-vin_t   in_t_s 0 {spare*vdd/2}
-rin_t   in_t_s inp_t 50
+vin_t   cm_t   0 dc {spare*vdd/2} ac 1
+rin_t   cm_t   inp_t 50
+vloop_t loop_t 0 dc {spare*vdd/2}
+rfb1_t  out_t  inn_t  100k
+rfb2_t  inn_t  loop_t 100k
+cinn_t  inn_t  0      1
 
 xbias_t  iref_t en_t enb_t vbn_t vbnc_t vbp_t vbpc_t vdd_t 0 sikrail_bias
-xinput_t inp_t out_t ndp_t ndn_t pdp_t pdn_t vbn_t vbp_t en_t enb_t vdd_t 0 sikrail_input
+xinput_t inp_t inn_t ndp_t ndn_t pdp_t pdn_t vbn_t vbp_t en_t enb_t vdd_t 0 sikrail_input
 vndp_t   ndp_t ndp_t_s 0
 vndn_t   ndn_t ndn_t_s 0
 vpdp_t   pdp_t pdp_t_s 0
@@ -115,98 +114,160 @@ xsum_t   ndp_t_s ndn_t_s pdp_t_s pdn_t_s op_t on_t vbnc_t vbp_t vbpc_t
 xout_t   op_t on_t out_t vbn_t vbp_t vabp_t vabn_t en_t enb_t oen_t oenb_t vdd_t 0
 +        sikrail_output
 
-rl_t  out_t mid_t 10k
-cl_t  out_t 0     10p
-
-.nodeset v(out_t)={spare*vdd/2}
+vgop_t op_t opg_t 0
+cop_t  opg_t 0    1
+vgon_t on_t ong_t 0
+con_t  ong_t 0    1
+rl_t   out_t 0    1meg
 
 .control
 set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 
-let case     = 0
-let level    = 0
-let setting  = 1
-let vcm_peak = 0
-let vcm_dip  = 0
-let gm_peak  = 0
-let gm_dip   = 1
-let middle   = supply/2
-let top      = supply - 0.3
-let step     = 0
-
-* The model's comparison (ngspice -D model_points=1) needs only the follower
-* at 0.3 V, VDD/2 and VDD - 0.3 V.
-let model_mode = 0
-set tags = ( f0p3 f0p6 f0p9 f1p2 f1p5 f1p8 f2p1 f2p4 f2p7 f3p0 f3p3 fpeak fdip g2 g4 g8 )
-set limits = ( 0.3 $&top )
-if $?model_points
-  let model_mode = 1
-  set tags = ( mlow mmid mhigh )
-  set limits = ( )
-end
-
-* ----------------------------------------------------------------------------
-* gm peak and dip, 0.3 V to VDD - 0.3 V
-* ----------------------------------------------------------------------------
-* Both halves start at VDD/2, where the operating point is easy to find.
-
-foreach limit $limits
-  setplot const
-  let step = 0.02
-  if $limit < middle
-    let step = -0.02
-  end
-  dc vin_t $&middle $limit $&step
-
-  let gm_sum = -(i(vndp_t) + i(vndn_t))/const.slope_n + (i(vpdp_t) + i(vpdn_t))/const.slope_p
-  let sweep = v(in_t_s)
-  let k = 0
-  while k < length(gm_sum)
-    if gm_sum[k] > const.gm_peak
-      let const.gm_peak = gm_sum[k]
-      let const.vcm_peak = sweep[k]
-    end
-    if gm_sum[k] < const.gm_dip
-      let const.gm_dip = gm_sum[k]
-      let const.vcm_dip = sweep[k]
-    end
-    let k = k + 1
-  end
-end
-
-setplot const
-echo "vcm_peak_v = $&vcm_peak"
-echo "vcm_dip_v = $&vcm_dip"
+let middle = supply/2
+let case   = 0
 
 * ----------------------------------------------------------------------------
 * Cases
 * ----------------------------------------------------------------------------
-* Follower every 0.3 V up to VDD - 0.3 V, at the gm peak and dip, then gains
-* 2, 4 and 8 with OUT at VDD/2. Points above VDD - 0.3 V are skipped.
+* Follower from 0.15 V every 0.3 V and at VDD - 0.15 V, at the gm peak and
+* dip, then gains 2 and 4 at three output levels each and gain 8 with OUT at
+* VDD/2. Each case is named by a tag and set by its INP and gain. The model's
+* comparison (ngspice -D model_points=1 -D model_peak=V) needs only the
+* follower at 0.3 V, VDD/2, VDD - 0.3 V and the gm peak that it gives.
 
-alterparam spare = 0
+let top   = supply - 0.15
+let grid  = floor((top - 0.15)/0.3 + 1e-6) + 1
+let spare_top = 1
+if abs(0.15 + (grid - 1)*0.3 - top) < 0.01
+  let spare_top = 0
+end
+
+if $?model_points
+  set tags = ( mlow mmid mhigh mpeak )
+  let inputs = vector(4)
+  let inputs[0] = 0.3
+  let inputs[1] = middle
+  let inputs[2] = supply - 0.3
+  let inputs[3] = $model_peak
+  let gains = vector(4)*0 + 1
+  alterparam spare = 0
+else
+
+* ----------------------------------------------------------------------------
+* gm scan, 0 V to VDD in 50 mV steps, on the gm bench's copy
+* ----------------------------------------------------------------------------
+* The peak and dip are sought where the follower can stand, 0.15 V to
+* VDD - 0.15 V. The hand-over is the first common mode at which the N pair's
+* share of gm reaches the P pair's.
+
+  let scan_step = 0.05
+  let points = floor(supply/scan_step + 0.5) + 1
+  let vcm_scan = vector(points)*scan_step
+  let vcm_scan[points - 1] = supply
+  let gm_scan = vector(points)*0
+  let gm_n = vector(points)*0
+  let gm_p = vector(points)*0
+  let k = 0
+  while const.k < const.points
+    let held = 2*const.vcm_scan[const.k] - const.middle
+    alter vin_t dc = const.vcm_scan[const.k]
+    alter vloop_t dc = $&held
+    ac lin 1 1k 1k
+    let const.gm_scan[const.k] = -real(i(vgop_t) + i(vgon_t))
+    let const.gm_n[const.k] = abs(real(i(vndp_t) - i(vndn_t)))
+    let const.gm_p[const.k] = abs(real(i(vpdp_t) - i(vpdn_t)))
+    destroy all
+    let const.k = const.k + 1
+  end
+  setplot const
+  setscale vcm_scan
+  wrdata gm_scan.dat gm_scan gm_n gm_p
+
+  let peak = -1
+  let dip = -1
+  let handover = -1
+  let k = 0
+  while k < points
+    if (vcm_scan[k] >= 0.15 - 1e-6) & (vcm_scan[k] <= top + 1e-6)
+      if peak < 0
+        let peak = k
+        let dip = k
+      end
+      if gm_scan[k] > gm_scan[peak]
+        let peak = k
+      end
+      if gm_scan[k] < gm_scan[dip]
+        let dip = k
+      end
+    end
+    if (handover < 0) & (gm_n[k] >= gm_p[k])
+      let handover = k
+    end
+    let k = k + 1
+  end
+  if handover < 0
+    echo "ERROR: the N pair's gm never reaches the P pair's"
+    quit 1
+  end
+  let vcm_peak = vcm_scan[peak]
+  let vcm_dip = vcm_scan[dip]
+  let vcm_handover = vcm_scan[handover]
+  echo "vcm_peak_v = $&vcm_peak"
+  echo "vcm_dip_v = $&vcm_dip"
+  echo "vcm_handover_v = $&vcm_handover"
+
+* Gain 2 takes INP at the hand-over, as far as OUT can follow. Gain 4 cannot
+* reach it with REF at VSS, so it runs at the top of its range instead.
+  let inp_handover = vcm_handover
+  if 2*inp_handover > top
+    let inp_handover = top/2
+  end
+
+  set tags = ( f0p15 f0p45 f0p75 f1p05 f1p35 f1p65 f1p95 f2p25 f2p55 f2p85 f3p15 f3p45 )
+  set tags = ( $tags ftop fpeak fdip g2low g2mid g2handover g4low g4mid g4high g8 )
+  let inputs = vector(22)
+  let gains = vector(22)*0 + 1
+  let k = 0
+  while k < 12
+    let inputs[k] = 0.15 + 0.3*k
+    if k >= grid
+      let inputs[k] = -1
+    end
+    let k = k + 1
+  end
+  let inputs[12] = top
+  if spare_top = 0
+    let inputs[12] = -1
+  end
+  let inputs[13] = vcm_peak
+  let inputs[14] = vcm_dip
+  let inputs[15] = 0.3/2
+  let inputs[16] = middle/2
+  let inputs[17] = inp_handover
+  let inputs[18] = 0.3/4
+  let inputs[19] = middle/4
+  let inputs[20] = (supply - 0.3)/4
+  let inputs[21] = middle/8
+  let k = 15
+  while k < 18
+    let gains[k] = 2
+    let gains[k + 3] = 4
+    let k = k + 1
+  end
+  let gains[21] = 8
+  alterparam spare = 0
+end
+
 foreach tag $tags
   setplot const
+  let level = inputs[case]
+  let setting = gains[case]
   let case = case + 1
-  let level = 0.3*case
-  let setting = 1
-  if case = 12
-    let level = vcm_peak
-  end
-  if case = 13
-    let level = vcm_dip
-  end
-  if case > 13
-    let setting = 2^(case - 13)
-    let level = supply/(2*setting)
-  end
-  if model_mode
-    let level = 0.3 + (case - 1)*(supply/2 - 0.3)
-  end
 
-  if level < supply - 0.29
+  if level >= 0
+    echo "loop_case $tag inp $&level gain $&setting"
     alterparam vcm = $&level
     alterparam gain = $&setting
     reset

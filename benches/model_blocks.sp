@@ -1,21 +1,24 @@
 * model_blocks  -  block runs for the op-amp model's parameters
 * The op-amp is built from its blocks as in the gm bench. A resistive loop
-* holds OUT at the level under test at DC, and INN is AC-grounded, so no AC
-* signal closes the loop. The model's script adds the corner's header and
-* cells ahead of this deck and reads the files that it writes.
+* holds OUT at DC, and INN is AC-grounded, so no AC signal closes the loop.
+* The model's script adds the corner's header and cells ahead of this deck
+* and reads the files that it writes.
 
 .include $ROOT/spice/sikrail_opamp.spice
 
-* level under test, the gm sweep's step, and the grid of the AC runs
-.param level = {vdd/2}
-.param gm_step = 0.1
-.csparam supply = {vdd}
-.csparam gm_step = {gm_step}
+* scan step over common mode, and the level grid of the output-side runs
+.param scan_step  = 0.1
+.param level_from = 0.1
+.param level_step = 0.3
+.csparam supply     = {vdd}
+.csparam scan_step  = {scan_step}
+.csparam level_from = {level_from}
+.csparam level_step = {level_step}
 
 * The kit's rppd model leaves internal nodes singular at ff_cold, and gmin
 * stepping then fails, so a small shunt on every node keeps the operating
-* point defined.
-.option rshunt=1e12
+* point defined. KLU takes a third off every operating point.
+.option rshunt=1e12 klu
 
 * ----------------------------------------------------------------------------
 * Supplies and enables
@@ -36,17 +39,17 @@ voenb oenb_src 0    0
 * ----------------------------------------------------------------------------
 * Op-amp under test
 * ----------------------------------------------------------------------------
-* INP at the level through 50 Ohm, with the AC test signal and the slew
-* step in series. The step source is at 0 V in every DC and AC run.
+* INP through 50 Ohm, with the AC test signal and the slew steps in series.
+* The step source is at 0 V in every DC and AC run.
 
-vcmsrc cm   0    dc {level} ac 1
-vstep  cm_s cm   pulse(0 1 200n 5n 5n 2u 4u)
+vcmsrc cm   0    dc {vdd/2} ac 1
+vstep  cm_s cm   pwl(0 0 100n 0 105n 0.5 600n 0.5 605n -0.5 1.2u -0.5)
 rinp   cm_s inp  50
 
-* DC loop: OUT - R - INN - R - vloop, with vloop = the level. For the
-* follower sweep and the slew step, rfb1 is made small, rfb2 large and cinn
-* negligible.
-vloop  loopref 0   dc {level}
+* DC loop: OUT - R - INN - R - vloop. With vloop = 2 VCM - VDD/2, OUT stands
+* at VDD/2 as in the gm bench; with vloop = VCM, OUT stands at VCM. For the
+* static sweep rfb1 is made small and rfb2 large.
+vloop  loopref 0   dc {vdd/2}
 rfb1   out     inn 1meg
 rfb2   inn     loopref 1meg
 cinn   inn     0   1
@@ -56,8 +59,8 @@ xinput inp inn ndp ndn pdp pdn vbn vbp en enb vdd 0 sikrail_input
 xsum   ndp ndn pdp pdn op on vbnc vbp vbpc vdd 0 sikrail_summing
 xout   op on out vbn vbp vabp vabn en enb oen oenb vdd 0 sikrail_output
 
-* summing nodes: AC ground for the transconductance runs, test currents for
-* the output-side runs
+* summing nodes: AC-grounded (1 F) for the transconductance and slew runs,
+* driven by test currents (1 aF left) for the output-side runs
 vgop   op  opg 0
 cop    opg 0   1
 vgon   on  ong 0
@@ -94,34 +97,81 @@ set wr_singlescale
 set wr_vecnames
 
 * ----------------------------------------------------------------------------
-* Transconductance, 0 V to VDD
+* Transconductance scan, 0 V to VDD, OUT at VDD/2
 * ----------------------------------------------------------------------------
-* OUT is held inside 0.3 V to VDD - 0.3 V, where the output stage keeps its
-* gain.
+* gop and gon are the currents into the AC-grounded summing nodes for 1 V at
+* INP. Each point's file holds them from 1 kHz to 100 MHz, and gm is their
+* sum at 1 kHz, read as the gm bench reads it.
 
-let points = floor(supply/gm_step + 0.5) + 1
-let vcm = vector(points)*gm_step
+let points = floor(supply/scan_step + 0.5) + 1
+let vcm = vector(points)*scan_step
 let vcm[points - 1] = supply
 let gm = vector(points)*0
+let share = vector(points)*0
 let k = 0
 while const.k < const.points
-  let held = const.vcm[const.k]
-  if held < 0.3
-    let held = 0.3
-  end
-  if held > const.supply - 0.3
-    let held = const.supply - 0.3
-  end
+  let held = 2*const.vcm[const.k] - const.supply/2
   alter vcmsrc dc = const.vcm[const.k]
-  alter vloop dc = 2*const.vcm[const.k] - $&held
-  ac lin 1 1k 1k
-  let const.gm[const.k] = -real(i(vgop) + i(vgon))
+  alter vloop dc = $&held
+  ac dec 10 1k 100meg
+  let gop = i(vgop)/v(inp)
+  let gon = i(vgon)/v(inp)
+  let const.gm[const.k] = -real(gop[0] + gon[0])
+  let const.share[const.k] = real(gop[0]/(gop[0] + gon[0]))
+  let point = const.vcm[const.k]
+  set index = "$&const.k"
+  wrdata model_scan_{$index}.dat gop gon
+  echo "model_scan $&const.k $&point"
   destroy all
   let const.k = const.k + 1
 end
 setplot const
 setscale vcm
 wrdata model_gm.dat gm
+
+* The peak is sought where a follower can stand, 0.15 V to VDD - 0.15 V.
+* The gm bench's grid is 50 mV, so the points halfway to each neighbour of
+* the scan's highest point there are run as well.
+let reach_low = 0.15
+let reach_high = supply - 0.15
+let top = -1
+let k = 0
+while k < points
+  if (vcm[k] >= reach_low - 1e-6) & (vcm[k] <= reach_high + 1e-6)
+    if top < 0
+      let top = k
+    end
+    if gm[k] > gm[top]
+      let top = k
+    end
+  end
+  let k = k + 1
+end
+let fine = vector(2)
+let fine[0] = vcm[top] - scan_step/2
+let fine[1] = vcm[top] + scan_step/2
+let gm_fine = vector(2)*0
+let k = 0
+while const.k < 2
+  let point = const.fine[const.k]
+  if point < const.reach_low
+    let point = const.reach_low
+  end
+  if point > const.reach_high
+    let point = const.reach_high
+  end
+  let const.fine[const.k] = point
+  let held = 2*point - const.supply/2
+  alter vcmsrc dc = $&point
+  alter vloop dc = $&held
+  ac lin 1 1k 1k
+  let const.gm_fine[const.k] = -real(i(vgop) + i(vgon))
+  destroy all
+  let const.k = const.k + 1
+end
+setplot const
+setscale fine
+wrdata model_gm_fine.dat gm_fine
 
 * ----------------------------------------------------------------------------
 * String ratios
@@ -141,98 +191,75 @@ wrdata model_taps.dat ratio
 destroy all
 
 * ----------------------------------------------------------------------------
-* Transfers at each level, follower condition (OUT = INN = INP)
+* Slew currents
 * ----------------------------------------------------------------------------
-* gop and gon are the currents into the AC-grounded summing nodes for 1 V at
-* INP. zop and zon are OUT for 1 A into each summing node, with INP quiet.
+* With the summing nodes and INN held by their 1 F capacitors, INP steps
+* 0.5 V above and then below INN, and the current into the summing nodes is
+* the whole current that can charge the Miller capacitors.
 
-let levels = vector(16)
-let levels[0] = 0.15
-let k = 1
-while k < 12
-  let levels[k] = 0.3*k
-  let k = k + 1
+setplot const
+tran 2n 1.2u
+let drive = -(i(vgop) + i(vgon))
+wrdata model_slew.dat drive
+destroy all
+
+* ----------------------------------------------------------------------------
+* Output-side transfers, OUT = INN = INP
+* ----------------------------------------------------------------------------
+* Both summing nodes are driven at once, in the share that the input and
+* summing stages give them at that common mode, with INP quiet. The levels
+* lie on the scan grid, off the points where the model is compared.
+
+setplot const
+alter cop c = 1e-18
+alter con c = 1e-18
+alter vcmsrc acmag = 0
+* The grid's last level is joined by one at VDD - 0.1 V, near the rail
+* where the output stage's gain falls fastest.
+let levels = floor((supply - 0.1 - level_from)/level_step + 1e-6) + 1
+let rail_level = supply - 0.1
+if abs(level_from + (levels - 1)*level_step - rail_level) > 0.01
+  let levels = levels + 1
 end
-let levels[12] = supply/2
-let levels[13] = supply - 0.3
-let levels[14] = supply - 0.2
-let levels[15] = supply - 0.15
-let const.levels = levels
-
-* The 0.3 V grid stops short of VDD - 0.3 V and leaves out VDD/2, which
-* have their own runs.
 let k = 0
-while const.k < 16
-  let level = const.levels[const.k]
-  let run = 1
-  if const.k > 0 & const.k < 12
-    if level > const.supply - 0.31 | abs(level - const.supply/2) < 0.01
-      let run = 0
-    end
+while const.k < const.levels
+  let level = const.level_from + const.k*const.level_step
+  if level > const.rail_level
+    let level = const.rail_level
   end
-  if run
-    alter vcmsrc dc = $&level
-    alter vloop dc = $&level
-    alter cop c = 1
-    alter con c = 1
-    alter vcmsrc acmag = 1
-    alter iop acmag = 0
-    alter ion acmag = 0
-    ac dec 20 1k 100meg
-    let gop = i(vgop)/v(inp)
-    let gon = i(vgon)/v(inp)
-    set gplot = $curplot
-
-    alter cop c = 1e-18
-    alter con c = 1e-18
-    alter vcmsrc acmag = 0
-    alter iop acmag = 1
-    ac dec 20 1k 100meg
-    let zop = v(out)
-    set oplot = $curplot
-
-    alter iop acmag = 0
-    alter ion acmag = 1
-    ac dec 20 1k 100meg
-    let zon = v(out)
-    let gop = {$gplot}.gop
-    let gon = {$gplot}.gon
-    let zop = {$oplot}.zop
-    set index = "$&const.k"
-    wrdata model_level_{$index}.dat gop gon zop zon
-    echo "model_level $&const.k $&level"
-    destroy all
-  end
+  let row = floor(level/const.scan_step + 0.5)
+  let op_share = const.share[row]
+  let on_share = 1 - op_share
+  alter vcmsrc dc = $&level
+  alter vloop dc = $&level
+  alter iop acmag = $&op_share
+  alter ion acmag = $&on_share
+  ac dec 20 1k 100meg
+  let zl = v(out)
+  set index = "$&const.k"
+  wrdata model_level_{$index}.dat zl
+  echo "model_level $&const.k $&level $&op_share"
+  destroy all
   let const.k = const.k + 1
 end
 
 * ----------------------------------------------------------------------------
-* Follower, static transfer and slew
+* Follower, static transfer
 * ----------------------------------------------------------------------------
-* The loop is closed by rfb1 alone. The step moves INP from VDD/2 - 0.5 V to
-* VDD/2 + 0.5 V and back.
+* The output gates' DC levels give the output stage's own gain against OUT.
 
-alter cop c = 1e-18
-alter con c = 1e-18
-alter vcmsrc acmag = 0
+setplot const
+alter iop acmag = 0
 alter ion acmag = 0
 alter rfb1 = 1
 alter rfb2 = 1e12
-setplot const
 let sweep_step = 0.01
 dc vcmsrc 0 $&supply $&sweep_step
 let out = v(out)
+let gate_p = v(op)
+let gate_n = v(on)
 let inp = v(inp)
 setscale inp
-wrdata model_static.dat out
-destroy all
-
-setplot const
-let low = supply/2 - 0.5
-alter vcmsrc dc = $&low
-alter cinn c = 1e-18
-tran 2n 4.2u
-let out = v(out)
-wrdata model_slew.dat out
+wrdata model_static.dat out gate_p gate_n
 .endc
 .end

@@ -17,7 +17,7 @@ module model_ugf;
   localparam real INJECT    = 1e-3;    // V, small beside the pair's linear range
   localparam int  DECADES   = 2;
   localparam int  PER_DECADE = 10;
-  localparam real LOWEST    = 0.3e6;   // Hz
+  localparam real LOWEST    = 1e6;     // Hz
 
   real        inp, inn, out;
   logic       bias_en, out_en;

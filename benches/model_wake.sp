@@ -10,7 +10,7 @@
 
 * The sleeping macro leaves high-impedance nodes that defeat gmin and source
 * stepping, so a small shunt on every node keeps the operating point defined.
-.option rshunt=1e12
+.option rshunt=1e12 klu
 
 vdd   vdd     0 {vdd}
 vddd  vddd    0 {vddd}

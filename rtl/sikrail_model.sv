@@ -11,8 +11,11 @@
 //
 //   vd   = INP - FBN - vstat(OUT)
 //   i    = isr * tanh(gm(INP) * vd / isr)         isr: rise or fall slew current
-//   dL/dt   = 2 pi fd(OUT) * (i - L)              doublet: i at low frequency,
-//   ib   = i + (boost(OUT) - 1) * (i - L)         boost * i at high frequency
+//   dP/dt   = 2 pi fp(INP) * (i - P)              folding-node pole
+//   dQ/dt   = 2 pi fq(INP) * (P - Q)              its doublet: P at low frequency,
+//   if   = P + (bf(INP) - 1) * (P - Q)            bf * P at high frequency
+//   dL/dt   = 2 pi fd(OUT) * (if - L)             Miller doublet: if at low
+//   ib   = if + (boost(OUT) - 1) * (if - L)       frequency, boost * if at high
 //   dV/dt   = ib / cm(OUT)                        Miller integrator
 //   W    = V + tz(OUT) * ib / cm(OUT)             zero
 //   dOUT/dt = 2 pi f2(OUT) * (W - OUT)            non-dominant pole
@@ -50,10 +53,15 @@ module sikrail_model #(
   real t_bias, t_release, t_release_fall, t_release_rise;
   real beta [4];
 
-  // gm against common mode
+  // gm, folding-node pole and its doublet against common mode
   int  gm_rows;
   real gm_vcm [ROWS];
   real gm_s   [ROWS];
+  int  fold_rows;
+  real fold_vcm  [ROWS];
+  real fold_fp   [ROWS];
+  real fold_boost[ROWS];
+  real fold_fq   [ROWS];
 
   // Miller capacitance, doublet, non-dominant pole and zero against OUT
   int  level_rows;
@@ -69,13 +77,15 @@ module sikrail_model #(
   real static_out[ROWS];
   real static_vd [ROWS];
 
-  localparam int GM = 0, CM = 1, BOOST = 2, FD = 3, F2 = 4, TZ = 5, STATIC = 6;
+  localparam int GM = 0, CM = 1, BOOST = 2, FD = 3, F2 = 4, TZ = 5, STATIC = 6,
+                 FP = 7, FOLD_BOOST = 8, FQ = 9, CURVES = 10;
 
   function automatic real abscissa(input int curve, input int row);
     case (curve)
-      GM:      return gm_vcm[row];
-      STATIC:  return static_out[row];
-      default: return level_v[row];
+      GM:                   return gm_vcm[row];
+      STATIC:               return static_out[row];
+      FP, FOLD_BOOST, FQ:   return fold_vcm[row];
+      default:              return level_v[row];
     endcase
   endfunction
 
@@ -87,18 +97,26 @@ module sikrail_model #(
       FD:      return level_fd[row];
       F2:      return level_f2[row];
       TZ:      return level_tz[row];
+      FP:         return fold_fp[row];
+      FOLD_BOOST: return fold_boost[row];
+      FQ:         return fold_fq[row];
       default: return static_vd[row];
     endcase
   endfunction
 
   // Linear between rows and held beyond the ends. The search starts at the
   // row last used, because x moves little from one step to the next.
-  int last [7];
+  int last [CURVES];
 
   function automatic real lookup(input int curve, input real x);
     int  rows, row;
     real x0, x1;
-    rows = curve == GM ? gm_rows : curve == STATIC ? static_rows : level_rows;
+    case (curve)
+      GM:                 rows = gm_rows;
+      STATIC:             rows = static_rows;
+      FP, FOLD_BOOST, FQ: rows = fold_rows;
+      default:            rows = level_rows;
+    endcase
     row  = last[curve];
     while (row > 0 && x < abscissa(curve, row)) row--;
     while (row < rows - 2 && x >= abscissa(curve, row + 1)) row++;
@@ -114,8 +132,9 @@ module sikrail_model #(
   // --------------------------------------------------------------------------
   // Parameter file
   // --------------------------------------------------------------------------
-  // Scalars are "name value", table rows "gm VCM S", "level OUT F 1 HZ HZ S",
-  // "static OUT V" and "tap INDEX RATIO", each table in rising order.
+  // Scalars are "name value", table rows "gm VCM S", "fold VCM HZ 1 HZ",
+  // "level OUT F 1 HZ HZ S", "static OUT V" and "tap INDEX RATIO", each table
+  // in rising order.
 
   task automatic read_parameters;
     string path, line, key;
@@ -156,6 +175,15 @@ module sikrail_model #(
         gm_s[gm_rows]   = b;
         gm_rows++;
       end
+      else if (key == "fold") begin
+        if (fields != 5 || fold_rows == ROWS)
+          $fatal(1, "sikrail_model: bad line in %s: %s", path, line);
+        fold_vcm[fold_rows]   = a;
+        fold_fp[fold_rows]    = b;
+        fold_boost[fold_rows] = c;
+        fold_fq[fold_rows]    = d;
+        fold_rows++;
+      end
       else if (key == "level") begin
         if (fields != 7 || level_rows == ROWS)
           $fatal(1, "sikrail_model: bad line in %s: %s", path, line);
@@ -179,7 +207,7 @@ module sikrail_model #(
     $fclose(file);
 
     if (seen != 'h3fff) $fatal(1, "sikrail_model: %s lacks scalars or taps (%h)", path, seen);
-    if (gm_rows < 2 || level_rows < 2 || static_rows < 2)
+    if (gm_rows < 2 || fold_rows < 2 || level_rows < 2 || static_rows < 2)
       $fatal(1, "sikrail_model: %s has fewer than two rows in a table", path);
     if (!(slew_rise > 0 && slew_fall > 0 && r_load > 0 && c_load > 0))
       $fatal(1, "sikrail_model: %s has a slew current or load that is not positive", path);
@@ -211,13 +239,14 @@ module sikrail_model #(
   // Loop
   // --------------------------------------------------------------------------
 
-  real fbn, vd, drive, current, slow, boosted, miller, lead;
+  real fbn, vd, drive, current, folded, fold_slow, fold_out, slow, boosted, miller, lead;
   real beta_on;
   int  taps_on;
 
   initial begin
-    last         = '{0, 0, 0, 0, 0, 0, 0};
+    foreach (last[curve]) last[curve] = 0;
     gm_rows      = 0;
+    fold_rows    = 0;
     level_rows   = 0;
     static_rows  = 0;
     read_parameters();
@@ -226,6 +255,8 @@ module sikrail_model #(
     OUT          = v_load;
     miller       = v_load;
     slow         = 0;
+    folded       = 0;
+    fold_slow    = 0;
   end
 
   always #(STEP_NS) begin
@@ -259,8 +290,11 @@ module sikrail_model #(
       drive   = lookup(GM, INP) * vd;
       current = drive >= 0 ? slew_rise * $tanh(drive / slew_rise)
                            : slew_fall * $tanh(drive / slew_fall);
-      slow    = slow + (current - slow) * (1.0 - $exp(-2.0 * PI * lookup(FD, OUT) * step));
-      boosted = current + (lookup(BOOST, OUT) - 1.0) * (current - slow);
+      folded    = folded + (current - folded) * (1.0 - $exp(-2.0 * PI * lookup(FP, INP) * step));
+      fold_slow = fold_slow + (folded - fold_slow) * (1.0 - $exp(-2.0 * PI * lookup(FQ, INP) * step));
+      fold_out  = folded + (lookup(FOLD_BOOST, INP) - 1.0) * (folded - fold_slow);
+      slow    = slow + (fold_out - slow) * (1.0 - $exp(-2.0 * PI * lookup(FD, OUT) * step));
+      boosted = fold_out + (lookup(BOOST, OUT) - 1.0) * (fold_out - slow);
       miller  = miller + boosted * step / lookup(CM, OUT);
       if (miller > static_out[static_rows - 1]) miller = static_out[static_rows - 1];
       if (miller < static_out[0])               miller = static_out[0];
@@ -270,8 +304,10 @@ module sikrail_model #(
     end else begin
       settle  = 1.0 - $exp(-step / (r_load * c_load));
       OUT     = OUT + (v_load - OUT) * settle;
-      miller  = OUT;
-      slow    = 0;
+      miller    = OUT;
+      slow      = 0;
+      folded    = 0;
+      fold_slow = 0;
     end
   end
 

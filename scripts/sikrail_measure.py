@@ -29,7 +29,8 @@ import numpy as np
 #   gm.dat          wrdata gm.dat gm                after dc vcm ..., gm real
 #   ramps.dat       wrdata ramps.dat i_n i_p        after dc vcm ...
 #   thd.dat         wrdata thd.dat v(out)           after tran
-#   loop_TAG.dat    wrdata loop_f0p3.dat t          after ac, t complex
+#   loop_TAG.dat    wrdata loop_f0p15.dat t         after ac, t complex
+#   gm_scan.dat     wrdata gm_scan.dat gm_scan gm_n gm_p   loop deck's gm scan
 #   noise.dat       wrdata noise.dat en             see below
 #   wakeup_lo.dat   wrdata wakeup_lo.dat v(en) v(out) v(inp)    after tran
 #   cmrr.dat        wrdata cmrr.dat vos             after dc vcm ...
@@ -300,7 +301,30 @@ def loop_margin(path):
         raise MeasureError(f"{path}: {error}") from None
 
 
+def scan_points(path, reach=0.15):
+    """gm peak and dip where a follower can stand (reach volts inside each
+    end of the scan, which runs from VSS to VDD), and the N/P hand-over (the
+    first common mode at which the N pair's share of gm reaches the P
+    pair's), from the loop deck's gm scan."""
+    _, (vcm, gm, gm_n, gm_p) = read_table(path, 4, min_rows=3)
+    check_increasing(path, "vcm", vcm)
+    if np.any(gm <= 0):
+        raise MeasureError(f"{path}: gm not positive at every point")
+    inside = np.nonzero((vcm >= vcm[0] + reach - 1e-6) & (vcm <= vcm[-1] - reach + 1e-6))[0]
+    if inside.size == 0:
+        raise MeasureError(f"{path}: no point {reach:g} V inside both ends")
+    over = np.nonzero(gm_n >= gm_p)[0]
+    if over.size == 0:
+        raise MeasureError(f"{path}: the N pair's gm never reaches the P pair's")
+    return {
+        "vcm_peak_v":     vcm[inside[int(np.argmax(gm[inside]))]],
+        "vcm_dip_v":      vcm[inside[int(np.argmin(gm[inside]))]],
+        "vcm_handover_v": vcm[over[0]],
+    }
+
+
 def measure_loop(folder):
+    points = scan_points(Path(folder) / "gm_scan.dat")
     paths = sorted(Path(folder).glob("loop_*.dat"))
     follower, gain, figures = {}, {}, {}
     for path in paths:
@@ -322,7 +346,7 @@ def measure_loop(folder):
         "ugf_mhz":         min(ugf for ugf, _ in follower.values()) / 1e6,
         "pm_gain_deg":     min(pm for _, pm in gain.values()),
     }
-    return {**summary, **figures}
+    return {**summary, **points, **figures}
 
 
 # ----------------------------------------------------------------------------
@@ -555,7 +579,7 @@ def parse(argv):
     thd.add_argument("--freq", type=float, default=10e3, help="sine frequency in Hz")
     thd.add_argument("--periods", type=int, default=4, help="periods analysed")
     kinds.add_parser("loop", parents=[common],
-                     help="phase margin and UGF from loop_*.dat")
+                     help="phase margin and UGF from loop_*.dat, gm points from gm_scan.dat")
     kinds.add_parser("noise", parents=[common],
                      help="worst input noise from noise.dat")
     kinds.add_parser("wakeup", parents=[common],

@@ -18,22 +18,26 @@ from sikrail_measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The Miller capacitance is read at 100 kHz, where the loop is a plain
-# integrator at every corner. Its value an octave below the crossing, which
-# differs by up to a fifth near the rails, sets the doublet's high-frequency
-# gain, and the doublet's corner lies midway between the two on a log scale.
-MILLER_HZ = 100e3
-MILLER_OCTAVES = 1
+# Each block's response is fitted over a fixed band that holds every
+# corner's crossing with room on both sides. A fit whose rms misfit (log
+# magnitude and phase in radians) passes FIT_RMS does not follow its block.
+FOLD_BAND   = (100e3, 20e6)
+OUTPUT_BAND = (30e3, 20e6)
+FIT_RMS     = 0.05
 
-# Output-side levels of the block runs' file model_level_K.dat, in order
+# Files of the block runs, numbered as the deck's echo lines list them
+SCAN_FILE  = "model_scan_{}.dat"
 LEVEL_FILE = "model_level_{}.dat"
 
+# The gm peak is sought where a follower can stand, this far from each rail
+FOLLOWER_REACH = 0.15
+
 # The transistors' loop and the model are compared as followers here
-COMPARE_NAMES = ("low", "mid", "high")
+COMPARE_NAMES = ("low", "mid", "high", "peak")
 
 
-def compare_levels(vdd):
-    return (0.3, vdd / 2, vdd - 0.3)
+def compare_levels(vdd, peak):
+    return (0.3, vdd / 2, vdd - 0.3, peak)
 
 
 # ----------------------------------------------------------------------------
@@ -116,75 +120,160 @@ def complex_columns(path, names):
     return freq, vectors
 
 
-def at_frequency(freq, values, target):
-    """Log-frequency interpolation of a complex vector's magnitude."""
-    if not freq[0] <= target <= freq[-1]:
-        raise MeasureError(f"{target:g} Hz lies outside the run's "
-                           f"{freq[0]:g} to {freq[-1]:g} Hz")
-    return math.exp(np.interp(math.log(target), np.log(freq), np.log(np.abs(values))))
+def least_squares(residual, start, low, high, iterations=200):
+    """Levenberg-Marquardt inside a box, with a forward-difference Jacobian.
+    Returns the parameters and the sum of squared residuals."""
+    params = np.clip(np.asarray(start, float), low, high)
+    error = residual(params)
+    cost = error @ error
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((error.size, params.size))
+        for column in range(params.size):
+            shifted = params.copy()
+            shifted[column] += 1e-6
+            jacobian[:, column] = (residual(shifted) - error) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        while True:
+            step = np.linalg.solve(normal + damping * (np.diag(np.diag(normal)) + 1e-12 * np.eye(params.size)),
+                                   -gradient)
+            trial = np.clip(params + step, low, high)
+            trial_error = residual(trial)
+            trial_cost = trial_error @ trial_error
+            if trial_cost < cost:
+                break
+            damping *= 4
+            if damping > 1e10:
+                return params, cost
+        gain = cost - trial_cost
+        params, error, cost = trial, trial_error, trial_cost
+        damping = max(damping / 3, 1e-9)
+        if gain < 1e-12 * cost + 1e-18:
+            break
+    return params, cost
 
 
-def pole_and_zero(magnitude, lag):
-    """Pole and zero, as multiples of the crossing frequency's inverse
-    (f/fp, f/fz), that give a magnitude below 1 and a phase lag in radians
-    at the crossing. Where no zero can do both, the pole alone meets the
-    magnitude and the zero is left out (0)."""
-    if not 0 < magnitude < 1:
-        raise MeasureError(f"magnitude factor {magnitude:g} is not between 0 and 1")
-    if not 0 <= lag < math.pi / 2:
-        raise MeasureError(f"phase lag {math.degrees(lag):.1f} deg is not "
-                           f"between 0 and 90 deg")
-    if math.cos(lag) <= magnitude:
-        return math.sqrt(1 / magnitude ** 2 - 1), 0.0
-
-    # cos(lag + angle)/cos(angle) falls from cos(lag) to 0 as the zero's
-    # angle rises from 0 to 90 deg - lag
-    low, high = 0.0, math.pi / 2 - lag
-    for _ in range(60):
-        angle = (low + high) / 2
-        if math.cos(lag + angle) / math.cos(angle) > magnitude:
-            low = angle
-        else:
-            high = angle
-    return math.tan(lag + angle), math.tan(angle)
+def misfit(model, data):
+    """Log-magnitude and phase errors of a complex response."""
+    ratio = model / data
+    return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
 
 
-def fit_level(freq, gop, gon, zop, zon):
-    """gm, Miller capacitance, doublet, non-dominant pole and the zero's
-    time constant (0 for none) of one level.
+def fold_response(s, fp, boost, fq):
+    return 1 / (1 + s / (2 * math.pi * fp)) * (1 + s * boost / (2 * math.pi * fq)) / (1 + s / (2 * math.pi * fq))
 
-    The loop gain is the pairs' current into each summing node times that
-    node's transfer to OUT. The doublet (1 + s boost/wd)/(1 + s/wd) carries
-    the integrator from its Miller capacitance at 100 kHz to its value an
-    octave below the crossing. The pole and zero are then placed so that the
-    model's loop crosses unity where the blocks' product does, with the same
-    phase where a zero can give it.
-    """
-    loop = gop * zop + gon * zon
-    gm = abs(gop[0] + gon[0])
-    if not gm > 0:
-        raise MeasureError("gm is not positive")
-    crossing, margin = measure.unity_gain(freq, loop)
-    below = crossing / 2 ** MILLER_OCTAVES
-    if not below > MILLER_HZ:
-        raise MeasureError(f"crossing at {crossing:g} Hz leaves no octave above "
-                           f"{MILLER_HZ:g} Hz")
-    miller = gm / (2 * math.pi * MILLER_HZ * at_frequency(freq, loop, MILLER_HZ))
-    boost = miller * 2 * math.pi * below * at_frequency(freq, loop, below) / gm
-    corner = math.sqrt(MILLER_HZ * below)
 
-    # what the pole and zero must add at the crossing
-    s = 2j * math.pi * crossing
-    doublet = (1 + s * boost / (2 * math.pi * corner)) / (1 + s / (2 * math.pi * corner))
-    rest = 1 / (gm / (s * miller) * doublet)
-    lag = math.remainder(math.radians(180 - margin) - np.angle(rest), 2 * math.pi)
-    if abs(rest) >= 1:
-        raise MeasureError(f"loop crosses unity at {crossing:g} Hz, where the "
-                           f"integrator and doublet alone give {1 / abs(rest):.3f}")
-    pole, zero = pole_and_zero(abs(rest), lag)
-    return {"gm": gm, "cm": miller, "boost": boost, "fd": corner,
-            "f2": crossing / pole, "tz": zero / (2 * math.pi * crossing),
-            "ugf": crossing, "pm": margin}
+def output_response(s, cm, boost, fd, f2, tz):
+    return (1 / (s * cm) * (1 + s * boost / (2 * math.pi * fd)) / (1 + s / (2 * math.pi * fd))
+            * (1 + s * tz) / (1 + s / (2 * math.pi * f2)))
+
+
+def best_fit(response, freq, data, band, starts, low, high):
+    """Parameters of response (in logarithms) that follow data over band,
+    from the best of several starts."""
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if inside.sum() < 8:
+        raise MeasureError(f"fewer than 8 points between {band[0]:g} and {band[1]:g} Hz")
+    s = 2j * math.pi * freq[inside]
+    target = data[inside]
+
+    def residual(logs):
+        return misfit(response(s, *np.exp(logs)), target)
+
+    best = None
+    for start in starts:
+        params, cost = least_squares(residual, np.log(start), np.log(low), np.log(high))
+        if best is None or cost < best[1]:
+            best = (params, cost)
+    rms = math.sqrt(best[1] / (2 * inside.sum()))
+    if not rms <= FIT_RMS:
+        raise MeasureError(f"fit misses the response by {rms:.3f} rms")
+    return np.exp(best[0]), rms
+
+
+def fit_fold(freq, gop, gon):
+    """gm, the summing-node share and the folding-node pole and doublet
+    (fp, boost, fq) of one common mode, from the currents into the
+    AC-grounded summing nodes. The lowest frequency stands for DC."""
+    total = -(gop + gon)
+    if not freq[0] * 10 <= FOLD_BAND[0]:
+        raise MeasureError(f"run starts at {freq[0]:g} Hz, not a decade below the band")
+    gm = total[0].real
+    if not gm > 0 or abs(np.angle(total[0])) > 0.1:
+        raise MeasureError(f"gm at {freq[0]:g} Hz is {total[0]:.3g}, not positive")
+    starts = [(fp, boost, 4 * fp) for fp in (2e6, 6e6, 20e6) for boost in (0.3, 1.5)]
+    (fp, boost, fq), rms = best_fit(fold_response, freq, total / gm, FOLD_BAND, starts,
+                                     (1e5, 0.02, 1e5), (1e10, 50, 1e10))
+    # the two poles can trade places, and the lower is taken as the fold's
+    if fp > fq:
+        fp, fq, boost = fq, fp, boost * fp / fq
+    share = (gop[0] / (gop[0] + gon[0])).real
+    return {"gm": gm, "share": share, "fp": fp, "boost": boost, "fq": fq, "rms": rms}
+
+
+def fit_output(freq, out):
+    """Miller capacitance, its doublet (boost, fd), the non-dominant pole f2
+    and the zero's time constant tz of one output level, from OUT for 1 A
+    shared between the summing nodes."""
+    transfer = -out
+    inside = (freq >= OUTPUT_BAND[0]) & (freq <= OUTPUT_BAND[1])
+    if not inside.any():
+        raise MeasureError(f"no point between {OUTPUT_BAND[0]:g} and {OUTPUT_BAND[1]:g} Hz")
+    first = np.nonzero(inside)[0][0]
+    integrator = 2j * math.pi * freq[first] * transfer[first]
+    if abs(np.angle(integrator)) > math.pi / 4:
+        raise MeasureError(f"OUT at {freq[first]:g} Hz is not an integrator of the "
+                           f"current (phase {math.degrees(np.angle(integrator)):.0f} deg)")
+    miller = 1 / abs(integrator)
+    starts = [(miller, boost, 1e6, f2, 1 / (2 * math.pi * 3e7))
+              for boost in (0.8, 1.25) for f2 in (1e7, 1e8)]
+    (cm, boost, fd, f2, tz), rms = best_fit(
+        output_response, freq, transfer, OUTPUT_BAND, starts,
+        (1e-14, 0.5, 1e4, 1e5, 1e-12), (1e-9, 2, 3e6, 1e11, 1e-5))
+    return {"cm": cm, "boost": boost, "fd": fd, "f2": f2, "tz": tz, "rms": rms}
+
+
+def peak_of(vcm, gm, low, high):
+    """Common mode of the highest gm between low and high."""
+    vcm, gm = np.asarray(vcm), np.asarray(gm)
+    inside = np.nonzero((vcm >= low - 1e-6) & (vcm <= high + 1e-6))[0]
+    if inside.size == 0 or len(vcm) != len(gm):
+        raise MeasureError(f"no gm between {low:g} and {high:g} V to take a peak from")
+    return float(vcm[inside[int(np.argmax(gm[inside]))]])
+
+
+def miller_weight(vout, gate_p, gate_n):
+    """Factor on the Miller capacitors' own capacitance against OUT. Each
+    half of it is multiplied by 1 + 1/A of the output device it spans, where
+    A = dOUT/dVgate is that device's gain into the load, read from the
+    static transfer."""
+    if np.any(np.diff(vout) <= 0):
+        raise MeasureError("follower output does not rise with its input")
+    inverse_p = np.abs(np.gradient(gate_p, vout))
+    inverse_n = np.abs(np.gradient(gate_n, vout))
+    return 1 + (inverse_p + inverse_n) / 2
+
+
+def level_rows(fits, vout, weight, spacing=0.05):
+    """Output-side rows at OUT steps of about spacing volts: the Miller
+    capacitors' own capacitance and the doublet, pole and zero from the level
+    fits, interpolated between levels, and the weight from the static
+    transfer at each row's own OUT."""
+    levels = np.array([level for level, _ in fits])
+    own = np.array([fit["cm"] for _, fit in fits]) / np.interp(levels, vout, weight)
+    keep = [0]
+    for index in range(1, len(vout)):
+        if vout[index] - vout[keep[-1]] >= spacing - 1e-9:
+            keep.append(index)
+    rows = []
+    for index in keep:
+        out = vout[index]
+        row = {key: float(np.interp(out, levels, [fit[key] for _, fit in fits]))
+               for key in ("boost", "fd", "f2", "tz")}
+        row["cm"] = float(np.interp(out, levels, own)) * weight[index]
+        rows.append((float(out), row))
+    return rows
 
 
 def static_rows(vin, vout, spacing=0.05):
@@ -198,21 +287,16 @@ def static_rows(vin, vout, spacing=0.05):
     return [(vout[k], vin[k] - vout[k]) for k in keep]
 
 
-def slew_rates(time, out, step_at, step_back, window=20e-9):
-    """Steepest rise after the step up and steepest fall after the step down,
-    each as a slope over window seconds, in V/s."""
-    grid = np.arange(time[0], time[-1], window / 4)
-    trace = np.interp(grid, time, out)
-    lag = 4
-    slope = (trace[lag:] - trace[:-lag]) / window
-    start = grid[:-lag]
-    rising = slope[(start >= step_at) & (start < step_back)]
-    falling = slope[start >= step_back]
-    if rising.size == 0 or falling.size == 0:
+def slew_currents(time, drive, step_up, step_down):
+    """Largest current into the held summing nodes while INP stands above
+    INN (from step_up) and below it (from step_down), in A, both positive."""
+    rising = drive[(time >= step_up) & (time < step_down)]
+    falling = drive[time >= step_down]
+    if rising.size < 3 or falling.size < 3:
         raise MeasureError("slew run does not cover both steps")
     rise, fall = rising.max(), -falling.min()
     if not (rise > 0 and fall > 0):
-        raise MeasureError("follower did not follow the step both ways")
+        raise MeasureError("the summing nodes' current does not follow the steps both ways")
     return rise, fall
 
 
@@ -288,28 +372,69 @@ def wake_delays(time, bias_en, out_en, out, op, on, idd, vdd, vddd, tolerance=0.
 # Parameters
 # ----------------------------------------------------------------------------
 
-def level_values(log_text):
-    """Level of each model_level file, from the deck's echo lines."""
-    levels = {}
+def echo_rows(log_text, key, fields):
+    """Number and values of the deck's echo lines "key K V ...", in order."""
+    rows = {}
     for line in log_text.splitlines():
-        fields = line.split()
-        if fields[:1] == ["model_level"]:
-            if len(fields) != 3:
+        words = line.split()
+        if words[:1] == [key]:
+            if len(words) != fields + 2:
                 raise MeasureError(f"unparsed line: {line.strip()}")
-            levels[int(fields[1])] = float(fields[2])
-    if len(levels) < 2:
-        raise MeasureError("fewer than two levels in the block run")
-    return levels
+            try:
+                rows[int(words[1])] = tuple(float(word) for word in words[2:])
+            except ValueError:
+                raise MeasureError(f"unparsed line: {line.strip()}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"fewer than two {key} lines in the block run")
+    return [(number, *rows[number]) for number in sorted(rows)]
+
+
+def scan_fits(folder, log_text):
+    rows = []
+    for number, vcm in echo_rows(log_text, "model_scan", 1):
+        path = folder / SCAN_FILE.format(number)
+        freq, (gop, gon) = complex_columns(path, ("gop", "gon"))
+        try:
+            rows.append((vcm, fit_fold(freq, gop, gon)))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    measure.check_increasing("model_scan lines", "common mode", np.array([vcm for vcm, _ in rows]))
+    return rows
+
+
+def level_fits(folder, log_text):
+    rows = []
+    for number, level, _ in echo_rows(log_text, "model_level", 2):
+        path = folder / LEVEL_FILE.format(number)
+        freq, (out,) = complex_columns(path, ("zl",))
+        try:
+            rows.append((level, fit_output(freq, out)))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    measure.check_increasing("model_level lines", "level", np.array([level for level, _ in rows]))
+    return rows
+
+
+def gm_table(folder):
+    """gm against common mode, the scan's points and the two beside its
+    highest, in rising order."""
+    _, (vcm, gm) = measure.read_table(folder / "model_gm.dat", 2, min_rows=3)
+    _, (fine, gm_fine) = measure.read_table(folder / "model_gm_fine.dat", 2, min_rows=2)
+    vcm, index = np.unique(np.concatenate([vcm, fine]), return_index=True)
+    gm = np.concatenate([gm, gm_fine])[index]
+    if np.any(gm <= 0):
+        raise MeasureError("model_gm.dat: gm not positive at every point")
+    return vcm, gm
 
 
 def block_parameters(folder, log_text, vdd, vddd):
     folder = Path(folder)
     parameters = {"vdd": vdd, "r_load": 10e3, "c_load": 10e-12, "v_load": vdd / 2}
 
-    _, (vcm, gm) = measure.read_table(folder / "model_gm.dat", 2, min_rows=3)
-    if np.any(gm <= 0):
-        raise MeasureError("model_gm.dat: gm not positive at every level")
+    vcm, gm = gm_table(folder)
     parameters["gm"] = list(zip(vcm, gm))
+    parameters["gm_peak"] = peak_of(vcm, gm, FOLLOWER_REACH, vdd - FOLLOWER_REACH)
+    parameters["fold"] = scan_fits(folder, log_text)
 
     _, (index, ratio) = measure.read_table(folder / "model_taps.dat", 2, min_rows=4)
     expected = np.array([1, 0.5, 0.25, 0.125])
@@ -317,29 +442,19 @@ def block_parameters(folder, log_text, vdd, vddd):
         raise MeasureError(f"model_taps.dat: ratios {ratio} are not near 1, 1/2, 1/4, 1/8")
     parameters["tap"] = list(enumerate(ratio))
 
-    # VDD/2 can fall on the 0.3 V grid, and its second run is left out
-    rows = []
-    for number, level in sorted(level_values(log_text).items(), key=lambda item: item[1]):
-        if rows and abs(level - rows[-1][0]) < 1e-6:
-            continue
-        path = folder / LEVEL_FILE.format(number)
-        freq, vectors = complex_columns(path, ("gop", "gon", "zop", "zon"))
-        try:
-            fit = fit_level(freq, *vectors)
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
-        rows.append((level, fit))
+    fits = level_fits(folder, log_text)
+    parameters["fits"] = fits
+
+    _, (vin, vout, gate_p, gate_n) = measure.read_table(folder / "model_static.dat", 4,
+                                                         min_rows=10)
+    parameters["static"] = static_rows(vin, vout)
+    rows = level_rows(fits, vout, miller_weight(vout, gate_p, gate_n))
     parameters["level"] = rows
 
-    _, (vin, vout) = measure.read_table(folder / "model_static.dat", 2, min_rows=10)
-    parameters["static"] = static_rows(vin, vout)
-
-    _, (time, out) = measure.read_table(folder / "model_slew.dat", 2, min_rows=10)
-    rise, fall = slew_rates(time, out, 200e-9, 2.2e-6)
-    miller = np.interp(vdd / 2, [level for level, _ in rows], [fit["cm"] for _, fit in rows])
-    parameters["cm_mid"] = miller
-    parameters["slew_rise"] = rise * miller
-    parameters["slew_fall"] = fall * miller
+    _, (time, drive) = measure.read_table(folder / "model_slew.dat", 2, min_rows=10)
+    parameters["slew_rise"], parameters["slew_fall"] = slew_currents(time, drive, 100e-9, 600e-9)
+    parameters["cm_mid"] = np.interp(vdd / 2, [level for level, _ in rows],
+                                     [fit["cm"] for _, fit in rows])
 
     header, columns = measure.read_table(folder / "model_wake.dat", 7, min_rows=10)
     parameters.update(wake_delays(*columns, vdd=vdd, vddd=vddd))
@@ -356,6 +471,9 @@ def write_parameters(path, parameters, corner_name):
         lines.append(f"{'tap':<14} {index} {ratio:.8f}")
     for vcm, gm in parameters["gm"]:
         lines.append(f"{'gm':<14} {vcm:.4f} {gm:.6e}")
+    for vcm, fit in parameters["fold"]:
+        lines.append(f"{'fold':<14} {vcm:.4f} {fit['fp']:.6e} {fit['boost']:.6f} "
+                     f"{fit['fq']:.6e}")
     for level, fit in parameters["level"]:
         lines.append(f"{'level':<14} {level:.4f} {fit['cm']:.6e} {fit['boost']:.6f} "
                      f"{fit['fd']:.6e} {fit['f2']:.6e} {fit['tz']:.6e}")
@@ -404,11 +522,11 @@ def run_vvp(image, folder, plusargs):
     return result.stdout
 
 
-def model_ugf(folder, params, vdd):
+def model_ugf(folder, params, levels):
     folder = Path(folder)
     image = build_model_bench(folder, "model_ugf.sv")
     figures = {}
-    for name, level in zip(COMPARE_NAMES, compare_levels(vdd)):
+    for name, level in zip(COMPARE_NAMES, levels):
         path = folder / f"model_loop_{name}.dat"
         run_vvp(image, folder, [f"+model_params={params}", f"+ugf_level={level}",
                                 f"+ugf_out={path.name}"])
@@ -417,9 +535,10 @@ def model_ugf(folder, params, vdd):
     return figures
 
 
-def transistor_ugf(folder, corner):
+def transistor_ugf(folder, corner, peak):
     folder = Path(folder)
-    run_ngspice(ROOT / "benches" / "loop.sp", folder, corner, defines=["model_points=1"])
+    run_ngspice(ROOT / "benches" / "loop.sp", folder, corner,
+                defines=["model_points=1", f"model_peak={peak:.4f}"])
     return {name: measure.loop_margin(folder / f"loop_m{name}.dat")[0]
             for name in COMPARE_NAMES}
 
@@ -444,8 +563,9 @@ def bench(args):
     corner = corner_from_env()
     folder = Path(args.dir or corner["dir"])
     params, parameters = make_parameters(folder, corner)
-    model = model_ugf(folder, params, corner["vdd"])
-    transistors = transistor_ugf(folder, corner)
+    peak = parameters["gm_peak"]
+    model = model_ugf(folder, params, compare_levels(corner["vdd"], peak))
+    transistors = transistor_ugf(folder, corner, peak)
     errors, worst = ugf_errors(model, transistors)
 
     figures = {}
@@ -453,9 +573,11 @@ def bench(args):
         figures[f"model_ugf_mhz_{name}"] = model[name] / 1e6
         figures[f"transistor_ugf_mhz_{name}"] = transistors[name] / 1e6
         figures[f"ugf_error_pct_{name}"] = errors[name]
+    figures["gm_peak_v"] = peak
     figures["cm_pf_mid"] = parameters["cm_mid"] * 1e12
     figures["slew_rise_v_us"] = parameters["slew_rise"] / parameters["cm_mid"] * 1e-6
     figures["slew_fall_v_us"] = parameters["slew_fall"] / parameters["cm_mid"] * 1e-6
+    figures["fit_rms_worst"] = max(fit["rms"] for _, fit in parameters["fold"] + parameters["fits"])
     figures["t_bias_us"] = parameters["t_bias"] * 1e6
     figures["t_release_us"] = parameters["t_release"] * 1e6
     figures["t_release_fall_us"] = parameters["t_release_fall"] * 1e6

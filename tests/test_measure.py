@@ -131,7 +131,19 @@ def loop_file(path, dc_gain, *poles, names=("frequency", "t", "t")):
     write_table(path, names, freq, gain.real, gain.imag)
 
 
+def scan_file(path, peak_first=True):
+    """gm scan with its peak at 1.0 V and dip at 2.0 V (or the other way
+    round), and the N pair's share reaching the P pair's at 1.5 V."""
+    vcm = np.arange(0, 3.3001, 0.05)
+    bump = 10e-6 * (np.exp(-((vcm - 1.0) / 0.2) ** 2) - np.exp(-((vcm - 2.0) / 0.2) ** 2))
+    gm = 200e-6 + (bump if peak_first else -bump)
+    gm_n = gm / (1 + np.exp(-(vcm - 1.5) / 0.1))
+    gm_n[np.argmin(np.abs(vcm - 1.5))] = gm[np.argmin(np.abs(vcm - 1.5))] / 2
+    write_table(path, ["vcm_scan", "gm_scan", "gm_n", "gm_p"], vcm, gm, gm_n, gm - gm_n)
+
+
 def loop_bench(folder):
+    scan_file(folder / "gm_scan.dat")
     loop_file(folder / "loop_f03.dat", 1e4, 500, 8e6)
     loop_file(folder / "loop_g2.dat", 5e3, 500, 8e6)
 
@@ -310,6 +322,7 @@ def test_thd_record_checks(tmp_path):
 
 
 def test_loop_margin(tmp_path):
+    scan_file(tmp_path / "gm_scan.dat")
     loop_file(tmp_path / "loop_f03.dat", 1e4, 500, 8e6)
     loop_file(tmp_path / "loop_g2.dat", 5e3, 500, 8e6, names=("frequency", "real(t)", "imag(t)"))
     ugf, pm = loop_answer(1e4, 500, 8e6)
@@ -325,6 +338,7 @@ def test_loop_margin(tmp_path):
 
 
 def test_loop_unwraps_past_180(tmp_path):
+    scan_file(tmp_path / "gm_scan.dat")
     loop_file(tmp_path / "loop_f03.dat", 1e4, 500, 1e6, 2e6)
     loop_file(tmp_path / "loop_g2.dat", 5e3, 500, 8e6)
     _, pm = loop_answer(1e4, 500, 1e6, 2e6)
@@ -344,6 +358,7 @@ def test_loop_worst_case(tmp_path, worst_last):
         cases[tag] = (1e4, pole)
     for tag, dc_gain, pole in zip(["g2", "g4", "g8"], [5e3, 2.5e3, 1.25e3], gain_poles):
         cases[tag] = (dc_gain, pole)
+    scan_file(tmp_path / "gm_scan.dat")
     for tag, (dc_gain, pole) in cases.items():
         loop_file(tmp_path / f"loop_{tag}.dat", dc_gain, 500, pole)
     answers = {tag: loop_answer(dc_gain, 500, pole) for tag, (dc_gain, pole) in cases.items()}
@@ -365,7 +380,43 @@ def test_loop_worst_case(tmp_path, worst_last):
         assert result[f"ugf_mhz_{tag}"] == pytest.approx(ugf / 1e6, rel=5e-3)
 
 
+@pytest.mark.parametrize("peak_first", [True, False])
+def test_loop_scan_points(tmp_path, peak_first):
+    loop_bench(tmp_path)
+    scan_file(tmp_path / "gm_scan.dat", peak_first)
+    result = run_ok("loop", tmp_path)
+    assert result["vcm_peak_v"] == pytest.approx(1.0 if peak_first else 2.0)
+    assert result["vcm_dip_v"] == pytest.approx(2.0 if peak_first else 1.0)
+    assert result["vcm_handover_v"] == pytest.approx(1.5)
+
+
+def test_loop_scan_points_stay_where_a_follower_can_stand(tmp_path):
+    loop_bench(tmp_path)
+    path = tmp_path / "gm_scan.dat"
+    _, (vcm, gm, gm_n, gm_p) = measure.read_table(path, 4)
+    gm = gm + 50e-6 * (vcm > 3.2) - 50e-6 * (vcm < 0.1)
+    write_table(path, ["vcm_scan", "gm_scan", "gm_n", "gm_p"], vcm, gm, gm_n, gm_p)
+    result = run_ok("loop", tmp_path)
+    assert result["vcm_peak_v"] == pytest.approx(1.0)
+    assert result["vcm_dip_v"] == pytest.approx(2.0)
+
+
+def test_loop_scan_failures(tmp_path):
+    loop_bench(tmp_path)
+    path = tmp_path / "gm_scan.dat"
+    _, (vcm, gm, gm_n, gm_p) = measure.read_table(path, 4)
+    write_table(path, ["vcm_scan", "gm_scan", "gm_n", "gm_p"], vcm, gm, gm_n * 0, gm)
+    run_fails("loop", tmp_path, says="never reaches")
+    write_table(path, ["vcm_scan", "gm_scan", "gm_n", "gm_p"], vcm, -gm, gm_n, gm_p)
+    run_fails("loop", tmp_path, says="not positive")
+    path.write_text(path.read_text().replace("e-04", "e-04 x", 1))
+    run_fails("loop", tmp_path, says="columns")
+    path.unlink()
+    run_fails("loop", tmp_path, says="gm_scan.dat: missing")
+
+
 def test_loop_failures(tmp_path):
+    scan_file(tmp_path / "gm_scan.dat")
     loop_file(tmp_path / "loop_g2.dat", 5e3, 500, 8e6)
     run_fails("loop", tmp_path, says="no follower loop file")
 
@@ -600,5 +651,7 @@ def test_signoff_dir_default(tmp_path):
     ("function_garbled.txt",      "function", "run.log",       "expected fnlevel"),
 ])
 def test_garbled_cases(tmp_path, case, kind, name, says):
+    if kind == "loop":
+        scan_file(tmp_path / "gm_scan.dat")
     shutil.copy(CASES / case, tmp_path / name)
     run_fails(kind, tmp_path, says=says, env=clean_env(SIGNOFF_VDD="1.0"))

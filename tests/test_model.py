@@ -25,17 +25,6 @@ VDD = 3.3
 # Helpers
 # ----------------------------------------------------------------------------
 
-def two_pole(freq, gm, miller, pole, share, zero=None):
-    """Pair currents and summing-node transfers of a two-pole loop."""
-    s = 2j * math.pi * freq
-    transfer = 1 / (s * miller * (1 + s / (2 * math.pi * pole)))
-    if zero:
-        transfer = transfer * (1 + s / (2 * math.pi * zero))
-    gop = np.full(freq.shape, share * gm, dtype=complex)
-    gon = np.full(freq.shape, (1 - share) * gm, dtype=complex)
-    return gop, gon, transfer, transfer
-
-
 def write_complex(path, freq, **vectors):
     names, columns = ["frequency"], [freq]
     for name, values in vectors.items():
@@ -45,96 +34,135 @@ def write_complex(path, freq, **vectors):
 
 
 FREQ = np.logspace(3, 8, 101)
+S = 2j * math.pi * FREQ
+
+
+def summing_currents(gm, share, fp, boost, fq):
+    """Currents into the AC-grounded summing nodes for 1 V at INP, with the
+    deck's sign (out of the node into its capacitor)."""
+    total = gm * model.fold_response(S, fp, boost, fq)
+    return -share * total, -(1 - share) * total
+
+
+def output_transfer(cm, boost, fd, f2, tz):
+    """OUT for 1 A into the summing nodes, with the deck's sign."""
+    return -model.output_response(S, cm, boost, fd, f2, tz)
 
 
 # ----------------------------------------------------------------------------
-# Level fit
+# Block fits
 # ----------------------------------------------------------------------------
 
-def implied(fit, freq):
-    """The fitted loop with its doublet, pole and zero, at freq."""
-    s = 2j * math.pi * freq
-    corner = 2 * math.pi * fit["fd"]
-    doublet = (1 + s * fit["boost"] / corner) / (1 + s / corner)
-    return (fit["gm"] * doublet * (1 + s * fit["tz"]) /
-            (s * fit["cm"] * (1 + s / (2 * math.pi * fit["f2"]))))
+@pytest.mark.parametrize("fp, boost, fq", [(5e6, 2.2, 35e6), (3e6, 0.5, 12e6)])
+def test_fit_fold_known_answer(fp, boost, fq):
+    fit = model.fit_fold(FREQ, *summing_currents(200e-6, 0.3, fp, boost, fq))
+    assert fit["gm"] == pytest.approx(200e-6, rel=1e-3)
+    assert fit["share"] == pytest.approx(0.3, rel=1e-3)
+    assert fit["fp"] == pytest.approx(fp, rel=0.02)
+    assert fit["boost"] == pytest.approx(boost, rel=0.02)
+    assert fit["fq"] == pytest.approx(fq, rel=0.02)
+    assert fit["rms"] < 1e-3
 
 
-def test_fit_level_known_answer():
-    loop = two_pole(FREQ, 200e-6, 7.7e-12, 16e6, 0.3)
-    fit = model.fit_level(FREQ, *loop)
-    assert fit["gm"] == pytest.approx(200e-6, rel=1e-6)
-    assert fit["cm"] == pytest.approx(7.7e-12, rel=0.02)
-    assert fit["f2"] == pytest.approx(16e6, rel=0.2)
-    single = 200e-6 / (2 * math.pi * 7.7e-12)
-    assert fit["ugf"] == pytest.approx(single / math.sqrt(1 + (fit["ugf"] / 16e6) ** 2), rel=0.01)
-    assert abs(implied(fit, fit["ugf"])) == pytest.approx(1, rel=1e-3)
-    assert 180 + math.degrees(np.angle(implied(fit, fit["ugf"]))) == pytest.approx(fit["pm"], abs=3)
+def test_fit_fold_refuses_a_negative_gm():
+    gop, gon = summing_currents(200e-6, 0.3, 5e6, 2, 30e6)
+    with pytest.raises(MeasureError, match="not positive"):
+        model.fit_fold(FREQ, -gop, -gon)
 
 
-def test_fit_level_known_zero():
-    fit = model.fit_level(FREQ, *two_pole(FREQ, 200e-6, 7.7e-12, 8e6, 0.3, zero=30e6))
-    assert fit["cm"] == pytest.approx(7.7e-12, rel=0.03)
-    assert fit["tz"] > 0
-    assert abs(implied(fit, fit["ugf"])) == pytest.approx(1, rel=1e-3)
-    assert 180 + math.degrees(np.angle(implied(fit, fit["ugf"]))) == pytest.approx(fit["pm"], abs=0.1)
+def test_fit_fold_refuses_a_run_that_starts_too_high():
+    gop, gon = summing_currents(200e-6, 0.3, 5e6, 2, 30e6)
+    with pytest.raises(MeasureError, match="decade below"):
+        model.fit_fold(FREQ[40:], gop[40:], gon[40:])
 
 
-@pytest.mark.parametrize("boost", [0.9, 1.08])
-def test_fit_level_known_doublet(boost):
-    gop, gon, zop, zon = two_pole(FREQ, 200e-6, 7.7e-12, 16e6, 0.3)
-    s = 2j * math.pi * FREQ
-    corner = 2 * math.pi * 300e3
-    doublet = (1 + s * boost / corner) / (1 + s / corner)
-    fit = model.fit_level(FREQ, gop, gon, zop * doublet, zon * doublet)
-    assert fit["cm"] == pytest.approx(7.7e-12, rel=0.02)
-    assert fit["boost"] == pytest.approx(boost, rel=0.03)
-    assert abs(implied(fit, fit["ugf"])) == pytest.approx(1, rel=1e-3)
+@pytest.mark.parametrize("cm, boost, f2, tz", [(7.5e-12, 1.1, 22e6, 16e-9),
+                                               (15e-12, 0.9, 40e6, 8e-9)])
+def test_fit_output_known_answer(cm, boost, f2, tz):
+    fit = model.fit_output(FREQ, output_transfer(cm, boost, 600e3, f2, tz))
+    assert fit["cm"] == pytest.approx(cm, rel=0.02)
+    assert fit["boost"] == pytest.approx(boost, rel=0.02)
+    assert fit["f2"] == pytest.approx(f2, rel=0.05)
+    assert fit["tz"] == pytest.approx(tz, rel=0.05)
+    assert fit["rms"] < 1e-3
 
 
-@pytest.mark.parametrize("magnitude, lag", [(0.8, 0.4), (0.95, 0.2), (0.5, 0.9)])
-def test_pole_and_zero_meet_both_conditions(magnitude, lag):
-    pole, zero = model.pole_and_zero(magnitude, lag)
-    if zero > 0:
-        assert math.atan(pole) - math.atan(zero) == pytest.approx(lag, rel=1e-6)
-    else:
-        assert math.atan(pole) < lag
-    assert math.sqrt((1 + zero ** 2) / (1 + pole ** 2)) == pytest.approx(magnitude, rel=1e-6)
+def test_fit_output_refuses_a_wrong_sign():
+    with pytest.raises(MeasureError, match="not an integrator"):
+        model.fit_output(FREQ, -output_transfer(7.5e-12, 1.0, 600e3, 22e6, 16e-9))
 
 
-def test_pole_and_zero_refuses_a_gain():
-    with pytest.raises(MeasureError, match="between 0 and 1"):
-        model.pole_and_zero(1.2, 0.3)
-    with pytest.raises(MeasureError, match="phase lag"):
-        model.pole_and_zero(0.8, -0.1)
+def test_fit_output_refuses_a_response_it_cannot_follow():
+    resonance = 1 / (1 + S / (2 * math.pi * 3e6 * 0.05) + (S / (2 * math.pi * 3e6)) ** 2)
+    with pytest.raises(MeasureError, match="misses the response"):
+        model.fit_output(FREQ, output_transfer(7.5e-12, 1.0, 600e3, 22e6, 16e-9) * resonance)
 
 
-def test_fit_level_follows_the_node_that_carries_the_current():
-    gop, gon, fast, _ = two_pole(FREQ, 200e-6, 7.7e-12, 16e6, 1.0)
-    _, _, slow, _ = two_pole(FREQ, 200e-6, 7.7e-12, 4e6, 1.0)
-    on_fast = model.fit_level(FREQ, gop, gon, fast, slow)
-    on_slow = model.fit_level(FREQ, gon, gop, fast, slow)
-    assert on_fast["f2"] == pytest.approx(16e6, rel=0.2)
-    assert on_slow["f2"] < 0.5 * on_fast["f2"]
-    assert on_slow["ugf"] < on_fast["ugf"]
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_of_in_both_orders(order):
+    vcm = np.array([0.0, 0.5, 1.0, 1.5, 2.0])[::order]
+    gm = np.array([230e-6, 200e-6, 190e-6, 212e-6, 205e-6])[::order]
+    assert model.peak_of(vcm, gm, 0.15, 3.15) == 1.5
+    assert model.peak_of(vcm, gm, 0.0, 3.3) == 0.0
+    with pytest.raises(MeasureError, match="no gm"):
+        model.peak_of(vcm, gm, 2.5, 3.0)
 
 
-def test_fit_level_without_excess_fails():
-    gop, gon, transfer, _ = two_pole(FREQ, 200e-6, 7.7e-12, 16e6, 0.5)
-    s = 2j * math.pi * FREQ
-    lead = transfer * (1 + s / (2 * math.pi * 8e6)) ** 2
-    with pytest.raises(MeasureError, match="crosses unity"):
-        model.fit_level(FREQ, gop, gon, lead, lead)
+def test_gm_table_merges_the_fine_points(tmp_path):
+    write_table(tmp_path / "model_gm.dat", ["vcm", "gm"], np.array([0.0, 0.1, 0.2]),
+                np.array([200e-6, 210e-6, 205e-6]))
+    write_table(tmp_path / "model_gm_fine.dat", ["fine", "gm_fine"], np.array([0.05, 0.15]),
+                np.array([208e-6, 212e-6]))
+    vcm, gm = model.gm_table(tmp_path)
+    assert list(vcm) == pytest.approx([0.0, 0.05, 0.1, 0.15, 0.2])
+    assert model.peak_of(vcm, gm, 0.0, 3.3) == pytest.approx(0.15)
+    (tmp_path / "model_gm_fine.dat").write_text("fine gm_fine\n0.05 x\n0.15 2e-4\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        model.gm_table(tmp_path)
+    (tmp_path / "model_gm_fine.dat").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        model.gm_table(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Output stage's gain against OUT
+# ----------------------------------------------------------------------------
+
+def test_miller_weight_known_answer():
+    vout = np.linspace(0.1, 3.2, 311)
+    gate_p = 2.5 - vout / 20
+    gate_n = 0.9 - vout / 5
+    weight = model.miller_weight(vout, gate_p, gate_n)
+    assert weight == pytest.approx(1 + (1 / 20 + 1 / 5) / 2)
+
+
+def test_miller_weight_fails_on_a_falling_output():
+    vout = np.linspace(3.2, 0.1, 311)
+    with pytest.raises(MeasureError, match="does not rise"):
+        model.miller_weight(vout, vout, vout)
+
+
+def test_level_rows_take_the_weight_at_their_own_out():
+    fits = [(0.4, {"cm": 2 * 7e-12, "boost": 1.0, "fd": 1e6, "f2": 20e6, "tz": 10e-9}),
+            (1.6, {"cm": 7e-12, "boost": 1.2, "fd": 1e6, "f2": 30e6, "tz": 10e-9})]
+    vout = np.arange(0.0, 2.001, 0.01)
+    weight = np.where(vout < 0.5, 2.0, 1.0)
+    rows = {round(out, 3): row for out, row in model.level_rows(fits, vout, weight)}
+    assert rows[0.3]["cm"] == pytest.approx(14e-12)
+    assert rows[1.0]["cm"] == pytest.approx(7e-12)
+    assert rows[1.0]["f2"] == pytest.approx(25e6)
+    assert rows[2.0]["boost"] == pytest.approx(1.2)
+    assert len(rows) == 41
 
 
 def test_complex_columns_names(tmp_path):
-    gop, gon, zop, zon = two_pole(FREQ, 200e-6, 7.7e-12, 16e6, 0.5)
-    path = tmp_path / "model_level_0.dat"
-    write_complex(path, FREQ, gop=gop, gon=gon, zop=zop, zon=zon)
-    freq, vectors = model.complex_columns(path, ("gop", "gon", "zop", "zon"))
-    assert np.allclose(vectors[2], zop)
-    with pytest.raises(MeasureError, match="expected complex zop, got gon"):
-        model.complex_columns(path, ("gop", "zop", "gon", "zon"))
+    gop, gon = summing_currents(200e-6, 0.3, 5e6, 2, 30e6)
+    path = tmp_path / "model_scan_0.dat"
+    write_complex(path, FREQ, gop=gop, gon=gon)
+    freq, vectors = model.complex_columns(path, ("gop", "gon"))
+    assert np.allclose(vectors[1], gon)
+    with pytest.raises(MeasureError, match="expected complex gon, got gop"):
+        model.complex_columns(path, ("gon", "gop"))
     with pytest.raises(MeasureError, match="missing"):
         model.complex_columns(tmp_path / "absent.dat", ("gop",))
 
@@ -160,27 +188,28 @@ def test_static_rows_fails_on_a_falling_output():
 
 
 def slew_trace(rise, fall):
-    time = np.arange(0, 4.2e-6, 2e-9)
-    out = np.full(time.shape, 1.15)
-    up = (time > 200e-9) & (time <= 2.2e-6)
-    out[up] = np.minimum(1.15 + rise * (time[up] - 200e-9), 2.15)
-    down = time > 2.2e-6
-    out[down] = np.maximum(2.15 - fall * (time[down] - 2.2e-6), 1.15)
-    return time, out
+    time = np.arange(0, 1.2e-6, 2e-9)
+    drive = np.zeros(time.shape)
+    up = (time >= 100e-9) & (time < 600e-9)
+    drive[up] = rise * (1 - np.exp(-(time[up] - 100e-9) / 20e-9)) * np.exp(-(time[up] - 100e-9) / 1e-6)
+    down = time >= 600e-9
+    drive[down] = -fall * (1 - np.exp(-(time[down] - 600e-9) / 20e-9))
+    return time, drive
 
 
-@pytest.mark.parametrize("rise, fall", [(2e6, 1e6), (1e6, 2e6)])
-def test_slew_rates_known_answer(rise, fall):
-    time, out = slew_trace(rise, fall)
-    got_rise, got_fall = model.slew_rates(time, out, 200e-9, 2.2e-6)
-    assert got_rise == pytest.approx(rise, rel=0.02)
-    assert got_fall == pytest.approx(fall, rel=0.02)
+@pytest.mark.parametrize("rise, fall", [(20e-6, 9e-6), (9e-6, 20e-6)])
+def test_slew_currents_known_answer(rise, fall):
+    got_rise, got_fall = model.slew_currents(*slew_trace(rise, fall), 100e-9, 600e-9)
+    assert got_rise == pytest.approx(rise, rel=0.1)
+    assert got_fall == pytest.approx(fall, rel=0.01)
 
 
-def test_slew_rates_fails_without_a_response():
-    time = np.arange(0, 4.2e-6, 2e-9)
-    with pytest.raises(MeasureError, match="did not follow"):
-        model.slew_rates(time, np.full(time.shape, 1.15), 200e-9, 2.2e-6)
+def test_slew_currents_fail_without_a_response():
+    time, drive = slew_trace(20e-6, 9e-6)
+    with pytest.raises(MeasureError, match="both ways"):
+        model.slew_currents(time, np.abs(drive), 100e-9, 600e-9)
+    with pytest.raises(MeasureError, match="both steps"):
+        model.slew_currents(time[:200], drive[:200], 100e-9, 600e-9)
 
 
 def wake_trace(t_bias, t_release, dead_fall, dead_rise, vdd=VDD, vddd=1.2):
@@ -240,9 +269,9 @@ def test_wake_delays_fails_without_three_pulses():
 # ----------------------------------------------------------------------------
 
 def test_ugf_errors_picks_the_worst_in_both_orders():
-    transistors = {"low": 4.0e6, "mid": 3.5e6, "high": 3.0e6}
-    first = {"low": 4.4e6, "mid": 3.5e6, "high": 3.03e6}
-    second = {"low": 4.04e6, "mid": 3.5e6, "high": 3.3e6}
+    transistors = {"low": 4.0e6, "mid": 3.5e6, "high": 3.0e6, "peak": 3.6e6}
+    first = {"low": 4.4e6, "mid": 3.5e6, "high": 3.03e6, "peak": 3.6e6}
+    second = {"low": 4.04e6, "mid": 3.5e6, "high": 3.3e6, "peak": 3.6e6}
     errors, worst = model.ugf_errors(first, transistors)
     assert worst == pytest.approx(10.0)
     assert errors["high"] == pytest.approx(1.0)
@@ -257,13 +286,15 @@ def test_ugf_errors_fails_on_a_missing_or_bad_point():
         model.ugf_errors({"low": 4.0e6, "mid": -3.5e6, "high": 3.0e6}, transistors)
 
 
-def test_level_values():
-    text = "noise\nmodel_level 0 0.15\nmodel_level 11 1.65\n"
-    assert model.level_values(text) == {0: 0.15, 11: 1.65}
+def test_echo_rows():
+    text = "noise\nmodel_level 1 0.4 0.002\nmodel_level 0 0.1 0.001\n"
+    assert model.echo_rows(text, "model_level", 2) == [(0, 0.1, 0.001), (1, 0.4, 0.002)]
     with pytest.raises(MeasureError, match="unparsed"):
-        model.level_values(text + "model_level 3\n")
+        model.echo_rows(text + "model_level 3 0.7\n", "model_level", 2)
+    with pytest.raises(MeasureError, match="unparsed"):
+        model.echo_rows(text + "model_level 3 0.7 x\n", "model_level", 2)
     with pytest.raises(MeasureError, match="fewer than two"):
-        model.level_values("model_level 0 0.15\n")
+        model.echo_rows("model_level 0 0.1 0.001\n", "model_level", 2)
 
 
 def test_check_log(tmp_path):
@@ -288,27 +319,42 @@ def test_compose_deck(tmp_path):
 # The model itself, in Icarus
 # ----------------------------------------------------------------------------
 
-def typed_parameters(gm=200e-6, miller=7.7e-12, pole=1e9):
+def typed_parameters(gm=200e-6, miller=7.7e-12, pole=1e9, fold=1e10):
+    flat = {"cm": miller, "boost": 1.0, "fd": 1e6, "f2": pole, "tz": 0.0}
+    folding = {"fp": fold, "boost": 1.0, "fq": 1e9}
     return {
         "vdd": VDD, "r_load": 10e3, "c_load": 10e-12, "v_load": VDD / 2,
         "slew_rise": 20e-6, "slew_fall": 20e-6, "t_bias": 2e-6, "t_release": 0.2e-6,
         "t_release_fall": 1e-6, "t_release_rise": 0.5e-6,
         "tap": list(enumerate([1, 0.5, 0.25, 0.125])),
         "gm": [(0.0, gm), (VDD, gm)],
-        "level": [(0.15, {"cm": miller, "boost": 1.0, "fd": 1e6, "f2": pole, "tz": 0.0}),
-                  (VDD - 0.15, {"cm": miller, "boost": 1.0, "fd": 1e6, "f2": pole, "tz": 0.0})],
+        "fold": [(0.0, folding), (VDD, folding)],
+        "level": [(0.15, flat), (VDD - 0.15, flat)],
         "static": [(0.01, 0.0), (VDD - 0.01, 1e-5)],
     }
+
+
+LEVELS = model.compare_levels(VDD, 2.4)
 
 
 @pytest.mark.parametrize("gm", [200e-6, 100e-6])
 def test_model_ugf_known_answer(tmp_path, gm):
     params = tmp_path / "model_params.txt"
     model.write_parameters(params, typed_parameters(gm=gm), "typed")
-    ugf = model.model_ugf(tmp_path, params, VDD)
+    ugf = model.model_ugf(tmp_path, params, LEVELS)
     expected = gm / (2 * math.pi * 7.7e-12)
+    assert set(ugf) == set(model.COMPARE_NAMES)
     for name in model.COMPARE_NAMES:
         assert ugf[name] == pytest.approx(expected, rel=0.02)
+
+
+def test_model_ugf_follows_the_folding_pole(tmp_path):
+    params = tmp_path / "model_params.txt"
+    model.write_parameters(params, typed_parameters(fold=4e6), "typed")
+    ugf = model.model_ugf(tmp_path, params, LEVELS)
+    single = 200e-6 / (2 * math.pi * 7.7e-12)
+    expected = 4e6 * math.sqrt((math.sqrt(1 + 4 * (single / 4e6) ** 2) - 1) / 2)
+    assert ugf["mid"] == pytest.approx(expected, rel=0.02)
 
 
 def test_model_stops_on_a_garbled_file(tmp_path):
@@ -317,9 +363,19 @@ def test_model_stops_on_a_garbled_file(tmp_path):
     text = params.read_text().replace("slew_fall", "slew_fal")
     params.write_text(text)
     with pytest.raises(MeasureError, match="vvp model_ugf.vvp .* failed"):
-        model.model_ugf(tmp_path, params, VDD)
+        model.model_ugf(tmp_path, params, LEVELS)
+
+
+def test_model_stops_without_its_fold_rows(tmp_path):
+    params = tmp_path / "model_params.txt"
+    model.write_parameters(params, typed_parameters(), "typed")
+    text = "".join(line for line in params.read_text().splitlines(True)
+                   if not line.startswith("fold"))
+    params.write_text(text)
+    with pytest.raises(MeasureError, match="vvp model_ugf.vvp .* failed"):
+        model.model_ugf(tmp_path, params, LEVELS)
 
 
 def test_model_stops_on_a_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="vvp model_ugf.vvp .* failed"):
-        model.model_ugf(tmp_path, tmp_path / "absent.txt", VDD)
+        model.model_ugf(tmp_path, tmp_path / "absent.txt", LEVELS)
