@@ -214,19 +214,40 @@ setplot const
 alter cop c = 1e-18
 alter con c = 1e-18
 alter vcmsrc acmag = 0
-* The grid's last level is joined by one at VDD - 0.1 V, near the rail
-* where the output stage's gain falls fastest.
-let levels = floor((supply - 0.1 - level_from)/level_step + 1e-6) + 1
-let rail_level = supply - 0.1
-if abs(level_from + (levels - 1)*level_step - rail_level) > 0.01
-  let levels = levels + 1
+* The grid is joined by levels at 0.2 V, VDD - 0.2 V and VDD - 0.1 V, near
+* the rails where the output stage's gain falls fastest, unless the grid
+* already has a level within 50 mV of them.
+let grid = floor((supply - 0.1 - level_from)/level_step + 1e-6) + 1
+let extra = vector(3)
+let extra[0] = 0.2
+let extra[1] = supply - 0.2
+let extra[2] = supply - 0.1
+let levels = vector(grid + 3)
+let count = 0
+while count < grid
+  let levels[count] = level_from + count*level_step
+  let count = count + 1
 end
-let k = 0
-while const.k < const.levels
-  let level = const.level_from + const.k*const.level_step
-  if level > const.rail_level
-    let level = const.rail_level
+let j = 0
+while j < 3
+  let near = 0
+  let k = 0
+  while k < grid
+    if abs(levels[k] - extra[j]) < 0.05
+      let near = 1
+    end
+    let k = k + 1
   end
+  if near = 0
+    let levels[count] = extra[j]
+    let count = count + 1
+  end
+  let j = j + 1
+end
+
+let k = 0
+while const.k < const.count
+  let level = const.levels[const.k]
   let row = floor(level/const.scan_step + 0.5)
   let op_share = const.share[row]
   let on_share = 1 - op_share

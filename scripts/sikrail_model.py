@@ -411,6 +411,7 @@ def level_fits(folder, log_text):
             rows.append((level, fit_output(freq, out)))
         except MeasureError as error:
             raise MeasureError(f"{path}: {error}") from None
+    rows.sort(key=lambda row: row[0])
     measure.check_increasing("model_level lines", "level", np.array([level for level, _ in rows]))
     return rows
 
