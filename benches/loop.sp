@@ -72,8 +72,12 @@ cl    out 0 10p
 
 * Newton starts near the expected answer. Without this, gmin and source
 * stepping both fail at 0.3 V at ss_cold and ngspice falls back to a
-* transient.
+* transient. The output gates and the Miller zeros' nodes near their
+* working levels keep Newton's first steps from driving the resistors past
+* their model's range, which filled the log with vmax warnings.
 .nodeset v(inn)={vcm} v(out)={vcm*gain} v(aout)={vcm*gain}
+.nodeset v(xdut.xamp.op)={vdd - 0.9} v(xdut.xamp.on)=0.8
+.nodeset v(xdut.xamp.xout.zp)={vdd - 0.9} v(xdut.xamp.xout.zn)=0.8
 
 * ----------------------------------------------------------------------------
 * Copy of the gm bench
@@ -119,6 +123,9 @@ cop_t  opg_t 0    1
 vgon_t on_t ong_t 0
 con_t  ong_t 0    1
 rl_t   out_t 0    1meg
+
+.nodeset v(op_t)={spare*(vdd - 0.9)} v(on_t)={spare*0.8}
+.nodeset v(xout_t.zp)={spare*(vdd - 0.9)} v(xout_t.zn)={spare*0.8}
 
 .control
 set num_threads = 1

@@ -68,6 +68,11 @@ con    ong 0   1
 iop    0   op  dc 0 ac 0
 ion    0   on  dc 0 ac 0
 
+* The output gates and the Miller zeros' nodes start near their working
+* levels, which keeps Newton's first steps from driving the resistors past
+* their model's range.
+.nodeset v(op)={vdd - 0.9} v(on)=0.8 v(xout.zp)={vdd - 0.9} v(xout.zn)=0.8
+
 * load, with the string's own path to REF (taps open)
 rl     out mid 10k
 vmid   mid 0   {vdd/2}

@@ -103,12 +103,12 @@ The findings are listed in the order of the plan review.
      - Risks phase_margin
      - Gain-1 TG of 5 um NMOS and 12 um PMOS, at most 988 Ohm at ss_cold
        and 1177 Ohm at ss_hot over FBN from 0 V to VDD.
-     - fbstring_check (``make fbstring-check``); loop bench: 66.5 degrees
-       worst as a follower at tt, 59.1 degrees at ff_hot. ``make
+     - fbstring_check (``make fbstring-check``); loop bench: 64.8 degrees
+       worst as a follower at tt, 59.7 degrees at ff_hot. ``make
        review-tg-width`` at VDD/2 with the gain-1 TG at 0.5, 1 and 2 times
-       its width: 79.4, 80.2 and 80.5 degrees at ss_cold, 78.1, 78.8 and
-       79.2 degrees at ss_hot. The TG costs under 1 degree, because the
-       unity-gain frequency at VDD/2 is only 2.5 and 1.3 MHz there.
+       its width: 69.4, 71.2 and 71.9 degrees at ss_cold, 70.2, 71.6 and
+       72.2 degrees at ss_hot, with the unity-gain frequency at 4.86 and
+       2.43 MHz. Halving the TG costs 1.8 and 1.4 degrees.
    * - R8
      - A clamp to VSS would sink 180 uA from the load in power-down.
      - Risks powerdown_current

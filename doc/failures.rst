@@ -336,3 +336,68 @@ end after 7 and 24 minutes and leave their cores idle after that.
 Not fixed yet. The model's block runs spend most of their time in
 operating points (three for each level), and one AC run of the open-loop
 transfer for each level would remove two thirds of them.
+
+30 Model agreement by construction
+----------------------------------
+
+The model's fit read the blocks' loop gain at each output level and placed
+the non-dominant pole and the zero so that the model crossed unity where
+that loop did, with the same phase. Its levels included 0.3 V, VDD/2 and
+VDD - 0.3 V, the three points where the model was compared with the
+transistors. With both Miller capacitors at half size the transistors'
+crossing moved 57 % and the model still agreed within 2.2 %, so model_ugf
+could not fail.
+
+Fix: each parameter comes from its own block's run, fitted over a fixed
+band and never against the loop's crossing. The input stage's current into
+the AC-grounded summing nodes gives gm, and its fall over frequency gives a
+folding-node pole with a doublet (100 kHz to 20 MHz), at every 0.1 V of
+common mode. That current is only 0.87 of its DC value at 3.2 MHz and lags
+by 25 degrees (tt, 0.3 V), so the pole cannot be left out. OUT for a
+current shared between the summing nodes as the input stage shares it,
+with the real load, gives the Miller capacitance, its doublet, the zero and
+the non-dominant pole (30 kHz to 20 MHz) on a grid of 0.1 V + 0.3 V x k.
+The slew currents are the largest currents into the held summing nodes
+with INP 0.5 V above and below INN. The model is compared at 0.3 V, VDD/2,
+VDD - 0.3 V and the gm peak. Notes 31 to 33 were met on the way.
+
+31 Model Miller capacitance across the rail's knee
+--------------------------------------------------
+
+The Miller capacitance fitted at 0.1 V (14.8 pF) and at 0.4 V (7.5 pF) was
+interpolated linearly between the levels, so the model took 9.9 pF at
+0.3 V and crossed unity at 3.18 MHz against the transistors' 4.12 MHz at tt
+(22.8 % low). The capacitance rises only within about 0.2 V of each rail,
+where the output device that carries the load current leaves saturation.
+
+Fix: each Miller capacitor is multiplied by 1 + 1/A of the output device
+it spans, where A = dOUT/dVgate is read from the follower's static sweep
+at 10 mV steps. The capacitors' own value, the fitted capacitance divided
+by that factor, stays within 2 % from 0.1 V to VDD - 0.1 V (7.65 to
+7.78 pF at ss_cold) and is interpolated instead. The model then read
+3.93 MHz at 0.3 V (4.6 % low) at tt, and 4.63 MHz against 4.94 MHz at
+ss_cold (6.2 % low). The rest of that error was the Miller doublet's
+high-frequency gain, which falls from 1.14 at 0.4 V to 0.99 at 0.1 V and
+was interpolated to 1.09 at 0.3 V against 1.14 in a block run there.
+Levels at 0.2 V and VDD - 0.2 V were added for it, and the low point then
+agreed within 1.7 % at tt and 3.1 % at ss_cold.
+
+32 gm peak at the rail
+----------------------
+
+At ss_hot (3.0 V) gm rises all the way to VDD, so the gm scan's highest
+point was 3.0 V. The loop bench ran the follower there, where OUT cannot
+follow, and its loop gain stayed under 1 at 1 Hz ("|T| is not above 1").
+
+Fix: the loop bench and the model take the peak and the dip only where a
+follower can stand, from 0.15 V to VDD - 0.15 V. At ss_hot the peak is
+then 2.85 V.
+
+33 Model at VDD - 0.15 V
+------------------------
+
+With that peak the model's last level was 2.8 V at ss_hot, and the model
+read 1.18 MHz against the transistors' 1.41 MHz at 2.85 V (16.0 %, limit
+10 %), because the pole, zero and doublet were held from 0.25 V below.
+
+Fix: a level at VDD - 0.1 V. The model then read 1.39 MHz (0.8 %).
