@@ -401,3 +401,19 @@ read 1.18 MHz against the transistors' 1.41 MHz at 2.85 V (16.0 %, limit
 10 %), because the pole, zero and doublet were held from 0.25 V below.
 
 Fix: a level at VDD - 0.1 V. The model then read 1.39 MHz (0.8 %).
+
+34 Model bench's CPU time
+-------------------------
+
+The model bench took 270 CPU-seconds at tt (note 18), most of it in
+operating points: three for each of 16 levels and one for each of 34 points
+of the gm sweep, each begun afresh with gmin stepping.
+
+Fix: one AC run for each level (both summing nodes driven at once), the
+scan's AC run from 1 kHz to 100 MHz giving gm and the folding-node pole
+together, KLU as the matrix solver (a third off every operating point, and
+3130 vmax warnings of the input stage's strings fell to 113 over the same
+six operating points), and the model's own loop read from 1 MHz. The bench
+now takes 101 to 131 CPU-seconds at each corner (block runs, wake-up run,
+the model and the transistors' loop at four points), 10 CPU-minutes over
+the five corners.

@@ -290,8 +290,10 @@ module sikrail_model #(
       drive   = lookup(GM, INP) * vd;
       current = drive >= 0 ? slew_rise * $tanh(drive / slew_rise)
                            : slew_fall * $tanh(drive / slew_fall);
-      folded    = folded + (current - folded) * (1.0 - $exp(-2.0 * PI * lookup(FP, INP) * step));
-      fold_slow = fold_slow + (folded - fold_slow) * (1.0 - $exp(-2.0 * PI * lookup(FQ, INP) * step));
+      folded    = folded + (current - folded)
+                  * (1.0 - $exp(-2.0 * PI * lookup(FP, INP) * step));
+      fold_slow = fold_slow + (folded - fold_slow)
+                  * (1.0 - $exp(-2.0 * PI * lookup(FQ, INP) * step));
       fold_out  = folded + (lookup(FOLD_BOOST, INP) - 1.0) * (folded - fold_slow);
       slow    = slow + (fold_out - slow) * (1.0 - $exp(-2.0 * PI * lookup(FD, OUT) * step));
       boosted = fold_out + (lookup(BOOST, OUT) - 1.0) * (fold_out - slow);

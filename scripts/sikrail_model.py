@@ -135,9 +135,9 @@ def least_squares(residual, start, low, high, iterations=200):
             jacobian[:, column] = (residual(shifted) - error) / 1e-6
         normal = jacobian.T @ jacobian
         gradient = jacobian.T @ error
+        scale = np.diag(np.diag(normal)) + 1e-12 * np.eye(params.size)
         while True:
-            step = np.linalg.solve(normal + damping * (np.diag(np.diag(normal)) + 1e-12 * np.eye(params.size)),
-                                   -gradient)
+            step = np.linalg.solve(normal + damping * scale, -gradient)
             trial = np.clip(params + step, low, high)
             trial_error = residual(trial)
             trial_cost = trial_error @ trial_error
@@ -161,7 +161,8 @@ def misfit(model, data):
 
 
 def fold_response(s, fp, boost, fq):
-    return 1 / (1 + s / (2 * math.pi * fp)) * (1 + s * boost / (2 * math.pi * fq)) / (1 + s / (2 * math.pi * fq))
+    pole = 1 / (1 + s / (2 * math.pi * fp))
+    return pole * (1 + s * boost / (2 * math.pi * fq)) / (1 + s / (2 * math.pi * fq))
 
 
 def output_response(s, cm, boost, fd, f2, tz):

@@ -191,7 +191,8 @@ def slew_trace(rise, fall):
     time = np.arange(0, 1.2e-6, 2e-9)
     drive = np.zeros(time.shape)
     up = (time >= 100e-9) & (time < 600e-9)
-    drive[up] = rise * (1 - np.exp(-(time[up] - 100e-9) / 20e-9)) * np.exp(-(time[up] - 100e-9) / 1e-6)
+    since = time[up] - 100e-9
+    drive[up] = rise * (1 - np.exp(-since / 20e-9)) * np.exp(-since / 1e-6)
     down = time >= 600e-9
     drive[down] = -fall * (1 - np.exp(-(time[down] - 600e-9) / 20e-9))
     return time, drive
