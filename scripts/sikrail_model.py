@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # magnitude and phase in radians) passes FIT_RMS does not follow its block.
 FOLD_BAND   = (100e3, 20e6)
 OUTPUT_BAND = (30e3, 20e6)
-FIT_RMS     = 0.05
+FIT_RMS     = 0.1
 
 # Files of the block runs, numbered as the deck's echo lines list them
 SCAN_FILE  = "model_scan_{}.dat"

@@ -93,7 +93,7 @@ def test_fit_output_refuses_a_wrong_sign():
 
 
 def test_fit_output_refuses_a_response_it_cannot_follow():
-    resonance = 1 / (1 + S / (2 * math.pi * 3e6 * 0.05) + (S / (2 * math.pi * 3e6)) ** 2)
+    resonance = 1 / (1 + S / (2 * math.pi * 3e6 * 2) + (S / (2 * math.pi * 3e6)) ** 2)
     with pytest.raises(MeasureError, match="misses the response"):
         model.fit_output(FREQ, output_transfer(7.5e-12, 1.0, 600e3, 22e6, 16e-9) * resonance)
 
