@@ -106,9 +106,10 @@ The findings are listed in the order of the plan review.
      - fbstring_check (``make fbstring-check``); loop bench: 64.8 degrees
        worst as a follower at tt, 59.7 degrees at ff_hot. ``make
        review-tg-width`` at VDD/2 with the gain-1 TG at 0.5, 1 and 2 times
-       its width: 69.4, 71.2 and 71.9 degrees at ss_cold, 70.2, 71.6 and
-       72.2 degrees at ss_hot, with the unity-gain frequency at 4.86 and
-       2.43 MHz. Halving the TG costs 1.8 and 1.4 degrees.
+       its width, after the noise resizing (note 19 of doc/failures.rst):
+       80.0, 81.8 and 82.5 degrees at ss_cold, 70.9, 72.3 and 72.9
+       degrees at ss_hot, with the unity-gain frequency at 3.83 and
+       1.87 MHz. Halving the TG costs 1.8 and 1.3 degrees.
    * - R8
      - A clamp to VSS would sink 180 uA from the load in power-down.
      - Risks powerdown_current
