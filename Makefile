@@ -18,9 +18,15 @@ PYTHON_EXE ?= python3
 
 export PDK PDK_ROOT
 
-.PHONY: all cells clean
+.PHONY: all cells clean inputs
 
-all: cells ctrl
+all: inputs
+
+# Every target that runs a bench builds all that the configurations name
+# (leaf cells, the sequencer's image, the GDS of each drawn cell), because
+# signoff stops on a missing file before it runs anything.
+
+inputs: cells ctrl layout
 
 # ----------------------------------------------------------------------------
 # Leaf cells, netlisted from xschem
@@ -99,7 +105,7 @@ test:
 # Sequencer
 # ----------------------------------------------------------------------------
 # d_cosim runs the compiled image through ivlng, so the module itself is the
-# top level. seq-check needs the seq_check bench in signoff/sikrail.toml.
+# top level.
 
 .PHONY: ctrl seq-check
 
@@ -109,7 +115,7 @@ $(BUILD)/ctrl/sikrail_ctrl.vvp: rtl/sikrail_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s sikrail_ctrl -o $@ $<
 
-seq-check: ctrl
+seq-check: inputs
 	signoff sim runs/sikrail_runs.toml seq_check --corner tt
 
 # The sequencer's Icarus benches by hand, as the ctrl_tb and ctrl_reset
@@ -152,17 +158,15 @@ ctrl-flow:
 
 CELL_CHECK_CONFIG  := runs/sikrail_runs.toml
 CELL_CHECK_CORNERS := tt ss_cold ff_hot
-CELL_CHECK_CELLS   := $(BUILD)/cells/sikrail_lshift.spice \
-                      $(BUILD)/cells/sikrail_fbstring.spice
 
 .PHONY: lshift-check fbstring-check
 
-lshift-check: $(CELL_CHECK_CELLS)
+lshift-check: inputs
 	for corner in $(CELL_CHECK_CORNERS); do \
 	  signoff sim $(CELL_CHECK_CONFIG) lshift_check --corner $$corner || exit 1; \
 	done
 
-fbstring-check: $(CELL_CHECK_CELLS)
+fbstring-check: inputs
 	for corner in $(CELL_CHECK_CORNERS); do \
 	  signoff sim $(CELL_CHECK_CONFIG) fbstring_check --corner $$corner || exit 1; \
 	done
@@ -181,7 +185,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # each drawn cell's one, so the eight cores are not oversubscribed. The worst
 # exit status is kept.
 
-signoff: cells ctrl layout
+signoff: inputs
 	@mkdir -p $(BUILD)/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -200,13 +204,13 @@ signoff: cells ctrl layout
 	done; \
 	exit $$status
 
-function: cells ctrl
+function: inputs
 	signoff sim signoff/sikrail.toml function --corner tt
 
-gain: cells
+gain: inputs
 	signoff sim signoff/sikrail.toml gain --corner tt
 
-startup: cells
+startup: inputs
 	signoff sim signoff/sikrail.toml startup --corner tt
 
 check: signoff test rule-check
@@ -237,34 +241,34 @@ PASSIVE_CROSSINGS := ss_bcs_hot ff_wcs_cold
 GM_CASES := tt ss_cold ss_hot ff_cold ff_hot "tt --at vdd=3.0" "tt --at vdd=3.6" \
             $(SUPPLY_CROSSINGS)
 
-review-gm: cells
+review-gm: inputs
 	status=0; \
 	for case in $(GM_CASES); do \
 	  signoff sim $(RUNS) gm --corner $$case || status=1; \
 	done; \
 	exit $$status
 
-review-noise: cells
+review-noise: inputs
 	status=0; \
 	for corner in tt ss_hot ff_hot; do \
 	  signoff sim $(RUNS) noise_shares --corner $$corner || status=1; \
 	done; \
 	exit $$status
 
-review-wake-gain8: cells ctrl
+review-wake-gain8: inputs
 	status=0; \
 	for corner in tt ss_hot; do \
 	  signoff sim $(RUNS) wake_gain8 --corner $$corner || status=1; \
 	done; \
 	exit $$status
 
-review-noise-device:
+review-noise-device: inputs
 	signoff sim $(RUNS) noise_device --corner tt
 
-review-lead-cap: cells
+review-lead-cap: inputs
 	signoff sim $(RUNS) lead_cap --corner ff_cold
 
-review-tg-width: cells
+review-tg-width: inputs
 	status=0; \
 	for corner in ss_cold ss_hot; do \
 	  signoff sim $(RUNS) tg_width --corner $$corner || status=1; \
@@ -273,7 +277,7 @@ review-tg-width: cells
 
 # Each block's shortest bench at every crossing
 
-review-crossings: cells layout
+review-crossings: inputs
 	status=0; \
 	for bench in gm loop lshift_check fbstring_check; do \
 	  for crossing in $(SUPPLY_CROSSINGS) $(PASSIVE_CROSSINGS); do \
@@ -325,7 +329,7 @@ model_case = $(foreach case,$(1),--case $(case)=$(MODEL)/$(case)/model_params.tx
 
 model-params: $(MODEL_PARAMS)
 
-$(MODEL)/%/model_params.txt: $(MODEL_INPUTS)
+$(MODEL)/%/model_params.txt: $(MODEL_INPUTS) | inputs
 	mkdir -p $(dir $@)
 	rm -f $@
 	-signoff sim signoff/sikrail.toml model --corner $(model_corner_$*) \
@@ -335,7 +339,7 @@ $(MODEL)/%/model_params.txt: $(MODEL_INPUTS)
 
 # The transistors' THD point, read from the thd bench's folder
 
-$(MODEL)/thd/thd.log: $(NETLISTS) $(LAYOUT_GDS) $(wildcard spice/*.spice) benches/thd.sp
+$(MODEL)/thd/thd.log: $(NETLISTS) $(LAYOUT_GDS) $(wildcard spice/*.spice) benches/thd.sp | inputs
 	mkdir -p $(dir $@)
 	-signoff sim signoff/sikrail.toml thd --corner tt --out $(MODEL)/thd/run > $@ 2>&1
 	cat $@
