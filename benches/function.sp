@@ -15,6 +15,12 @@
 * stepping, so a small shunt on every node keeps the operating point defined.
 .option rshunt=1e12
 
+* The default charge tolerance (10 fC) makes every one of the 1700 clock edges
+* in the sequencer's buffers a run of ps steps. At 10 pC the digital nodes take
+* ns steps, while the Miller and bias nodes, whose charges are larger, keep
+* their relative tolerance. The settled levels do not depend on the step.
+.option chgtol=1e-11
+
 vdd   vdd  0 {vdd}
 vddd  vddd 0 {vddd}
 vref  vdd_ref 0 {vdd}

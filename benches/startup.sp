@@ -18,6 +18,11 @@
 * stepping, so a small shunt on every node keeps the operating point defined.
 .option rshunt=1e12
 
+* Only the state 10 us after enable is judged. A charge tolerance of 10 pC and
+* steps of up to 50 ns between the enable edges cut the run to a third, and
+* OUT moved by less than 1 uV at each point against the default.
+.option chgtol=1e-11
+
 * ----------------------------------------------------------------------------
 * Supplies and reference current
 * ----------------------------------------------------------------------------
@@ -61,7 +66,7 @@ cl     out     0   10p
 set num_threads = 1
 save v(inp) v(out)
 let t_stop = check
-tran 10n $&t_stop 0 20n
+tran 10n $&t_stop 0 50n
 
 * OUT against INP at the last point, 10 us after BIAS_EN
 let last = length(time) - 1
