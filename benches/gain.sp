@@ -5,6 +5,8 @@
 * Each gain has its own copy of the macro, read at two input levels, so the
 * copy's offset drops out of the gain. Copies at one level each would add the
 * offset difference of two draws, about 0.5 % sigma at gain 8.
+* One source feeds all four copies through a divider, so both levels are
+* points of one DC sweep and the second starts from the first one's solution.
 
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
@@ -34,6 +36,16 @@ voen   oen_s   0 {vddd}
 vtap   tap_s   0 {vddd}
 
 * ----------------------------------------------------------------------------
+* Input levels, VDD/4 and 3 VDD/4 divided by the gain
+* ----------------------------------------------------------------------------
+
+vin    in1_s   0     {0.25*vdd}
+rdiv2  in1_s   in2_s 20
+rdiv4  in2_s   in4_s 10
+rdiv8  in4_s   in8_s 5
+rdiv0  in8_s   0     5
+
+* ----------------------------------------------------------------------------
 * Gain 1
 * ----------------------------------------------------------------------------
 
@@ -44,7 +56,6 @@ rtp01  tap_s   tp01  1k
 rtp11  tp11    0     1k
 rtp21  tp21    0     1k
 rtp31  tp31    0     1k
-vin1   in1_s   0     {0.25*vdd}
 rin1   in1_s   inp1  50
 xg1    inp1 inn1 out1 0 iref1 ben1 oen1 tp31 tp21 tp11 tp01 vddd vdd 0 sikrail
 cinn1  inn1    0     0.2p
@@ -62,7 +73,6 @@ rtp02  tp02    0     1k
 rtp12  tap_s   tp12  1k
 rtp22  tp22    0     1k
 rtp32  tp32    0     1k
-vin2   in2_s   0     {0.125*vdd}
 rin2   in2_s   inp2  50
 xg2    inp2 inn2 out2 0 iref2 ben2 oen2 tp32 tp22 tp12 tp02 vddd vdd 0 sikrail
 cinn2  inn2    0     0.2p
@@ -80,7 +90,6 @@ rtp04  tp04    0     1k
 rtp14  tp14    0     1k
 rtp24  tap_s   tp24  1k
 rtp34  tp34    0     1k
-vin4   in4_s   0     {0.0625*vdd}
 rin4   in4_s   inp4  50
 xg4    inp4 inn4 out4 0 iref4 ben4 oen4 tp34 tp24 tp14 tp04 vddd vdd 0 sikrail
 cinn4  inn4    0     0.2p
@@ -98,7 +107,6 @@ rtp08  tp08    0     1k
 rtp18  tp18    0     1k
 rtp28  tp28    0     1k
 rtp38  tap_s   tp38  1k
-vin8   in8_s   0     {0.03125*vdd}
 rin8   in8_s   inp8  50
 xg8    inp8 inn8 out8 0 iref8 ben8 oen8 tp38 tp28 tp18 tp08 vddd vdd 0 sikrail
 cinn8  inn8    0     0.2p
@@ -109,36 +117,36 @@ cl8    out8    0     10p
 set num_threads = 1
 save v(inp1) v(inp2) v(inp4) v(inp8) v(out1) v(out2) v(out4) v(out8)
 
-* low level, OUT near VDD/4
-op
-let in_low  = vector(4)
-let out_low = vector(4)
-let in_low[0]  = v(inp1)
-let in_low[1]  = v(inp2)
-let in_low[2]  = v(inp4)
-let in_low[3]  = v(inp8)
-let out_low[0] = v(out1)
-let out_low[1] = v(out2)
-let out_low[2] = v(out4)
-let out_low[3] = v(out8)
-set low = $curplot
-
-* high level, OUT near 3 VDD/4
-alter vin1 dc = 0.75*supply
-alter vin2 dc = 0.375*supply
-alter vin4 dc = 0.1875*supply
-alter vin8 dc = 0.09375*supply
-op
+* low level (OUT near VDD/4), then high level (OUT near 3 VDD/4)
+let level_low  = 0.25*supply
+let level_high = 0.75*supply
+let level_step = level_high - level_low
+dc vin $&level_low $&level_high $&level_step
+let points = length(v(out1))
+if points ne 2
+  echo "gain: the sweep gave $&points points, 2 expected"
+  quit 1
+end
+let in_low   = vector(4)
+let out_low  = vector(4)
 let in_high  = vector(4)
 let out_high = vector(4)
-let in_high[0]  = v(inp1)
-let in_high[1]  = v(inp2)
-let in_high[2]  = v(inp4)
-let in_high[3]  = v(inp8)
-let out_high[0] = v(out1)
-let out_high[1] = v(out2)
-let out_high[2] = v(out4)
-let out_high[3] = v(out8)
+let in_low[0]   = v(inp1)[0]
+let in_low[1]   = v(inp2)[0]
+let in_low[2]   = v(inp4)[0]
+let in_low[3]   = v(inp8)[0]
+let out_low[0]  = v(out1)[0]
+let out_low[1]  = v(out2)[0]
+let out_low[2]  = v(out4)[0]
+let out_low[3]  = v(out8)[0]
+let in_high[0]  = v(inp1)[1]
+let in_high[1]  = v(inp2)[1]
+let in_high[2]  = v(inp4)[1]
+let in_high[3]  = v(inp8)[1]
+let out_high[0] = v(out1)[1]
+let out_high[1] = v(out2)[1]
+let out_high[2] = v(out4)[1]
+let out_high[3] = v(out8)[1]
 
 * gains and the worst error
 let nominal = vector(4)
@@ -146,7 +154,7 @@ let nominal[0] = 1
 let nominal[1] = 2
 let nominal[2] = 4
 let nominal[3] = 8
-let gain = (out_high - {$low}.out_low) / (in_high - {$low}.in_low)
+let gain = (out_high - out_low) / (in_high - in_low)
 let error = 100*abs(gain/nominal - 1)
 let gain_error_pct = vecmax(error)
 let error_1 = error[0]

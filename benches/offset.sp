@@ -38,20 +38,18 @@ cl    out 0 10p
 
 .control
 set num_threads = 1
-let vcm = vector(3)
-let vcm[0] = 0.3
-let vcm[1] = supply/2
-let vcm[2] = supply - 0.3
-let vos = vector(3)*0
-let k = 0
-while const.k < 3
-  alter vin dc = const.vcm[const.k]
-  op
-  let const.vos[const.k] = v(out) - v(inp)
-  let const.k = const.k + 1
+
+* 0.3 V, VDD/2 and VDD - 0.3 V in one sweep, each point from the last
+let vcm_low  = 0.3
+let vcm_high = supply - 0.3
+let vcm_step = supply/2 - 0.3
+dc vin $&vcm_low $&vcm_high $&vcm_step
+let points = length(v(out))
+if points ne 3
+  echo "offset: the sweep gave $&points points, 3 expected"
+  quit 1
 end
-setplot const
-setscale vcm
+let vos = v(out) - v(inp)
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat vos

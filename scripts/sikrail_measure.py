@@ -33,17 +33,17 @@ import numpy as np
 #   noise.dat       wrdata noise.dat en             see below
 #   wakeup_lo.dat   wrdata wakeup_lo.dat v(en) v(out) v(inp)    after tran
 #   cmrr.dat        wrdata cmrr.dat vos             after dc vcm ...
-#   offset.dat      wrdata offset.dat vos           see below
+#   offset.dat      wrdata offset.dat vos           after dc vin ...
 #
 # Values gathered over several runs go into vectors made in the const plot
 # before the loop, because compose reads a list of negative numbers as one
 # sum:
 #
-#   let vos = vector(3)*0                           before the loop
-#   let const.vos[const.k] = v(out) - v(inp)        in the loop
+#   let en = vector(points)*0                       before the loop
+#   let const.en[const.k] = inoise_spectrum         in the loop
 #   setplot const
 #   setscale vcm
-#   wrdata offset.dat vos
+#   wrdata noise.dat en
 #
 # The function bench needs no file. Its deck echoes one line per settled
 # level into run.log: fnlevel GAIN VIN VOUT VOUT_PP.
