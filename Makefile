@@ -180,18 +180,38 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: signoff function gain startup check
 
-# The configurations run side by side, each logging to its own file, which is
-# printed once all have ended. The macro's configuration takes six cores and
-# each drawn cell's one, so the eight cores are not oversubscribed. The worst
-# exit status is kept.
+# The drawn cells' configurations take turns in DRAWN_LANES lanes of one job
+# each, beside the macro's, which takes the rest of SIGNOFF_CORES less one
+# because its ctrl_flow bench runs OpenROAD on two threads. So no more than
+# SIGNOFF_CORES processes run at once, however many cells are drawn. Each
+# configuration logs to its own file, printed once all have ended, and the
+# worst exit status is kept.
+
+SIGNOFF_CORES ?= 8
+DRAWN_LANES   ?= 2
+MACRO_CONFIG  := signoff/sikrail.toml
+DRAWN_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
+MACRO_JOBS    := $(shell echo $$(( $(SIGNOFF_CORES) - $(DRAWN_LANES) - 1 )))
 
 signoff: inputs
+	@test $(MACRO_JOBS) -ge 1 || \
+	  { echo "signoff: SIGNOFF_CORES must exceed DRAWN_LANES + 1"; exit 2; }
 	@mkdir -p $(BUILD)/logs
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  case $$name in sikrail) jobs=6 ;; *) jobs=1 ;; esac; \
-	  ( signoff run -j $$jobs $$config > $(BUILD)/logs/$$name.log 2>&1; \
-	    echo $$? > $(BUILD)/logs/$$name.status ) & \
+	@rm -f $(BUILD)/logs/*.status
+	@run() { \
+	  name=$$(basename $$2 .toml); \
+	  signoff run -j $$1 $$2 > $(BUILD)/logs/$$name.log 2>&1; \
+	  echo $$? > $(BUILD)/logs/$$name.status; \
+	}; \
+	run $(MACRO_JOBS) $(MACRO_CONFIG) & \
+	for lane in $$(seq $(DRAWN_LANES)); do \
+	  ( index=0; \
+	    for config in $(DRAWN_CONFIGS); do \
+	      index=$$((index + 1)); \
+	      if [ $$((index % $(DRAWN_LANES))) -eq $$((lane % $(DRAWN_LANES))) ]; then \
+	        run 1 $$config; \
+	      fi; \
+	    done ) & \
 	done; \
 	wait; \
 	status=0; \
