@@ -13,6 +13,12 @@
 * stepping, so a small shunt on every node keeps the operating point defined.
 .option rshunt=1e12
 
+* The default charge tolerance (10 fC) makes every clock edge in the
+* sequencer's buffers a run of ps steps. At 1 pC the digital nodes take ns
+* steps, while the bias lines and the Miller and load capacitors keep their
+* relative tolerance, because they hold more than 1 pC.
+.option chgtol=1e-12
+
 vdd   vdd  0 {vdd}
 vddd  vddd 0 {vddd}
 vref  vdd_ref 0 {vdd}
