@@ -200,7 +200,7 @@ def cmrr_bench(folder):
 
 
 def offset_bench(folder, values=(0.5e-3, -2.1e-3, 1.7e-3)):
-    write_table(folder / "offset.dat", ["vcm", "vos"],
+    write_table(folder / "offset.dat", ["v-sweep", "vos"],
                 [0.3, VDD / 2, VDD - 0.3], values)
 
 
