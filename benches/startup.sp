@@ -18,9 +18,10 @@
 * stepping, so a small shunt on every node keeps the operating point defined.
 .option rshunt=1e12
 
-* Only the state 10 us after enable is judged. A charge tolerance of 10 pC and
-* steps of up to 50 ns between the enable edges cut the run to a third, and
-* OUT moved by less than 1 uV at each point against the default.
+* Only the state 10 us after enable is judged, so a charge tolerance of 10 pC
+* lets the steps grow between the edges. OUT then moved by less than 0.2 uV at
+* every point against the default (tt and ss_hot). Steps above 20 ns stopped
+* some runs at ff_cold with too small a time step, so that limit stays.
 .option chgtol=1e-11
 
 * ----------------------------------------------------------------------------
@@ -66,7 +67,7 @@ cl     out     0   10p
 set num_threads = 1
 save v(inp) v(out)
 let t_stop = check
-tran 10n $&t_stop 0 50n
+tran 10n $&t_stop 0 20n
 
 * OUT against INP at the last point, 10 us after BIAS_EN
 let last = length(time) - 1
