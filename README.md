@@ -76,21 +76,19 @@ configuration (both Miller capacitors at half size, caught by the follower's
 phase margin, and ready left high through a gain change, caught by
 ctrl_tb). All three configurations end in SIGNOFF PASS.
 
-The clean-clone run of `.ci/run` for this revision took 45 minutes
-(2707 s) on 8 cores, with the three configurations running side by side,
-so the 30-minute aim is missed. Three clean-clone runs of the revisions just
-before, whose figures are the same but for the model's fit, took 28, 35
-and 40 minutes (1658, 2085 and 2421 s), so the time varies with the
-machine's load. The macro's
-configuration is bound by its CPU time: the function bench alone takes
-about 105 CPU-minutes, the start-up row about 50, and the model bench,
-ctrl_tb and the two new faults add about 45.
+The clean-clone run of `.ci/run` before the benches were shortened took 45
+minutes (2707 s) on 8 cores, and an earlier one 27 minutes and 165
+CPU-minutes, most of it in the function bench and the start-up row. The
+figures above come from the 45-minute run. Section 4 gives each bench's CPU
+time since the benches were shortened, which left their figures unchanged.
+This revision has not yet had a clean-clone run of its own.
 
 ## 2 Use
 
 Two commands do all the set-up on a fresh machine of the chip kind, from
-the repository's root. The first builds the leaf cells and the sequencer and
-runs the whole macro, woken by the sequencer, at the typical corner:
+the repository's root. The first builds the leaf cells, the sequencer and
+the drawn cells' GDS files, and runs the whole macro, woken by the
+sequencer, at the typical corner:
 
     make function
 
@@ -140,3 +138,80 @@ The repository is laid out as follows.
 | runs/ | Configuration of the recorded runs outside sign-off (make review-*, make lshift-check) |
 | doc/ | Datasheet, design review, design failures |
 | tests/ | Tests of the measurement code and the rule check; tests/cases holds their inputs, tests/faults the planted faults |
+
+## 4 CI time
+
+The whole of `.ci/run` is held to 150 CPU-minutes, so that it ends well
+inside CI's 120 minutes on a 2-core machine, and to 30 minutes on 8 cores.
+`make signoff` runs the macro's configuration beside the drawn cells' ones,
+which take turns in two lanes of one job each (`DRAWN_LANES`). The macro's
+configuration takes the rest of the 8 cores (`SIGNOFF_CORES`) less one,
+because ctrl_flow runs OpenROAD on two threads, so the cores are never
+oversubscribed however many cells are drawn.
+
+The plan divides the 150 CPU-minutes as below. The last column adds up the
+bench times of the next table, with a bench timed only at tt counted five
+times where it runs at five corners.
+
+| Part of CI | Planned | This revision |
+|---|---|---|
+| function (five corners, with the sequencer) | 30 | 14.7 |
+| startup (60 short runs) | 20 | 4.2 |
+| wakeup | 10 | 6.8 |
+| noise, loop, loops, gm, thd, cmrr, offset, powerdown, quiescent, gain | 35 | 25.9 (noise at one gain, no loops bench yet) |
+| model | 15 | 15.4 |
+| ctrl_tb, ctrl_reset, ctrl_flow | 10 | 4.1 |
+| drawn cells: DRC, LVS, extraction, one row each | 20 | 15.7 (two cells) |
+| faults | 10 | 18.4 |
+| pytest and the rule check | | 2.5 |
+| Total | 150 | 107.7 |
+
+The faults take more than planned, because the input stage's fault reruns
+gm and the Miller capacitors' fault reruns loop, each at five corners. The
+four cells still to be drawn, the noise bench at four gains and
+the loops bench are planned to add about 25 CPU-minutes.
+
+Each bench below was timed alone with `/usr/bin/time -v signoff sim
+signoff/sikrail.toml BENCH --corner CORNER -j 1`, as the user and system
+time of signoff and its children, with the input and summing stages
+extracted from their layouts. Other work shared the 8 cores meanwhile, so
+the times can vary by some tens of percent. The drawn cells' DRC, LVS and
+extraction were timed with `signoff run signoff/sikrail_CELL.toml --only
+drawn -j 1`. The first column of times is the revision before the benches
+were shortened, and the benches from cmrr down were not changed.
+
+| Bench | Corner | Runs | Before (CPU s) | Now (CPU s) |
+|---|---|---|---|---|
+| function | tt | 1 | 1261 | 160 |
+| function | ss_cold | 1 | | 191 |
+| function | ss_hot | 1 | 771 | 180 |
+| function | ff_cold | 1 | | 184 |
+| function | ff_hot | 1 | | 166 |
+| startup | tt | 12 points | 151 | 51 |
+| startup | ss_cold | 12 points | | 49 |
+| startup | ss_hot | 12 points | 117 | 48 |
+| startup | ff_cold | 12 points | | 52 |
+| startup | ff_hot | 12 points | | 52 |
+| wakeup | tt | 1 | 353 | 87 |
+| wakeup | ss_cold | 1 | | 74 |
+| wakeup | ss_hot | 1 | | 77 |
+| wakeup | ff_cold | 1 | | 86 |
+| wakeup | ff_hot | 1 | 303 | 82 |
+| gain | tt | 20 samples | 396 | 187 |
+| offset | tt | 30 samples | 114 | 76 |
+| cmrr | tt | 20 samples | | 31 |
+| thd | tt, ss_cold, ss_hot, ff_cold, ff_hot | 1 each | | 32, 33, 32, 32, 35 |
+| quiescent | tt | 1 | | 10 |
+| powerdown | ff_hot | 1 | | 13 |
+| loop | tt | 1 | | 84 |
+| gm | tt | 1 | | 98 |
+| noise | tt | 1 | | 32 |
+| model | tt | 1 | | 185 |
+| ctrl_tb | tt | 1 | | 176 |
+| ctrl_reset | tt | 1 | | 1 |
+| ctrl_flow | tt | 1 | | 68 |
+| sikrail_input: DRC, LVS, extraction | | 1 | | 19 |
+| sikrail_summing: DRC, LVS, extraction | | 1 | | 15 |
+| pytest (215 tests) | | 1 | | 151 |
+
+The clean-clone run of `.ci/run` for this revision is still to be timed.
