@@ -336,3 +336,56 @@ end after 7 and 24 minutes and leave their cores idle after that.
 Not fixed yet. The model's block runs spend most of their time in
 operating points (three for each level), and one AC run of the open-loop
 transfer for each level would remove two thirds of them.
+
+50 CPU time of the sequencer benches
+------------------------------------
+
+Timed alone on one core, the function bench took 1261 CPU-seconds at tt and
+771 at ss_hot, and the wakeup bench 353 and 303 at tt and ff_hot. Most of it
+went on the sequencer's clock. The kit's buffers in sikrail_seq switch in a
+few tens of ps and hold a few fC, less than ngspice's default charge
+tolerance (chgtol, 10 fC), so each clock edge took about 45 time steps, and
+the 106 us function run has 1700 edges. The start-up row spent its steps in
+the same way on the enable edges. The gain and offset benches found every
+input level as a new operating point, by gmin stepping.
+
+Fix: the function and start-up benches set chgtol to 10 pC and the wakeup
+bench to 1 pC. The gain and offset benches take their input levels as points
+of one DC sweep, each starting from the last one's solution, and the gain
+bench feeds its four copies from one source through a divider for that. A
+start-up run with steps of up to 50 ns stopped with too small a time step at
+3 of the 12 points at ff_cold, so its steps are still held to 20 ns. The
+figures did not move, as the table below shows (alone on one core, input and
+summing stages extracted).
+
+=========== ========== ======================== ======================== ==========
+Bench       Corner     Before                   Now                      CPU s
+=========== ========== ======================== ======================== ==========
+function    tt         0.104667 %               0.104667 %               1261, 160
+function    ss_hot     0.140187 %               0.140187 %               771, 180
+startup     tt         0 stuck, 15.23 uV worst  0 stuck, 15.25 uV worst  151, 51
+startup     ss_hot     0 stuck, 18.16 uV worst  0 stuck, 18.15 uV worst  117, 48
+wakeup      tt         8.3425 us                8.3411 us                353, 87
+wakeup      ff_hot     8.9181 us                8.9169 us                303, 82
+gain        tt         0.279653 % (20 samples)  0.279653 %               396, 187
+offset      tt         1.9093 mV (3 sigma)      1.9093 mV                114, 76
+=========== ========== ======================== ======================== ==========
+
+Every settled level of the function bench stayed within 1 uV at both
+corners, and every start-up point within 0.2 uV. The five corners of the
+function, start-up and wakeup benches now take 15, 4 and 7 CPU-minutes.
+
+51 First command stopped on a fresh clone
+-----------------------------------------
+
+On a fresh clone, ``make function`` stopped at once with "layout of
+sikrail_input: there is no file build/gds/sikrail_input.gds". The target
+built the cells and the sequencer, but not the GDS files that
+signoff/sikrail.toml names for the drawn stages, and signoff checks every
+file of the configuration before it runs a bench. The other bench targets
+had the same gap, and some lacked the sequencer.
+
+Fix: the ``inputs`` target builds the cells, the sequencer and the drawn
+cells' GDS files, and every target that runs a bench depends on it. On a
+fresh clone, ``make function`` then built all of them and gave a gain error
+of 0.104667 % at tt.
