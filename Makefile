@@ -183,19 +183,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The drawn cells' configurations take turns in DRAWN_LANES lanes of one job
 # each, beside the macro's, which takes the rest of SIGNOFF_CORES less one
 # because its ctrl_flow bench runs OpenROAD on two threads. So no more than
-# SIGNOFF_CORES processes run at once, however many cells are drawn. Each
-# configuration logs to its own file, printed once all have ended, and the
-# worst exit status is kept.
+# SIGNOFF_CORES processes run at once, however many cells are drawn. Below
+# six cores there is one lane, and the macro's configuration keeps at least
+# one job. Each configuration logs to its own file, printed once all have
+# ended, and the worst exit status is kept.
 
-SIGNOFF_CORES ?= 8
-DRAWN_LANES   ?= 2
+SIGNOFF_CORES ?= $(shell nproc)
+DRAWN_LANES   ?= $(shell [ $(SIGNOFF_CORES) -ge 6 ] && echo 2 || echo 1)
 MACRO_CONFIG  := signoff/sikrail.toml
 DRAWN_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
-MACRO_JOBS    := $(shell echo $$(( $(SIGNOFF_CORES) - $(DRAWN_LANES) - 1 )))
+MACRO_JOBS    := $(shell jobs=$$(( $(SIGNOFF_CORES) - $(DRAWN_LANES) - 1 )); \
+                   [ $$jobs -ge 1 ] && echo $$jobs || echo 1)
 
 signoff: inputs
-	@test $(MACRO_JOBS) -ge 1 || \
-	  { echo "signoff: SIGNOFF_CORES must exceed DRAWN_LANES + 1"; exit 2; }
 	@mkdir -p $(BUILD)/logs
 	@rm -f $(BUILD)/logs/*.status
 	@run() { \

@@ -144,10 +144,11 @@ The repository is laid out as follows.
 The whole of `.ci/run` is held to 150 CPU-minutes, so that it ends well
 inside CI's 120 minutes on a 2-core machine, and to 30 minutes on 8 cores.
 `make signoff` runs the macro's configuration beside the drawn cells' ones,
-which take turns in two lanes of one job each (`DRAWN_LANES`). The macro's
-configuration takes the rest of the 8 cores (`SIGNOFF_CORES`) less one,
-because ctrl_flow runs OpenROAD on two threads, so the cores are never
-oversubscribed however many cells are drawn.
+which take turns in two lanes of one job each (`DRAWN_LANES`, one lane below
+six cores). The macro's configuration takes the rest of the machine's cores
+(`SIGNOFF_CORES`, from nproc) less one, because ctrl_flow runs OpenROAD on
+two threads, so the cores are never oversubscribed however many cells are
+drawn. `.ci/run` ends by printing its own CPU time, children included.
 
 The plan divides the 150 CPU-minutes as below. The last column adds up the
 bench times of the next table, with a bench timed only at tt counted five
