@@ -372,7 +372,10 @@ offset      tt         1.9093 mV (3 sigma)      1.9093 mV                114, 76
 =========== ========== ======================== ======================== ==========
 
 Every settled level of the function bench stayed within 1 uV at both
-corners, and every start-up point within 0.2 uV. The five corners of the
+corners, and every start-up point within 0.2 uV. Through the change from
+gain 1 to gain 8 at tt, OUT differed by at most 2.4 mV while it slewed and
+by 30 uV 3 us after the change, so a level that has not settled reads the
+same with either tolerance. The five corners of the
 function, start-up and wakeup benches now take 15, 4 and 7 CPU-minutes.
 
 51 First command stopped on a fresh clone
