@@ -18,6 +18,12 @@
 * stepping, so a small shunt on every node keeps the operating point defined.
 .option rshunt=1e12
 
+* Only the state 10 us after enable is judged, so a charge tolerance of 10 pC
+* lets the steps grow between the edges. OUT then moved by less than 0.2 uV at
+* every point against the default (tt and ss_hot). Steps above 20 ns stopped
+* some runs at ff_cold with too small a time step, so that limit stays.
+.option chgtol=1e-11
+
 * ----------------------------------------------------------------------------
 * Supplies and reference current
 * ----------------------------------------------------------------------------
