@@ -16,7 +16,7 @@
 * The kit's rppd model leaves internal nodes singular at ff_cold, and gmin
 * stepping then fails, so a small shunt on every node keeps the operating
 * point defined.
-.option rshunt=1e12
+.option rshunt=1e12 klu
 
 vdd   vdd 0 {vdd}
 iref  vdd_ref iref 2u

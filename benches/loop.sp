@@ -164,32 +164,114 @@ if $?model_points
 else
 
 * ----------------------------------------------------------------------------
-* gm scan, 0 V to VDD in 50 mV steps, on the gm bench's copy
+* gm scan on the gm bench's copy, 50 mV grid from 0 V to VDD
 * ----------------------------------------------------------------------------
 * The peak and dip are sought where the follower can stand, 0.15 V to
 * VDD - 0.15 V. The hand-over is the first common mode at which the N pair's
-* share of gm reaches the P pair's.
+* share of gm reaches the P pair's. The first pass runs every other grid
+* point and the second only the neighbours of its peak and dip, which saves
+* a third of the operating points. Points not run stay out of the file.
 
   let scan_step = 0.05
-  let points = floor(supply/scan_step + 0.5) + 1
-  let vcm_scan = vector(points)*scan_step
-  let vcm_scan[points - 1] = supply
-  let gm_scan = vector(points)*0
-  let gm_n = vector(points)*0
-  let gm_p = vector(points)*0
+  let grid = floor(supply/scan_step + 0.5) + 1
+  let vcm_grid = vector(grid)*scan_step
+  let vcm_grid[grid - 1] = supply
+  let gm_grid = vector(grid)*0 - 1
+  let gn_grid = vector(grid)*0
+  let gp_grid = vector(grid)*0
+
+  let todo = vector(grid)*0
+  let count = 0
   let k = 0
-  while const.k < const.points
-    let held = 2*const.vcm_scan[const.k] - const.middle
-    alter vin_t dc = const.vcm_scan[const.k]
-    alter vloop_t dc = $&held
-    ac lin 1 1k 1k
-    let const.gm_scan[const.k] = -real(i(vgop_t) + i(vgon_t))
-    let const.gm_n[const.k] = abs(real(i(vndp_t) - i(vndn_t)))
-    let const.gm_p[const.k] = abs(real(i(vpdp_t) - i(vpdn_t)))
-    destroy all
-    let const.k = const.k + 1
+  while k < grid
+    let todo[count] = k
+    let count = count + 1
+    let k = k + 2
   end
-  setplot const
+  if todo[count - 1] < grid - 1
+    let todo[count] = grid - 1
+    let count = count + 1
+  end
+
+  let pass = 0
+  while const.pass < 2
+    let j = 0
+    while const.j < const.count
+      let k = const.todo[const.j]
+      if const.gm_grid[const.k] < 0
+        let held = 2*const.vcm_grid[const.k] - const.middle
+        alter vin_t dc = const.vcm_grid[const.k]
+        alter vloop_t dc = $&held
+        ac lin 1 1k 1k
+        let const.gm_grid[const.k] = -real(i(vgop_t) + i(vgon_t))
+        let const.gn_grid[const.k] = abs(real(i(vndp_t) - i(vndn_t)))
+        let const.gp_grid[const.k] = abs(real(i(vpdp_t) - i(vpdn_t)))
+        destroy all
+      end
+      let const.j = const.j + 1
+    end
+    setplot const
+
+    let first = -1
+    let high = -1
+    let low = -1
+    let k = 0
+    while k < grid
+      if (gm_grid[k] >= 0) & (vcm_grid[k] >= 0.15 - 1e-6) & (vcm_grid[k] <= top + 1e-6)
+        if first < 0
+          let first = k
+          let high = k
+          let low = k
+        end
+        if gm_grid[k] > gm_grid[high]
+          let high = k
+        end
+        if gm_grid[k] < gm_grid[low]
+          let low = k
+        end
+      end
+      let k = k + 1
+    end
+    let count = 0
+    foreach side -1 1
+      let neighbour = high + $side
+      if (neighbour >= 0) & (neighbour < grid)
+        let todo[count] = neighbour
+        let count = count + 1
+      end
+      let neighbour = low + $side
+      if (neighbour >= 0) & (neighbour < grid)
+        let todo[count] = neighbour
+        let count = count + 1
+      end
+    end
+    let pass = pass + 1
+  end
+
+  let points = 0
+  let k = 0
+  while k < grid
+    if gm_grid[k] >= 0
+      let points = points + 1
+    end
+    let k = k + 1
+  end
+  let vcm_scan = vector(points)
+  let gm_scan = vector(points)
+  let gm_n = vector(points)
+  let gm_p = vector(points)
+  let n = 0
+  let k = 0
+  while k < grid
+    if gm_grid[k] >= 0
+      let vcm_scan[n] = vcm_grid[k]
+      let gm_scan[n] = gm_grid[k]
+      let gm_n[n] = gn_grid[k]
+      let gm_p[n] = gp_grid[k]
+      let n = n + 1
+    end
+    let k = k + 1
+  end
   setscale vcm_scan
   wrdata gm_scan.dat gm_scan gm_n gm_p
 
