@@ -173,23 +173,23 @@ else
 * a third of the operating points. Points not run stay out of the file.
 
   let scan_step = 0.05
-  let grid = floor(supply/scan_step + 0.5) + 1
-  let vcm_grid = vector(grid)*scan_step
-  let vcm_grid[grid - 1] = supply
-  let gm_grid = vector(grid)*0 - 1
-  let gn_grid = vector(grid)*0
-  let gp_grid = vector(grid)*0
+  let scan_grid = floor(supply/scan_step + 0.5) + 1
+  let vcm_grid = vector(scan_grid)*scan_step
+  let vcm_grid[scan_grid - 1] = supply
+  let gm_grid = vector(scan_grid)*0 - 1
+  let gn_grid = vector(scan_grid)*0
+  let gp_grid = vector(scan_grid)*0
 
-  let todo = vector(grid)*0
+  let todo = vector(scan_grid)*0
   let count = 0
   let k = 0
-  while k < grid
+  while k < scan_grid
     let todo[count] = k
     let count = count + 1
     let k = k + 2
   end
-  if todo[count - 1] < grid - 1
-    let todo[count] = grid - 1
+  if todo[count - 1] < scan_grid - 1
+    let todo[count] = scan_grid - 1
     let count = count + 1
   end
 
@@ -216,7 +216,7 @@ else
     let high = -1
     let low = -1
     let k = 0
-    while k < grid
+    while k < scan_grid
       if (gm_grid[k] >= 0) & (vcm_grid[k] >= 0.15 - 1e-6) & (vcm_grid[k] <= top + 1e-6)
         if first < 0
           let first = k
@@ -235,12 +235,12 @@ else
     let count = 0
     foreach side -1 1
       let neighbour = high + $side
-      if (neighbour >= 0) & (neighbour < grid)
+      if (neighbour >= 0) & (neighbour < scan_grid)
         let todo[count] = neighbour
         let count = count + 1
       end
       let neighbour = low + $side
-      if (neighbour >= 0) & (neighbour < grid)
+      if (neighbour >= 0) & (neighbour < scan_grid)
         let todo[count] = neighbour
         let count = count + 1
       end
@@ -250,7 +250,7 @@ else
 
   let points = 0
   let k = 0
-  while k < grid
+  while k < scan_grid
     if gm_grid[k] >= 0
       let points = points + 1
     end
@@ -262,7 +262,7 @@ else
   let gm_p = vector(points)
   let n = 0
   let k = 0
-  while k < grid
+  while k < scan_grid
     if gm_grid[k] >= 0
       let vcm_scan[n] = vcm_grid[k]
       let gm_scan[n] = gm_grid[k]

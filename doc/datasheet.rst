@@ -240,7 +240,10 @@ and TAP[3:0]. It steps every 1 ns, and its loop is
 * vd = INP - FBN - vstat(OUT), where FBN = REF + beta x (OUT - REF) for the
   tap that is on (INN while no tap is on),
 * i = Isr tanh(gm(INP) vd / Isr), with Isr the rise or fall slew current,
-* a doublet that takes i to boost(OUT) x i above its corner fd(OUT),
+* the folding nodes' pole fp(INP) and its doublet (bf, fq) against common
+  mode,
+* a doublet that takes the current to boost(OUT) times its value above its
+  corner fd(OUT),
 * the Miller integrator dV/dt = i / Cm(OUT), a zero tz(OUT) and the
   non-dominant pole f2(OUT) from V to OUT.
 
@@ -257,23 +260,24 @@ above or below it.
 
 The model reads every parameter from a file that the model bench writes at
 the corner (``python3 scripts/sikrail_model.py``, command bench ``model``).
-Its block runs, through the corner's header and cells, are listed below.
+Each parameter comes from its own block's run through the corner's header
+and cells, fitted over frequency, and none is solved against the assembled
+loop's crossing or phase. The block runs are listed below.
 
 =================================== ===================================================
 Parameters                          Block run
 =================================== ===================================================
-gm against common mode              Pairs' current into the AC-grounded summing nodes at 1 kHz, 0 V to VDD in 0.1 V steps
-Cm, boost, fd, f2, tz against OUT   Pairs' current into each summing node and each node's transfer to OUT, 1 kHz to 100 MHz, as a follower at 16 levels (0.3 V grid, VDD/2, VDD - 0.3 V, VDD - 0.2 V, VDD - 0.15 V)
+gm, fp, bf, fq against common mode  Input stage into AC-grounded summing nodes, 0 V to VDD in 0.1 V steps, fitted from 100 kHz to 20 MHz
+Cm, boost, fd, f2, tz against OUT   Summing and output stages driven by a current at both summing nodes, in the input stage's share, with the real load, one AC run per level, fitted from 30 kHz to 20 MHz. Levels at 0.1 V + 0.3 V x k, 0.2 V, VDD - 0.2 V and VDD - 0.1 V, off the compared points
+Output devices' gain against OUT    Follower DC sweep: each Miller capacitor is scaled by 1 + 1/A of the output device it spans, which matters near the rails
 vstat against OUT                   Follower DC sweep, 0 V to VDD in 10 mV steps
 beta for each tap                   String ratio of each tap, DC
-Slew currents                       Steepest slope of a 1 V follower step each way, times Cm at VDD/2
+Slew currents                       Largest current into the held summing nodes with INP 0.5 V above and below INN
 t_bias, t_release and rail release  Macro transient: supply current within 1 % after BIAS_EN, output gates after OUT_EN, dead time before OUT slews from each rail
 =================================== ===================================================
 
-Cm is read at 100 kHz, where the loop is an integrator. At each level the
-doublet carries it to its value an octave below the crossing, and the pole
-and zero are placed so that the model crosses unity where the blocks'
-product does, with its phase where a zero can give it. The main
+The model's unity-gain frequency is then a prediction, read from the
+model's own response. The main
 parameters of the clean-clone run are given below (Cm at VDD/2).
 
 ========= ========= ================ ============ ============ ==================
