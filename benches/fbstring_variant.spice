@@ -36,13 +36,13 @@ xmp2 FBN TAP2B N6  VDD sg13_hv_pmos w=2.5u           l=0.45u ng=1 m=1
 xmn3 FBN TAP3  N7  VSS sg13_hv_nmos w=1u             l=0.45u ng=1 m=1
 xmp3 FBN TAP3B N7  VDD sg13_hv_pmos w=2.5u           l=0.45u ng=1 m=1
 
-* Lead capacitors. The gain-2 one is a square scaled from the cell's 44 um
-* for 2.9 pF at the typical cap corner; its perimeter share makes small
+* Lead capacitors. The gain-2 one is a square scaled from the cell's 38 um
+* for 2.2 pF at the typical cap corner, and its perimeter share makes small
 * values read slightly high. The gain-4 one is the cell's.
 .if (clead > 0)
-xclead N4 OUT cap_cmim w={44u*sqrt(clead/2.9p)} l={44u*sqrt(clead/2.9p)} m=1
+xclead N4 OUT cap_cmim w={38u*sqrt(clead/2.2p)} l={38u*sqrt(clead/2.2p)} m=1
 .endif
-xclead4 N6 OUT cap_cmim w=23u l=23u m=1
+xclead4 N6 OUT cap_cmim w=16u l=16u m=1
 
 * wire loads
 xcw1 FBN VSS cparasitic C=20f

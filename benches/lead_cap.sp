@@ -11,7 +11,7 @@
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/benches/fbstring_variant.spice
 
-.param clead    = 2.9p
+.param clead    = 2.2p
 .param tg_width = 1
 
 .csparam supply = {vdd}

@@ -115,19 +115,21 @@ beside taps of 38 and 22 kOhm, small at FBN
 because no DC current flows} 1240 40 0 0 0.2 0.2 {}
 
 T {Lead capacitor} 1800 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 -200 0 0 {name=CLEAD model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 -200 0 0 {name=CLEAD model=cap_cmim w=38u l=38u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -230 0 1 {name=l53 lab=N4}
 C {lab_pin.sym} 1900 -170 0 1 {name=l54 lab=OUT}
-T {44u square, 2.9 pF, equal to FBN's capacitance
-with the 800 um2 P inputs, because the gain-2
-tap splits the string in equal halves.
-Bottom plate on OUT, the low-impedance side} 1940 -160 0 0 0.2 0.2 {}
+T {38u square, 2.2 pF, three quarters of FBN's 2.9 pF
+with the 800 um2 P inputs: matched at the gain-2 tap
+it leaves a doublet in gain 4's feedback that slows its
+large steps. Bottom plate on OUT, the low-impedance side} 1940 -160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=CLEAD4 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=CLEAD4 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 70 0 1 {name=l90 lab=N6}
 C {lab_pin.sym} 1900 130 0 1 {name=l91 lab=OUT}
-T {23u square, 0.8 pF: lead for the gain-4 tap,
-where FBN's pole falls near that gain's crossover} 1940 140 0 0 0.2 0.2 {}
+T {16u square, 0.4 pF: lead for the gain-4 tap, where
+FBN's pole falls near that gain's crossover. 0.8 pF
+raised gain 4's margin further but left 3.8 mV of drift
+4 us after a 1.5 V step at ss_hot} 1940 140 0 0 0.2 0.2 {}
 
 T {Wire loads} 0 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 100 730 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}

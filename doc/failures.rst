@@ -388,14 +388,13 @@ follower's and gains' worst margins at ff_hot (before: 62.9 and
    gain 4 at ff_cold gave 60.4 degrees against 69.2 before. Narrower TGs at
    gains 4 and 8 did not change it (60.0 degrees).
 
-Fix: attempt 3 with a second lead capacitor of 0.8 pF from OUT to the
-gain-4 tap. On the schematic the noise is 53.6 nV/rtHz at ss_hot (gain 2,
-1.15 V) and 48.4 at ff_hot, the follower's worst margin 64.8 degrees
-(ff_hot) and the gains' 70.9 degrees (ff_hot, gain 2), and the gm
-deviation 10.6 % at ss_cold (10.1 % before) and 10.4 % at ss_hot. With the
-input and summing stages drawn again and extracted, the margins at ff_hot
-are 60.8 and 68.9 degrees (59.7 and 67.6 before). The unity-gain frequency
-falls by 13 to 19 %, so the stretch row moves further from its 4 MHz.
+Fix: attempt 3, with a second lead capacitor at the gain-4 tap. Both lead
+capacitors were sized again for settling (note 29). On the schematic, with
+the first sizes (2.9 and 0.8 pF), the noise was
+53.6 nV/rtHz at ss_hot (gain 2, 1.15 V) and 48.4 at ff_hot, and the gm
+deviation 10.6 % at ss_cold (10.1 % before) and 10.4 % at ss_hot. The
+unity-gain frequency falls by 13 to 19 %, so the stretch row moves further
+from its 4 MHz.
 
 20 Bottom mirror's own loop at 54 degrees
 -----------------------------------------
@@ -582,3 +581,35 @@ Fix: the ``inputs`` target builds the cells, the sequencer and the drawn
 cells' GDS files, and every target that runs a bench depends on it. On a
 fresh clone, ``make function`` then built all of them and gave a gain error
 of 0.104667 % at tt.
+
+29 Gain-4 settling tail from the lead capacitors
+------------------------------------------------
+
+With the lead capacitors of note 19 (2.9 pF at the gain-2 tap, 0.8 pF at
+the gain-4 tap), the function bench failed at ss_hot in the clean-clone
+run: after the write to gain 4, with INP stepped from 1.125 to 0.1875 V,
+OUT was still moving by 3.8 mV in the last 2 us of the level, so the level
+counts as unsettled (more than 0.1 % of VDD). OUT slewed down in 1.5 us
+and then settled with a time constant of about 0.57 us, twice that of
+gain 4's closed loop. A capacitor from OUT to one tap flattens the
+feedback ratio at that tap's gain only, and leaves a doublet at the other
+gains, and the gain-2 capacitor, doubled for the larger P pair, set a large
+one at gain 4. The slow source regulation was ruled out: with the old top
+sources and regulation tail the drift was the same (4.0 mV, schematic).
+
+Runs at ss_hot (function, drift of the first gain-4 level) and ff_cold
+(loop, worst gain margin), with the stages extracted:
+
+========================== ================ ==================
+Lead capacitors            Drift (mV)       Gain margin (deg)
+========================== ================ ==================
+2.9 pF and 0.8 pF          3.8              71.5 (schematic)
+2.9 pF alone               1.2              57.4
+2.9 pF and 0.4 pF          2.1              64.2
+2.2 pF alone               0.38             60.3
+2.2 pF and 0.4 pF          0.83             67.5
+========================== ================ ==================
+
+Fix: 2.2 pF at the gain-2 tap and 0.4 pF at the gain-4 tap. A lead
+capacitor switched with each tap would flatten every gain and is left for
+a later revision.

@@ -44,15 +44,21 @@ def plot_gm(runs, corner, out):
     figure.savefig(out / f"gm_{corner}.png", dpi=80)
 
 
+def follower_level(path):
+    return float(path.stem[len("loop_f"):].replace("p", "."))
+
+
 def plot_loop(runs, corner, out):
     folder = runs / "loop" / corner
-    grid = sorted(folder.glob("loop_f[0-9]p[0-9].dat"))
+    grid = sorted(folder.glob("loop_f[0-9]p[0-9]*.dat"), key=follower_level)
     if not grid:
         sys.exit(f"plot_datasheet: {folder}: no follower loop files")
-    highest = grid[-1].stem[len("loop_f"):].replace("p", ".")
+    lowest = follower_level(grid[0])
+    highest = follower_level(grid[-1])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
-    for tag, label in (("f0p3", "follower, 0.3 V"), ("fpeak", "follower, gm peak"),
-                       (grid[-1].stem[len("loop_"):], f"follower, {highest} V"),
+    for tag, label in ((grid[0].stem[len("loop_"):], f"follower, {lowest:g} V"),
+                       ("fpeak", "follower, gm peak"),
+                       (grid[-1].stem[len("loop_"):], f"follower, {highest:g} V"),
                        ("g8", "gain 8")):
         freq, real, imag = read(folder / f"loop_{tag}.dat")
         gain = real + 1j * imag
@@ -100,9 +106,8 @@ def plot_loop_cm(runs, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
     for corner in CORNERS:
         points = []
-        for path in (runs / "loop" / corner).glob("loop_f[0-9]p[0-9].dat"):
-            level = float(path.stem[len("loop_f"):].replace("p", "."))
-            points.append((level, *measure.loop_margin(path)))
+        for path in (runs / "loop" / corner).glob("loop_f[0-9]p[0-9]*.dat"):
+            points.append((follower_level(path), *measure.loop_margin(path)))
         if not points:
             sys.exit(f"plot_datasheet: {runs / 'loop' / corner}: no follower loop files")
         level, ugf, margin = np.array(sorted(points)).T
@@ -126,7 +131,7 @@ def plot_noise(runs, out):
     axis.axhline(60, color="grey", linestyle=":")
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Input noise (nV/rtHz)")
-    axis.set_title("Input noise, worst common mode, extracted core")
+    axis.set_title("Input noise, worst gain and common mode, extracted core")
     axis.legend()
     figure.tight_layout()
     figure.savefig(out / "noise.png", dpi=80)
