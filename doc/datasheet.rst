@@ -16,7 +16,7 @@ tail runs through a series device whose gate follows the other pair's common
 source (saturation-point control), so the input transconductance stays near
 its mean across the common-mode range. A folded cascode sums both pairs and
 drives a class-AB output stage with Miller compensation. An rppd string of
-eight 30 kOhm units with transmission-gate taps sets the gain. A sequencer
+eight 25.2 kOhm units (201 kOhm) with transmission-gate taps sets the gain. A sequencer
 clocked at 8 MHz wakes the bias, releases the output after the bias has
 settled, and raises ready once the output has settled.
 
@@ -84,27 +84,44 @@ ff at 3.6 V, -40 and 105 C).
 ============================================ ============= ============ =====================
 Parameter                                    Limit         tt           Worst corner
 ============================================ ============= ============ =====================
-Gain error, gains 1 to 8                     1 % max       0.10 %       0.14 % (ss_hot)
-Gain error, 20 mismatch samples              1 % max       0.28 %
+Gain error, gains 1 to 8                     1 % max       0.13 %       0.17 % (ss_hot)
+Gain error, 20 mismatch samples              1 % max       0.25 %
 Start-up, twelve common-mode points          0 stuck       0            0
-Transconductance deviation, 0 V to VDD       12 % max      3.92 %       10.32 % (ss_hot)
-Phase margin, follower                       55 deg min    64.8 deg     59.7 deg (ff_hot)
-Phase margin, gains 2, 4, 8                  55 deg min    74.2 deg     67.6 deg (ff_cold)
-THD, 10 kHz, 0.15 V to VDD - 0.15 V          -60 dBc max   -77.6 dBc    -72.1 dBc (ss_hot)
-Input noise at 1 kHz, worst common mode      60 nV/rtHz    42.5         52.5 (ss_hot)
-Wake-up to 0.1 %                             10 us max     8.34 us      8.92 us (ff_hot)
-Power-down current, ff_hot                   200 nA max                 7.27 nA
-Quiescent current, gain 8                    250 uA max    180.6 uA
-Model against transistors, UGF               10 % max      1.04 %       1.84 % (ss_cold)
-CMRR, 0 V to VDD (stretch)                   75 dB min     71.8 dB
-Unity-gain frequency (stretch)               4 MHz min     3.06 MHz     2.26 MHz (ss_hot)
-Untrimmed offset, 3 sigma (reported)                       1.91 mV
+Transconductance deviation, 0 V to VDD       12 % max      3.73 %       10.54 % (ss_cold)
+Phase margin, follower                       55 deg min    71.0 deg     65.1 deg (ff_hot)
+Phase margin, gains 2, 4, 8                  55 deg min    73.4 deg     66.2 deg (ff_hot)
+Phase margin, local loops                    55 deg min    61.6 deg     59.2 deg (ff_hot)
+THD, 10 kHz, 0.15 V to VDD - 0.15 V          -60 dBc max   -75.3 dBc    -72.1 dBc (ss_hot)
+Input noise at 1 kHz, worst gain and level   60 nV/rtHz    43.5         53.7 (ss_hot)
+Wake-up to 0.1 %                             10 us max     8.46 us      8.81 us (ss_hot)
+Power-down current, ff_hot                   200 nA max                 7.28 nA
+Quiescent current, gain 8                    250 uA max    182.0 uA
+Model against transistors, UGF               10 % max      4.04 %       4.33 % (ff_hot)
+CMRR, 0 V to VDD (stretch)                   75 dB min     68.1 dB
+Unity-gain frequency (stretch)               4 MHz min     1.54 MHz     1.07 MHz (ss_hot)
+Untrimmed offset, 3 sigma (reported)                       -1.18 to 1.33 mV
 ============================================ ============= ============ =====================
 
 The CMRR figure is the worst of 20 mismatch samples and the offset the
 3-sigma spread of 30, both at the typical corner. The gain-mismatch figure
-is the worst of its 20 samples (sigma 0.07 %). The model's row is the worst
-of its three common-mode points (section 6.3).
+is the worst of its 20 samples. The model's row is the worst of its four
+common-mode points (section 6.3). The unity-gain frequency is the lowest
+of every follower point from 0.15 V to VDD - 0.15 V, so it falls where the
+output stage nears its rail.
+
+The input noise at each gain is given below in nV/rtHz, with REF at VSS,
+as the worst over INP from 0.15 V to (VDD - 0.15 V)/gain in 50 mV steps,
+with the INP of that worst point. Gains 2 to 8 carry the string's own noise
+at their tap, which the follower does not.
+
+====== ====================== ====================== ======================
+Gain   tt                     ss_hot                 ff_hot
+====== ====================== ====================== ======================
+1      40.0 (3.15 V)          48.4 (2.85 V)          44.7 (3.45 V)
+2      43.5 (1.15 V)          53.7 (1.15 V)          48.5 (1.70 V)
+4      41.7 (0.75 V)          50.7 (0.70 V)          47.4 (0.85 V)
+8      38.0 (0.35 V)          46.8 (0.35 V)          43.6 (0.40 V)
+====== ====================== ====================== ======================
 
 The sequencer's rows are judged once, at tt, and are given below.
 
@@ -138,17 +155,17 @@ model wake-up curves come from the model (section 6).
 .. figure:: plots/loop_cm.png
 
    Unity-gain frequency and phase margin as a follower at every 0.3 V
-   point of the loop bench, at the five corners.
+   point of the loop bench from 0.15 V, at the five corners.
 
 .. figure:: plots/loop_tt.png
 
-   Loop gain as a follower at 0.3 V, at the gm peak and at the highest
-   common-mode point of the 0.3 V grid, and at gain 8.
+   Loop gain as a follower at 0.15 V, at the gm peak and at VDD - 0.15 V,
+   and at gain 8.
 
 .. figure:: plots/noise.png
 
-   Input noise density as a follower at the worst common-mode point of the
-   noise bench (0.3 V at tt, 1.0 V at ss_hot).
+   Input noise density at the worst gain and INP of the noise bench (gain 2
+   at 1.15 V, at tt and at ss_hot).
 
 .. figure:: plots/thd_tt.png
 
@@ -277,18 +294,18 @@ t_bias, t_release and rail release  Macro transient: supply current within 1 % a
 =================================== ===================================================
 
 The model's unity-gain frequency is then a prediction, read from the
-model's own response. The main
-parameters of the clean-clone run are given below (Cm at VDD/2).
+model's own response. The main parameters of the clean-clone run are given
+below (Cm at VDD/2).
 
 ========= ========= ================ ============ ============ ==================
 Corner    Cm (pF)   Slew rise / fall  t_bias (us)  t_release    Release from VDD
                     (V/us)                         (us)         / VSS (us)
 ========= ========= ================ ============ ============ ==================
-tt        7.49      3.20 / 1.60      2.00         0.15         1.39 / 0
-ss_cold   8.19      3.19 / 1.83      1.72         0.18         0.15 / 0
-ss_hot    8.33      2.80 / 1.30      1.96         0.19         1.39 / 0
-ff_cold   6.70      3.66 / 1.90      1.93         0.11         1.37 / 0
-ff_hot    6.82      3.47 / 1.73      2.24         0.17         1.53 / 0
+tt        7.51      2.51 / 1.25      2.44         0.15         1.27 / 0
+ss_cold   8.21      2.20 / 1.09      2.19         0.18         0.12 / 0
+ss_hot    8.35      2.14 / 1.12      2.39         0.20         1.19 / 0
+ff_cold   6.71      2.91 / 1.39      2.26         0.11         1.30 / 0
+ff_hot    6.91      2.82 / 1.59      2.43         0.17         1.48 / 0
 ========= ========= ================ ============ ============ ==================
 
 6.3 Against the transistors
@@ -298,26 +315,29 @@ The model bench then runs the model in Icarus as a follower closed through
 INN with a 1 mV sine, reads its loop gain from the model's own response by
 a DFT over whole periods, and compares its unity-gain frequency with the
 transistors' loop bench (Tian's probe, gain-1 tap and fbn in the loop) at
-0.3 V, VDD/2 and VDD - 0.3 V. The figures in MHz are given below.
+0.3 V, VDD/2, VDD - 0.3 V and the gm peak, none of them a level of the fit.
+The figures in MHz are given below.
 
-========= ================ ================ ================ ===========
-Corner    0.3 V            VDD/2            VDD - 0.3 V      Worst error
-          model / transist model / transist model / transist
-========= ================ ================ ================ ===========
-tt        4.10 / 4.12      3.69 / 3.66      3.09 / 3.06      1.04 %
-ss_cold   4.85 / 4.94      4.87 / 4.85      3.44 / 3.40      1.84 %
-ss_hot    2.87 / 2.88      2.44 / 2.42      2.28 / 2.26      1.00 %
-ff_cold   5.68 / 5.70      5.16 / 5.13      4.05 / 4.00      1.30 %
-ff_hot    3.36 / 3.39      3.19 / 3.16      2.73 / 2.71      1.07 %
-========= ================ ================ ================ ===========
+========= ============ ============ ============ ================== ===========
+Corner    0.3 V        VDD/2        VDD - 0.3 V  gm peak            Worst error
+          model/trans. model/trans. model/trans. model/trans. (V)
+========= ============ ============ ============ ================== ===========
+tt        3.18 / 3.24  2.90 / 2.83  2.35 / 2.31  2.77 / 2.66 (2.40) 4.04 %
+ss_cold   3.96 / 3.84  3.92 / 3.82  2.60 / 2.57  3.77 / 3.67 (1.75) 3.09 %
+ss_hot    2.23 / 2.27  1.92 / 1.86  1.69 / 1.68  1.08 / 1.07 (2.85) 3.27 %
+ff_cold   4.48 / 4.54  4.12 / 4.03  3.16 / 3.09  3.91 / 3.76 (2.25) 3.96 %
+ff_hot    2.62 / 2.64  2.51 / 2.41  2.07 / 2.05  2.47 / 2.40 (2.70) 4.33 %
+========= ============ ============ ============ ================== ===========
 
 The planted fault miller_caps_half_size sizes both Miller capacitors for
-half the Miller capacitance. The clean-clone run shows the follower's phase
-margin falling to 38.6 to 49.4 degrees at the five corners. The model bench
-on a patched copy at tt (``signoff sim signoff/sikrail.toml model``) reads
-Cm at VDD/2 as 3.78 pF against 7.49 pF, and the unity-gain frequency at
-VDD/2 as 5.79 MHz against 3.69 MHz, still within 2.2 % of the
-transistors.
+half the Miller capacitance. In the clean-clone run the follower's phase
+margin falls to 58.9, 66.1, 58.8, 56.8 and 50.8 degrees at tt, ss_cold,
+ss_hot, ff_cold and ff_hot, so the row catches it at ff_hot. Once
+outside CI, before the noise resizing, the model bench on a patched copy
+at tt read Cm at VDD/2 as 3.78 pF against 7.50 pF, and predicted 5.83 MHz
+at VDD/2 against the transistors' 5.77 MHz. The transistors' crossing moved
+by 57.5 % and the model's by 58.3 %, so the model follows the capacitors on
+its own.
 
 6.4 Records
 ~~~~~~~~~~~
@@ -326,7 +346,7 @@ The records below come from the model alone (``make model-sfdr``) or with
 the sequencer at 8 MHz (``make model-settling``, ``make model-wake``), with
 parameter files written by the model bench at tt, at tt with VDD at 3.0
 and 3.6 V, at ss_hot and at ff_hot. They were run once on this revision,
-outside CI.
+outside CI, and each gives its figures whether or not they meet a row.
 
 SFDR against output amplitude at tt, 3.3 V, for a 10 kHz sine with OUT
 centred at VDD/2, is given below in dBc. SFDR is the fundamental against
@@ -364,33 +384,34 @@ The slowest change of each case is given below.
 =============== ============ ============== ================
 Case            Change       Settling (us)  Before ready by
 =============== ============ ============== ================
-tt              8 to 1       2.84           1.69 us
-tt, 3.0 V       8 to 1       2.84           1.69 us
-tt, 3.6 V       8 to 1       2.87           1.66 us
-ss_hot          1 to 8       3.75           0.78 us
-ff_hot          1 to 8       3.03           1.50 us
+tt              8 to 1       3.25           1.28 us
+tt, 3.0 V       8 to 1       3.27           1.25 us
+tt, 3.6 V       8 to 1       3.23           1.29 us
+ss_hot          8 to 1       4.07           0.46 us
+ff_hot          8 to 1       3.70           0.82 us
 =============== ============ ============== ================
 
 Wake-up runs from en to OUT's last exit from 0.1 % of its final value, as
 a follower at VDD/2 with the load returned to VSS and then to VDD while the
 macro sleeps, as in the transistors' wakeup bench. The figures in us are
-given below.
+given below, with the transistors' from the clean-clone run beside them.
 
-=============== ============ ============
-Case            Load to VSS  Load to VDD
-=============== ============ ============
-tt              5.99         7.98
-tt, 3.0 V       5.95         7.78
-tt, 3.6 V       6.03         8.16
-ss_hot          5.98         8.11
-ff_hot          6.06         8.22
-=============== ============ ============
+=============== ============ ============ ========================
+Case            Load to VSS  Load to VDD  Transistors, VSS / VDD
+=============== ============ ============ ========================
+tt              8.65         11.00        6.74 / 8.46
+tt, 3.0 V       8.21         8.49
+tt, 3.6 V       9.08         11.94
+ss_hot          7.30         10.87        7.23 / 8.81
+ff_hot          6.95         8.96         6.86 / 8.73
+=============== ============ ============ ========================
 
-The transistors' wakeup bench gives 6.59 and 8.34 us at tt (``signoff sim
-signoff/sikrail.toml wakeup --corner tt``) and 8.61 us at ss_hot in the
-clean-clone run (its worse case). The model is 0.4 to 0.6 us faster,
-mostly from VSS, where the transistors slew up at about 1.8 V/us against
-the 3.2 V/us of the model's 1 V step.
+The model wakes up to 2.5 us later than the transistors, so three of its
+cases pass the 10 us of the wakeup row, which the transistors meet. Its
+slew currents now come from the held summing nodes with INP 0.5 V from
+INN, and its dead time from the macro's release, and the two together
+overstate the time OUT needs to leave a rail. The wakeup row is judged on
+the transistors only.
 
 .. figure:: plots/model_wake.png
 
@@ -407,39 +428,44 @@ The summing stage is drawn by ``scripts/draw_layout.tcl`` in Magic from the
 kit's sg13_hv devices and its cap_cmim generator, and ``make layout`` writes
 build/gds/sikrail_summing.gds. The NMOS rows sit in a substrate guard ring
 and the PMOS rows in one n-well with its own ring, and a tie strip runs
-along every row. The folded sources MT1 and MT2 are interdigitated over two
-rows of 9 fingers with the end drains at opposite sides, and the sinks MB1
-and MB2 over two rows of 10 fingers in mirrored order, with a dummy finger
-at each rail end. Each net has one vertical Metal3 trunk between the rows
-and CAB, and every port is labelled on its trunk at the top edge. The cell
-measures 177.6 um by 83.8 um (14,879 um2 by signoff's count).
+along every row. The folded sources MT1 and MT2 (7/14 um) are
+interdigitated over two rows of 9 fingers with the end drains at opposite
+sides, and the sinks MB1 and MB2 (17/11.3 um) over two rows of 10 fingers
+in mirrored order, with a dummy finger at each rail end. CAB couples OP to
+ON, and CL2 (5 pF) loads L2 for the bottom mirror's own loop. The top
+sources' gates (VTG) and the sinks' gates (L2G) leave the cell on pins of
+their own and are joined to VT and L2 above it, so that the loops bench can
+break both local loops. Each net has one vertical Metal3 trunk between the
+rows and the capacitors, and every port is labelled on its trunk at the top
+edge. The cell measures 225.6 um by 114.7 um (25,876 um2 by signoff's
+count).
 
 .. figure:: plots/sikrail_summing_layout.png
 
    sikrail_summing as drawn: NMOS rows below, PMOS rows above, the Metal3
-   trunks and CAB on the right.
+   trunks, CAB and CL2 on the right.
 
-The table below gives the follower's phase margin on the extracted layout
-from ``signoff run signoff/sikrail_summing.toml`` (capacitance only), with
-the former sinks of 20 x 10/5 um (1,246 fF of wiring) and the present sinks
-of 10 x 12/8 um (1,118 fF). Every other block is schematic in both runs.
+The table below gives the follower's phase margin from ``signoff run
+signoff/sikrail_summing.toml`` in the clean-clone CI run, with the summing
+stage extracted (capacitance only) and every other block schematic, beside
+the macro's own run with the input stage extracted as well.
 
-========= ====================== ======================
-Corner    20 x 10/5 um (deg)     10 x 12/8 um (deg)
-========= ====================== ======================
-tt        66.8                   64.6
-ss_cold   70.8                   68.8
-ss_hot    70.0                   67.2
-ff_cold   62.7                   61.6
-ff_hot    61.3                   59.8
-========= ====================== ======================
+========= ======================= =======================
+Corner    Summing extracted (deg)  Both extracted (deg)
+========= ======================= =======================
+tt        71.8                    71.0
+ss_cold   75.8                    75.0
+ss_hot    70.7                    71.3
+ff_cold   71.4                    70.7
+ff_hot    64.7                    65.1
+========= ======================= =======================
 
 The extracted cell is clean in the kit's KLayout deck and matches the
-schematic in LVS (17 devices, 11 ports). ``make rule-check`` measures LU.b
-and the wide-metal spacing rules with ``scripts/rule_check.py``. On this
-GDS every N+ area outside a well lies within 8.32 um of a substrate tie, no
-line on Metal1 to Metal3 is wide, and the wide Metal4 and Metal5 lines of
-the CAB connections have no neighbour within 0.96 um.
+schematic in LVS (15 ports). ``make rule-check`` measures LU.b and the
+wide-metal spacing rules with ``scripts/rule_check.py``. On this
+GDS every N+ area outside a well lies within 10.82 um of a substrate tie,
+no line on Metal1 to Metal3 is wide, and the wide Metal4 and Metal5 lines
+of the capacitors' connections have no neighbour within 0.96 um.
 
 7.2 Input stage
 ~~~~~~~~~~~~~~~
@@ -452,8 +478,8 @@ Each input pair takes two rows with the second row in mirrored order, so
 both devices of a pair share one centroid. The N pair runs its fingers in
 the order 1 2 2 1 1 2 2 1 over 14 fingers per row. Its rows end in drains,
 so the dummy at each end stands on its own diffusion. The P pair alternates
-two-finger units of MP1 and MP2 over 16 fingers per row, with a dummy tied
-to SP at each end. The eight M2N units share one diffusion with MF1S and
+two-finger units of MP1 and MP2 (37/1.35 um) over 16 fingers per row, with
+a dummy tied to SP at each end. The eight M2N units share one diffusion with MF1S and
 MF2S at its ends, and the ten M2P units with MFC1 and MRNB.
 
 RF1, RG1 and RR1 are built from one rhigh unit, 0.5 um by 13.5 um, with 16
@@ -463,8 +489,8 @@ three resistors share one centroid and the ratios RF1/RR1 and RG1/RR1 that
 set the level shift are held by matching. The units of each resistor are
 joined in series on Metal2. Magic writes rhigh without nSD and EXTBlock, so
 ``scripts/rhigh_layers.py`` copies the array's pSD area onto both layers
-once Magic has written the GDS. The cell measures 94.2 um by 268.7 um
-(25,342 um2 by signoff's count).
+once Magic has written the GDS. The cell measures 94.2 um by 293.0 um
+(27,602 um2 by signoff's count).
 
 .. figure:: plots/sikrail_input_layout.png
 
@@ -473,23 +499,19 @@ once Magic has written the GDS. The cell measures 94.2 um by 268.7 um
    array, with the Metal3 trunks on the right.
 
 The table below compares the transconductance deviation on the extracted
-layout, from ``signoff run signoff/sikrail_input.toml`` (capacitance only,
-2,208 fF of wiring), with the schematic, from ``signoff sim
-runs/sikrail_runs.toml gm`` at each corner. Both runs use the segmented
-resistors, no estimated wire loads and the former sinks of the summing
-stage (20 x 10/5 um), and every other block is schematic.
-Splitting the resistors moved the tt figure from 3.78 % to 4.00 % on the
-schematic, because each unit adds its own end resistance and RF1/RR1 went
-from 0.796 to exactly 0.8.
+layout, from ``signoff run signoff/sikrail_input.toml`` in the clean-clone
+CI run (capacitance only), with the schematic, from ``signoff sim
+signoff/sikrail.toml gm --schematic`` at each corner. Every other block is
+schematic in both.
 
 ========= =================== ==================
 Corner    Schematic (%)       Extracted (%)
 ========= =================== ==================
-tt        4.00                4.00
-ss_cold   10.02               10.01
-ss_hot    10.41               10.41
-ff_cold   4.38                4.37
-ff_hot    6.31                6.31
+tt        3.73                3.73
+ss_cold   10.54               10.54
+ss_hot    10.38               10.38
+ff_cold   5.52                5.51
+ff_hot    6.29                6.29
 ========= =================== ==================
 
 The extracted cell is clean in the kit's KLayout deck and matches the
@@ -502,50 +524,51 @@ on any metal.
 
 The rows of ``signoff/sikrail.toml`` that the drawn stages bear on most
 were rerun on the schematics alone (``signoff sim signoff/sikrail.toml
-BENCH --schematic``, no estimated wire loads) and compared below with the
-clean-clone CI run, which takes both stages extracted. Each figure is the
-worst of the five corners.
+gm loop noise thd --schematic``, no estimated wire loads) and are compared
+below with the clean-clone CI run, which takes both stages extracted. Each
+figure is the worst of the five corners.
 
 ======================================= ============= ============= =========
 Row                                     Schematic     Extracted     Corner
 ======================================= ============= ============= =========
-Transconductance deviation              10.32 %       10.32 %       ss_hot
-Phase margin, follower                  62.9 deg      59.7 deg      ff_hot
-Phase margin, gains 2, 4, 8             69.2 deg      67.6 deg      ff_cold
-Unity-gain frequency (stretch)          2.31 MHz      2.26 MHz      ss_hot
-Input noise at 1 kHz                    52.5 nV/rtHz  52.5 nV/rtHz  ss_hot
-THD                                     -72.1 dBc     -72.1 dBc     ss_hot
+Transconductance deviation              10.54 %       10.54 %       ss_cold
+Phase margin, follower                  66.7 deg      65.1 deg      ff_hot
+Phase margin, gains 2, 4, 8             67.9 deg      66.2 deg      ff_hot
+Unity-gain frequency (stretch)          1.09 MHz      1.07 MHz      ss_hot
+Input noise at 1 kHz                    53.7 nV/rtHz  53.7 nV/rtHz  ss_hot
+THD                                     -72.2 dBc     -72.1 dBc     ss_hot
 ======================================= ============= ============= =========
 
-Extraction costs the follower 2.7 to 3.6 degrees of phase margin at every
-corner and the unity-gain frequency about 2.5 %, mostly from the wiring of
-the summing stage's folding nodes. The transconductance, noise and THD
-figures move by less than 0.01 %, 0.01 nV/rtHz and 0.2 dB. The wake-up, function,
-gain, start-up and current rows were run on the extraction only.
+Extraction costs the follower 1.6 degrees of phase margin at ff_hot and
+the unity-gain frequency about 1.5 %, mostly from the wiring of the summing
+stage's folding nodes. The transconductance, noise and THD figures move by
+less than 0.01 %, 0.01 nV/rtHz and 0.2 dB. The wake-up, function, gain,
+start-up, local loops and current rows were run on the extraction only.
 
 8 Limitations
 -------------
 
-The unity-gain frequency falls by up to a third from low to high common
-mode while the transconductance stays within 10 %. The model's block runs
-show why: at the crossing the pairs' current into the summing nodes has
-fallen below its 1 kHz value, and the output stage's transfer changes with
-the output level, which is the common mode as a follower. It is 2.26 MHz
-at ss_hot, so the 4 MHz stretch row is unmet, and CMRR reaches 71.8 dB
-against the 75 dB stretch. The transconductance deviation reaches 10.3 %
-at ss_hot, where the N ramp's half point sits at the upper edge of the
-pairs' natural overlap.
+The unity-gain frequency falls from low to high common mode while the
+transconductance stays within 11 %, and the noise resizing lowered it by
+13 to 19 % more (doc/failures.rst, note 19). The lowest follower point,
+0.15 V from a rail, gives 1.07 MHz at ss_hot, so the 4 MHz stretch row is
+unmet, and CMRR reaches 68.1 dB against the 75 dB stretch. The summing
+stage's matched devices are interdigitated but not yet common-centroid,
+which bears on the offset and the CMRR.
 
-The model matches the transistors' unity-gain frequency within 1.9 %. Its
-phase margin follows the block runs, which leave out the gain-1 tap's
-resistance and fbn's capacitance, and is 1.6 to 6.0 degrees above the
-transistors' loop at the three points of the five corners (the most at
-ss_cold, 0.3 V). Its static table comes from the follower, so the offset
-against common mode is taken against OUT at every gain. Its slew currents
-come from a 1 V step at VDD/2, and it wakes 0.4 to 0.6 us sooner than the
-transistors. It has no noise.
+The lead capacitors at the gain-2 and gain-4 taps flatten the feedback
+ratio at those gains only. After a 1.5 V step at gain 4 and ss_hot, OUT
+still moves by 0.8 mV in the 2 us before the level is read (function
+bench), so large steps at gain 4 settle near the end of the sequencer's
+4 us wait.
 
-ctrl_tb uses the model's parameters at tt only. At ss_hot the slowest gain
-change (1 to 8) settles 0.78 us before ready rises. The flow's own LVS step
-fails as installed and is not run, so the sequencer is judged by its
-routing, its slack and its two benches.
+The model matches the transistors' unity-gain frequency within 4.4 % at
+four points that are not levels of its fit. Its static table comes from the
+follower, so the offset against common mode is taken against OUT at every
+gain. It has no noise, and it leaves out the feedback doublet of the lead
+capacitors at gains 4 and 8.
+
+ctrl_tb uses the model's parameters at tt only. The model's wake-up is up
+to 2.5 us slower than the transistors' (section 6.4). The flow's own LVS
+step fails as installed and is not run, so the sequencer is
+judged by its routing, its slack and its two benches.

@@ -13,7 +13,8 @@ requirements and the plan. They worked failing cases by hand and reported
 only faults that they could show. A second review of the plan added cases
 C1 to C3. The table in section 2 gives each finding, its severity, the fix
 as built in the first cut, and the run that covers it with its result.
-Rows F5 and F6 come from the review of the first cut.
+Rows F1 to F10 come from the review of the first cut, and rows G1 to G8
+from the review of the built macro.
 
 Results are from the schematic at the typical corner (tt, 3.3 V, 27 C)
 unless a corner is named. Runs named ``signoff sim`` use
@@ -86,7 +87,8 @@ The findings are listed in the order of the plan review.
        ff_hot, listed in signoff/pending. ``make review-noise-device``: one
        sg13_hv_nmos of 20/3 um at 1.00 uA (gm/Id 19.9 /V) gives
        86.6 nV/rtHz at 1 kHz and 27 C, against the hand figure of
-       85 nV/rtHz.
+       85 nV/rtHz. The noise row now covers every gain (G2), and the
+       budget was made again from the shares at each gain's worst point.
    * - R6
      - A lead capacitor below the gain-2 tap costs 20 to 35 degrees.
      - Risks phase_margin_gain
@@ -96,7 +98,14 @@ The findings are listed in the order of the plan review.
        gain-2 margin for 0, 0.5, 1.0, 1.5, 2.0, 2.5 and 3.0 pF: 34.3,
        59.4, 73.0, 77.8, 78.7, 78.3 and 77.5 degrees. The built 1.5 pF
        sits on the flat top, and the margin falls below 55 degrees only
-       under about 0.5 pF.
+       under about 0.5 pF. After the noise resizing (G2) the capacitor is
+       2.2 pF, with 0.4 pF at the gain-4 tap (notes 19 and 29 of
+       doc/failures.rst): loop bench in the clean-clone CI run, worst gain
+       margin 73.4 degrees at tt and 66.2 degrees at ff_hot. ``make
+       review-lead-cap`` at ff_cold with the 0.4 pF in place, gain-2
+       margin for 0 to 4 pF in 0.5 pF steps: 31.6, 49.0, 60.3, 66.7, 70.0,
+       71.8, 72.8, 73.3 and 73.6 degrees. A larger capacitor buys little
+       margin at gain 2 and slows gain 4 (note 29).
    * - R7
      - The gain-1 TG inside the follower loop adds 18 degrees of lag at
        ss_cold if it is minimum size.
@@ -107,8 +116,8 @@ The findings are listed in the order of the plan review.
        worst as a follower at tt, 59.7 degrees at ff_hot. ``make
        review-tg-width`` at VDD/2 with the gain-1 TG at 0.5, 1 and 2 times
        its width, after the noise resizing (note 19 of doc/failures.rst):
-       80.0, 81.8 and 82.5 degrees at ss_cold, 70.9, 72.3 and 72.9
-       degrees at ss_hot, with the unity-gain frequency at 3.83 and
+       80.0, 81.9 and 82.5 degrees at ss_cold, 71.0, 72.3 and 72.9
+       degrees at ss_hot, with the unity-gain frequency at 3.84 and
        1.87 MHz. Halving the TG costs 1.8 and 1.3 degrees.
    * - R8
      - A clamp to VSS would sink 180 uA from the load in power-down.
@@ -174,9 +183,9 @@ The findings are listed in the order of the plan review.
        note 8 of doc/failures.rst). Both ramps then move with VDD and
        with the series devices' thresholds.
      - ``make review-gm``: met at all nine cases of section 4, worst
-       10.3 % at ss_hot. N50 - P50 stays within 0.1 V of its tt value
+       10.5 % at ss_cold. N50 - P50 stays within 0.1 V of its tt value
        (0.14 V) at 3.0 and 3.6 V, ff_cold, ff_hot and ff at 3.0 V, 105 C,
-       but not at ss_cold (-0.04 V), ss_hot (0.31 V) and ss at 3.6 V,
+       but not at ss_cold (-0.05 V), ss_hot (0.31 V) and ss at 3.6 V,
        -40 C (-0.02 V).
    * - F2
      - The rail ends lose gm at the fast, hot corner (105 uS at 0 V
@@ -222,7 +231,7 @@ The findings are listed in the order of the plan review.
        input. The sinks keep at least 0.059 V of V_DS - V_DSsat from
        0.3 V to VDD - 0.3 V at the five corners (scratch operating
        points). Extracted follower margin 59.8 degrees at ff_hot and
-       61.6 at ff_cold.
+       61.6 at ff_cold. Superseded by G2, which covers every gain.
    * - F5
      - The loop bench checked the follower at three common-mode points
        and missed the transition, where gm peaks.
@@ -237,7 +246,8 @@ The findings are listed in the order of the plan review.
        degrees and 3.06 MHz at tt, 68.7 degrees and 3.40 MHz at ss_cold,
        67.4 degrees and 2.26 MHz at ss_hot, 61.5 degrees and 4.00 MHz at
        ff_cold, 59.7 degrees and 2.71 MHz at ff_hot. Each point's figures
-       are printed as pm_deg_TAG and ugf_mhz_TAG.
+       are printed as pm_deg_TAG and ugf_mhz_TAG. Superseded by G4, which
+       finds the peak and dip by the gm bench's own method.
    * - F6
      - The loop bench's operating point at ss_cold came from ngspice's
        transient fallback.
@@ -267,6 +277,7 @@ The findings are listed in the order of the plan review.
      - gain bench, 20 samples at tt: sigma 0.076 % and worst sample
        0.386 %, against 0.166 % and 0.657 % with 0.5 by 59 um units. The
        gain-2 margin moved from 81.2 to 81.0 degrees (loop bench, tt).
+       The string is now 2 by 194 um units, 201 kOhm in all (G2).
    * - F9
      - CI time past 30 minutes.
      - Minor (CI)
@@ -280,7 +291,7 @@ The findings are listed in the order of the plan review.
        before, README). The macro's configuration is bound by CPU time, of
        which the function bench takes about 105 CPU-minutes. The first clean-clone run stopped at time-outs with the
        configurations oversubscribing the cores (note 14 of
-       doc/failures.rst).
+       doc/failures.rst). Superseded by G5.
    * - F10
      - ready 16 cycles after out_en is too short at gain 8.
      - Minor
@@ -290,16 +301,145 @@ The findings are listed in the order of the plan review.
        ``make model-settling`` finds every gain change settled before ready
        at five supply and process cases, with 0.4 us in hand at ss_hot for
        gain 1 to 8.
+   * - G1
+     - The model's agreement held by construction: the fit solved the
+       non-dominant pole and zero so that the model crossed unity where
+       the assembled op-amp's loop did, at the compared points.
+     - Blocks model_ugf
+     - Each parameter comes from its own block's run, fitted over
+       frequency and never solved against the loop: gm and a folding-node
+       pole from the input stage into AC-grounded summing nodes, the Miller
+       capacitance, its doublet, zero and second pole from the summing and
+       output stages driven at the summing nodes with the real load, the
+       output devices' gain against OUT from the follower's DC sweep, and
+       slew from the currents into the held summing nodes. The fit grid
+       (0.1 V + 0.3 V x k, 0.2 V, VDD - 0.2 V, VDD - 0.1 V) lies off the
+       compared points, and the gm peak is compared as well (notes 22 to 26
+       of doc/failures.rst).
+     - model bench in the clean-clone CI run, four points at each corner:
+       4.04 % at tt and 4.33 % at ff_hot, the worst of the five corners
+       (datasheet section 6.3). Once outside CI, the model bench on a copy
+       with miller_caps_half_size at tt (before the noise resizing): the
+       model's
+       and the transistors' unity-gain frequencies were 6.21 and 6.28 MHz
+       at 0.3 V, 5.83 and 5.77 MHz at VDD/2, 4.95 and 4.78 MHz at
+       VDD - 0.3 V and 5.66 and 5.47 MHz at the gm peak. At VDD/2 the
+       transistors' crossing moved 57.5 % and the model's 58.3 %.
+   * - G2
+     - Input noise measured only as a follower. At gains 2, 4 and 8 the
+       string's resistance at the tap adds its own noise: 66.5 nV/rtHz at
+       gain 2 and ss_hot.
+     - Blocks noise
+     - Noise bench at every gain over each gain's input range. P inputs of
+       800 um2, sinks of 1920 um2 and top sources of 880 um2, a string of
+       201 kOhm in 2 by 194 um units (the rppd string carries DC current
+       and has flicker noise), a gain-2 TG of 4 + 10 um, lead capacitors of
+       2.2 pF at the gain-2 tap and 0.4 pF at the gain-4 tap, and Miller
+       zero resistors of 8.6 kOhm (notes 19 and 29 of doc/failures.rst).
+     - noise bench in the clean-clone CI run: 53.7 nV/rtHz at ss_hot
+       (gain 2, INP 1.15 V), 48.5 at ff_hot and 43.5 at tt, gain 2 the
+       worst at every corner. At ss_hot gains 1, 4 and 8 give 48.4, 50.7
+       and 46.8 nV/rtHz. ``make review-noise`` lists each device's share at
+       each gain's worst point at ss_hot and ff_hot.
+   * - G3
+     - Only the main loop's stability was shown. The summing stage's source
+       regulation is a local loop, and the input stage's tail control is a
+       positive-feedback loop.
+     - Blocks the specification's check
+     - Loops bench: the source regulation (VT to VTG) and the bottom
+       mirror's own loop (L2 to L2G, MB1 into PDN and MC3 back to L2),
+       broken by Tian's method at pins of the summing stage that are joined
+       above the op-amp. The mirror's loop has 5 pF on L2 (notes 20 and 21
+       of doc/failures.rst), and the regulation amplifier's tail is 4 uA.
+       The bias cell, the followers and the replica close no loop beyond a
+       single device. The output stage's floating class-AB pair is one
+       floating current source between OP and ON, set by a translinear
+       loop of gate-source voltages, and has no loop gain of its own.
+     - loops bench in the clean-clone CI run, worst of both loops at
+       0.3 V, VDD/2, VDD - 0.3 V and the hand-over: 61.6 degrees at tt,
+       62.8 at ss_cold, 61.9 at ss_hot, 61.1 at ff_cold and 59.2 at ff_hot,
+       the bottom mirror the lower of the two loops. The tail control's DC
+       loop gain is at most 0.0061, highest at VDD/2 or the hand-over.
+   * - G4
+     - The loop bench placed the gm peak and dip by a proxy of the tail
+       currents, checked the follower only from 0.3 V, and took the gains
+       at OUT = VDD/2 only.
+     - Risks phase_margin, phase_margin_gain
+     - A copy of the gm bench in the loop deck finds the peak and dip on
+       the gm bench's 50 mV grid (every other point, then the neighbours of
+       its peak and dip). The follower runs from 0.15 V every 0.3 V and at
+       VDD - 0.15 V, gains 2 and 4 at three output levels each. Gain 2
+       takes INP at the hand-over as far as OUT can follow it. Gain 4
+       cannot reach the hand-over with REF at VSS, so it runs with OUT at
+       0.3 V, VDD/2 and VDD - 0.3 V.
+     - loop bench in the clean-clone CI run: follower 71.0 degrees at tt
+       and 65.1 at ff_hot (worst), gains 73.4 and 66.2 degrees. At tt the peak,
+       dip and hand-over fall at 2.40, 1.60 and 1.90 V. No operating point
+       needed the transient fallback.
+   * - G5
+     - CI took 165 CPU-minutes, past what a 2-core machine can run in
+       CI's 120 minutes.
+     - Risks every landing
+     - The sequencer's clock split each edge into tens of steps at
+       ngspice's default charge tolerance, so function, start-up and
+       wakeup set chgtol (note 27 of doc/failures.rst). The gain and
+       offset levels are points of one DC sweep. The loop bench's gm scan
+       runs about half of its grid. ``make signoff`` keeps the cores from
+       being oversubscribed with any number of drawn cells.
+     - Clean-clone ``.ci/run`` with an empty HOME: 27 minutes (1631 s)
+       and 124.9 CPU-minutes on 8 cores (README section 4).
+   * - G6
+     - The summing stage's matched devices are interdigitated but not
+       centred: the sinks' rows hold 6 + 4 and 4 + 6 fingers.
+     - Risks cmrr (stretch), offset
+     - Not built in this revision. The summing stage is redrawn with every
+       matched pair in common centroid together with the four cells still
+       to be drawn.
+     - Open. CMRR and offset with mismatch samples on the extracted stage
+       are rerun once the stage is redrawn.
+   * - G7
+     - Wells tied to internal nodes carry their junction to the substrate,
+       which neither the schematic nor the capacitance-only extraction
+       holds.
+     - Minor
+     - Each junction estimated from the drawn well (or the kit's rules for
+       the output stage) with the NWell junction of the kit's isolbox
+       model at the least reverse bias: SP 224 fF (3075 um2), G1 45 fF, XP
+       20 fF, SN 18 fF, OP 5 fF, RP1 5 fF. Magic's extraction carries no
+       well capacitance, so the input stage's four sit in
+       spice/sikrail_opamp.spice on the stage's nets by name, and the output
+       stage's two beside their devices.
+     - loops and cmrr benches in the clean-clone CI run with the
+       capacitances in place (local loops above, CMRR 68.1 dB against the
+       75 dB stretch).
+   * - G8
+     - ``make function`` on a fresh clone stopped at once: the target built
+       no layout.
+     - Blocks first use
+     - Every make target that runs a bench depends on ``inputs`` (cells,
+       sequencer, the drawn cells' GDS), note 28 of doc/failures.rst.
+     - ``make function`` on a fresh clone of this revision: built the cells,
+       the sequencer and both layouts, then 0.126 % at tt (exit 0, 186
+       CPU-seconds in all).
 
 The plan review also noted three points without rows of their own. The
 sequencer allows three cycles for the enable's synchroniser, and ctrl_tb
 checks that bias_en rises neither early nor late. The bias wait is 40
 cycles, and the model bench measures the bias settling at 1.7 to 2.2 us
-over the five corners. The model takes no slew current from the tail
-currents: it reads the rise and fall slew rates of a 1 V follower step on
-the transistors, times its Miller capacitance, and the dead time before OUT
-slews away from each rail after release (1.39 us from VDD at tt). The
-tails' share of these figures was not measured on its own.
+over the five corners. The model now takes its slew currents from the
+largest currents into the held summing nodes with INP 0.5 V above and
+below INN, which include the partly starved tails (G1), and the dead time
+before OUT slews away from each rail after release from the macro's own
+transient.
+
+The review of the built macro noted two more points. The R7 record quoted
+unity-gain frequencies of the first cut, so ``make review-tg-width`` was
+run again (row R7). The loop and gm logs carried tens of thousands of
+"V(i1,c) > vmax" warnings from Newton iterates on resistors. Nodesets on
+the output gates and the Miller zeros' nodes in the loop deck remove them
+from the loop cases (16,139 to 2,135 at ss_hot). The rest come from the
+input stage's level-shift strings during the gm scan, where a nodeset
+cannot follow the common mode without a reset at every point, and are left.
 
 3 Natural overlap of the pairs
 ------------------------------
@@ -361,9 +501,10 @@ move together.
 4 Transconductance over corners and crossings
 ---------------------------------------------
 
-The table below is from ``make review-gm`` on the schematic of the built
-input and summing stages. N50 and P50 are the common-mode voltages where
-each tail crosses half its plateau.
+The table below is from ``make review-gm`` (runs/sikrail_runs.toml, input
+and summing stages extracted) on this revision, after the noise resizing.
+N50 and P50 are the common-mode voltages where each tail crosses half its
+plateau.
 
 .. list-table::
    :header-rows: 1
@@ -375,70 +516,73 @@ each tail crosses half its plateau.
      - P50 (V)
      - N50 - P50 (V)
    * - tt, 3.3 V, 27 C
-     - 3.78
-     - 205.2
-     - 1.955
-     - 1.814
-     - 0.141
+     - 3.73
+     - 206.3
+     - 1.954
+     - 1.812
+     - 0.142
    * - tt, 3.0 V, 27 C
-     - 3.52
-     - 203.8
-     - 1.766
-     - 1.637
-     - 0.129
+     - 3.04
+     - 205.0
+     - 1.764
+     - 1.636
+     - 0.127
    * - tt, 3.6 V, 27 C
-     - 5.55
-     - 205.3
+     - 5.67
+     - 206.2
      - 2.161
-     - 1.978
-     - 0.183
+     - 1.974
+     - 0.187
    * - ss_cold
-     - 10.05
-     - 258.7
-     - 1.629
+     - 10.54
+     - 261.7
+     - 1.625
      - 1.673
-     - -0.044
+     - -0.048
    * - ss_hot
-     - 10.33
-     - 153.8
-     - 1.905
-     - 1.597
-     - 0.309
+     - 10.38
+     - 154.1
+     - 1.907
+     - 1.595
+     - 0.311
    * - ff_cold
-     - 4.58
-     - 263.4
-     - 2.071
-     - 1.987
-     - 0.084
+     - 5.51
+     - 266.0
+     - 2.068
+     - 1.983
+     - 0.085
    * - ff_hot
-     - 6.03
-     - 171.3
-     - 2.159
-     - 1.988
-     - 0.171
+     - 6.29
+     - 171.4
+     - 2.162
+     - 1.983
+     - 0.179
    * - ss, 3.6 V, -40 C
-     - 9.45
-     - 260.4
-     - 2.010
-     - 2.027
+     - 8.82
+     - 263.2
+     - 2.008
+     - 2.025
      - -0.017
    * - ff, 3.0 V, 105 C
-     - 8.78
-     - 163.6
-     - 1.847
-     - 1.615
-     - 0.232
+     - 8.92
+     - 163.9
+     - 1.849
+     - 1.612
+     - 0.236
 
 At ss_hot N50 lies at the upper edge of the natural overlap, so the P pair
-is already losing its own headroom while the N tail is half on. That case
-sets the worst figure.
+is already losing its own headroom while the N tail is half on. ss_cold
+and ss_hot set the worst figures, 10.54 and 10.38 %, and the larger P
+pair of the noise resizing moved ss_cold from 10.05 %.
 
 5 Crossings
 -----------
 
 Each block's shortest bench was run once at the four crossings that the
 ranges allow (``make review-crossings``, runs/sikrail_runs.toml, with the
-summing stage extracted and the other blocks as schematic). Two crossings
+summing stage extracted and the other blocks as schematic). These runs were
+made before the noise resizing of note 19 of doc/failures.rst and were not
+repeated after it. Two crossings
 combine the supply end with the other temperature, and two combine the
 transistor corner with the opposite passive corner (ss_bcs_hot and
 ff_wcs_cold, corners of that configuration). The table gives the gm

@@ -333,9 +333,11 @@ wakeup bench about 35, and the model bench about 30, and each run is about
 twice as slow under that load as alone. The drawn cells' configurations
 end after 7 and 24 minutes and leave their cores idle after that.
 
-Not fixed yet. The model's block runs spend most of their time in
-operating points (three for each level), and one AC run of the open-loop
-transfer for each level would remove two thirds of them.
+Fix: the sequencer's benches run at a charge tolerance that gives ns steps
+(note 27), the model's block runs take one AC run for each level (note
+26), and ``make signoff`` never runs more processes than cores. The
+clean-clone run now takes 27 minutes and 125 CPU-minutes (README,
+section 4).
 
 19 Input noise of 66.5 nV/rtHz at gain 2
 ----------------------------------------

@@ -131,7 +131,7 @@ def plot_noise(runs, out):
     axis.axhline(60, color="grey", linestyle=":")
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Input noise (nV/rtHz)")
-    axis.set_title("Input noise, worst gain and common mode, extracted core")
+    axis.set_title("Input noise, worst gain and INP, extracted core")
     axis.legend()
     figure.tight_layout()
     figure.savefig(out / "noise.png", dpi=80)

@@ -39,49 +39,52 @@ supply, process and temperature.
 The table below gives each row of the specification at the typical corner
 (tt, 3.3 V, 27 C) and its worst value over the five corners of
 `signoff/sikrail.limits.toml`. Every figure comes from the clean-clone run
-of `.ci/run` for this revision (`signoff run signoff/sikrail.toml`), with
-the input and summing stages extracted from their layouts (capacitance
-only) and the other blocks as schematics. Every binding row is met, and
-`signoff/pending` is empty. The two stretch rows are printed by signoff as
-notes and gate nothing, and both are unmet.
+of `.ci/run` for this revision (`signoff run signoff/sikrail.toml`, 27
+minutes, section 4), with the input and summing stages extracted from their
+layouts (capacitance only) and the other blocks as schematics. Every
+binding row is met. `signoff/pending` lists only the four cells still to be
+drawn. The two stretch rows are printed by signoff as notes and gate
+nothing, and both are unmet.
 
 | Row | Limit | tt | Worst of the five corners | Status |
 |---|---|---|---|---|
-| Gain error, gains 1 to 8, woken by the sequencer | at most 1 % | 0.10 % | 0.14 % (ss_hot) | met |
-| Gain error from DC levels, 20 mismatch samples at tt | at most 1 % | 0.28 % (worst sample) | | met |
+| Gain error, gains 1 to 8, woken by the sequencer | at most 1 % | 0.13 % | 0.17 % (ss_hot) | met |
+| Gain error from DC levels, 20 mismatch samples at tt | at most 1 % | 0.25 % (worst sample) | | met |
 | Start-up at twelve common-mode points | 0 stuck points | 0 | 0 | met |
-| Input transconductance deviation, 0 V to VDD | at most 12 % | 3.92 % | 10.32 % (ss_hot) | met |
-| Phase margin, follower, every common-mode point | at least 55 deg | 64.8 deg | 59.7 deg (ff_hot) | met |
-| Phase margin, gains 2, 4, 8 | at least 55 deg | 74.2 deg | 67.6 deg (ff_cold) | met |
-| THD, 10 kHz, 0.15 V to VDD - 0.15 V | at most -60 dBc | -77.6 dBc | -72.1 dBc (ss_hot) | met |
-| Input noise at 1 kHz, worst common mode | at most 60 nV/rtHz | 42.5 nV/rtHz | 52.5 nV/rtHz (ss_hot) | met |
-| Wake-up to 0.1 % | at most 10 us | 8.34 us | 8.92 us (ff_hot) | met |
-| Power-down current (ff_hot only) | at most 200 nA | | 7.27 nA (ff_hot) | met |
-| Quiescent current (tt only) | at most 250 uA | 180.6 uA | | met |
-| CMRR (stretch) | at least 75 dB | 71.8 dB (worst of 20 samples) | | unmet |
-| Unity-gain frequency (stretch) | at least 4 MHz | 3.06 MHz | 2.26 MHz (ss_hot) | unmet |
-| Untrimmed offset, 3 sigma of 30 samples (reported) | none | 1.91 mV | | reported |
-| Model against transistors, unity-gain frequency at three points | at most 10 % | 1.04 % | 1.84 % (ss_cold) | met |
+| Input transconductance deviation, 0 V to VDD | at most 12 % | 3.73 % | 10.54 % (ss_cold) | met |
+| Phase margin, follower, 0.15 V to VDD - 0.15 V and the gm peak and dip | at least 55 deg | 71.0 deg | 65.1 deg (ff_hot) | met |
+| Phase margin, gains 2 and 4 at three output levels, gain 8 | at least 55 deg | 73.4 deg | 66.2 deg (ff_hot) | met |
+| Phase margin of each local loop (source regulation, bottom mirror) | at least 55 deg | 61.6 deg | 59.2 deg (ff_hot) | met |
+| THD, 10 kHz, 0.15 V to VDD - 0.15 V | at most -60 dBc | -75.3 dBc | -72.1 dBc (ss_hot) | met |
+| Input noise at 1 kHz, worst gain and common mode | at most 60 nV/rtHz | 43.5 nV/rtHz (gain 2, INP 1.15 V) | 53.7 nV/rtHz (ss_hot, gain 2, INP 1.15 V) | met |
+| Wake-up to 0.1 % | at most 10 us | 8.46 us | 8.81 us (ss_hot) | met |
+| Power-down current (ff_hot only) | at most 200 nA | | 7.28 nA (ff_hot) | met |
+| Quiescent current (tt only) | at most 250 uA | 182.0 uA | | met |
+| CMRR (stretch) | at least 75 dB | 68.1 dB (worst of 20 samples) | | unmet |
+| Unity-gain frequency (stretch) | at least 4 MHz | 1.54 MHz | 1.07 MHz (ss_hot) | unmet |
+| Untrimmed offset, 30 samples (reported) | none | -1.18 to 1.33 mV (3 sigma) | | reported |
+| Model against transistors, unity-gain frequency at four points | at most 10 % | 4.04 % | 4.33 % (ff_hot) | met |
 | Sequencer testbench around the model (ctrl_tb) | 0 failures | 0 | | met |
 | Sequencer reset test in Icarus (ctrl_reset) | 0 unknown outputs | 0 | | met |
 | Sequencer through the stock flow, slow and fast corners, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 98.25 ns, hold 0.131 ns | | met |
 
+The noise row is the worst of gains 1, 2, 4 and 8 over each gain's input
+range with REF at VSS. Gain 2 is the worst at every corner, because the
+string's resistance at its tap adds the most noise. The datasheet gives
+each gain. The unity-gain frequency is the lowest of every follower point,
+now from 0.15 V, where the output stage is near its rail. The model's
+prediction is compared at 0.3 V, VDD/2, VDD - 0.3 V and the gm peak, none
+of them a level of its fit.
+
 The drawn cells pass their own configurations: `signoff/sikrail_input.toml`
 (DRC, LVS, and the transconductance row on the extracted stage, worst
-10.32 % at ss_hot) and `signoff/sikrail_summing.toml` (DRC, LVS, and the
-follower's phase margin with that stage alone extracted, worst 60.6 deg at
-ff_hot), both in the same clean-clone run.
-The planted faults of both are caught, and so are the two of the macro's
-configuration (both Miller capacitors at half size, caught by the follower's
-phase margin, and ready left high through a gain change, caught by
-ctrl_tb). All three configurations end in SIGNOFF PASS.
-
-The clean-clone run of `.ci/run` before the benches were shortened took 45
-minutes (2707 s) on 8 cores, and an earlier one 27 minutes and 165
-CPU-minutes, most of it in the function bench and the start-up row. The
-figures above come from the 45-minute run. Section 4 gives each bench's CPU
-time since the benches were shortened, which left their figures unchanged.
-This revision has not yet had a clean-clone run of its own.
+10.54 % at ss_cold) and `signoff/sikrail_summing.toml` (DRC, LVS, and the
+follower's phase margin with that stage alone extracted, worst 64.7 deg
+at ff_hot), both in the same clean-clone run. The planted faults of both
+are caught, and so are the two of the macro's configuration (both Miller
+capacitors at half size, caught by the follower's phase margin at ff_hot,
+50.8 deg, and ready left high through a gain change, caught by ctrl_tb).
+All three configurations end in SIGNOFF PASS.
 
 ## 2 Use
 
@@ -150,36 +153,43 @@ six cores). The macro's configuration takes the rest of the machine's cores
 two threads, so the cores are never oversubscribed however many cells are
 drawn. `.ci/run` ends by printing its own CPU time, children included.
 
+The clean-clone run of `.ci/run` for this revision, timed with
+`/usr/bin/time` on 8 cores with an empty HOME, took 27 minutes 11 seconds
+(1631 s) and 124.9 CPU-minutes (7321 s user, 173 s system), with all three
+configurations ending in SIGNOFF PASS and 242 tests passed.
+
 The plan divides the 150 CPU-minutes as below. The last column adds up the
 bench times of the next table, with a bench timed only at tt counted five
-times where it runs at five corners.
+times where it runs at five corners, so it is an estimate beside the
+measured total above.
 
-| Part of CI | Planned | This revision |
+| Part of CI | Planned | Estimate from the bench table |
 |---|---|---|
 | function (five corners, with the sequencer) | 30 | 14.7 |
 | startup (60 short runs) | 20 | 4.2 |
 | wakeup | 10 | 6.8 |
-| noise, loop, loops, gm, thd, cmrr, offset, powerdown, quiescent, gain | 35 | 25.9 (noise at one gain, no loops bench yet) |
-| model | 15 | 15.4 |
+| noise (four gains), loop, loops, gm, thd, cmrr, offset, powerdown, quiescent, gain | 35 | 43.0 |
+| model | 15 | 11.3 |
 | ctrl_tb, ctrl_reset, ctrl_flow | 10 | 4.1 |
-| drawn cells: DRC, LVS, extraction, one row each | 20 | 15.7 (two cells) |
-| faults | 10 | 18.4 |
+| drawn cells: DRC, LVS, extraction, one row each | 20 | 23.0 (two cells) |
+| faults | 10 | 25.4 |
 | pytest and the rule check | | 2.5 |
-| Total | 150 | 107.7 |
+| Total | 150 | 135.0 |
 
 The faults take more than planned, because the input stage's fault reruns
-gm and the Miller capacitors' fault reruns loop, each at five corners. The
-four cells still to be drawn, the noise bench at four gains and
-the loops bench are planned to add about 25 CPU-minutes.
+gm and the Miller capacitors' fault reruns loop, each at five corners, and
+the loop bench now scans gm and runs the follower from 0.15 V. The four
+cells still to be drawn add their DRC, LVS, LEF and one row each.
 
-Each bench below was timed alone with `/usr/bin/time -v signoff sim
+Each bench below was timed alone with `/usr/bin/time signoff sim
 signoff/sikrail.toml BENCH --corner CORNER -j 1`, as the user and system
 time of signoff and its children, with the input and summing stages
 extracted from their layouts. Other work shared the 8 cores meanwhile, so
-the times can vary by some tens of percent. The drawn cells' DRC, LVS and
-extraction were timed with `signoff run signoff/sikrail_CELL.toml --only
-drawn -j 1`. The first column of times is the revision before the benches
-were shortened, and the benches from cmrr down were not changed.
+the times can vary by some tens of percent. Noise, loop, loops, gm, model
+and thd were timed on this revision. The other benches were timed on the
+revision before the noise resizing, which changed device sizes but not
+their decks. The first column of times is the revision before the
+function, start-up, wakeup, gain and offset benches were shortened.
 
 | Bench | Corner | Runs | Before (CPU s) | Now (CPU s) |
 |---|---|---|---|---|
@@ -201,18 +211,17 @@ were shortened, and the benches from cmrr down were not changed.
 | gain | tt | 20 samples | 396 | 187 |
 | offset | tt | 30 samples | 114 | 76 |
 | cmrr | tt | 20 samples | | 31 |
-| thd | tt, ss_cold, ss_hot, ff_cold, ff_hot | 1 each | | 32, 33, 32, 32, 35 |
+| thd | tt | 1 | 35 | 37 |
 | quiescent | tt | 1 | | 10 |
 | powerdown | ff_hot | 1 | | 13 |
-| loop | tt | 1 | | 84 |
-| gm | tt | 1 | | 98 |
-| noise | tt | 1 | | 32 |
-| model | tt | 1 | | 185 |
+| noise (four gains) | tt | 1 | 32 (follower only) | 110 |
+| loop | tt | 1 | 84 | 170 |
+| loops | tt | 1 | | 36 |
+| gm | tt | 1 | 98 | 99 |
+| model | tt | 1 | 185 | 135 |
 | ctrl_tb | tt | 1 | | 176 |
 | ctrl_reset | tt | 1 | | 1 |
 | ctrl_flow | tt | 1 | | 68 |
 | sikrail_input: DRC, LVS, extraction | | 1 | | 19 |
 | sikrail_summing: DRC, LVS, extraction | | 1 | | 15 |
-| pytest (215 tests) | | 1 | | 151 |
-
-The clean-clone run of `.ci/run` for this revision is still to be timed.
+| pytest | | 1 | | 151 |
