@@ -355,25 +355,25 @@ the largest of harmonics 2 to 10.
 =============== ======== ======== ======== ========
 Amplitude (V)   Gain 1   Gain 2   Gain 4   Gain 8
 =============== ======== ======== ======== ========
-0.1             107.2    119.0    101.5    102.1
-0.2             101.7    113.0    95.7     96.3
-0.4             94.0     108.0    90.2     91.1
-0.7             87.0     102.6    86.6     87.5
-1.0             86.0     92.9     85.5     86.7
-1.3             86.2     83.9     85.2     79.4
-1.5             79.2     74.2     70.6     64.7
+0.1             109.0    117.9    100.4    100.1
+0.2             103.6    111.5    94.6     94.3
+0.4             94.1     105.9    88.7     88.2
+0.7             87.0     105.2    84.5     83.7
+1.0             86.2     93.9     83.0     82.4
+1.3             87.5     86.6     84.0     84.7
+1.5             79.8     75.6     71.4     65.7
 =============== ======== ======== ======== ========
 
 At 1.5 V, where OUT runs from 0.15 V to VDD - 0.15 V, the static error near
 the ends of the range is multiplied by the noise gain, so gain 8 loses the
-most. The thd bench covers gain 1 at 1.5 V, and both give the 5th harmonic
-as the largest.
+most. The thd bench covers gain 1 at 1.5 V, where the model's largest
+harmonic is the 5th.
 
 ==================================== ============ ============
 Gain 1, 1.5 V, tt                    THD (dBc)    SFDR (dBc)
 ==================================== ============ ============
-Transistors, thd bench               -77.6        81.4
-Model                                -77.1        79.2
+Transistors, thd bench               -75.3        78.5
+Model                                -77.3        79.8
 ==================================== ============ ============
 
 Gain settling runs from a gain write to OUT's last exit from 0.1 % of its
