@@ -9,16 +9,16 @@ Sikrail datasheet
 -------------
 
 Sikrail is a rail-to-rail input and output operational amplifier macro on
-IHP SG13G2 sg13_hv devices, used as the programmable-gain buffer (gains 1, 2,
-4 and 8) ahead of a microcontroller's ADC. It runs from 3.0 to 3.6 V at -40
-to 105 C. Complementary N and P input pairs work in weak inversion, and each
-tail runs through a series device whose gate follows the other pair's common
-source (saturation-point control), so the input transconductance stays near
-its mean across the common-mode range. A folded cascode sums both pairs and
-drives a class-AB output stage with Miller compensation. An rppd string of
-eight 25.2 kOhm units (201 kOhm) with transmission-gate taps sets the gain. A sequencer
-clocked at 8 MHz wakes the bias, releases the output after the bias has
-settled, and raises ready once the output has settled.
+IHP SG13G2 sg13_hv devices, used as the programmable-gain buffer (gains 1,
+2, 4 and 8) ahead of a microcontroller's ADC. It runs from 3.0 to 3.6 V at
+-40 to 105 C. Complementary N and P input pairs work in weak inversion, and
+each tail runs through a series device whose gate follows the other pair's
+common source (saturation-point control), so the input transconductance
+stays near its mean across the common-mode range. A folded cascode sums both
+pairs and drives a class-AB output stage with Miller compensation. An rppd
+string of eight 25.2 kOhm units (201 kOhm) with transmission-gate taps sets
+the gain. A sequencer clocked at 8 MHz wakes the bias, releases the output
+after the bias has settled, and raises ready once the output has settled.
 
 Each follower's level shift carries a current I_R = (VDD - Vrep) / R
 through an rhigh resistor, where Vrep comes from a replica of both series
@@ -478,9 +478,9 @@ Each input pair takes two rows with the second row in mirrored order, so
 both devices of a pair share one centroid. The N pair runs its fingers in
 the order 1 2 2 1 1 2 2 1 over 14 fingers per row. Its rows end in drains,
 so the dummy at each end stands on its own diffusion. The P pair alternates
-two-finger units of MP1 and MP2 (37/1.35 um) over 16 fingers per row, with
-a dummy tied to SP at each end. The eight M2N units share one diffusion with MF1S and
-MF2S at its ends, and the ten M2P units with MFC1 and MRNB.
+two-finger units of MP1 and MP2 (37/1.35 um) over 16 fingers per row, with a
+dummy tied to SP at each end. The eight M2N units share one diffusion with
+MF1S and MF2S at its ends, and the ten M2P units with MFC1 and MRNB.
 
 RF1, RG1 and RR1 are built from one rhigh unit, 0.5 um by 13.5 um, with 16
 units each in RF1 and RG1 and 20 in RR1. The 52 units stand side by side in
