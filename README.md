@@ -156,7 +156,9 @@ drawn. `.ci/run` ends by printing its own CPU time, children included.
 The clean-clone run of `.ci/run` for this revision, timed with
 `/usr/bin/time` on 8 cores with an empty HOME, took 27 minutes 11 seconds
 (1631 s) and 124.9 CPU-minutes (7321 s user, 173 s system), with all three
-configurations ending in SIGNOFF PASS and 242 tests passed.
+configurations ending in SIGNOFF PASS and 242 tests passed. A second
+clean-clone run, after the documents were written, took 27 minutes 45
+seconds and 129.4 CPU-minutes with the same verdicts.
 
 The plan divides the 150 CPU-minutes as below. The last column adds up the
 bench times of the next table, with a bench timed only at tt counted five
