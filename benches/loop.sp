@@ -212,14 +212,12 @@ else
     end
     setplot const
 
-    let first = -1
     let high = -1
     let low = -1
     let k = 0
     while k < scan_grid
       if (gm_grid[k] >= 0) & (vcm_grid[k] >= 0.15 - 1e-6) & (vcm_grid[k] <= top + 1e-6)
-        if first < 0
-          let first = k
+        if high < 0
           let high = k
           let low = k
         end
@@ -275,23 +273,11 @@ else
   setscale vcm_scan
   wrdata gm_scan.dat gm_scan gm_n gm_p
 
-  let peak = -1
-  let dip = -1
+* The second pass's high and low are the scan's peak and dip, because it
+* searched every point that was run.
   let handover = -1
   let k = 0
   while k < points
-    if (vcm_scan[k] >= 0.15 - 1e-6) & (vcm_scan[k] <= top + 1e-6)
-      if peak < 0
-        let peak = k
-        let dip = k
-      end
-      if gm_scan[k] > gm_scan[peak]
-        let peak = k
-      end
-      if gm_scan[k] < gm_scan[dip]
-        let dip = k
-      end
-    end
     if (handover < 0) & (gm_n[k] >= gm_p[k])
       let handover = k
     end
@@ -301,8 +287,8 @@ else
     echo "ERROR: the N pair's gm never reaches the P pair's"
     quit 1
   end
-  let vcm_peak = vcm_scan[peak]
-  let vcm_dip = vcm_scan[dip]
+  let vcm_peak = vcm_grid[high]
+  let vcm_dip = vcm_grid[low]
   let vcm_handover = vcm_scan[handover]
   echo "vcm_peak_v = $&vcm_peak"
   echo "vcm_dip_v = $&vcm_dip"

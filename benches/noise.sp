@@ -71,22 +71,11 @@ let worst_gain = 1
 
 * INP from 0.15 V to (VDD - 0.15 V)/gain in 50 mV steps at each gain
 foreach gain 1 2 4 8
-  alter vtap0 dc = 0
-  alter vtap1 dc = 0
-  alter vtap2 dc = 0
-  alter vtap3 dc = 0
-  if $gain = 1
-    alter vtap0 dc = logic
-  end
-  if $gain = 2
-    alter vtap1 dc = logic
-  end
-  if $gain = 4
-    alter vtap2 dc = logic
-  end
-  if $gain = 8
-    alter vtap3 dc = logic
-  end
+  let selected = $gain
+  alter vtap0 dc = logic*(selected eq 1)
+  alter vtap1 dc = logic*(selected eq 2)
+  alter vtap2 dc = logic*(selected eq 4)
+  alter vtap3 dc = logic*(selected eq 8)
 
   let points = floor(((supply - 0.15)/$gain - 0.15)/0.05 + 1e-6) + 1
   let inp = 0.15 + vector(points)*0.05
@@ -110,22 +99,10 @@ foreach gain 1 2 4 8
 end
 
 * density at the worst point, for the datasheet
-alter vtap0 dc = 0
-alter vtap1 dc = 0
-alter vtap2 dc = 0
-alter vtap3 dc = 0
-if const.worst_gain = 1
-  alter vtap0 dc = logic
-end
-if const.worst_gain = 2
-  alter vtap1 dc = logic
-end
-if const.worst_gain = 4
-  alter vtap2 dc = logic
-end
-if const.worst_gain = 8
-  alter vtap3 dc = logic
-end
+alter vtap0 dc = logic*(worst_gain eq 1)
+alter vtap1 dc = logic*(worst_gain eq 2)
+alter vtap2 dc = logic*(worst_gain eq 4)
+alter vtap3 dc = logic*(worst_gain eq 8)
 alter vin dc = const.worst_inp
 noise v(out) vin dec 10 10 10meg
 setplot previous
