@@ -62,33 +62,39 @@ clean:
 # ----------------------------------------------------------------------------
 # Magic writes its own files into the folder it runs in, so it runs in
 # build/gds. It stops without a GDS on a script error, so the old GDS is
-# removed first. Magic leaves nSD and EXTBlock off rhigh, and
-# rhigh_layers.py adds them.
+# removed first. Magic writes the same layers for rhigh and rppd and leaves
+# EXTBlock and nSD off both; draw_layout.tcl lists each resistor body with
+# its type beside the GDS, and resistor_layers.py adds the layers. The LEF
+# abstract comes from the same Magic run.
 
 MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_CELLS := sikrail_summing sikrail_input
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+LAYOUT_LEF   := $(LAYOUT_CELLS:%=$(BUILD)/lef/%.lef)
 
 .PHONY: layout rule-check layout-plot
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(LAYOUT_LEF)
 
-$(BUILD)/gds/%.gds: scripts/draw_layout.tcl scripts/rhigh_layers.py
-	mkdir -p $(dir $@)
-	rm -f $@
-	cd $(dir $@) && LAYOUT_CELL=$* LAYOUT_DIR=. \
+$(BUILD)/gds/%.gds: layout/draw_layout.tcl layout/resistor_layers.py
+	mkdir -p $(dir $@) $(BUILD)/lef
+	rm -f $@ $(BUILD)/gds/$*.resistors $(BUILD)/lef/$*.lef
+	cd $(dir $@) && LAYOUT_CELL=$* LAYOUT_DIR=. LEF_DIR=$(abspath $(BUILD)/lef) \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1
 	test -s $@
-	$(PYTHON_EXE) scripts/rhigh_layers.py $@
+	$(PYTHON_EXE) layout/resistor_layers.py $@ --bodies $(BUILD)/gds/$*.resistors
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds
+	test -s $@
 
 # LU.b and the wide-metal spacing rules, measured apart from the kit's deck
 
 rule-check: $(LAYOUT_GDS)
-	$(PYTHON_EXE) scripts/rule_check.py $^
+	$(PYTHON_EXE) layout/rule_check.py $^
 
 layout-plot: $(LAYOUT_GDS)
 	for cell in $(LAYOUT_CELLS); do \
-	  $(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/gds/$$cell.gds \
+	  $(PYTHON_EXE) layout/plot_layout.py $(BUILD)/gds/$$cell.gds \
 	    doc/plots/$${cell}_layout.png || exit 1; \
 	done
 
@@ -339,10 +345,10 @@ plots:
 MODEL         := $(BUILD)/model
 MODEL_CASES   := tt tt_3v0 tt_3v6 ss_hot ff_hot
 MODEL_PARAMS  := $(MODEL_CASES:%=$(MODEL)/%/model_params.txt)
-MODEL_RECORDS := python3 scripts/model_records.py
+MODEL_RECORDS := python3 model/model_records.py
 MODEL_INPUTS  := $(NETLISTS) $(LAYOUT_GDS) $(wildcard spice/*.spice) \
                  benches/model_blocks.sp benches/model_wake.sp \
-                 rtl/sikrail_model.sv scripts/sikrail_model.py
+                 rtl/sikrail_model.sv model/sikrail_model.py
 
 model_corner_tt     := tt
 model_corner_tt_3v0 := tt --at vdd=3.0

@@ -276,7 +276,7 @@ above or below it.
 ~~~~~~~~~~~~~~
 
 The model reads every parameter from a file that the model bench writes at
-the corner (``python3 scripts/sikrail_model.py``, command bench ``model``).
+the corner (``python3 model/sikrail_model.py``, command bench ``model``).
 Each parameter comes from its own block's run through the corner's header
 and cells, fitted over frequency, and none is solved against the assembled
 loop's crossing or phase. The block runs are listed below.
@@ -424,7 +424,7 @@ the transistors only.
 7.1 Summing stage
 ~~~~~~~~~~~~~~~~~
 
-The summing stage is drawn by ``scripts/draw_layout.tcl`` in Magic from the
+The summing stage is drawn by ``layout/draw_layout.tcl`` in Magic from the
 kit's sg13_hv devices and its cap_cmim generator, and ``make layout`` writes
 build/gds/sikrail_summing.gds. The NMOS rows sit in a substrate guard ring
 and the PMOS rows in one n-well with its own ring, and a tie strip runs
@@ -462,7 +462,7 @@ ff_hot    64.7                    65.1
 
 The extracted cell is clean in the kit's KLayout deck and matches the
 schematic in LVS (15 ports). ``make rule-check`` measures LU.b and the
-wide-metal spacing rules with ``scripts/rule_check.py``. On this
+wide-metal spacing rules with ``layout/rule_check.py``. On this
 GDS every N+ area outside a well lies within 10.82 um of a substrate tie,
 no line on Metal1 to Metal3 is wide, and the wide Metal4 and Metal5 lines
 of the capacitors' connections have no neighbour within 0.96 um.
@@ -488,7 +488,7 @@ one row, interleaved in an order that is mirrored about its centre, so the
 three resistors share one centroid and the ratios RF1/RR1 and RG1/RR1 that
 set the level shift are held by matching. The units of each resistor are
 joined in series on Metal2. Magic writes rhigh without nSD and EXTBlock, so
-``scripts/rhigh_layers.py`` copies the array's pSD area onto both layers
+``layout/resistor_layers.py`` copies the array's pSD area onto both layers
 once Magic has written the GDS. The cell measures 94.2 um by 293.0 um
 (27,602 um2 by signoff's count).
 

@@ -17,10 +17,11 @@ set outdir $env(LAYOUT_DIR)
 # alternates strip and gate nets: {S G D G S ...}. A finger whose strips and
 # gate all sit on the rail is a dummy, and LVS drops it.
 #
-# A resistor array {resistors rail w l chains order} is a row of equal rhigh
-# units in a substrate ring. Chains maps each letter of order to the two end
-# nets of one resistor, and the units of a letter are joined in series from
-# left to right.
+# A resistor array {resistors type rail w l chains order} is a row of equal
+# rhigh or rppd units in a substrate ring. Chains maps each letter of order
+# to the two end nets of one resistor, and the units of a letter are joined
+# in series from left to right. A unit whose letter has no chain is a dummy:
+# both its heads sit on the rail.
 
 # The top sources' gates (VTG) and the bottom sinks' gates (L2G) are nets of
 # their own, joined to VT and L2 above the cell, so that the loops testbench
@@ -140,7 +141,7 @@ set table(sikrail_input) {
             {25 1 {VSS SN G1 SN VSS SN G1 SN VSS}}
         }
     }}
-    {resistors VSS 0.5 13.5 {F {F1 VB1} G {VB2 G1} R {RD RN}} {
+    {resistors rhigh VSS 0.5 13.5 {F {F1 VB1} G {VB2 G1} R {RD RN}} {
         R F G R F G R F G R F G R R F G R F G R F G R F G R
         R G F R G F R G F R G F R R G F R G F R G F R G F R
     }}
@@ -402,16 +403,22 @@ proc draw_region {kind rail rows x_left y_bottom} {
 # which adds a Metal2 pad under the 0.144 um2 minimum on each head. Joins
 # alternate between the top and the bottom, and each resistor owns one
 # Metal2 track on either side, so the joins of a resistor never overlap.
-# Magic writes no nSD or EXTBlock over rhigh, and rhigh_layers.py adds both
-# to the GDS.
+# Magic writes the same PolyRes and pSD for rhigh and rppd, and neither nSD
+# nor EXTBlock. Each body is listed with its type in CELL.resistors beside
+# the GDS, and resistor_layers.py adds EXTBlock over both types and nSD over
+# rhigh. Units stand 0.5 um apart; a wide unit gets a row of contacts.
 
-set res_pitch    1.00
+set res_space    0.50
 set res_ring_gap 1.20
 set head_length  0.43
 set head_gap     0.50
 
-proc draw_resistors {rail w l chains order x_left y_bottom} {
-    global tie_height tie_gap wire wire_pitch res_pitch res_ring_gap head_length head_gap
+set resistor_bodies {}
+
+proc draw_resistors {type rail w l chains order x_left y_bottom} {
+    global tie_height tie_gap wire wire_pitch res_space res_ring_gap head_length head_gap
+    global resistor_bodies
+    set res_pitch [expr {$w + $res_space}]
 
     # Units of each resistor, left to right
     set position 0
@@ -420,9 +427,23 @@ proc draw_resistors {rail w l chains order x_left y_bottom} {
         incr position
     }
 
-    # Track of each unit end, a join or an end net
+    # Track of each unit end, a join or an end net. Dummies end on the rail.
     set tracks(bottom) {}
     set tracks(top) {}
+    set dummies 0
+    foreach letter [array names units] {
+        if {![dict exists $chains $letter]} {
+            foreach i $units($letter) {
+                set end_of($i,bottom) $rail
+                set end_of($i,top) $rail
+            }
+            set dummies 1
+        }
+    }
+    if {$dummies} {
+        lappend tracks(bottom) $rail
+        lappend tracks(top) $rail
+    }
     foreach {letter ends} $chains {
         lassign $ends first last
         set members $units($letter)
@@ -437,8 +458,8 @@ proc draw_resistors {rail w l chains order x_left y_bottom} {
         }
         set last_side [expr {$count % 2 == 0 ? "bottom" : "top"}]
         set end_of([lindex $members end],$last_side) $last
-        lappend tracks(bottom) $first
-        lappend tracks($last_side) $last
+        if {$first ni $tracks(bottom)} {lappend tracks(bottom) $first}
+        if {$last ni $tracks($last_side)} {lappend tracks($last_side) $last}
     }
 
     # Heights
@@ -458,10 +479,14 @@ proc draw_resistors {rail w l chains order x_left y_bottom} {
                      + $wire + $tie_gap}]
 
     # Units
+    set body [dict get {rhigh xres rppd pres} $type]
     set x0 [expr {$x_left + $tie_height + $res_ring_gap + $w / 2.0}]
     for {set i 0} {$i < [llength $order]} {incr i} {
         set xc [expr {$x0 + $res_pitch * $i}]
-        rect xres [expr {$xc - $w / 2.0}] $y_body [expr {$xc + $w / 2.0}] [expr {$y_body + $l}]
+        rect $body [expr {$xc - $w / 2.0}] $y_body [expr {$xc + $w / 2.0}] [expr {$y_body + $l}]
+        lappend resistor_bodies [list $type [on_grid [expr {$xc - $w / 2.0}]] [on_grid $y_body] \
+                                     [on_grid [expr {$xc + $w / 2.0}]] [on_grid [expr {$y_body + $l}]]]
+        set cuts [expr {max(1, int(($w - 0.30 + 0.18) / 0.34))}]
         foreach side {bottom top} {
             if {$side eq "bottom"} {
                 set y_edge $y_body
@@ -475,12 +500,15 @@ proc draw_resistors {rail w l chains order x_left y_bottom} {
                       [expr {$xc + $w / 2.0}] [expr {max($y_edge, $y_far)}]
             set pad_a [expr {$y_edge + $sign * 0.095}]
             set pad_b [expr {$y_edge + $sign * 0.385}]
-            rect metal1 [expr {$xc - 0.23}] [expr {min($pad_a, $pad_b)}] \
-                        [expr {$xc + 0.23}] [expr {max($pad_a, $pad_b)}]
+            rect metal1 [expr {$xc - $w / 2.0 + 0.02}] [expr {min($pad_a, $pad_b)}] \
+                        [expr {$xc + $w / 2.0 - 0.02}] [expr {max($pad_a, $pad_b)}]
             set cut_a [expr {$y_edge + $sign * 0.20}]
             set cut_b [expr {$y_edge + $sign * 0.36}]
-            rect pc [expr {$xc - 0.08}] [expr {min($cut_a, $cut_b)}] \
-                    [expr {$xc + 0.08}] [expr {max($cut_a, $cut_b)}]
+            for {set c 0} {$c < $cuts} {incr c} {
+                set xcut [expr {$xc + 0.34 * ($c - ($cuts - 1) / 2.0)}]
+                rect pc [expr {$xcut - 0.08}] [expr {min($cut_a, $cut_b)}] \
+                        [expr {$xcut + 0.08}] [expr {max($cut_a, $cut_b)}]
+            }
 
             # Stub to the unit's track
             set ty $track_y($side,$end_of($i,$side))
@@ -632,8 +660,8 @@ foreach entry $table($cell) {
             lassign [draw_region $kind $rail $rows 0.0 $y] region_right region_top
         }
         resistors {
-            lassign $entry keyword rail w l chains order
-            lassign [draw_resistors $rail $w $l $chains $order 0.0 $y] region_right region_top
+            lassign $entry keyword type rail w l chains order
+            lassign [draw_resistors $type $rail $w $l $chains $order 0.0 $y] region_right region_top
         }
         default continue
     }
@@ -662,4 +690,14 @@ select top cell
 puts "area [box values]"
 file mkdir $outdir
 gds write $outdir/$cell.gds
+
+# LEF abstract: pins on their own metal, the rest hidden under obstructions
+file mkdir $env(LEF_DIR)
+lef write $env(LEF_DIR)/$cell.lef -hide
+set listing [open $outdir/$cell.resistors w]
+puts $listing "# type x1 y1 x2 y2 (um), one resistor body a line, by draw_layout.tcl"
+foreach body $resistor_bodies {
+    puts $listing $body
+}
+close $listing
 quit -noprompt

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sikrail_measure as measure  # noqa: E402
 from sikrail_measure import MeasureError, harmonic_amplitudes  # noqa: E402

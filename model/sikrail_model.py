@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sikrail_measure as measure  # noqa: E402
 from sikrail_measure import MeasureError  # noqa: E402
@@ -465,7 +466,7 @@ def block_parameters(folder, log_text, vdd, vddd):
 
 def write_parameters(path, parameters, corner_name):
     lines = [f"# Sikrail op-amp model parameters at {corner_name}, "
-             f"written by scripts/sikrail_model.py from block runs"]
+             f"written by model/sikrail_model.py from block runs"]
     for key in ("vdd", "r_load", "c_load", "v_load", "slew_rise", "slew_fall",
                 "t_bias", "t_release", "t_release_fall", "t_release_rise"):
         lines.append(f"{key:<14} {parameters[key]:.6e}")

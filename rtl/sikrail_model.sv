@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 // Every figure of the circuit comes from the parameter file named by the
-// plusarg +model_params, written by scripts/sikrail_model.py from block runs
+// plusarg +model_params, written by model/sikrail_model.py from block runs
 // at one corner. Voltages are in V, currents in A, times in s, frequencies
 // in Hz. The loop is
 //

@@ -32,7 +32,7 @@ case $kind in
     vdd=${SIGNOFF_VDD:?ctrl_bench: SIGNOFF_VDD is not set}
     params=${MODEL_PARAMS:-$dir/model_params.txt}
     if [ -z "${MODEL_PARAMS:-}" ]; then
-      python3 scripts/sikrail_model.py params --dir "$dir"
+      python3 model/sikrail_model.py params --dir "$dir"
     fi
     iverilog -g2012 -Wall -s ctrl_tb -o "$dir/ctrl_tb.vvp" \
       benches/ctrl_tb.sv rtl/sikrail_ctrl.sv rtl/sikrail_model.sv

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
 import sikrail_model as model  # noqa: E402
 from sikrail_measure import MeasureError  # noqa: E402
 

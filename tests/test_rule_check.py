@@ -12,7 +12,7 @@ import pytest
 from gds_boxes import write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "rule_check.py"
+SCRIPT = ROOT / "layout" / "rule_check.py"
 
 sys.path.insert(0, str(SCRIPT.parent))
 import rule_check  # noqa: E402
