@@ -250,7 +250,7 @@ check: signoff test rule-check
 RUNS := runs/sikrail_runs.toml
 
 .PHONY: review-gm review-noise review-wake-gain8 review-crossings review-noise-device review-lead-cap \
-        review-tg-width
+        review-tg-width review-schematic
 
 # A missed row does not stop the other runs of a target, but still fails it.
 
@@ -319,6 +319,18 @@ review-crossings: inputs
 	  done; \
 	done; \
 	exit $$status
+
+# Every analog row of the macro at its own corners and samples with every
+# cell as schematic, to read beside signoff/sikrail.toml's run on the
+# extracted cells. The sequencer's rows see no layout and are left out.
+
+ANALOG_BENCHES := gm loop loops thd noise wakeup function startup gain powerdown quiescent \
+                  cmrr offset model
+REVIEW_JOBS    ?= 2
+
+review-schematic: inputs
+	signoff sim -j $(REVIEW_JOBS) $(MACRO_CONFIG) $(ANALOG_BENCHES) --schematic \
+	  --out $(BUILD)/review-schematic
 
 # ----------------------------------------------------------------------------
 # Datasheet curves

@@ -23,16 +23,17 @@ C {ipin.sym} 40 -100 0 0 {name=p15 lab=L2G}
 C {iopin.sym} 40 -70 0 0 {name=p10 lab=VDD}
 C {iopin.sym} 40 -40 0 0 {name=p11 lab=VSS}
 T {Top sources, N pair folds in here} 0 -10 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 40 0 0 {name=MT1 l=14u w=7u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 40 0 0 {name=MT1 l=14u w=6.3u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 40 0 0 {name=l2 lab=VTG}
 C {lab_pin.sym} 120 70 0 1 {name=l3 lab=NDN}
 C {lab_pin.sym} 120 40 0 1 {name=l4 lab=VDD}
-T {9 units: 6 uA branch plus up to 8.6 uA
+T {10 units: 6 uA branch plus up to 8.6 uA
 of the N pair at 0.3 V from VDD, 880 um2
-and long L for flicker noise} 140 80 0 0 0.2 0.2 {}
+and long L for flicker noise. An even count
+lets two rows hold both common-centroid} 140 80 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 40 0 0 {name=MT2 l=14u w=7u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 40 0 0 {name=MT2 l=14u w=6.3u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 10 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 320 40 0 0 {name=l6 lab=VTG}
 C {lab_pin.sym} 360 70 0 1 {name=l7 lab=NDP}

@@ -615,3 +615,39 @@ Lead capacitors            Drift (mV)       Gain margin (deg)
 Fix: 2.2 pF at the gain-2 tap and 0.4 pF at the gain-4 tap. A lead
 capacitor switched with each tap would flatten every gain and is left for
 a later revision.
+
+30 Wide rppd units merged and carried no EXTBlock
+------------------------------------------------
+
+The resistor array of the drawing script placed its units on a fixed
+1.0 um pitch, made for the input stage's 0.5 um rhigh units. A trial array
+of 2 um rppd units (the feedback string's width) drew overlapping bodies,
+which Magic merged into one resistor. Once the pitch followed the width,
+LVS of the trial array reported each rppd as no device. Magic writes rhigh
+and rppd with the same PolyRes and pSD layers and without EXTBlock, and the
+kit's LVS deck needs EXTBlock to recognise either. The old post-processing
+added EXTBlock and nSD to every PolyRes area, which would have turned each
+rppd into an rhigh.
+
+Fix: units stand 0.5 um apart whatever their width, and a wide unit gets a
+row of contacts on each head. The drawing script lists every body with its
+type beside the GDS (build/gds/CELL.resistors), and
+``layout/resistor_layers.py`` adds EXTBlock over every resistor's pSD area
+and nSD over the rhigh ones only. An area that holds no listed body, or
+bodies of both types, stops the build.
+
+31 Summing pairs with an odd finger count
+-----------------------------------------
+
+The top sources MT1 and MT2 had 9 fingers each (7/14 um), which two rows
+cannot hold with equal counts of each device per row. Their centroids sat
+4.89 and 4.11 finger pitches from the row's origin, and the sinks MB1 and
+MB2, with 10 fingers each, held 6 + 4 and 4 + 6 fingers in their two rows,
+so their centroids sat 0.2 row pitch apart.
+
+Fix: the top sources take 10 fingers of 6.3/14 um (the same 63 um width
+and 880 um2), and both pairs run ABBAABBAAB in one row and its mirror in
+the other, with a dummy on its own diffusion at every row end. Each
+device's centroid then sits at the middle of the two rows. The follower's
+phase margin of ``signoff sim signoff/sikrail_summing.toml loop --corner
+tt`` on the redrawn, extracted stage is 71.1 degrees (71.8 before).

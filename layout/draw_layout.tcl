@@ -25,7 +25,10 @@ set outdir $env(LAYOUT_DIR)
 
 # The top sources' gates (VTG) and the bottom sinks' gates (L2G) are nets of
 # their own, joined to VT and L2 above the cell, so that the loops testbench
-# can break the source regulation and the bottom mirror.
+# can break the source regulation and the bottom mirror. Both pairs take two
+# rows of ten fingers in the order ABBAABBAAB and its mirror, which puts each
+# pair's centroids together, with a dummy on its own diffusion at every row
+# end.
 
 set table(sikrail_summing) {
     {region nmos VSS {
@@ -36,22 +39,30 @@ set table(sikrail_summing) {
             {4 1 {PDP VBNC ON}}
         }
         {
-            {17 11.3 {VSS VSS VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G
-                   PDP L2G VSS L2G PDN L2G VSS VSS VSS}}
+            {17 11.3 {VSS VSS VSS}}
+            {17 11.3 {PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G
+                      VSS L2G PDP}}
+            {17 11.3 {VSS VSS VSS}}
         }
         {
-            {17 11.3 {VSS VSS VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G
-                   PDN L2G VSS L2G PDP L2G VSS VSS VSS}}
+            {17 11.3 {VSS VSS VSS}}
+            {17 11.3 {PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G
+                      VSS L2G PDN}}
+            {17 11.3 {VSS VSS VSS}}
         }
     }}
     {region pmos VDD {
         {
-            {7 14 {NDN VTG VDD VTG NDP VTG VDD VTG NDN VTG VDD VTG NDP VTG VDD VTG
-                   NDN VTG VDD VDD VDD}}
+            {6.3 14 {VDD VDD VDD}}
+            {6.3 14 {NDN VTG VDD VTG NDP VTG VDD VTG NDN VTG VDD VTG NDP VTG VDD VTG NDN VTG
+                     VDD VTG NDP}}
+            {6.3 14 {VDD VDD VDD}}
         }
         {
-            {7 14 {VDD VDD VDD VTG NDP VTG VDD VTG NDN VTG VDD VTG NDP VTG VDD VTG
-                   NDN VTG VDD VTG NDP}}
+            {6.3 14 {VDD VDD VDD}}
+            {6.3 14 {NDP VTG VDD VTG NDN VTG VDD VTG NDP VTG VDD VTG NDN VTG VDD VTG NDP VTG
+                     VDD VTG NDN}}
+            {6.3 14 {VDD VDD VDD}}
         }
         {
             {3 1 {NDN VBPC L2 VBPC NDN VBPC L2}}

@@ -136,11 +136,13 @@ The repository is laid out as follows.
 | rtl/ | The sequencer, sikrail_ctrl.sv, and the op-amp's real-number model, sikrail_model.sv |
 | flow/ | The sequencer's settings and constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks, one for each row of the specification, the model's block runs, block checks, and the SystemVerilog benches of the sequencer and the model |
-| scripts/ | Bench measurements (sikrail_measure.py), the model's parameters and comparison (sikrail_model.py), its records (model_records.py), the sequencer's benches and flow (ctrl_bench.sh, ctrl_flow.py), the datasheet plots, the Magic drawing script (draw_layout.tcl), the nSD and EXTBlock layers over rhigh (rhigh_layers.py), the LU.b and wide-metal rule check (rule_check.py) and the layout picture |
+| layout/ | The Magic drawing script of the six leaf cells (draw_layout.tcl), the EXTBlock and nSD layers over its poly resistors (resistor_layers.py), the LU.b and wide-metal rule check (rule_check.py), the layout pictures (plot_layout.py) and their shared GDS reader |
+| model/ | The model's parameters from block runs and its comparison with the transistors (sikrail_model.py), and its records (model_records.py) |
+| scripts/ | Bench measurements (sikrail_measure.py), the sequencer's benches and flow (ctrl_bench.sh, ctrl_flow.py) and the datasheet plots |
 | signoff/ | Sign-off configuration, the locked limits, the pending list |
 | runs/ | Configuration of the recorded runs outside sign-off (make review-*, make lshift-check) |
 | doc/ | Datasheet, design review, design failures |
-| tests/ | Tests of the measurement code and the rule check; tests/cases holds their inputs, tests/faults the planted faults |
+| tests/ | Tests of the measurement code, the model, the resistor layers and the rule check; tests/cases holds their inputs, tests/faults the planted faults |
 
 ## 4 CI time
 
