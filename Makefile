@@ -47,11 +47,16 @@ $(BUILD)/cells/%.spice: cells/%.sch | $(BUILD)/home/.xschem
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $< > $@.log 2>&1
 	grep -q '^\.subckt $*' $@
 
-$(BUILD)/lvs/%.spice: cells/%.sch | $(BUILD)/home/.xschem
+# xschem evaluates expr(...) but not expr_eng(...), which the kit's rhigh
+# and rppd give as their value in an LVS netlist, so lvs_values.py puts each
+# value in ohms in its place.
+
+$(BUILD)/lvs/%.spice: cells/%.sch scripts/lvs_values.py | $(BUILD)/home/.xschem
 	mkdir -p $(dir $@)
 	$(XSCHEM) -o $(dir $@) -N $(notdir $@) \
 	  --tcl 'set top_is_subckt 1; set lvs_netlist 1; set lvs_ignore 1; set undo_type memory' \
 	  $< > $@.log 2>&1
+	$(PYTHON_EXE) scripts/lvs_values.py $@
 	grep -q '^\.subckt $*' $@
 
 clean:
@@ -68,7 +73,7 @@ clean:
 # abstract comes from the same Magic run.
 
 MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_CELLS := sikrail_summing sikrail_input
+LAYOUT_CELLS := sikrail_summing sikrail_input sikrail_output
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 LAYOUT_LEF   := $(LAYOUT_CELLS:%=$(BUILD)/lef/%.lef)
 

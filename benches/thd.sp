@@ -1,5 +1,12 @@
 * thd  -  10 kHz follower sine from 0.15 V to VDD - 0.15 V into the load
 
+* leaf cells, so the deck also serves a configuration that lists one of them
+.include $ROOT/build/cells/sikrail_bias.spice
+.include $ROOT/build/cells/sikrail_input.spice
+.include $ROOT/build/cells/sikrail_summing.spice
+.include $ROOT/build/cells/sikrail_output.spice
+.include $ROOT/build/cells/sikrail_fbstring.spice
+.include $ROOT/build/cells/sikrail_lshift.spice
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
 

@@ -28,13 +28,6 @@ C {lab_pin.sym} 120 30 0 1 {name=l3 lab=ON}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=OP}
 T {half the 6 uA branch,
 well at source} 140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 -40 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 240 -70 0 1 {name=l75 lab=OP}
-C {lab_pin.sym} 240 -10 0 1 {name=l76 lab=VSS}
-T {NWell of MABP to substrate, 4.3 fF at 2.2 to 2.5 V, taken
-as 5 fF: 10.4 um2 and 12.9 um of edge, with 0.62 um of NWell
-round the active (NW.c1) and a tie strip, at the NWell junction
-of the kit's isolbox (0.070 fF/um2 and 0.47 fF/um at 0 V)} 140 70 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=MABN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 1 {name=l5 lab=OP}
@@ -57,10 +50,6 @@ C {lab_pin.sym} 80 380 0 0 {name=l14 lab=VABP}
 C {lab_pin.sym} 120 410 0 1 {name=l15 lab=VABP}
 C {lab_pin.sym} 120 380 0 1 {name=l16 lab=RP1}
 T {replica of MABP} 140 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 340 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 240 310 0 1 {name=l77 lab=RP1}
-C {lab_pin.sym} 240 370 0 1 {name=l78 lab=VSS}
-T {well of MRP2 to substrate, as MABP's} 140 440 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 540 0 0 {name=MRPS l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 510 0 1 {name=l17 lab=VABP}
@@ -155,20 +144,3 @@ C {lab_pin.sym} 940 580 0 0 {name=l58 lab=ENB}
 C {lab_pin.sym} 980 610 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 980 580 0 1 {name=l60 lab=VSS}
 T {minimum pulls} 1000 620 0 0 0.2 0.2 {}
-
-T {Estimated wire loads, dropped for LVS} 1200 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 -200 0 0 {name=C1 model=cparasitic C=60f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1300 -230 0 1 {name=l61 lab=OUT}
-C {lab_pin.sym} 1300 -170 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1420 -200 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1420 -230 0 1 {name=l63 lab=OP}
-C {lab_pin.sym} 1420 -170 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1540 -200 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1540 -230 0 1 {name=l65 lab=ON}
-C {lab_pin.sym} 1540 -170 0 1 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1660 -200 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1660 -230 0 1 {name=l67 lab=VABP}
-C {lab_pin.sym} 1660 -170 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 1780 -200 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1780 -230 0 1 {name=l69 lab=VABN}
-C {lab_pin.sym} 1780 -170 0 1 {name=l70 lab=VSS}

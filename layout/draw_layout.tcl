@@ -17,6 +17,10 @@ set outdir $env(LAYOUT_DIR)
 # alternates strip and gate nets: {S G D G S ...}. A finger whose strips and
 # gate all sit on the rail is a dummy, and LVS drops it.
 #
+# A region may end in {double rail}: a second ring of the other tie type,
+# on that rail, round the first. An NMOS region's outer N+ ring stands in an
+# NWell ring of its own.
+#
 # A resistor array {resistors type rail w l chains order} is a row of equal
 # rhigh or rppd units in a substrate ring. Chains maps each letter of order
 # to the two end nets of one resistor, and the units of a letter are joined
@@ -148,6 +152,69 @@ set table(sikrail_input) {
 }
 set ports(sikrail_input) {INP INN NDP NDN PDP PDN VBN VBP EN ENB VDD VSS}
 
+# The output pair sits in double rings, each half of a reference (MRN1, MRP1)
+# between the halves of its output device. The translinear pairs are split
+# in halves: MABN and MRN2 as ABBA in one row with dummies at the ends, MABP
+# and MRP2 as ABBA in four wells, since each well sits at its own source.
+
+set table(sikrail_output) {
+    {region nmos VSS {
+        {
+            {2 4 {VABP VBN VSS}}
+            {2 0.45 {ON OENB VSS}}
+            {1 0.45 {VSS ENB VABN}}
+        }
+        {
+            {1 1 {VSS VSS VSS}}
+            {1 1 {OP VABN ON}}
+            {1 1 {VABN VABN RN1 VABN VABN}}
+            {1 1 {ON VABN OP}}
+            {1 1 {VSS VSS VSS}}
+        }
+        {
+            {5 0.5 {VSS ON OUT ON VSS}}
+            {0.3 0.5 {VSS RN1 RN1}}
+            {5 0.5 {VSS ON OUT ON VSS}}
+        }
+    } {double VDD}}
+    {region pmos OP {
+        {
+            {1 1 {ON VABP OP}}
+        }
+    }}
+    {region pmos RP1 {
+        {
+            {1 1 {VABP VABP RP1}}
+        }
+    }}
+    {region pmos RP1 {
+        {
+            {1 1 {VABP VABP RP1}}
+        }
+    }}
+    {region pmos OP {
+        {
+            {1 1 {ON VABP OP}}
+        }
+    }}
+    {region pmos VDD {
+        {
+            {10 0.5 {VDD OP OUT OP VDD}}
+            {0.4 0.5 {VDD RP1 RP1}}
+            {10 0.5 {VDD OP OUT OP VDD}}
+        }
+        {
+            {2 4 {VABN VBP VDD}}
+            {2 0.45 {OP OEN VDD}}
+            {1 0.45 {VDD EN VABP}}
+        }
+    } {double VSS}}
+    {resistors rppd VSS 1 16.5 {P {ZP OP} N {ZN ON}} {D P N N P D}}
+    {cap OUT ZP 48 48}
+    {cap OUT ZN 48 48}
+}
+set ports(sikrail_output) {OP ON OUT VBN VBP VABP VABN EN ENB OEN OENB VDD VSS}
+
 # ----------------------------------------------------------------------------
 # Rules and pitches
 # ----------------------------------------------------------------------------
@@ -167,6 +234,7 @@ set tie_gap     0.40
 set ring_gap    1.00
 set well_margin 0.70
 set region_gap  2.50
+set outer_gap   2.00
 set trunk_gap   2.00
 set cap_gap     4.00
 
@@ -364,8 +432,17 @@ proc draw_ring {kind rail x_left x_ring y_bottom y_top ties} {
     tie_post $kind $x_ring $y_bottom $y_top
 }
 
-proc draw_region {kind rail rows x_left y_bottom} {
-    global tie_height tie_gap ring_gap well_margin wire
+proc draw_region {kind rail rows x_left y_bottom {rings {}}} {
+    global tie_height tie_gap ring_gap well_margin wire outer_gap
+
+    # Room for the outer ring
+    set x_outer $x_left
+    set y_outer $y_bottom
+    set double [expr {[lindex $rings 0] eq "double"}]
+    if {$double} {
+        set x_left [expr {$x_left + $tie_height + $outer_gap}]
+        set y_bottom [expr {$y_bottom + $tie_height + $outer_gap}]
+    }
 
     # Rows first, to find the ring size
     set x_rows [expr {$x_left + $tie_height + $ring_gap}]
@@ -383,17 +460,45 @@ proc draw_region {kind rail rows x_left y_bottom} {
     set y_top [expr {$y + $tie_height}]
     draw_ring $kind $rail $x_left $x_ring $y_bottom $y_top $ties
 
-    # One thick-oxide area over the whole ring, instead of the generated
-    # patches whose gaps and slivers break TGO.e and TGO.f
-    global oxide_hints
-    lappend oxide_hints [on_grid [expr {$x_left - 0.30}]] [on_grid [expr {$y_bottom - 0.30}]] \
-        [on_grid [expr {$x_ring + $tie_height + 0.30}]] [on_grid [expr {$y_top + 0.30}]]
-
     if {$kind eq "pmos"} {
         rect nwell [expr {$x_left - $well_margin}] [expr {$y_bottom - $well_margin}] \
                    [expr {$x_ring + $tie_height + $well_margin}] [expr {$y_top + $well_margin}]
     }
-    return [list [expr {$x_ring + $tie_height + 1.0}] $y_top]
+
+    # Outer ring
+    set x_edge [expr {$x_ring + $tie_height}]
+    if {$double} {
+        set outer_rail [lindex $rings 1]
+        set outer_kind [expr {$kind eq "nmos" ? "pmos" : "nmos"}]
+        set x_ring [expr {$x_edge + $outer_gap}]
+        set y_strip [expr {$y_top + $outer_gap}]
+        set y_top [expr {$y_strip + $tie_height}]
+        set x_edge [expr {$x_ring + $tie_height}]
+        draw_ring $outer_kind $outer_rail $x_outer $x_ring $y_outer $y_top [list $y_outer $y_strip]
+        if {$outer_kind eq "pmos"} {
+            set x1 [expr {$x_outer - $well_margin}]
+            set y1 [expr {$y_outer - $well_margin}]
+            set x2 [expr {$x_edge + $well_margin}]
+            set y2 [expr {$y_top + $well_margin}]
+            set inner_x1 [expr {$x_outer + $tie_height + $well_margin}]
+            set inner_y1 [expr {$y_outer + $tie_height + $well_margin}]
+            set inner_x2 [expr {$x_ring - $well_margin}]
+            set inner_y2 [expr {$y_strip - $well_margin}]
+            rect nwell $x1 $y1 $x2 $inner_y1
+            rect nwell $x1 $inner_y2 $x2 $y2
+            rect nwell $x1 $inner_y1 $inner_x1 $inner_y2
+            rect nwell $inner_x2 $inner_y1 $x2 $inner_y2
+        }
+        set x_left $x_outer
+        set y_bottom $y_outer
+    }
+
+    # One thick-oxide area over the whole ring, instead of the generated
+    # patches whose gaps and slivers break TGO.e and TGO.f
+    global oxide_hints
+    lappend oxide_hints [on_grid [expr {$x_left - 0.30}]] [on_grid [expr {$y_bottom - 0.30}]] \
+        [on_grid [expr {$x_edge + 0.30}]] [on_grid [expr {$y_top + 0.30}]]
+    return [list [expr {$x_edge + 1.0}] $y_top]
 }
 
 # ----------------------------------------------------------------------------
@@ -656,8 +761,8 @@ set x_right 0.0
 foreach entry $table($cell) {
     switch [lindex $entry 0] {
         region {
-            lassign $entry keyword kind rail rows
-            lassign [draw_region $kind $rail $rows 0.0 $y] region_right region_top
+            lassign $entry keyword kind rail rows rings
+            lassign [draw_region $kind $rail $rows 0.0 $y $rings] region_right region_top
         }
         resistors {
             lassign $entry keyword type rail w l chains order

@@ -35,4 +35,12 @@ xcwg1  xinput.g1 VSS cparasitic c=45f
 xcwxp  xinput.xp VSS cparasitic c=20f
 xcwsn  xinput.sn VSS cparasitic c=18f
 
+* Junctions of the output stage's wells at OP (MABP) and RP1 (MRP2), from
+* its drawing: two wells of 36.5 um2 and 24.2 um of edge on each net, at the
+* least reverse bias of the thd bench at tt (OP 2.09 V, RP1 2.33 V), with the
+* same NWell junction. OP is a pin of the stage, and ngspice makes a new,
+* floating node of a pin's hierarchical name, so its junction sits on OP here.
+xcwop  OP        VSS cparasitic c=18f
+xcwrp1 xout.rp1  VSS cparasitic c=17f
+
 .ends sikrail_opamp
