@@ -152,10 +152,10 @@ set table(sikrail_input) {
 }
 set ports(sikrail_input) {INP INN NDP NDN PDP PDN VBN VBP EN ENB VDD VSS}
 
-# The output pair sits in double rings, each half of a reference (MRN1, MRP1)
-# between the halves of its output device. The translinear pairs are split
-# in halves: MABN and MRN2 as ABBA in one row with dummies at the ends, MABP
-# and MRP2 as ABBA in four wells, since each well sits at its own source.
+# The output pair sits in double rings, each reference (MRN1, MRP1) between
+# the halves of its output device. The translinear pairs are split in
+# halves: MABN and MRN2 as ABBA in one row with dummies at the ends, MABP and
+# MRP2 as ABBA in four wells, since each well sits at its own source.
 
 set table(sikrail_output) {
     {region nmos VSS {
@@ -465,7 +465,8 @@ proc draw_region {kind rail rows x_left y_bottom {rings {}}} {
                    [expr {$x_ring + $tie_height + $well_margin}] [expr {$y_top + $well_margin}]
     }
 
-    # Outer ring
+    # Outer ring. Ties are named by the devices that they serve, so an NMOS
+    # region's N+ ring is drawn as a PMOS one.
     set x_edge [expr {$x_ring + $tie_height}]
     if {$double} {
         set outer_rail [lindex $rings 1]
