@@ -47,16 +47,11 @@ $(BUILD)/cells/%.spice: cells/%.sch | $(BUILD)/home/.xschem
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $< > $@.log 2>&1
 	grep -q '^\.subckt $*' $@
 
-# xschem evaluates expr(...) but not expr_eng(...), which the kit's rhigh
-# and rppd give as their value in an LVS netlist, so lvs_values.py puts each
-# value in ohms in its place.
-
-$(BUILD)/lvs/%.spice: cells/%.sch scripts/lvs_values.py | $(BUILD)/home/.xschem
+$(BUILD)/lvs/%.spice: cells/%.sch | $(BUILD)/home/.xschem
 	mkdir -p $(dir $@)
 	$(XSCHEM) -o $(dir $@) -N $(notdir $@) \
 	  --tcl 'set top_is_subckt 1; set lvs_netlist 1; set lvs_ignore 1; set undo_type memory' \
 	  $< > $@.log 2>&1
-	$(PYTHON_EXE) scripts/lvs_values.py $@
 	grep -q '^\.subckt $*' $@
 
 clean:

@@ -15,6 +15,10 @@
 * point defined.
 .option rshunt=1e12
 
+* The core supply at its nominal 1.2 V where a corner names none. A
+* corner's own vddd comes after this line and takes its place.
+.param vddd = 1.2
+
 vdd   vdd  0 {vdd}
 vddd  vddd 0 {vddd}
 vref  vdd_ref 0 {vdd}
