@@ -428,10 +428,12 @@ The summing stage is drawn by ``layout/draw_layout.tcl`` in Magic from the
 kit's sg13_hv devices and its cap_cmim generator, and ``make layout`` writes
 build/gds/sikrail_summing.gds. The NMOS rows sit in a substrate guard ring
 and the PMOS rows in one n-well with its own ring, and a tie strip runs
-along every row. The folded sources MT1 and MT2 (7/14 um) are
-interdigitated over two rows of 9 fingers with the end drains at opposite
-sides, and the sinks MB1 and MB2 (17/11.3 um) over two rows of 10 fingers
-in mirrored order, with a dummy finger at each rail end. CAB couples OP to
+along every row. The folded sources MT1 and MT2 (6.3/14 um, 10 fingers
+each) and the sinks MB1 and MB2 (17/11.3 um, 10 fingers each) are each
+placed common-centroid over two rows. Each row holds five fingers of both
+devices in the order ABBAABBAAB, and the second row holds its mirror, so
+both devices' centroids sit at the middle of the pair of rows. The rows end
+in drains, so the dummy at each end stands on its own diffusion. CAB couples OP to
 ON, and CL2 (5 pF) loads L2 for the bottom mirror's own loop. The top
 sources' gates (VTG) and the sinks' gates (L2G) leave the cell on pins of
 their own and are joined to VT and L2 above it, so that the loops bench can
