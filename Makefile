@@ -47,12 +47,17 @@ $(BUILD)/cells/%.spice: cells/%.sch | $(BUILD)/home/.xschem
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $< > $@.log 2>&1
 	grep -q '^\.subckt $*' $@
 
-$(BUILD)/lvs/%.spice: cells/%.sch | $(BUILD)/home/.xschem
+# The kit's rhigh and rppd symbols give their LVS value as expr_eng(...),
+# which this xschem leaves unevaluated, so lvs_values.py puts in the value.
+
+$(BUILD)/lvs/%.spice: cells/%.sch scripts/lvs_values.py | $(BUILD)/home/.xschem
 	mkdir -p $(dir $@)
 	$(XSCHEM) -o $(dir $@) -N $(notdir $@) \
 	  --tcl 'set top_is_subckt 1; set lvs_netlist 1; set lvs_ignore 1; set undo_type memory' \
 	  $< > $@.log 2>&1
 	grep -q '^\.subckt $*' $@
+	$(PYTHON_EXE) scripts/lvs_values.py $@
+	! grep -q 'expr_eng' $@
 
 clean:
 	rm -rf $(BUILD)
@@ -68,7 +73,7 @@ clean:
 # abstract comes from the same Magic run.
 
 MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_CELLS := sikrail_summing sikrail_input
+LAYOUT_CELLS := sikrail_summing sikrail_input sikrail_fbstring
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 LAYOUT_LEF   := $(LAYOUT_CELLS:%=$(BUILD)/lef/%.lef)
 

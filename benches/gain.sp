@@ -8,6 +8,13 @@
 * One source feeds all four copies through a divider, so both levels are
 * points of one DC sweep and the second starts from the first one's solution.
 
+* leaf cells, so the deck also serves a configuration that lists one of them
+.include $ROOT/build/cells/sikrail_bias.spice
+.include $ROOT/build/cells/sikrail_input.spice
+.include $ROOT/build/cells/sikrail_summing.spice
+.include $ROOT/build/cells/sikrail_output.spice
+.include $ROOT/build/cells/sikrail_fbstring.spice
+.include $ROOT/build/cells/sikrail_lshift.spice
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
 

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {sikrail_fbstring  -  rppd gain string with TG taps and REF switch} 0 -700 0 0 0.4 0.4 {}
-T {Only the wire estimates load string nodes to VSS. Any capacitor from a string node to REF or VSS
-adds lag at gain 2, so the lead capacitor goes from OUT to the gain-2 tap and nowhere else.} 0 -660 0 0 0.25 0.25 {}
+T {Any capacitor from a string node to REF or VSS adds lag at gain 2,
+so the lead capacitor goes from OUT to the gain-2 tap and nowhere else.} 0 -660 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -600 0 0 {name=p1 lab=OUT}
 C {iopin.sym} 40 -570 0 0 {name=p2 lab=FBN}
 C {iopin.sym} 40 -540 0 0 {name=p3 lab=REF}
@@ -130,18 +130,3 @@ T {16u square, 0.4 pF: lead for the gain-4 tap, where
 FBN's pole falls near that gain's crossover. 0.8 pF
 raised gain 4's margin further but left 3.8 mV of drift
 4 us after a 1.5 V step at ss_hot} 1940 140 0 0 0.2 0.2 {}
-
-T {Wire loads} 0 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 100 730 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 100 700 0 1 {name=l55 lab=FBN}
-C {lab_pin.sym} 100 760 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 250 730 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 250 700 0 1 {name=l57 lab=N4}
-C {lab_pin.sym} 250 760 0 1 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 730 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 400 700 0 1 {name=l59 lab=N6}
-C {lab_pin.sym} 400 760 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 550 730 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 550 700 0 1 {name=l61 lab=N7}
-C {lab_pin.sym} 550 760 0 1 {name=l62 lab=VSS}
-T {FBN runs to the op-amp input, the taps to their TGs} 140 800 0 0 0.2 0.2 {}

@@ -148,6 +148,48 @@ set table(sikrail_input) {
 }
 set ports(sikrail_input) {INP INN NDP NDN PDP PDN VBN VBP EN ENB VDD VSS}
 
+# The string is one array of equal units with a dummy at each end: four
+# units from OUT to N4, two to N6, one to N7 and one to BOT. OUT, N4, N6 and
+# BOT leave at the bottom heads and N7 at the top, so the REF switch and the
+# TGs of N4 and N6 stand below the array and the TG of N7 above it. The TG
+# drains share their middle strip with FBN.
+
+set table(sikrail_fbstring) {
+    {region nmos VSS {
+        {
+            {5 0.45 {REF EN BOT EN REF EN BOT EN REF EN BOT EN REF EN BOT EN REF}}
+        }
+        {
+            {2.5 0.45 {OUT TAP0 FBN TAP0 OUT}}
+            {2 0.45 {N4 TAP1 FBN TAP1 N4}}
+            {1 0.45 {N6 TAP2 FBN}}
+        }
+    }}
+    {region pmos VDD {
+        {
+            {6 0.45 {OUT TAP0B FBN TAP0B OUT}}
+            {5 0.45 {N4 TAP1B FBN TAP1B N4}}
+            {2.5 0.45 {N6 TAP2B FBN}}
+        }
+    }}
+    {resistors rppd VSS 2 194 {A {OUT N4} B {N4 N6} C {N6 N7} D {BOT N7}} {
+        X A A A A B B C D X
+    }}
+    {region pmos VDD {
+        {
+            {2.5 0.45 {N7 TAP3B FBN}}
+        }
+    }}
+    {region nmos VSS {
+        {
+            {1 0.45 {N7 TAP3 FBN}}
+        }
+    }}
+    {cap N4 OUT 38 38}
+    {cap N6 OUT 16 16}
+}
+set ports(sikrail_fbstring) {OUT FBN REF EN TAP0 TAP0B TAP1 TAP1B TAP2 TAP2B TAP3 TAP3B VDD VSS}
+
 # ----------------------------------------------------------------------------
 # Rules and pitches
 # ----------------------------------------------------------------------------
