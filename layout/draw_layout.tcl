@@ -149,10 +149,11 @@ set table(sikrail_input) {
 set ports(sikrail_input) {INP INN NDP NDN PDP PDN VBN VBP EN ENB VDD VSS}
 
 # The string is one array of equal units with a dummy at each end: four
-# units from OUT to N4, two to N6, one to N7 and one to BOT. OUT, N4, N6 and
-# BOT leave at the bottom heads and N7 at the top, so the REF switch and the
-# TGs of N4 and N6 stand below the array and the TG of N7 above it. The TG
-# drains share their middle strip with FBN.
+# units from OUT to N4 (A), two to N6 (B), one to N7 (C) and one to BOT (D).
+# A, B and C with D each have their centroid at the array's centre, so a
+# linear gradient moves none of the gain ratios but gain 8's. OUT, N4, N6
+# and BOT leave at the bottom heads and N7 at the top, so the REF switch and
+# the TGs of N4 and N6 stand below the array and the TG of N7 above it.
 
 set table(sikrail_fbstring) {
     {region nmos VSS {
@@ -173,7 +174,7 @@ set table(sikrail_fbstring) {
         }
     }}
     {resistors rppd VSS 2 194 {A {OUT N4} B {N4 N6} C {N6 N7} D {BOT N7}} {
-        X A A A A B B C D X
+        X A B A C D A B A X
     }}
     {region pmos VDD {
         {
