@@ -392,23 +392,26 @@ The findings are listed in the order of the plan review.
      - The summing stage's matched devices are interdigitated but not
        centred: the sinks' rows hold 6 + 4 and 4 + 6 fingers.
      - Risks cmrr (stretch), offset
-     - Not built in this revision. The summing stage is redrawn with every
-       matched pair in common centroid together with the four cells still
-       to be drawn.
-     - Open. CMRR and offset with mismatch samples on the extracted stage
-       are rerun once the stage is redrawn.
+     - The top sources take 10 fingers of 6.3/14 um (the same 63 um
+       width), and both pairs run ABBAABBAAB in one row and its mirror in
+       the other, with a dummy on its own diffusion at every row end. Each
+       device holds five fingers in each row, and both centroids of a pair
+       sit at the middle of its two rows, 0 finger pitches apart in either
+       direction (note 31 of doc/failures.rst).
+     - CMRR and offset with mismatch samples on the redrawn, extracted
+       stage in the clean-clone CI run (section 6).
    * - G7
      - Wells tied to internal nodes carry their junction to the substrate,
        which neither the schematic nor the capacitance-only extraction
        holds.
      - Minor
-     - Each junction estimated from the drawn well (or the kit's rules for
-       the output stage) with the NWell junction of the kit's isolbox
-       model at the least reverse bias: SP 224 fF (3075 um2), G1 45 fF, XP
-       20 fF, SN 18 fF, OP 5 fF, RP1 5 fF. Magic's extraction carries no
-       well capacitance, so the input stage's four sit in
-       spice/sikrail_opamp.spice on the stage's nets by name, and the output
-       stage's two beside their devices.
+     - Each junction estimated from the drawn well with the NWell junction
+       of the kit's isolbox model at the least reverse bias: SP 224 fF
+       (3075 um2), G1 45 fF, XP 20 fF, SN 18 fF, and for the output stage's
+       two wells each at OP and RP1 (36.5 um2 and 24.2 um of edge each)
+       18 fF and 17 fF. Magic's extraction carries no well capacitance, so
+       all six sit in spice/sikrail_opamp.spice on the stages' nets by
+       name.
      - loops and cmrr benches in the clean-clone CI run with the
        capacitances in place (local loops above, CMRR 68.1 dB against the
        75 dB stretch).
