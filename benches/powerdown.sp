@@ -2,6 +2,13 @@
 * Counted at the macro's VDD and VDDD pins. The reference current comes from a
 * supply of its own and is run on and off.
 
+* leaf cells, so the deck also serves a configuration that lists one of them
+.include $ROOT/build/cells/sikrail_bias.spice
+.include $ROOT/build/cells/sikrail_input.spice
+.include $ROOT/build/cells/sikrail_summing.spice
+.include $ROOT/build/cells/sikrail_output.spice
+.include $ROOT/build/cells/sikrail_fbstring.spice
+.include $ROOT/build/cells/sikrail_lshift.spice
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
 

@@ -1,5 +1,12 @@
 * quiescent  -  supply current at gain 8, output at VDD/2, unloaded
 
+* leaf cells, so the deck also serves a configuration that lists one of them
+.include $ROOT/build/cells/sikrail_bias.spice
+.include $ROOT/build/cells/sikrail_input.spice
+.include $ROOT/build/cells/sikrail_summing.spice
+.include $ROOT/build/cells/sikrail_output.spice
+.include $ROOT/build/cells/sikrail_fbstring.spice
+.include $ROOT/build/cells/sikrail_lshift.spice
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
 

@@ -117,20 +117,3 @@ C {lab_pin.sym} 880 340 0 0 {name=l54 lab=EN}
 C {lab_pin.sym} 920 370 0 1 {name=l55 lab=VBPC}
 C {lab_pin.sym} 920 340 0 1 {name=l56 lab=VDD}
 T {minimum pulls, leakage only when on} 740 380 0 0 0.2 0.2 {}
-
-T {Estimated wire loads, dropped for LVS} 600 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 700 560 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 700 530 0 1 {name=l57 lab=VBN}
-C {lab_pin.sym} 700 590 0 1 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 820 560 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 820 530 0 1 {name=l59 lab=VBP}
-C {lab_pin.sym} 820 590 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 940 560 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 940 530 0 1 {name=l61 lab=VBNC}
-C {lab_pin.sym} 940 590 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1060 560 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1060 530 0 1 {name=l63 lab=VBPC}
-C {lab_pin.sym} 1060 590 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 1180 560 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1180 530 0 1 {name=l65 lab=IREF}
-C {lab_pin.sym} 1180 590 0 1 {name=l66 lab=VSS}

@@ -148,6 +148,43 @@ set table(sikrail_input) {
 }
 set ports(sikrail_input) {INP INN NDP NDN PDP PDN VBN VBP EN ENB VDD VSS}
 
+# The two 1:1:1 mirrors (M0, M1, M7 and M2, M3, M5) in common centroid: each
+# device is two 1 um fingers, one in each half, about the reference diode's
+# pair in the middle. The other line diodes and the power-down pulls sit in
+# the row above.
+
+set table(sikrail_bias) {
+    {region nmos VSS {
+        {
+            {1 4 {VSS VSS VSS}}
+            {1 4 {VBP IREF VSS IREF VBPC}}
+            {1 4 {IREF IREF VSS IREF IREF}}
+            {1 4 {VBPC IREF VSS IREF VBP}}
+            {1 4 {VSS VSS VSS}}
+        }
+        {
+            {2 4 {VBN VBN VSS}}
+            {1 5 {VBNC VBNC VSS}}
+            {1 0.45 {IREF ENB VSS ENB VBN}}
+            {1 0.45 {VBNC ENB VSS}}
+        }
+    }}
+    {region pmos VDD {
+        {
+            {1 4 {VDD VDD VDD}}
+            {1 4 {VBN VBP VDD VBP VBNC}}
+            {1 4 {VBP VBP VDD VBP VBP}}
+            {1 4 {VBNC VBP VDD VBP VBN}}
+            {1 4 {VDD VDD VDD}}
+        }
+        {
+            {1 7 {VBPC VBPC VDD}}
+            {1 0.45 {VBP EN VDD EN VBPC}}
+        }
+    }}
+}
+set ports(sikrail_bias) {IREF EN ENB VBN VBNC VBP VBPC VDD VSS}
+
 # ----------------------------------------------------------------------------
 # Rules and pitches
 # ----------------------------------------------------------------------------
