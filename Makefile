@@ -68,7 +68,7 @@ clean:
 # abstract comes from the same Magic run.
 
 MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_CELLS := sikrail_summing sikrail_input sikrail_bias
+LAYOUT_CELLS := sikrail_summing sikrail_input sikrail_bias sikrail_lshift
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 LAYOUT_LEF   := $(LAYOUT_CELLS:%=$(BUILD)/lef/%.lef)
 

@@ -135,26 +135,3 @@ C {lab_pin.sym} 2920 130 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 2920 100 0 1 {name=l70 lab=VSS}
 T {2u / 1u: 50 fF of TG gates
 in about 3 ns at ss, -40 C} 2640 160 0 0 0.2 0.2 {}
-
-T {Wire loads} 0 420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 100 550 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 100 520 0 1 {name=l71 lab=X}
-C {lab_pin.sym} 100 580 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 250 550 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 250 520 0 1 {name=l73 lab=Y}
-C {lab_pin.sym} 250 580 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 550 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 400 520 0 1 {name=l75 lab=D}
-C {lab_pin.sym} 400 580 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 550 550 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 550 520 0 1 {name=l77 lab=DB}
-C {lab_pin.sym} 550 580 0 1 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 550 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 700 520 0 1 {name=l79 lab=S}
-C {lab_pin.sym} 700 580 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 850 550 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 850 520 0 1 {name=l81 lab=OUT}
-C {lab_pin.sym} 850 580 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 550 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1000 520 0 1 {name=l83 lab=OUTB}
-C {lab_pin.sym} 1000 580 0 1 {name=l84 lab=VSS}

@@ -185,6 +185,42 @@ set table(sikrail_bias) {
 }
 set ports(sikrail_bias) {IREF EN ENB VBN VBNC VBP VBPC VDD VSS}
 
+# The input inverter's PMOS sits in a well of its own at VDDD. MU's well is
+# at VDD, with S as its source.
+
+set table(sikrail_lshift) {
+    {region nmos VSS {
+        {
+            {2 0.45 {X IN VSS INB Y}}
+            {2 0.45 {DB D VSS}}
+            {1 0.45 {OUT X VSS Y OUTB}}
+        }
+        {
+            {0.5 0.45 {INB IN VSS D Y}}
+            {0.3 2 {D VDDD VSS}}
+        }
+    }}
+    {region pmos VDD {
+        {
+            {0.3 1 {X Y VDD X Y}}
+            {0.3 0.45 {X DB VDD}}
+            {0.3 1 {S DB VDD}}
+            {0.3 4 {DB D VDD}}
+        }
+        {
+            {0.3 10 {S VDDD D}}
+            {2 0.45 {OUT X VDD Y OUTB}}
+        }
+    }}
+    {region pmos VDDD {
+        {
+            {1 0.45 {INB IN VDDD}}
+        }
+    }}
+    {cap S VDD 5 5}
+}
+set ports(sikrail_lshift) {IN OUT OUTB VDDD VDD VSS}
+
 # ----------------------------------------------------------------------------
 # Rules and pitches
 # ----------------------------------------------------------------------------
@@ -610,9 +646,9 @@ proc draw_cap {top bottom w l x y} {
                 [expr {$plate_left + 0.50}] [expr {$cy + 0.50}]
     add_bus $bottom metal4 [expr {$cy - 0.50}] [expr {$cy + 0.50}] $plate_left
 
-    # Top plate
+    # Top plate, with the tab kept inside a short plate
     set island [expr {$plate_left - 4.40}]
-    set y_tab [expr {$cy + 5.0}]
+    set y_tab [expr {$cy + min(5.0, $l / 2.0 - 1.0)}]
     rect metal6 $island [expr {$y_tab - 1.0}] [expr {$cx - $w / 2.0 + 1.0}] [expr {$y_tab + 1.0}]
     rect metal5 $island [expr {$y_tab - 1.0}] [expr {$island + 2.40}] [expr {$y_tab + 1.0}]
     rect via5 [expr {$island + 1.10}] [expr {$y_tab - 0.60}] \
