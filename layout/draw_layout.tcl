@@ -15,7 +15,8 @@ set outdir $env(LAYOUT_DIR)
 # device type. Rows are listed from the bottom up, and a row holds segments
 # of shared diffusion from left to right. A segment is {w l nets}, where nets
 # alternates strip and gate nets: {S G D G S ...}. A finger whose strips and
-# gate all sit on the rail is a dummy, and LVS drops it.
+# gate all sit on the rail is a dummy, and LVS drops it. {gap d} leaves d um
+# empty before the next segment.
 #
 # A resistor array {resistors type rail w l chains order} is a row of equal
 # rhigh or rppd units in a substrate ring. Chains maps each letter of order
@@ -185,41 +186,50 @@ set table(sikrail_bias) {
 }
 set ports(sikrail_bias) {IREF EN ENB VBN VBNC VBP VBPC VDD VSS}
 
-# The input inverter's PMOS sits in a well of its own at VDDD. MU's well is
-# at VDD, with S as its source.
+# Node D must stay light, or S cannot lift it when VDDD decays slowly. Every
+# row is pushed against the trunks by a gap on its left, D's devices sit at
+# the right ends of the facing NMOS and PMOS rows, and D's trunk stands first,
+# beside X, which moves with it. The input inverter's PMOS has a well of its
+# own at VDDD, and MU's well is at VDD.
 
 set table(sikrail_lshift) {
     {region nmos VSS {
         {
+            {gap 11.99}
             {2 0.45 {X IN VSS INB Y}}
-            {2 0.45 {DB D VSS}}
             {1 0.45 {OUT X VSS Y OUTB}}
+            {0.5 0.45 {VSS IN INB}}
         }
         {
-            {0.5 0.45 {INB IN VSS D Y}}
-            {0.3 2 {D VDDD VSS}}
+            {gap 12.1}
+            {2 0.45 {DB D VSS}}
+            {0.5 0.45 {VSS D Y}}
+            {0.3 2 {VSS VDDD D}}
         }
     }}
     {region pmos VDD {
         {
-            {0.3 1 {X Y VDD X Y}}
-            {0.3 0.45 {X DB VDD}}
-            {0.3 1 {S DB VDD}}
+            {0.3 1 {VDD DB S}}
+            {0.3 10 {S VDDD D}}
             {0.3 4 {DB D VDD}}
         }
         {
-            {0.3 10 {S VDDD D}}
+            {gap 10.89}
+            {0.3 1 {X Y VDD X Y}}
+            {0.3 0.45 {X DB VDD}}
             {2 0.45 {OUT X VDD Y OUTB}}
         }
     }}
     {region pmos VDDD {
         {
+            {gap 17.91}
             {1 0.45 {INB IN VDDD}}
         }
     }}
     {cap S VDD 5 5}
 }
-set ports(sikrail_lshift) {IN OUT OUTB VDDD VDD VSS}
+set ports(sikrail_lshift)      {IN OUT OUTB VDDD VDD VSS}
+set trunk_lead(sikrail_lshift) {D X Y DB}
 
 # ----------------------------------------------------------------------------
 # Rules and pitches
@@ -307,6 +317,7 @@ proc draw_row {kind row x0 ybase} {
 
     set height 0
     foreach segment $row {
+        if {[lindex $segment 0] eq "gap"} continue
         set height [expr {max($height, [lindex $segment 0])}]
     }
 
@@ -328,6 +339,10 @@ proc draw_row {kind row x0 ybase} {
 
     set x $x0
     foreach segment $row {
+        if {[lindex $segment 0] eq "gap"} {
+            set x [expr {$x + [lindex $segment 1]}]
+            continue
+        }
         lassign $segment w l nets
         set fingers [expr {([llength $nets] - 1) / 2}]
         set pitch [expr {$l + 2 * $to_gate}]
@@ -665,11 +680,16 @@ proc draw_cap {top bottom w l x y} {
 # Trunks
 # ----------------------------------------------------------------------------
 # Each net owns one vertical Metal3 trunk. Metal2 buses run right to their
-# trunk and Metal4 lines run left to it, so crossings never touch.
+# trunk and Metal4 lines run left to it, so crossings never touch. Trunks
+# stand from left to right in the order of the leading list, then the ports,
+# then the other nets as their buses were drawn.
 
-proc draw_trunks {x0 y_top port_list} {
+proc draw_trunks {x0 y_top port_list {leading {}}} {
     global buses wire wire_pitch
-    set nets $port_list
+    set nets $leading
+    foreach net $port_list {
+        if {$net ni $nets} {lappend nets $net}
+    }
     foreach bus $buses {
         set net [lindex $bus 0]
         if {$net ni $nets} {lappend nets $net}
@@ -756,7 +776,11 @@ foreach entry $table($cell) {
         set y_cap [expr {$cap_top_y + $cap_gap}]
     }
 }
-draw_trunks [expr {$x_right + $trunk_gap}] $y_top $ports($cell)
+set leading {}
+if {[info exists trunk_lead($cell)]} {
+    set leading $trunk_lead($cell)
+}
+draw_trunks [expr {$x_right + $trunk_gap}] $y_top $ports($cell) $leading
 property MASKHINTS_THKOX $oxide_hints
 
 select top cell
