@@ -186,11 +186,12 @@ set table(sikrail_bias) {
 }
 set ports(sikrail_bias) {IREF EN ENB VBN VBNC VBP VBPC VDD VSS}
 
-# Node D must stay light, or S cannot lift it when VDDD decays slowly. Every
-# row is pushed against the trunks by a gap on its left, D's devices sit at
-# the right ends of the facing NMOS and PMOS rows, and D's trunk stands first,
-# beside X, which moves with it. The input inverter's PMOS has a well of its
-# own at VDDD, and MU's well is at VDD.
+# Node D must stay light, or S cannot lift it when VDDD decays slowly. D's
+# devices sit at the right ends of the facing NMOS and PMOS rows, and its
+# trunk stands first, beside X, which moves with it. Each short row opens
+# with a gap that brings it against the trunks. A segment spans 0.3 um plus
+# l + 0.38 um a finger, and segments stand 1 um apart. The input inverter's
+# PMOS has a well of its own at VDDD, and MU's well is at VDD.
 
 set table(sikrail_lshift) {
     {region nmos VSS {
