@@ -15,7 +15,8 @@ set outdir $env(LAYOUT_DIR)
 # device type. Rows are listed from the bottom up, and a row holds segments
 # of shared diffusion from left to right. A segment is {w l nets}, where nets
 # alternates strip and gate nets: {S G D G S ...}. A finger whose strips and
-# gate all sit on the rail is a dummy, and LVS drops it.
+# gate all sit on the rail is a dummy, and LVS drops it. {gap d} leaves d um
+# empty before the next segment.
 #
 # A region may end in {double rail}: a second ring of the other tie type,
 # on that rail, round the first. An NMOS region's outer N+ ring stands in an
@@ -269,6 +270,89 @@ set table(sikrail_fbstring) {
 }
 set ports(sikrail_fbstring) {OUT FBN REF EN TAP0 TAP0B TAP1 TAP1B TAP2 TAP2B TAP3 TAP3B VDD VSS}
 
+# The two 1:1:1 mirrors (M0, M1, M7 and M2, M3, M5) in common centroid: each
+# device is two 1 um fingers, one in each half, about the reference diode's
+# pair in the middle. The other line diodes and the power-down pulls sit in
+# the row above.
+
+set table(sikrail_bias) {
+    {region nmos VSS {
+        {
+            {1 4 {VSS VSS VSS}}
+            {1 4 {VBP IREF VSS IREF VBPC}}
+            {1 4 {IREF IREF VSS IREF IREF}}
+            {1 4 {VBPC IREF VSS IREF VBP}}
+            {1 4 {VSS VSS VSS}}
+        }
+        {
+            {2 4 {VBN VBN VSS}}
+            {1 5 {VBNC VBNC VSS}}
+            {1 0.45 {IREF ENB VSS ENB VBN}}
+            {1 0.45 {VBNC ENB VSS}}
+        }
+    }}
+    {region pmos VDD {
+        {
+            {1 4 {VDD VDD VDD}}
+            {1 4 {VBN VBP VDD VBP VBNC}}
+            {1 4 {VBP VBP VDD VBP VBP}}
+            {1 4 {VBNC VBP VDD VBP VBN}}
+            {1 4 {VDD VDD VDD}}
+        }
+        {
+            {1 7 {VBPC VBPC VDD}}
+            {1 0.45 {VBP EN VDD EN VBPC}}
+        }
+    }}
+}
+set ports(sikrail_bias) {IREF EN ENB VBN VBNC VBP VBPC VDD VSS}
+
+# Node D must stay light, or S cannot lift it when VDDD decays slowly. D's
+# devices sit at the right ends of the facing NMOS and PMOS rows, and its
+# trunk stands first, beside X, which moves with it. Each short row opens
+# with a gap that brings it against the trunks. A segment spans 0.3 um plus
+# l + 0.38 um a finger, and segments stand 1 um apart. The input inverter's
+# PMOS has a well of its own at VDDD, and MU's well is at VDD.
+
+set table(sikrail_lshift) {
+    {region nmos VSS {
+        {
+            {gap 11.99}
+            {2 0.45 {X IN VSS INB Y}}
+            {1 0.45 {OUT X VSS Y OUTB}}
+            {0.5 0.45 {VSS IN INB}}
+        }
+        {
+            {gap 12.1}
+            {2 0.45 {DB D VSS}}
+            {0.5 0.45 {VSS D Y}}
+            {0.3 2 {VSS VDDD D}}
+        }
+    }}
+    {region pmos VDD {
+        {
+            {0.3 1 {VDD DB S}}
+            {0.3 10 {S VDDD D}}
+            {0.3 4 {DB D VDD}}
+        }
+        {
+            {gap 10.89}
+            {0.3 1 {X Y VDD X Y}}
+            {0.3 0.45 {X DB VDD}}
+            {2 0.45 {OUT X VDD Y OUTB}}
+        }
+    }}
+    {region pmos VDDD {
+        {
+            {gap 17.91}
+            {1 0.45 {INB IN VDDD}}
+        }
+    }}
+    {cap S VDD 5 5}
+}
+set ports(sikrail_lshift)      {IN OUT OUTB VDDD VDD VSS}
+set trunk_lead(sikrail_lshift) {D X Y DB}
+
 # ----------------------------------------------------------------------------
 # Rules and pitches
 # ----------------------------------------------------------------------------
@@ -356,6 +440,7 @@ proc draw_row {kind row x0 ybase} {
 
     set height 0
     foreach segment $row {
+        if {[lindex $segment 0] eq "gap"} continue
         set height [expr {max($height, [lindex $segment 0])}]
     }
 
@@ -377,6 +462,10 @@ proc draw_row {kind row x0 ybase} {
 
     set x $x0
     foreach segment $row {
+        if {[lindex $segment 0] eq "gap"} {
+            set x [expr {$x + [lindex $segment 1]}]
+            continue
+        }
         lassign $segment w l nets
         set fingers [expr {([llength $nets] - 1) / 2}]
         set pitch [expr {$l + 2 * $to_gate}]
@@ -733,9 +822,9 @@ proc draw_cap {top bottom w l x y} {
                 [expr {$plate_left + 0.50}] [expr {$cy + 0.50}]
     add_bus $bottom metal4 [expr {$cy - 0.50}] [expr {$cy + 0.50}] $plate_left
 
-    # Top plate
+    # Top plate, with the tab kept inside a short plate
     set island [expr {$plate_left - 4.40}]
-    set y_tab [expr {$cy + 5.0}]
+    set y_tab [expr {$cy + min(5.0, $l / 2.0 - 1.0)}]
     rect metal6 $island [expr {$y_tab - 1.0}] [expr {$cx - $w / 2.0 + 1.0}] [expr {$y_tab + 1.0}]
     rect metal5 $island [expr {$y_tab - 1.0}] [expr {$island + 2.40}] [expr {$y_tab + 1.0}]
     rect via5 [expr {$island + 1.10}] [expr {$y_tab - 0.60}] \
@@ -752,11 +841,16 @@ proc draw_cap {top bottom w l x y} {
 # Trunks
 # ----------------------------------------------------------------------------
 # Each net owns one vertical Metal3 trunk. Metal2 buses run right to their
-# trunk and Metal4 lines run left to it, so crossings never touch.
+# trunk and Metal4 lines run left to it, so crossings never touch. Trunks
+# stand from left to right in the order of the leading list, then the ports,
+# then the other nets as their buses were drawn.
 
-proc draw_trunks {x0 y_top port_list} {
+proc draw_trunks {x0 y_top port_list {leading {}}} {
     global buses wire wire_pitch
-    set nets $port_list
+    set nets $leading
+    foreach net $port_list {
+        if {$net ni $nets} {lappend nets $net}
+    }
     foreach bus $buses {
         set net [lindex $bus 0]
         if {$net ni $nets} {lappend nets $net}
@@ -843,7 +937,11 @@ foreach entry $table($cell) {
         set y_cap [expr {$cap_top_y + $cap_gap}]
     }
 }
-draw_trunks [expr {$x_right + $trunk_gap}] $y_top $ports($cell)
+set leading {}
+if {[info exists trunk_lead($cell)]} {
+    set leading $trunk_lead($cell)
+}
+draw_trunks [expr {$x_right + $trunk_gap}] $y_top $ports($cell) $leading
 property MASKHINTS_THKOX $oxide_hints
 
 select top cell
