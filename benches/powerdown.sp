@@ -12,9 +12,17 @@
 .include $ROOT/spice/sikrail_opamp.spice
 .include $ROOT/spice/sikrail.spice
 
-vdd   vdd  0 {vdd}
-vddd  vddd 0 {vddd}
-vref  vdd_ref 0 {vdd}
+* A corner that names no core supply runs with VDDD absent (0 V), so the
+* level shifters' VDDD-absent default holds the macro off. A corner's own
+* vddd comes after this line and takes its place.
+.param vddd = 0
+
+* Both transients start with every supply at 0 V, because the level
+* shifters' VDDD-loss detector takes its state from the power-up ramp. VDD
+* rises over 1 us and VDDD follows from 2 to 3 us.
+vdd   vdd  0 pwl(0 0 1u {vdd})
+vddd  vddd 0 pwl(0 0 2u 0 3u {vddd})
+vref  vdd_ref 0 pwl(0 0 1u {vdd})
 iref  vdd_ref iref 2u
 
 * every enable and tap low through 1 kOhm

@@ -92,11 +92,11 @@ C {lab_pin.sym} 1620 330 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1620 300 0 1 {name=l44 lab=VSS}
 T {0.3u/2u: weak, so a slow VDDD decay at 105 C
 releases D while S still holds charge} 1640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 -100 0 0 {name=CS model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 -100 0 0 {name=CS model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -130 0 1 {name=l45 lab=S}
 C {lab_pin.sym} 1900 -70 0 1 {name=l46 lab=VDD}
-T {5u x 5u, about 37 fF, several times node D.
-Tied to VDD, so S follows a VDD ramp
+T {8u x 8u, about 100 fF, four times the drawn node D
+(wiring 13 fF). Tied to VDD, so S follows a VDD ramp
 and sets the absent state at power-up} 1940 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -100 0 0 {name=MB2 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -130 0 1 {name=l47 lab=VDD}

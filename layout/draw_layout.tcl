@@ -348,7 +348,7 @@ set table(sikrail_lshift) {
             {1 0.45 {INB IN VDDD}}
         }
     }}
-    {cap S VDD 5 5}
+    {cap S VDD 8 8}
 }
 set ports(sikrail_lshift)      {IN OUT OUTB VDDD VDD VSS}
 set trunk_lead(sikrail_lshift) {D X Y DB}
