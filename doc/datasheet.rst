@@ -32,10 +32,10 @@ that are too long for transistors: SFDR against amplitude, gain settling
 and wake-up over the supply range.
 
 Every figure in this datasheet is from the clean-clone run of ``.ci/run``
-for this revision (``signoff run`` on the three configurations of
-signoff/), with the input and summing stages extracted from their layouts
-(capacitance only) and the other blocks as schematics, unless a section
-names another run. Figures of the model say so.
+for this revision (``signoff run`` on the seven configurations of
+signoff/), with all six leaf cells extracted from their layouts
+(capacitance only), unless a section names another run. Figures of the
+model say so.
 
 2 Ports
 -------
@@ -84,24 +84,27 @@ ff at 3.6 V, -40 and 105 C).
 ============================================ ============= ============ =====================
 Parameter                                    Limit         tt           Worst corner
 ============================================ ============= ============ =====================
-Gain error, gains 1 to 8                     1 % max       0.13 %       0.17 % (ss_hot)
+Gain error, gains 1 to 8                     1 % max       0.13 %       0.18 % (ss_hot)
 Gain error, 20 mismatch samples              1 % max       0.25 %
 Start-up, twelve common-mode points          0 stuck       0            0
-Transconductance deviation, 0 V to VDD       12 % max      3.73 %       10.54 % (ss_cold)
-Phase margin, follower                       55 deg min    71.0 deg     65.1 deg (ff_hot)
-Phase margin, gains 2, 4, 8                  55 deg min    73.4 deg     66.2 deg (ff_hot)
-Phase margin, local loops                    55 deg min    61.6 deg     59.2 deg (ff_hot)
-THD, 10 kHz, 0.15 V to VDD - 0.15 V          -60 dBc max   -75.3 dBc    -72.1 dBc (ss_hot)
-Input noise at 1 kHz, worst gain and level   60 nV/rtHz    43.5         53.7 (ss_hot)
-Wake-up to 0.1 %                             10 us max     8.46 us      8.81 us (ss_hot)
-Power-down current, ff_hot                   200 nA max                 7.28 nA
-Quiescent current, gain 8                    250 uA max    182.0 uA
-Model against transistors, UGF               10 % max      4.04 %       4.33 % (ff_hot)
-CMRR, 0 V to VDD (stretch)                   75 dB min     68.1 dB
-Unity-gain frequency (stretch)               4 MHz min     1.54 MHz     1.07 MHz (ss_hot)
-Untrimmed offset, 3 sigma (reported)                       -1.18 to 1.33 mV
+Transconductance deviation, 0 V to VDD       12 % max      4.11 %       10.97 % (ss_cold)
+Phase margin, follower                       55 deg min    70.8 deg     64.4 deg (ff_hot)
+Phase margin, gains 2, 4, 8                  55 deg min    73.1 deg     66.0 deg (ff_hot)
+Phase margin, local loops                    55 deg min    61.3 deg     58.9 deg (ff_hot)
+THD, 10 kHz, 0.15 V to VDD - 0.15 V          -60 dBc max   -74.7 dBc    -71.8 dBc (ss_cold)
+Input noise at 1 kHz, worst gain and level   60 nV/rtHz    43.6         53.7 (ss_hot)
+Wake-up to 0.1 %                             10 us max     8.51 us      8.86 us (ss_hot)
+Power-down current, ff_hot                   200 nA max                 8.29 nA
+Quiescent current, gain 8                    250 uA max    182.2 uA
+Model against transistors, UGF               10 % max      4.49 %       4.70 % (ff_cold)
+CMRR, 0 V to VDD (stretch)                   75 dB min     68.4 dB
+Unity-gain frequency (stretch)               4 MHz min     1.52 MHz     1.06 MHz (ss_hot)
+Untrimmed offset, 3 sigma (reported)                       -1.27 to 1.32 mV
 ============================================ ============= ============ =====================
 
+At the four crossings of doc/design_review.rst section 5 the follower's
+phase margin falls to 63.5 degrees (ff at 3.0 V and 105 C), below its
+worst corner. The other rows run there hold inside their worst corners.
 The CMRR figure is the worst of 20 mismatch samples and the offset the
 3-sigma spread of 30, both at the typical corner. The gain-mismatch figure
 is the worst of its 20 samples. The model's row is the worst of its four
@@ -117,10 +120,10 @@ at their tap, which the follower does not.
 ====== ====================== ====================== ======================
 Gain   tt                     ss_hot                 ff_hot
 ====== ====================== ====================== ======================
-1      40.0 (3.15 V)          48.4 (2.85 V)          44.7 (3.45 V)
-2      43.5 (1.15 V)          53.7 (1.15 V)          48.5 (1.70 V)
-4      41.7 (0.75 V)          50.7 (0.70 V)          47.4 (0.85 V)
-8      38.0 (0.35 V)          46.8 (0.35 V)          43.6 (0.40 V)
+1      39.9 (3.15 V)          48.2 (2.85 V)          44.6 (3.45 V)
+2      43.6 (1.15 V)          53.7 (1.15 V)          48.5 (0.95 V)
+4      41.8 (0.75 V)          50.8 (0.70 V)          47.5 (0.85 V)
+8      38.2 (0.35 V)          46.9 (0.35 V)          43.8 (0.40 V)
 ====== ====================== ====================== ======================
 
 The sequencer's rows are judged once, at tt, and are given below.
@@ -322,16 +325,17 @@ The figures in MHz are given below.
 Corner    0.3 V        VDD/2        VDD - 0.3 V  gm peak            Worst error
           model/trans. model/trans. model/trans. model/trans. (V)
 ========= ============ ============ ============ ================== ===========
-tt        3.18 / 3.24  2.90 / 2.83  2.35 / 2.31  2.77 / 2.66 (2.40) 4.04 %
-ss_cold   3.96 / 3.84  3.92 / 3.82  2.60 / 2.57  3.77 / 3.67 (1.75) 3.09 %
-ss_hot    2.23 / 2.27  1.92 / 1.86  1.69 / 1.68  1.08 / 1.07 (2.85) 3.27 %
-ff_cold   4.48 / 4.54  4.12 / 4.03  3.16 / 3.09  3.91 / 3.76 (2.25) 3.96 %
-ff_hot    2.62 / 2.64  2.51 / 2.41  2.07 / 2.05  2.47 / 2.40 (2.70) 4.33 %
+tt        3.08 / 3.13  2.85 / 2.78  2.35 / 2.30  2.75 / 2.63 (2.45) 4.49 %
+ss_cold   3.78 / 3.66  3.86 / 3.75  2.62 / 2.55  3.72 / 3.61 (1.75) 3.36 %
+ss_hot    2.18 / 2.22  1.91 / 1.84  1.69 / 1.67  1.07 / 1.06 (2.85) 3.52 %
+ff_cold   4.27 / 4.34  4.03 / 3.93  3.18 / 3.07  3.84 / 3.67 (2.30) 4.70 %
+ff_hot    2.56 / 2.58  2.49 / 2.38  2.07 / 2.05  2.45 / 2.39 (2.75) 4.44 %
 ========= ============ ============ ============ ================== ===========
 
 The planted fault miller_caps_half_size sizes both Miller capacitors for
-half the Miller capacitance. In the clean-clone run the follower's phase
-margin falls to 58.9, 66.1, 58.8, 56.8 and 50.8 degrees at tt, ss_cold,
+half the Miller capacitance, in the schematic and the drawing alike, so
+the extracted stage carries them. In the clean-clone run the follower's phase
+margin falls to 58.2, 65.4, 58.0, 56.2 and 49.9 degrees at tt, ss_cold,
 ss_hot, ff_cold and ff_hot, so the row catches it at ff_hot. Once
 outside CI, before the noise resizing, the model bench on a patched copy
 at tt read Cm at VDD/2 as 3.78 pF against 7.50 pF, and predicted 5.83 MHz
@@ -421,6 +425,36 @@ the transistors only.
 7 Layout
 --------
 
+All six leaf cells are drawn in Magic by ``layout/draw_layout.tcl`` from
+the kit's sg13_hv devices, rppd and rhigh resistors and cap_cmim
+capacitors. Every device region sits in a guard ring with a tie strip
+along each row, and every net has one vertical Metal3 trunk, on which each
+port is labelled at the top edge. ``make layout`` writes each cell's GDS
+and its LEF abstract (pins on Metal3, the rest under obstructions), and
+each cell's own configuration, signoff/CELL.toml, checks DRC, LVS, the
+LEF and one row on the extracted cell. The table below gives each cell's
+size from its LEF, its area by signoff's count and its pins.
+
+================ ================ ========== ================================================
+Cell             Size (um)        Area (um2) Pins
+================ ================ ========== ================================================
+sikrail_input    94.20 x 292.69   27,602     INP INN NDP NDN PDP PDN VBN VBP EN ENB VDD VSS
+sikrail_summing  256.96 x 114.40  29,473     NDP NDN PDP PDN OP ON VBNC VBP VBPC VT VTG L2
+                                             L2G VDD VSS
+sikrail_output   89.88 x 123.53   11,106     OP ON OUT VBN VBP VABP VABN EN ENB OEN OENB VDD
+                                             VSS
+sikrail_fbstring 86.40 x 260.41   22,551     OUT FBN REF EN TAP0 TAP0B TAP1 TAP1B TAP2 TAP2B
+                                             TAP3 TAP3B VDD VSS
+sikrail_bias     51.94 x 31.62    1,658      IREF EN ENB VBN VBNC VBP VBPC VDD VSS
+sikrail_lshift   50.54 x 45.35    2,307      IN OUT OUTB VDDD VDD VSS
+================ ================ ========== ================================================
+
+The macro's six level shifters are one cell, instanced six times by
+spice/sikrail.spice. ``make rule-check`` measures LU.b and the wide-metal
+spacing rules on all six GDS files with ``layout/rule_check.py``. Every N+
+area outside a well lies within 12.92 um of a substrate tie in the input
+stage, 10.82 um in the summing stage, and under 5 um in the other four.
+
 7.1 Summing stage
 ~~~~~~~~~~~~~~~~~
 
@@ -439,7 +473,7 @@ sources' gates (VTG) and the sinks' gates (L2G) leave the cell on pins of
 their own and are joined to VT and L2 above it, so that the loops bench can
 break both local loops. Each net has one vertical Metal3 trunk between the
 rows and the capacitors, and every port is labelled on its trunk at the top
-edge. The cell measures 225.6 um by 114.7 um (25,876 um2 by signoff's
+edge. The cell measures 256.96 um by 114.40 um (29,473 um2 by signoff's
 count).
 
 .. figure:: plots/sikrail_summing_layout.png
@@ -450,16 +484,16 @@ count).
 The table below gives the follower's phase margin from ``signoff run
 signoff/sikrail_summing.toml`` in the clean-clone CI run, with the summing
 stage extracted (capacitance only) and every other block schematic, beside
-the macro's own run with the input stage extracted as well.
+the macro's own run with all six cells extracted.
 
 ========= ======================= =======================
-Corner    Summing extracted (deg)  Both extracted (deg)
+Corner    Summing extracted (deg)  All extracted (deg)
 ========= ======================= =======================
-tt        71.8                    71.0
-ss_cold   75.8                    75.0
-ss_hot    70.7                    71.3
-ff_cold   71.4                    70.7
-ff_hot    64.7                    65.1
+tt        71.2                    70.8
+ss_cold   75.2                    74.9
+ss_hot    70.1                    71.0
+ff_cold   70.8                    70.6
+ff_hot    63.9                    64.4
 ========= ======================= =======================
 
 The extracted cell is clean in the kit's KLayout deck and matches the
@@ -502,9 +536,8 @@ once Magic has written the GDS. The cell measures 94.2 um by 293.0 um
 
 The table below compares the transconductance deviation on the extracted
 layout, from ``signoff run signoff/sikrail_input.toml`` in the clean-clone
-CI run (capacitance only), with the schematic, from ``signoff sim
-signoff/sikrail.toml gm --schematic`` at each corner. Every other block is
-schematic in both.
+CI run (capacitance only), with the schematic, from ``make
+review-schematic``. Every other block is schematic in both.
 
 ========= =================== ==================
 Corner    Schematic (%)       Extracted (%)
@@ -521,31 +554,137 @@ schematic in LVS (12 ports). On this GDS ``make rule-check`` finds every N+
 area outside a well within 12.92 um of a substrate tie, and no wide line
 on any metal.
 
-7.3 Schematic against extracted
+7.3 Output stage
+~~~~~~~~~~~~~~~~
+
+The output stage carries the load current and is where latch-up would
+start, so each output device stands in a double guard ring. MON (20/0.5 um,
+four fingers) sits in a P+ ring to VSS inside an N+ ring in its own n-well
+to VDD, and MOP (40/0.5 um, four fingers) in an N+ ring to VDD inside a P+
+ring to VSS. Each output device is split in two halves with its
+translinear reference (MRN1, MRP1) between them. The translinear pairs set
+the quiescent current through their match, so each is split in halves and
+placed ABBA: MABN with MRN2 in one row with a dummy at each end, and MABP
+with MRP2 over four small n-wells (OP, RP1, RP1, OP), because each of
+these PMOS devices has its well at its own source. The zero resistors RZP
+and RZN are two rppd units of 1 by 16.5 um each in one array with a dummy
+at each end, and the Miller capacitors CC1 and CC2 are 48 um square MIMs
+with their top plates on OUT. The wells at OP and RP1 add 18 fF and 17 fF
+of junction capacitance, which the extraction leaves out, so both sit in
+spice/sikrail_opamp.spice.
+
+.. figure:: plots/sikrail_output_layout.png
+
+   sikrail_output as drawn, from the bottom: the NMOS double ring, the four
+   wells of MABP and MRP2, the PMOS double ring and the rppd array, with
+   the Metal3 trunks and both Miller capacitors on the right.
+
+The table below gives the THD row from ``signoff run
+signoff/sikrail_output.toml`` (output stage extracted, every other block
+schematic) beside the macro's run with all six cells extracted.
+
+========= =========================== ===========================
+Corner    Output extracted (dBc)      All extracted (dBc)
+========= =========================== ===========================
+tt        -75.26                      -74.70
+ss_cold   -72.33                      -71.83
+ss_hot    -72.09                      -71.94
+ff_cold   -76.96                      -76.48
+ff_hot    -73.26                      -72.81
+========= =========================== ===========================
+
+The ff_hot corner of the stage's own limits names no core supply, so the
+THD bench runs there at its nominal 1.2 V.
+
+7.4 Feedback string
+~~~~~~~~~~~~~~~~~~~
+
+The eight rppd units of the string (2 by 194 um each) stand in one array in
+one orientation, with a dummy tied to VSS at each end, in the order
+X A B A C D A B A X. A is the four units from OUT to N4, B the two from N4
+to N6, C the unit from N6 to N7 and D the unit from N7 to BOT. A, B and the
+pair C and D each have their centroid at the array's centre, so a linear
+gradient along the array moves none of the gain ratios but gain 8's. OUT,
+N4, N6 and BOT leave at the bottom heads and N7 at the top, so the REF
+switch (MREF, 40/0.45 um in eight fingers) and the transmission gates of
+OUT, N4 and N6 stand below the array and the gate of N7 above it, each
+with its FBN strip shared. CLEAD (38 um) and CLEAD4 (16 um) stand in the
+capacitor column. The first drawing, with the units in order (X A A A A B B
+C D X), gave 0.290 % on the gain row at tt, and the interleaved order
+0.250 %.
+
+.. figure:: plots/sikrail_fbstring_layout.png
+
+   sikrail_fbstring as drawn: the REF switch and the lower transmission
+   gates, the rppd array, the upper gate, the trunks and the two lead
+   capacitors.
+
+The gain row (20 mismatch samples at tt) is 0.250 % on the extracted string
+(``signoff run signoff/sikrail_fbstring.toml``) and 0.249 % in the macro's
+run with all six cells extracted, against 1 %. FBN carries 110 fF of
+wiring, against the 20 fF estimate, of which 47 fF couples to OUT and
+36 fF to REF from the full-height port trunks beside it.
+
+7.5 Bias cell
+~~~~~~~~~~~~~
+
+The two 1:1:1 mirrors set every current of the op-amp, so both are common
+centroid. Each device of M0, M1 and M7 (NMOS) and of M2, M3 and M5 (PMOS)
+is two 1 um fingers, placed in the order M1 M7 M0 M0 M7 M1 with a dummy at
+each end. The line diodes M4, M6 and M8 and the power-down pulls sit in the
+row above each mirror. The quiescent current at tt is 180.4 uA with the
+bias cell extracted (``signoff run signoff/sikrail_bias.toml``) and
+182.2 uA in the macro's run, against 250 uA.
+
+.. figure:: plots/sikrail_bias_layout.png
+
+   sikrail_bias as drawn: the NMOS mirror and pulls below, the PMOS mirror
+   and pulls above, and the trunks on the right.
+
+7.6 Level shifter
+~~~~~~~~~~~~~~~~~
+
+All 18 devices of the level shifter are sg13_hv. The input inverter's PMOS
+MI1 has its own n-well at VDDD, and MU's well is at VDD. The VDDD-loss
+detector works by charge sharing from S into D, so D must stay light: its
+devices stand at the ends of the facing NMOS and PMOS rows, every row is
+pushed against the trunks, and D's trunk stands first. The drawn D still
+carries 12.9 fF of wiring, so CS is 8 um square (about 100 fF, note 35 of
+doc/failures.rst). The power-down current at ff_hot with VDDD absent, the
+level shifter's own row, is 5.83 nA (``signoff run
+signoff/sikrail_lshift.toml``), against 200 nA.
+
+.. figure:: plots/sikrail_lshift_layout.png
+
+   sikrail_lshift as drawn: the NMOS ring below, the VDD and VDDD wells
+   above, the trunks and CS on the right.
+
+The level shifter's own bench (``signoff sim runs/sikrail_runs.toml
+lshift_check --corner CORNER``) was run on the extracted cell at the five
+corners. The table gives its worst delay into 50 fF and the time to the
+off state after VDDD is lost in 100 us.
+
+========= =================== =======================
+Corner    Worst delay (ns)    VDDD lost, to off (us)
+========= =================== =======================
+tt        6.15                0
+ss_cold   9.91                0
+ss_hot    11.05               0
+ff_cold   3.62                0
+ff_hot    5.02                0
+========= =================== =======================
+
+7.7 Schematic against extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The rows of ``signoff/sikrail.toml`` that the drawn stages bear on most
-were rerun on the schematics alone (``signoff sim signoff/sikrail.toml
-gm loop noise thd --schematic``, no estimated wire loads) and are compared
-below with the clean-clone CI run, which takes both stages extracted. Each
-figure is the worst of the five corners.
-
-======================================= ============= ============= =========
-Row                                     Schematic     Extracted     Corner
-======================================= ============= ============= =========
-Transconductance deviation              10.54 %       10.54 %       ss_cold
-Phase margin, follower                  66.7 deg      65.1 deg      ff_hot
-Phase margin, gains 2, 4, 8             67.9 deg      66.2 deg      ff_hot
-Unity-gain frequency (stretch)          1.09 MHz      1.07 MHz      ss_hot
-Input noise at 1 kHz                    53.7 nV/rtHz  53.7 nV/rtHz  ss_hot
-THD                                     -72.2 dBc     -72.1 dBc     ss_hot
-======================================= ============= ============= =========
-
-Extraction costs the follower 1.6 degrees of phase margin at ff_hot and
-the unity-gain frequency about 1.5 %, mostly from the wiring of the summing
-stage's folding nodes. The transconductance, noise and THD figures move by
-less than 0.01 %, 0.01 nV/rtHz and 0.2 dB. The wake-up, function, gain,
-start-up, local loops and current rows were run on the extraction only.
+Every analog row was run on the schematics alone (``make
+review-schematic``) and on all six cells extracted, and section 6 of
+doc/design_review.rst gives both for every row. Extraction costs the
+follower 2.3 degrees of phase margin at ff_hot (66.7 to 64.4 degrees) and
+the lowest unity-gain frequency 2 % (1.09 to 1.06 MHz at ss_hot), and
+moves the transconductance deviation from 10.54 to 10.97 % at ss_cold. THD
+rises by 0.7 dB at most at any corner, and its worst by 0.4 dB, the noise
+moves by 0.01 nV/rtHz, and the quiescent current by 0.2 uA.
 
 8 Limitations
 -------------
@@ -553,10 +692,8 @@ start-up, local loops and current rows were run on the extraction only.
 The unity-gain frequency falls from low to high common mode while the
 transconductance stays within 11 %, and the noise resizing lowered it by
 13 to 19 % more (doc/failures.rst, note 19). The lowest follower point,
-0.15 V from a rail, gives 1.07 MHz at ss_hot, so the 4 MHz stretch row is
-unmet, and CMRR reaches 68.1 dB against the 75 dB stretch. The summing
-stage's matched devices are interdigitated but not yet common-centroid,
-which bears on the offset and the CMRR.
+0.15 V from a rail, gives 1.06 MHz at ss_hot, so the 4 MHz stretch row is
+unmet, and CMRR reaches 68.4 dB against the 75 dB stretch.
 
 The lead capacitors at the gain-2 and gain-4 taps flatten the feedback
 ratio at those gains only. After a 1.5 V step at gain 4 and ss_hot, OUT
@@ -564,7 +701,7 @@ still moves by 0.8 mV in the 2 us before the level is read (function
 bench), so large steps at gain 4 settle near the end of the sequencer's
 4 us wait.
 
-The model matches the transistors' unity-gain frequency within 4.4 % at
+The model matches the transistors' unity-gain frequency within 4.7 % at
 four points that are not levels of its fit. Its static table comes from the
 follower, so the offset against common mode is taken against OUT at every
 gain. It has no noise, and it leaves out the feedback doublet of the lead

@@ -19,7 +19,8 @@ from the review of the built macro.
 Results are from the schematic at the typical corner (tt, 3.3 V, 27 C)
 unless a corner is named. Runs named ``signoff sim`` use
 ``signoff/sikrail.toml``; runs named ``make review-*`` use
-``runs/sikrail_runs.toml`` and are not part of CI.
+``runs/sikrail_runs.toml``, except ``make review-schematic``, which runs
+``signoff/sikrail.toml`` on the schematics. None of them is part of CI.
 
 2 Findings
 ----------
@@ -131,11 +132,15 @@ The findings are listed in the order of the plan review.
      - Product fault
      - A VDD-domain detector in each shifter forces OUT low whenever VDDD
        is absent.
-     - lshift_check at tt, ss_cold and ff_hot (``make lshift-check``): VDD
-       ramps of 1 and 100 us with VDDD at 0 and VDDD lost while running
-       all end in the off state, at most 0.37 nA per shifter with VDDD
-       absent. The detector holds its state on a capacitor, so a bench
-       must start from 0 V supplies to test VDDD loss.
+     - lshift_check on the extracted cell at the five corners (``signoff
+       sim runs/sikrail_runs.toml lshift_check``): VDD ramps of 1 and
+       100 us with VDDD at 0 and VDDD lost in 1 and 100 us while running
+       all end in the off state by the end of the ramp or loss (0 us), at
+       most 1.29 nA per shifter (ff_hot). The drawn node D first left the
+       slow loss 3 to 4 us late at 105 C, and CS grew to 8 um square
+       (note 35 of doc/failures.rst). The detector holds its state on a
+       capacitor, so a bench must start from 0 V supplies to test VDDD
+       loss, and the powerdown bench now does.
    * - R10
      - VDD alone misses the VDDD leakage.
      - Risks powerdown_current
@@ -398,8 +403,10 @@ The findings are listed in the order of the plan review.
        device holds five fingers in each row, and both centroids of a pair
        sit at the middle of its two rows, 0 finger pitches apart in either
        direction (note 31 of doc/failures.rst).
-     - CMRR and offset with mismatch samples on the redrawn, extracted
-       stage in the clean-clone CI run (section 6).
+     - CMRR 68.4 dB and offset 1.27 mV (three sigma) with mismatch
+       samples on the redrawn, extracted stage in the clean-clone CI run
+       (section 6). The samples model no gradient, so the centring itself
+       is shown by the drawing, not by these rows.
    * - G7
      - Wells tied to internal nodes carry their junction to the substrate,
        which neither the schematic nor the capacitance-only extraction
@@ -413,8 +420,8 @@ The findings are listed in the order of the plan review.
        all six sit in spice/sikrail_opamp.spice on the stages' nets by
        name.
      - loops and cmrr benches in the clean-clone CI run with the
-       capacitances in place (local loops above, CMRR 68.1 dB against the
-       75 dB stretch).
+       capacitances in place (local loops 58.9 degrees at worst, CMRR
+       68.4 dB against the 75 dB stretch, all six cells extracted).
    * - G8
      - ``make function`` on a fresh clone stopped at once: the target built
        no layout.
@@ -505,7 +512,10 @@ move together.
 ---------------------------------------------
 
 The table below is from ``make review-gm`` (runs/sikrail_runs.toml, input
-and summing stages extracted) on this revision, after the noise resizing.
+and summing stages extracted) after the noise resizing, on the revision
+before the other four cells were drawn. It was not repeated since. The
+gm row with all six cells extracted is 4.11 % at tt and 10.97 % at ss_cold
+(section 6), and the crossings of section 5 hold 9.84 % at worst.
 N50 and P50 are the common-mode voltages where each tail crosses half its
 plateau.
 
@@ -582,10 +592,9 @@ pair of the noise resizing moved ss_cold from 10.05 %.
 -----------
 
 Each block's shortest bench was run once at the four crossings that the
-ranges allow (``make review-crossings``, runs/sikrail_runs.toml, with the
-summing stage extracted and the other blocks as schematic). These runs were
-made before the noise resizing of note 19 of doc/failures.rst and were not
-repeated after it. Two crossings
+ranges allow (the benches of ``make review-crossings`` with ``signoff sim
+-j 2``, runs/sikrail_runs.toml) on this revision, with all six cells
+extracted. Two crossings
 combine the supply end with the other temperature, and two combine the
 transistor corner with the opposite passive corner (ss_bcs_hot and
 ff_wcs_cold, corners of that configuration). The table gives the gm
@@ -605,35 +614,93 @@ unity-gain frequency (loop bench), the slowest level-shifter edge
      - Shifter edge (ns)
      - Gain 8 (%), TG (Ohm)
    * - ss, 3.6 V, -40 C
-     - 9.45
-     - 72.6
-     - 74.2
-     - 3.82
-     - 2.98
-     - -0.077, 728
+     - 9.84
+     - 75.6
+     - 71.6
+     - 1.67
+     - 10.05
+     - -0.092, 728
    * - ff, 3.0 V, 105 C
-     - 8.78
-     - 61.0
-     - 74.3
-     - 2.97
-     - 1.94
-     - -0.144, 789
+     - 8.64
+     - 63.5
+     - 66.7
+     - 1.35
+     - 5.54
+     - -0.171, 789
    * - ss_bcs_hot (3.0 V, 105 C)
-     - 8.34
-     - 60.8
-     - 74.9
-     - 2.82
-     - 3.35
-     - -0.163, 1177
+     - 8.18
+     - 63.6
+     - 67.7
+     - 1.23
+     - 10.95
+     - -0.196, 1177
    * - ff_wcs_cold (3.6 V, -40 C)
-     - 5.52
-     - 73.8
-     - 73.4
-     - 4.02
-     - 1.31
-     - -0.068, 473
+     - 5.23
+     - 76.9
+     - 72.9
+     - 1.84
+     - 3.66
+     - -0.081, 473
 
 Every block works and meets its rows at the four crossings. The unity-gain
-frequency stretch row is missed at three of them, as at the slow and hot
-corners. The level shift of sikrail_input is set by resistor ratios, so the
-passives' corner moves the gm figure by 2 % at most.
+frequency stretch row is missed at all four, as at every corner. The
+follower's phase margin at ff, 3.0 V and 105 C (63.5 degrees) is the
+lowest of corners and crossings, and the level shifters end in the off
+state after every VDDD loss there too. The level shift of sikrail_input
+is set by resistor ratios, so the passives' corner moves the gm figure by
+2 % at most.
+
+6 Schematic against extraction
+------------------------------
+
+Every analog row of signoff/sikrail.toml was run twice: on the schematics
+alone (``make review-schematic``, which runs ``signoff sim
+signoff/sikrail.toml BENCHES --schematic`` at each row's own corners and
+samples), and on all six cells extracted from their layouts (capacitance
+only) in the clean-clone CI run. The schematic run was made on the
+revision before the output stage, string, bias cell and level shifters
+were drawn, so those four carry their estimated wire loads, and the input
+and summing stages, drawn earlier, carry none. The level shifters' CS was
+5 um square there and 8 um square in the extraction, and the powerdown
+bench started from an operating point there and from 0 V supplies in the
+extraction. Each figure is the worst of the row's corners or samples.
+
+The table gives each row's worst figure and where it lies.
+
+==================================  =================================  ================
+Row                                 Schematic                          Extracted
+==================================  =================================  ================
+function_tt, gain error at tt (%)   0.126 (tt)                         0.126 (tt)
+function, gain error (%)            0.174 (ss_hot)                     0.177 (ss_hot)
+gain_mismatch, 20 samples (%)       0.229 (sample 7)                   0.249 (sample 7)
+startup, stuck points               0                                  0
+gm_flatness (%)                     10.54 (ss_cold)                    10.97 (ss_cold)
+phase_margin, follower (deg)        66.7 (ff_hot)                      64.4 (ff_hot)
+phase_margin_gain (deg)             67.9 (ff_hot)                      66.0 (ff_hot)
+local_loops (deg)                   57.5 (ff_hot)                      58.9 (ff_hot)
+thd (dBc)                           -72.2 (ss_hot)                     -71.8 (ss_cold)
+noise at 1 kHz (nV/rtHz)            53.65 (ss_hot)                     53.66 (ss_hot)
+wakeup (us)                         8.50 (ff_hot)                      8.86 (ss_hot)
+powerdown_current (nA)              7.01 (ff_hot)                      8.29 (ff_hot)
+quiescent_current (uA)              182.0 (tt)                         182.2 (tt)
+cmrr, stretch (dB)                  71.5 (sample 7)                    68.4 (sample 18)
+ugf, stretch (MHz)                  1.09 (ss_hot)                      1.06 (ss_hot)
+offset, 3 sigma of 30 samples (mV)  -1.36                              -1.27
+model_ugf (%)                       9.6 (ff_cold), not measured at tt  4.7 (ff_cold)
+==================================  =================================  ================
+
+Extraction lowers the phase margins at ff_hot by about 2 degrees and the
+lowest unity-gain frequency by 2 %, and moves the transconductance
+deviation by 0.4 points at ss_cold. The summing stage extracted alone, in
+its own configuration, already gives 63.9 degrees at ff_hot, so its wiring
+takes most of the phase margin. Every other row moves by little more than
+its own scatter. The power-down current rose by 1.3 nA. The bench now
+starts from 0 V supplies and the level shifters' CS is larger, and the two
+causes were not separated. Mismatch sampling draws each device at random
+and models no gradient, so neither the CMRR nor the offset row can show
+what the common-centroid summing stage gains. The worst CMRR sample moved
+from 7 to 18, with 71.5 and 68.4 dB, and the offset's three sigma moved
+from 1.36 to 1.27 mV. On the schematic the model bench stopped at tt,
+where the operating point of its wake-up deck converged only by ngspice's
+transient fallback, so its row has no figure there. On the extracted
+netlist it converged at every corner.

@@ -651,3 +651,99 @@ the other, with a dummy on its own diffusion at every row end. Each
 device's centroid then sits at the middle of the two rows. The follower's
 phase margin of ``signoff sim signoff/sikrail_summing.toml loop --corner
 tt`` on the redrawn, extracted stage is 71.1 degrees (71.8 before).
+
+32 Estimated wire loads left in drawn schematics
+------------------------------------------------
+
+The first LVS run of each of the four newly drawn cells stopped with "the
+schematic holds ideal elements" (C1 to C5 of the output stage and the bias
+cell, CW1 to CW4 of the string, CW1 to CW7 of the level shifter, and the
+output stage's two well junctions). They were the wire-load estimates that
+stand in for wiring until a cell is drawn.
+
+Fix: each schematic loses its wire loads once its cell is drawn, and the
+extraction carries the wiring instead. The output stage's well junctions
+at OP and RP1 move to spice/sikrail_opamp.spice, re-estimated from the
+drawn wells (18 fF and 17 fF, against 5 fF each before). OP is a pin of
+the stage, and ngspice makes a new, floating node of a pin's hierarchical
+name, so that junction sits on the op-amp's own OP net.
+
+33 Decks that named only the levels above
+-----------------------------------------
+
+The first run of the thd bench in the output stage's own configuration
+stopped on an unknown subcircuit sikrail_lshift. A configuration that lists
+one cell passes only that cell's netlist, and thd.sp, gain.sp,
+quiescent.sp and powerdown.sp included only the SPICE levels above the
+cells.
+
+Fix: the four decks include every leaf netlist before the levels above, as
+the gm and loop decks do. signoff drops a deck's own copy of a listed cell,
+so the same deck serves the macro's configuration. The output stage then
+gave -75.27 dBc at tt with its schematic in the drawn configuration and
+-75.26 dBc extracted.
+
+34 MIM top-plate tab beside a small plate
+-----------------------------------------
+
+LVS of the first level shifter found 13 nets in the layout against 12 in
+the schematic, with the MIM's top plate apart from S. The drawing script
+placed the top plate's TopMetal1 tab 5 um above the plate's centre, which
+suits the 50 and 58 um capacitors of the summing stage but lies off a
+5 um plate.
+
+Fix: the tab sits at the smaller of 5 um and half the plate less 1 um
+above the centre.
+
+35 Level shifter's node D loaded by its wiring
+----------------------------------------------
+
+On the first extracted level shifter the VDDD-loss detector failed. Its
+routing put 32.7 fF on D, 38.4 fF on X, 42.4 fF on Y and 22.6 fF on DB,
+against 2 fF estimates. With VDDD lost over 100 us, S's charge no longer
+lifted D past the MB1 and MB2 inverter, and the outputs never reached the
+off state at tt and ss_cold (time to off 180 us, the end of the run) and
+took 144.9 us at ff_hot. A schematic sweep showed the margin: 5 fF more on
+D still passes, 10 fF gives 5.35 us at tt, 15 fF 73 us, and 20 fF never
+ends off. Figures from ``signoff sim runs/sikrail_runs.toml lshift_check``
+on the extracted cell:
+
+============================== ======= ======= ======= ======= =======
+Time to off, VDDD lost in      tt      ss_cold ss_hot  ff_cold ff_hot
+100 us (us)
+============================== ======= ======= ======= ======= =======
+Schematic, CS 5 x 5 um         not run not run not run not run 0
+First drawing                  180     180     not run not run 144.9
+Rows against the trunks        0       0       3.12    0       3.86
+CS 8 x 8 um                    0       0       0       0       0
+============================== ======= ======= ======= ======= =======
+
+Fix: every row of the cell is pushed against the trunks, D's devices stand
+at the ends of the facing NMOS and PMOS rows, and D's trunk stands first,
+beside X. That brought D to 12.9 fF, which still left the slow loss 3 to
+4 us late at 105 C against the 1 us of row R9 of the design review. CS
+then grew from 5 x 5 um (37 fF) to 8 x 8 um (about 100 fF), which puts the
+outputs off within the loss at every corner. The level shifter's worst
+delay on the extracted cell is 6.15, 9.91, 11.05, 3.62 and 5.02 ns at tt,
+ss_cold, ss_hot, ff_cold and ff_hot, against 3.09 ns on the schematic at
+ss_hot, from the same wiring.
+
+36 No core supply at ff_hot in the drawn cells' corners
+-------------------------------------------------------
+
+The thd bench of the output stage's configuration and the powerdown bench
+of the level shifter's stopped at ff_hot with "Undefined parameter
+[vddd]". The ff_hot corner of the four new cells' limits names no core
+supply, while every other corner does, and a configuration can't add
+params to an included corner. The powerdown bench also started from an
+operating point with the supplies up, which leaves the detector's node S
+anywhere between 0 V and its real level, and its figure moved between 5.0
+and 6.7 nA from one netlist to the next.
+
+Fix: each deck that uses vddd gives it a default, which a corner's own
+value, written after the deck by signoff, replaces. thd.sp takes the
+nominal 1.2 V. powerdown.sp takes 0 V, so a corner without a core supply
+measures the power-down current with VDDD absent and the level shifters'
+default holding the macro off, and both of its transients start with
+every supply at 0 V. The level shifter's row is 5.83 nA at ff_hot with
+VDDD absent, and the macro's 8.29 nA with VDDD at 1.32 V.

@@ -39,31 +39,30 @@ supply, process and temperature.
 The table below gives each row of the specification at the typical corner
 (tt, 3.3 V, 27 C) and its worst value over the five corners of
 `signoff/sikrail.limits.toml`. Every figure comes from the clean-clone run
-of `.ci/run` for this revision (`signoff run signoff/sikrail.toml`, 27
-minutes, section 4), with the input and summing stages extracted from their
-layouts (capacitance only) and the other blocks as schematics. Every
-binding row is met. `signoff/pending` lists only the four cells still to be
-drawn. The two stretch rows are printed by signoff as notes and gate
-nothing, and both are unmet.
+of `.ci/run` for this revision (`signoff run signoff/sikrail.toml`, section
+4), with all six leaf cells extracted from their layouts (capacitance
+only). Every binding row is met, and `signoff/pending` is empty. The two
+stretch rows are printed by signoff as notes and gate nothing, and both
+are unmet.
 
 | Row | Limit | tt | Worst of the five corners | Status |
 |---|---|---|---|---|
-| Gain error, gains 1 to 8, woken by the sequencer | at most 1 % | 0.13 % | 0.17 % (ss_hot) | met |
+| Gain error, gains 1 to 8, woken by the sequencer | at most 1 % | 0.13 % | 0.18 % (ss_hot) | met |
 | Gain error from DC levels, 20 mismatch samples at tt | at most 1 % | 0.25 % (worst sample) | | met |
 | Start-up at twelve common-mode points | 0 stuck points | 0 | 0 | met |
-| Input transconductance deviation, 0 V to VDD | at most 12 % | 3.73 % | 10.54 % (ss_cold) | met |
-| Phase margin, follower, 0.15 V to VDD - 0.15 V and the gm peak and dip | at least 55 deg | 71.0 deg | 65.1 deg (ff_hot) | met |
-| Phase margin, gains 2 and 4 at three output levels, gain 8 | at least 55 deg | 73.4 deg | 66.2 deg (ff_hot) | met |
-| Phase margin of each local loop (source regulation, bottom mirror) | at least 55 deg | 61.6 deg | 59.2 deg (ff_hot) | met |
-| THD, 10 kHz, 0.15 V to VDD - 0.15 V | at most -60 dBc | -75.3 dBc | -72.1 dBc (ss_hot) | met |
-| Input noise at 1 kHz, worst gain and common mode | at most 60 nV/rtHz | 43.5 nV/rtHz (gain 2, INP 1.15 V) | 53.7 nV/rtHz (ss_hot, gain 2, INP 1.15 V) | met |
-| Wake-up to 0.1 % | at most 10 us | 8.46 us | 8.81 us (ss_hot) | met |
-| Power-down current (ff_hot only) | at most 200 nA | | 7.28 nA (ff_hot) | met |
-| Quiescent current (tt only) | at most 250 uA | 182.0 uA | | met |
-| CMRR (stretch) | at least 75 dB | 68.1 dB (worst of 20 samples) | | unmet |
-| Unity-gain frequency (stretch) | at least 4 MHz | 1.54 MHz | 1.07 MHz (ss_hot) | unmet |
-| Untrimmed offset, 30 samples (reported) | none | -1.18 to 1.33 mV (3 sigma) | | reported |
-| Model against transistors, unity-gain frequency at four points | at most 10 % | 4.04 % | 4.33 % (ff_hot) | met |
+| Input transconductance deviation, 0 V to VDD | at most 12 % | 4.11 % | 10.97 % (ss_cold) | met |
+| Phase margin, follower, 0.15 V to VDD - 0.15 V and the gm peak and dip | at least 55 deg | 70.8 deg | 64.4 deg (ff_hot) | met |
+| Phase margin, gains 2 and 4 at three output levels, gain 8 | at least 55 deg | 73.1 deg | 66.0 deg (ff_hot) | met |
+| Phase margin of each local loop (source regulation, bottom mirror) | at least 55 deg | 61.3 deg | 58.9 deg (ff_hot) | met |
+| THD, 10 kHz, 0.15 V to VDD - 0.15 V | at most -60 dBc | -74.7 dBc | -71.8 dBc (ss_cold) | met |
+| Input noise at 1 kHz, worst gain and common mode | at most 60 nV/rtHz | 43.6 nV/rtHz (gain 2, INP 1.15 V) | 53.7 nV/rtHz (ss_hot, gain 2, INP 1.15 V) | met |
+| Wake-up to 0.1 % | at most 10 us | 8.51 us | 8.86 us (ss_hot) | met |
+| Power-down current (ff_hot only) | at most 200 nA | | 8.29 nA (ff_hot) | met |
+| Quiescent current (tt only) | at most 250 uA | 182.2 uA | | met |
+| CMRR (stretch) | at least 75 dB | 68.4 dB (worst of 20 samples) | | unmet |
+| Unity-gain frequency (stretch) | at least 4 MHz | 1.52 MHz | 1.06 MHz (ss_hot) | unmet |
+| Untrimmed offset, 30 samples (reported) | none | -1.27 to 1.32 mV (3 sigma) | | reported |
+| Model against transistors, unity-gain frequency at four points | at most 10 % | 4.49 % | 4.70 % (ff_cold) | met |
 | Sequencer testbench around the model (ctrl_tb) | 0 failures | 0 | | met |
 | Sequencer reset test in Icarus (ctrl_reset) | 0 unknown outputs | 0 | | met |
 | Sequencer through the stock flow, slow and fast corners, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 98.25 ns, hold 0.131 ns | | met |
@@ -76,15 +75,24 @@ now from 0.15 V, where the output stage is near its rail. The model's
 prediction is compared at 0.3 V, VDD/2, VDD - 0.3 V and the gm peak, none
 of them a level of its fit.
 
-The drawn cells pass their own configurations: `signoff/sikrail_input.toml`
-(DRC, LVS, and the transconductance row on the extracted stage, worst
-10.54 % at ss_cold) and `signoff/sikrail_summing.toml` (DRC, LVS, and the
-follower's phase margin with that stage alone extracted, worst 64.7 deg
-at ff_hot), both in the same clean-clone run. The planted faults of both
-are caught, and so are the two of the macro's configuration (both Miller
-capacitors at half size, caught by the follower's phase margin at ff_hot,
-50.8 deg, and ready left high through a gain change, caught by ctrl_tb).
-All three configurations end in SIGNOFF PASS.
+Each drawn cell passes its own configuration in the same clean-clone run,
+with that cell alone extracted and the row of its locked limits:
+
+| Configuration | Row | Worst on the extracted cell |
+|---|---|---|
+| `signoff/sikrail_input.toml` | transconductance deviation, five corners | 10.54 % (ss_cold) |
+| `signoff/sikrail_summing.toml` | follower's phase margin, five corners | 63.9 deg (ff_hot) |
+| `signoff/sikrail_output.toml` | THD, five corners | -72.09 dBc (ss_hot) |
+| `signoff/sikrail_fbstring.toml` | gain error, 20 mismatch samples at tt | 0.250 % |
+| `signoff/sikrail_bias.toml` | quiescent current at tt | 180.4 uA |
+| `signoff/sikrail_lshift.toml` | power-down current at ff_hot, VDDD absent | 5.83 nA |
+
+Each also passes DRC, LVS and signoff's LEF check. The planted faults of
+the input and summing stages are caught, and so are the two of the macro's
+configuration (both Miller capacitors at half size in the schematic and
+the drawing, caught by the follower's phase margin at ff_hot, 49.9 deg,
+and ready left high through a gain change, caught by ctrl_tb). All seven
+configurations end in SIGNOFF PASS.
 
 ## 2 Use
 
@@ -101,15 +109,14 @@ builds everything from source, runs `signoff run` on each configuration in
 
     bash .ci/run
 
-The summing and input stages are drawn. `make layout` writes their GDS
-files to build/gds, `signoff run signoff/sikrail_summing.toml` checks the
-summing stage (DRC, LVS and the follower's phase margin on the extracted
-netlist), `signoff run signoff/sikrail_input.toml` checks the input stage
-(DRC, LVS and the transconductance flatness on the extracted netlist), and
-`make rule-check` measures LU.b and the wide-metal spacing rules on both.
+All six leaf cells are drawn. `make layout` writes their GDS files to
+build/gds and their LEF abstracts to build/lef, `signoff run
+signoff/sikrail_CELL.toml` checks one cell (DRC, LVS, the LEF and its row
+on the extracted netlist), and `make rule-check` measures LU.b and the
+wide-metal spacing rules on all six.
 Runs outside CI are make targets whose results are kept in
 doc/design_review.rst (`make review-gm`, `make review-crossings`,
-`make review-noise` and the others). The op-amp's real-number model,
+`make review-noise`, `make review-schematic` and the others). The op-amp's real-number model,
 rtl/sikrail_model.sv, takes its parameters from block runs at a corner
 (`signoff sim signoff/sikrail.toml model --corner tt`), and its records are
 make targets kept in the datasheet: `make model-sfdr`, `make
