@@ -155,84 +155,55 @@ The repository is laid out as follows.
 
 The whole of `.ci/run` is held to 150 CPU-minutes, so that it ends well
 inside CI's 120 minutes on a 2-core machine, and to 30 minutes on 8 cores.
-`make signoff` runs the macro's configuration beside the drawn cells' ones,
-which take turns in two lanes of one job each (`DRAWN_LANES`, one lane below
-six cores). The macro's configuration takes the rest of the machine's cores
-(`SIGNOFF_CORES`, from nproc) less one, because ctrl_flow runs OpenROAD on
-two threads, so the cores are never oversubscribed however many cells are
-drawn. `.ci/run` ends by printing its own CPU time, children included.
+`make signoff` runs the macro's configuration beside the six drawn cells'
+ones, which take turns in two lanes of one job each (`DRAWN_LANES`, one
+lane below six cores). The macro's configuration takes the rest of the
+machine's cores (`SIGNOFF_CORES`, from nproc) less one, because ctrl_flow
+runs OpenROAD on two threads, so the seven configurations never
+oversubscribe the cores. `.ci/run` ends by printing its own CPU time,
+children included.
 
 The clean-clone run of `.ci/run` for this revision, timed with
-`/usr/bin/time` on 8 cores with an empty HOME, took 27 minutes 11 seconds
-(1631 s) and 124.9 CPU-minutes (7321 s user, 173 s system), with all three
-configurations ending in SIGNOFF PASS and 242 tests passed. A second
-clean-clone run, after the documents were written, took 27 minutes 45
-seconds and 129.4 CPU-minutes with the same verdicts.
+`/usr/bin/time` on 8 cores with an empty HOME, took 28 minutes 22 seconds
+(1702 s) and 131.9 CPU-minutes (7731 s user, 184 s system), with all seven
+configurations ending in SIGNOFF PASS and 252 tests passed. The wall time
+has 1.6 minutes in hand, and the macro's configuration is the long pole.
 
-The plan divides the 150 CPU-minutes as below. The last column adds up the
-bench times of the next table, with a bench timed only at tt counted five
-times where it runs at five corners, so it is an estimate beside the
-measured total above.
+The table below gives the time of each bench in that run, summed over its
+corners, points and samples. Each figure is the wall time of the bench's
+single-threaded ngspice runs, from the times of each run folder's files,
+with all eight cores busy, so the figures add up to more than the measured
+CPU time. A bench's share of the whole is what they are good for.
 
-| Part of CI | Planned | Estimate from the bench table |
-|---|---|---|
-| function (five corners, with the sequencer) | 30 | 14.7 |
-| startup (60 short runs) | 20 | 4.2 |
-| wakeup | 10 | 6.8 |
-| noise (four gains), loop, loops, gm, thd, cmrr, offset, powerdown, quiescent, gain | 35 | 43.0 |
-| model | 15 | 11.3 |
-| ctrl_tb, ctrl_reset, ctrl_flow | 10 | 4.1 |
-| drawn cells: DRC, LVS, extraction, one row each | 20 | 23.0 (two cells) |
-| faults | 10 | 25.4 |
-| pytest and the rule check | | 2.5 |
-| Total | 150 | 135.0 |
+| Configuration | Bench | Runs | Seconds |
+|---|---|---|---|
+| sikrail | function | 5 corners | 935 |
+| sikrail | loop | 5 corners | 883 |
+| sikrail | model | 5 corners | 709 |
+| sikrail | noise (four gains) | 5 corners | 558 |
+| sikrail | wakeup | 5 corners | 444 |
+| sikrail | gm | 5 corners | 443 |
+| sikrail | startup | 60 points | 271 |
+| sikrail | gain | 20 samples | 226 |
+| sikrail | loops | 5 corners | 175 |
+| sikrail | thd | 5 corners | 170 |
+| sikrail | ctrl_tb | 1 | 139 |
+| sikrail | offset | 30 samples | 75 |
+| sikrail | ctrl_flow | 1 | 54 |
+| sikrail | cmrr | 20 samples | 36 |
+| sikrail | powerdown, quiescent | 1 each | 17 |
+| sikrail, fault miller_caps_half_size | loop | 5 corners | 900 |
+| sikrail, fault ready_kept_through_gain_change | ctrl_tb | 1 | 140 |
+| sikrail_input | gm | 5 corners | 758 |
+| sikrail_input, fault follower_copy_on_bias_line | gm | 5 corners | 657 |
+| sikrail_summing | loop | 5 corners | 1036 |
+| sikrail_output | thd | 5 corners | 207 |
+| sikrail_fbstring | gain | 20 samples | 251 |
+| sikrail_bias | quiescent | 1 | 6 |
+| sikrail_lshift | powerdown | 1 | 9 |
 
-The faults take more than planned, because the input stage's fault reruns
-gm and the Miller capacitors' fault reruns loop, each at five corners, and
-the loop bench now scans gm and runs the follower from 0.15 V. The four
-cells still to be drawn add their DRC, LVS, LEF and one row each.
+DRC, LVS, extraction and the LEF check take under a minute for each cell
+on an idle machine, and pytest with the rule check about 1.5 minutes. The
+whole rose from 124.9 CPU-minutes, with two cells drawn, to 131.9 with all
+six drawn and extracted.
 
-Each bench below was timed alone with `/usr/bin/time signoff sim
-signoff/sikrail.toml BENCH --corner CORNER -j 1`, as the user and system
-time of signoff and its children, with the input and summing stages
-extracted from their layouts. Other work shared the 8 cores meanwhile, so
-the times can vary by some tens of percent. Noise, loop, loops, gm, model
-and thd were timed on this revision. The other benches were timed on the
-revision before the noise resizing, which changed device sizes but not
-their decks. The first column of times is the revision before the
-function, start-up, wakeup, gain and offset benches were shortened.
-
-| Bench | Corner | Runs | Before (CPU s) | Now (CPU s) |
-|---|---|---|---|---|
-| function | tt | 1 | 1261 | 160 |
-| function | ss_cold | 1 | | 191 |
-| function | ss_hot | 1 | 771 | 180 |
-| function | ff_cold | 1 | | 184 |
-| function | ff_hot | 1 | | 166 |
-| startup | tt | 12 points | 151 | 51 |
-| startup | ss_cold | 12 points | | 49 |
-| startup | ss_hot | 12 points | 117 | 48 |
-| startup | ff_cold | 12 points | | 52 |
-| startup | ff_hot | 12 points | | 52 |
-| wakeup | tt | 1 | 353 | 87 |
-| wakeup | ss_cold | 1 | | 74 |
-| wakeup | ss_hot | 1 | | 77 |
-| wakeup | ff_cold | 1 | | 86 |
-| wakeup | ff_hot | 1 | 303 | 82 |
-| gain | tt | 20 samples | 396 | 187 |
-| offset | tt | 30 samples | 114 | 76 |
-| cmrr | tt | 20 samples | | 31 |
-| thd | tt | 1 | 35 | 37 |
-| quiescent | tt | 1 | | 10 |
-| powerdown | ff_hot | 1 | | 13 |
-| noise (four gains) | tt | 1 | 32 (follower only) | 110 |
-| loop | tt | 1 | 84 | 170 |
-| loops | tt | 1 | | 36 |
-| gm | tt | 1 | 98 | 99 |
-| model | tt | 1 | 185 | 135 |
-| ctrl_tb | tt | 1 | | 176 |
-| ctrl_reset | tt | 1 | | 1 |
-| ctrl_flow | tt | 1 | | 68 |
-| sikrail_input: DRC, LVS, extraction | | 1 | | 19 |
-| sikrail_summing: DRC, LVS, extraction | | 1 | | 15 |
-| pytest | | 1 | | 151 |
