@@ -705,12 +705,12 @@ lifted D past the MB1 and MB2 inverter, and the outputs never reached the
 off state at tt and ss_cold (time to off 180 us, the end of the run) and
 took 144.9 us at ff_hot. A schematic sweep showed the margin: 5 fF more on
 D still passes, 10 fF gives 5.35 us at tt, 15 fF 73 us, and 20 fF never
-ends off. Figures from ``signoff sim runs/sikrail_runs.toml lshift_check``
-on the extracted cell:
+ends off. The table gives the time from the end of a 100 us VDDD loss to
+the off state, from ``signoff sim runs/sikrail_runs.toml lshift_check`` on
+the extracted cell:
 
 ============================== ======= ======= ======= ======= =======
-Time to off, VDDD lost in      tt      ss_cold ss_hot  ff_cold ff_hot
-100 us (us)
+Time to off (us)               tt      ss_cold ss_hot  ff_cold ff_hot
 ============================== ======= ======= ======= ======= =======
 Schematic, CS 5 x 5 um         not run not run not run not run 0
 First drawing                  180     180     not run not run 144.9
