@@ -187,18 +187,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: signoff function gain startup check
 
 # The drawn cells' configurations take turns in DRAWN_LANES lanes of one job
-# each, beside the macro's, which takes the rest of SIGNOFF_CORES less one
-# because its ctrl_flow bench runs OpenROAD on two threads. So no more than
-# SIGNOFF_CORES processes run at once, however many cells are drawn. Below
-# six cores there is one lane, and the macro's configuration keeps at least
-# one job. Each configuration logs to its own file, printed once all have
-# ended, and the worst exit status is kept.
+# each, beside the macro's, which takes the rest of SIGNOFF_CORES. Its
+# ctrl_flow bench runs OpenROAD on one thread, so no more than SIGNOFF_CORES
+# processes run at once, however many cells are drawn. Below six cores
+# there is one lane, and the macro's configuration keeps at least one job.
+# Each configuration logs to its own file, printed once all have ended, and
+# the worst exit status is kept.
 
 SIGNOFF_CORES ?= $(shell nproc)
 DRAWN_LANES   ?= $(shell [ $(SIGNOFF_CORES) -ge 6 ] && echo 2 || echo 1)
 MACRO_CONFIG  := signoff/sikrail.toml
 DRAWN_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
-MACRO_JOBS    := $(shell jobs=$$(( $(SIGNOFF_CORES) - $(DRAWN_LANES) - 1 )); \
+MACRO_JOBS    := $(shell jobs=$$(( $(SIGNOFF_CORES) - $(DRAWN_LANES) )); \
                    [ $$jobs -ge 1 ] && echo $$jobs || echo 1)
 
 signoff: inputs

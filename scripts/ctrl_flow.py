@@ -20,7 +20,7 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "sikrail_ctrl"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
-NUM_CORES = 2
+NUM_CORES = 1
 
 # OpenSTA gives 1e30 for a corner without a single constrained path
 NO_PATH = 1e20

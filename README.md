@@ -158,9 +158,9 @@ inside CI's 120 minutes on a 2-core machine, and to 30 minutes on 8 cores.
 `make signoff` runs the macro's configuration beside the six drawn cells'
 ones, which take turns in two lanes of one job each (`DRAWN_LANES`, one
 lane below six cores). The macro's configuration takes the rest of the
-machine's cores (`SIGNOFF_CORES`, from nproc) less one, because ctrl_flow
-runs OpenROAD on two threads, so the seven configurations never
-oversubscribe the cores. `.ci/run` ends by printing its own CPU time,
+machine's cores (`SIGNOFF_CORES`, from nproc), and ctrl_flow runs OpenROAD
+on one thread, so the seven configurations never oversubscribe the
+cores. `.ci/run` ends by printing its own CPU time,
 children included.
 
 The clean-clone run of `.ci/run` for this revision, timed with
