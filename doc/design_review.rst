@@ -377,8 +377,9 @@ The findings are listed in the order of the plan review.
        takes INP at the hand-over as far as OUT can follow it. Gain 4
        cannot reach the hand-over with REF at VSS, so it runs with OUT at
        0.3 V, VDD/2 and VDD - 0.3 V.
-     - loop bench in the clean-clone CI run: follower 71.0 degrees at tt
-       and 65.1 at ff_hot (worst), gains 73.4 and 66.2 degrees. At tt the peak,
+     - loop bench in the clean-clone CI run, all six cells extracted:
+       follower 70.8 degrees at tt and 64.4 at ff_hot (worst), gains 73.1
+       and 66.0 degrees. At tt the peak,
        dip and hand-over fall at 2.40, 1.60 and 1.90 V. No operating point
        needed the transient fallback.
    * - G5
@@ -391,8 +392,9 @@ The findings are listed in the order of the plan review.
        offset levels are points of one DC sweep. The loop bench's gm scan
        runs about half of its grid. ``make signoff`` keeps the cores from
        being oversubscribed with any number of drawn cells.
-     - Clean-clone ``.ci/run`` with an empty HOME: 27 minutes (1631 s)
-       and 124.9 CPU-minutes on 8 cores (README section 4).
+     - Clean-clone ``.ci/run`` with an empty HOME, all six cells drawn
+       and seven configurations: 22 minutes 38 seconds (1358 s) and 132.9
+       CPU-minutes on 8 cores (README section 4).
    * - G6
      - The summing stage's matched devices are interdigitated but not
        centred: the sinks' rows hold 6 + 4 and 4 + 6 fingers.

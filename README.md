@@ -164,46 +164,54 @@ cores. `.ci/run` ends by printing its own CPU time,
 children included.
 
 The clean-clone run of `.ci/run` for this revision, timed with
-`/usr/bin/time` on 8 cores with an empty HOME, took 28 minutes 22 seconds
-(1702 s) and 131.9 CPU-minutes (7731 s user, 184 s system), with all seven
-configurations ending in SIGNOFF PASS and 252 tests passed. The wall time
-has 1.6 minutes in hand, and the macro's configuration is the long pole.
+`/usr/bin/time` on 8 cores with an empty HOME, took 22 minutes 38 seconds
+(1358 s) and 132.9 CPU-minutes (7792 s user, 182 s system), with all seven
+configurations ending in SIGNOFF PASS and 252 tests passed. The revision
+before it, whose macro configuration left one core to a second OpenROAD
+thread, took 28 minutes 22 seconds and 30 minutes 36 seconds in two
+clean-clone runs (131.9 and 145.2 CPU-minutes) with the same figures. The
+drawn lanes had ended 13 minutes before the macro's configuration, whose
+planted Miller-capacitor fault reran the loop bench two corners at a time.
+ctrl_flow now runs OpenROAD on one thread with the same routing and slack,
+and the macro's configuration takes six jobs. The CPU time varied by 10 %
+between runs of the same revision.
 
-The table below gives the time of each bench in that run, summed over its
-corners, points and samples. Each figure is the wall time of the bench's
-single-threaded ngspice runs, from the times of each run folder's files,
-with all eight cores busy, so the figures add up to more than the measured
-CPU time. A bench's share of the whole is what they are good for.
+The table below gives the time of each bench in this revision's run,
+summed over its corners, points and samples. Each figure is the wall time
+of the bench's single-threaded ngspice runs, from the times of each run
+folder's files, with all eight cores busy, so the figures add up to more
+than the measured CPU time. A bench's share of the whole is what they are
+good for.
 
 | Configuration | Bench | Runs | Seconds |
 |---|---|---|---|
-| sikrail | function | 5 corners | 935 |
-| sikrail | loop | 5 corners | 883 |
-| sikrail | model | 5 corners | 709 |
+| sikrail | function | 5 corners | 943 |
+| sikrail | loop | 5 corners | 897 |
+| sikrail | model | 5 corners | 711 |
 | sikrail | noise (four gains) | 5 corners | 558 |
-| sikrail | wakeup | 5 corners | 444 |
-| sikrail | gm | 5 corners | 443 |
-| sikrail | startup | 60 points | 271 |
-| sikrail | gain | 20 samples | 226 |
-| sikrail | loops | 5 corners | 175 |
-| sikrail | thd | 5 corners | 170 |
-| sikrail | ctrl_tb | 1 | 139 |
-| sikrail | offset | 30 samples | 75 |
-| sikrail | ctrl_flow | 1 | 54 |
-| sikrail | cmrr | 20 samples | 36 |
+| sikrail | wakeup | 5 corners | 435 |
+| sikrail | gm | 5 corners | 451 |
+| sikrail | startup | 60 points | 267 |
+| sikrail | gain | 20 samples | 222 |
+| sikrail | loops | 5 corners | 177 |
+| sikrail | thd | 5 corners | 187 |
+| sikrail | ctrl_tb | 1 | 142 |
+| sikrail | offset | 30 samples | 72 |
+| sikrail | ctrl_flow | 1 | 64 |
+| sikrail | cmrr | 20 samples | 39 |
 | sikrail | powerdown, quiescent | 1 each | 17 |
-| sikrail, fault miller_caps_half_size | loop | 5 corners | 900 |
-| sikrail, fault ready_kept_through_gain_change | ctrl_tb | 1 | 140 |
-| sikrail_input | gm | 5 corners | 758 |
-| sikrail_input, fault follower_copy_on_bias_line | gm | 5 corners | 657 |
-| sikrail_summing | loop | 5 corners | 1036 |
-| sikrail_output | thd | 5 corners | 207 |
-| sikrail_fbstring | gain | 20 samples | 251 |
-| sikrail_bias | quiescent | 1 | 6 |
-| sikrail_lshift | powerdown | 1 | 9 |
+| sikrail, fault miller_caps_half_size | loop | 5 corners | 918 |
+| sikrail, fault ready_kept_through_gain_change | ctrl_tb | 1 | 144 |
+| sikrail_input | gm | 5 corners | 773 |
+| sikrail_input, fault follower_copy_on_bias_line | gm | 5 corners | 670 |
+| sikrail_summing | loop | 5 corners | 1062 |
+| sikrail_output | thd | 5 corners | 209 |
+| sikrail_fbstring | gain | 20 samples | 248 |
+| sikrail_bias | quiescent | 1 | 10 |
+| sikrail_lshift | powerdown | 1 | 14 |
 
 DRC, LVS, extraction and the LEF check take under a minute for each cell
 on an idle machine, and pytest with the rule check about 1.5 minutes. The
-whole rose from 124.9 CPU-minutes, with two cells drawn, to 131.9 with all
+whole rose from 124.9 CPU-minutes, with two cells drawn, to 132.9 with all
 six drawn and extracted.
 
