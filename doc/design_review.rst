@@ -380,7 +380,7 @@ The findings are listed in the order of the plan review.
      - loop bench in the clean-clone CI run, all six cells extracted:
        follower 70.8 degrees at tt and 64.4 at ff_hot (worst), gains 73.1
        and 66.0 degrees. At tt the peak,
-       dip and hand-over fall at 2.40, 1.60 and 1.90 V. No operating point
+       dip and hand-over fall at 2.45, 1.60 and 1.90 V. No operating point
        needed the transient fallback.
    * - G5
      - CI took 165 CPU-minutes, past what a 2-core machine can run in
