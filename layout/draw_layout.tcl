@@ -729,13 +729,13 @@ proc draw_resistors {type rail w l chains order x_left y_bottom} {
 
     # Units
     set body [dict get {rhigh xres rppd pres} $type]
+    set cuts [expr {max(1, int(($w - 0.30 + 0.18) / 0.34))}]
     set x0 [expr {$x_left + $tie_height + $res_ring_gap + $w / 2.0}]
     for {set i 0} {$i < [llength $order]} {incr i} {
         set xc [expr {$x0 + $res_pitch * $i}]
         rect $body [expr {$xc - $w / 2.0}] $y_body [expr {$xc + $w / 2.0}] [expr {$y_body + $l}]
         lappend resistor_bodies [list $type [on_grid [expr {$xc - $w / 2.0}]] [on_grid $y_body] \
                                      [on_grid [expr {$xc + $w / 2.0}]] [on_grid [expr {$y_body + $l}]]]
-        set cuts [expr {max(1, int(($w - 0.30 + 0.18) / 0.34))}]
         foreach side {bottom top} {
             if {$side eq "bottom"} {
                 set y_edge $y_body
@@ -952,6 +952,8 @@ gds write $outdir/$cell.gds
 # LEF abstract: pins on their own metal, the rest hidden under obstructions
 file mkdir $env(LEF_DIR)
 lef write $env(LEF_DIR)/$cell.lef -hide
+
+# Resistor bodies for resistor_layers.py
 set listing [open $outdir/$cell.resistors w]
 puts $listing "# type x1 y1 x2 y2 (um), one resistor body a line, by draw_layout.tcl"
 foreach body $resistor_bodies {
