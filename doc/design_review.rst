@@ -393,7 +393,7 @@ The findings are listed in the order of the plan review.
        runs about half of its grid. ``make signoff`` keeps the cores from
        being oversubscribed with any number of drawn cells.
      - Clean-clone ``.ci/run`` with an empty HOME, all six cells drawn
-       and seven configurations: 22 minutes 38 seconds (1358 s) and 132.9
+       and seven configurations: 23 minutes 40 seconds (1420 s) and 138.8
        CPU-minutes on 8 cores (README section 4).
    * - G6
      - The summing stage's matched devices are interdigitated but not

@@ -164,10 +164,13 @@ cores. `.ci/run` ends by printing its own CPU time,
 children included.
 
 The clean-clone run of `.ci/run` for this revision, timed with
-`/usr/bin/time` on 8 cores with an empty HOME, took 22 minutes 38 seconds
-(1358 s) and 132.9 CPU-minutes (7792 s user, 182 s system), with all seven
-configurations ending in SIGNOFF PASS and 252 tests passed. The revision
-before it, whose macro configuration left one core to a second OpenROAD
+`/usr/bin/time` on 8 cores with an empty HOME, took 23 minutes 40 seconds
+(1420 s) and 138.8 CPU-minutes (8144 s user, 184 s system), with all seven
+configurations ending in SIGNOFF PASS and 252 tests passed. A run of the
+revision before a last tidying of the drawing script and the macro's
+configuration, which changed no figure, took 22 minutes 38 seconds and
+132.9 CPU-minutes, and the per-bench table below is from it. The revision
+before that, whose macro configuration left one core to a second OpenROAD
 thread, took 28 minutes 22 seconds and 30 minutes 36 seconds in two
 clean-clone runs (131.9 and 145.2 CPU-minutes) with the same figures. The
 drawn lanes had ended 13 minutes before the macro's configuration, whose
@@ -176,12 +179,11 @@ ctrl_flow now runs OpenROAD on one thread with the same routing and slack,
 and the macro's configuration takes six jobs. The CPU time varied by 10 %
 between runs of the same revision.
 
-The table below gives the time of each bench in this revision's run,
-summed over its corners, points and samples. Each figure is the wall time
-of the bench's single-threaded ngspice runs, from the times of each run
-folder's files, with all eight cores busy, so the figures add up to more
-than the measured CPU time. A bench's share of the whole is what they are
-good for.
+The table below gives the time of each bench in that run, summed over its
+corners, points and samples. Each figure is the wall time of the bench's
+single-threaded ngspice runs, from the times of each run folder's files,
+with all eight cores busy, so the figures add up to more than the measured
+CPU time. A bench's share of the whole is what they are good for.
 
 | Configuration | Bench | Runs | Seconds |
 |---|---|---|---|
@@ -212,6 +214,6 @@ good for.
 
 DRC, LVS, extraction and the LEF check take under a minute for each cell
 on an idle machine, and pytest with the rule check about 1.5 minutes. The
-whole rose from 124.9 CPU-minutes, with two cells drawn, to 132.9 with all
-six drawn and extracted.
+whole rose from 124.9 CPU-minutes, with two cells drawn, to 132.9 to 138.8
+with all six drawn and extracted.
 
