@@ -250,7 +250,7 @@ check: signoff test rule-check
 RUNS := runs/sikrail_runs.toml
 
 .PHONY: review-gm review-noise review-wake-gain8 review-crossings review-noise-device review-lead-cap \
-        review-tg-width review-schematic
+        review-tg-width review-schematic review-settling review-psrr
 
 # A missed row does not stop the other runs of a target, but still fails it.
 
@@ -306,6 +306,27 @@ review-tg-width: inputs
 	status=0; \
 	for corner in ss_cold ss_hot; do \
 	  signoff sim $(RUNS) tg_width --corner $$corner || status=1; \
+	done; \
+	exit $$status
+
+# Full-scale step settling and PSRR from VDD at gains 1 and 8, as the ADC
+# behind the buffer sees them
+
+ADC_CORNERS := tt ss_hot
+
+review-settling: inputs
+	status=0; \
+	for corner in $(ADC_CORNERS); do \
+	  signoff sim $(RUNS) settling --corner $$corner \
+	    --out $(BUILD)/review-settling/$$corner || status=1; \
+	done; \
+	exit $$status
+
+review-psrr: inputs
+	status=0; \
+	for corner in $(ADC_CORNERS); do \
+	  signoff sim $(RUNS) psrr --corner $$corner \
+	    --out $(BUILD)/review-psrr/$$corner || status=1; \
 	done; \
 	exit $$status
 

@@ -37,6 +37,8 @@ import numpy as np
 #   wakeup_lo.dat   wrdata wakeup_lo.dat v(en) v(out) v(inp)    after tran
 #   cmrr.dat        wrdata cmrr.dat vos             after dc vcm ...
 #   offset.dat      wrdata offset.dat vos           after dc vin ...
+#   settling_gG_DIR.dat  wrdata settling_g1_rise.dat src out   after tran, one step
+#   psrr_gG.dat     wrdata psrr_g1.dat ratio        after ac, ratio complex
 #
 # Values gathered over several runs go into vectors made in the const plot
 # before the loop, because compose reads a list of negative numbers as one
@@ -114,6 +116,19 @@ def check_increasing(path, name, values):
 def check_positive(name, value):
     if not (math.isfinite(value) and value > 0):
         raise MeasureError(f"{name} must be positive, got {value}")
+
+
+def read_complex(path, min_rows=3):
+    header, (freq, real, imag) = read_table(path, 3, min_rows=min_rows)
+    complex_pair = header[1] == header[2] or (
+        header[1].startswith("real(") and header[2].startswith("imag("))
+    if not complex_pair:
+        raise MeasureError(f"{path}: expected one complex vector, "
+                           f"got {header[1]} and {header[2]}")
+    check_increasing(path, "frequency", freq)
+    if freq[0] <= 0:
+        raise MeasureError(f"{path}: frequency must be positive")
+    return freq, real + 1j * imag
 
 
 # ----------------------------------------------------------------------------
@@ -281,18 +296,9 @@ def unity_gain(freq, gain):
 
 
 def loop_margin(path):
-    header, (freq, real, imag) = read_table(path, 3, min_rows=3)
-    complex_pair = header[1] == header[2] or (
-        header[1].startswith("real(") and header[2].startswith("imag("))
-    if not complex_pair:
-        raise MeasureError(f"{path}: expected one complex vector, "
-                           f"got {header[1]} and {header[2]}")
-    check_increasing(path, "frequency", freq)
-    if freq[0] <= 0:
-        raise MeasureError(f"{path}: frequency must be positive")
+    freq, gain = read_complex(path)
 
     # T must be large and positive at low frequency
-    gain = real + 1j * imag
     if abs(np.degrees(np.angle(gain[0]))) > 45:
         raise MeasureError(f"{path}: phase of T is "
                            f"{np.degrees(np.angle(gain[0])):.1f} deg at the "
@@ -584,6 +590,129 @@ def measure_offset(folder):
 
 
 # ----------------------------------------------------------------------------
+# Full-scale step settling
+# ----------------------------------------------------------------------------
+# One record for each gain and direction runs from before the input edge to
+# the end of its settle window. OUT's final value is its mean over the last
+# 5 % of the window. OUT must enter each band no later than half the window
+# after the edge, so that the rest of the window shows it staying there.
+
+SETTLING_GAINS = (1, 8)
+SETTLING_BANDS = (("t01", 1e-3), ("t001", 1e-4))
+
+
+def time_mean(time, values):
+    area = np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2
+    return area / (time[-1] - time[0])
+
+
+def settling_times(path, gain, rising, tail=0.05, hold=0.5):
+    _, (time, source, out) = read_table(path, 3, min_rows=3)
+    check_increasing(path, "time", time)
+
+    # Input edge
+    start, end = source[0], source[-1]
+    direction = "rise" if rising else "fall"
+    if end == start or (end > start) != rising:
+        raise MeasureError(f"{path}: the input does not {direction}")
+    middle = (start + end) / 2
+    index = np.nonzero((source - middle) * (end - start) >= 0)[0][0]
+    if index == 0:
+        raise MeasureError(f"{path}: the record starts after the input edge")
+    t_edge = crossing(time, source, middle, index)
+
+    # Final value and step
+    window = time[-1] - t_edge
+    last_part = time >= time[-1] - tail * window
+    if np.count_nonzero(last_part) < 2:
+        raise MeasureError(f"{path}: fewer than 2 samples in the window's "
+                           f"last {100 * tail:g} %")
+    final = time_mean(time[last_part], out[last_part])
+    step = final - out[0]
+    expected = gain * (end - start)
+    if abs(step - expected) > 0.05 * abs(expected):
+        raise MeasureError(f"{path}: OUT steps by {step:.4g} V, not by "
+                           f"{gain} x {end - start:.4g} V")
+
+    # Last entry into each band
+    times = {}
+    for name, fraction in SETTLING_BANDS:
+        band = fraction * abs(step)
+        outside = np.nonzero(np.abs(out - final) > band)[0]
+        entry = outside[-1] + 1
+        if entry == time.size:
+            raise MeasureError(f"{path}: OUT never enters the {100 * fraction:g} % band")
+        level = final + math.copysign(band, out[entry - 1] - final)
+        settled = crossing(time, out, level, entry) - t_edge
+        if settled <= 0:
+            raise MeasureError(f"{path}: OUT is inside the {100 * fraction:g} % "
+                               f"band before the input edge")
+        if settled > hold * window:
+            raise MeasureError(f"{path}: OUT enters the {100 * fraction:g} % band "
+                               f"{settled * 1e6:.3g} us after the edge, too late in "
+                               f"a window of {window * 1e6:.3g} us to show that it stays")
+        times[name] = settled
+    return times
+
+
+def measure_settling(folder):
+    figures = {}
+    for gain in SETTLING_GAINS:
+        for direction in ("rise", "fall"):
+            tag = f"g{gain}_{direction}"
+            times = settling_times(Path(folder) / f"settling_{tag}.dat", gain,
+                                   direction == "rise")
+            for name, value in times.items():
+                figures[f"{name}_us_{tag}"] = value * 1e6
+
+    summary = {}
+    for name, _ in SETTLING_BANDS:
+        summary[f"{name}_us"] = max(value for key, value in figures.items()
+                                    if key.startswith(f"{name}_us_"))
+    return {**summary, **figures}
+
+
+# ----------------------------------------------------------------------------
+# Supply rejection from VDD
+# ----------------------------------------------------------------------------
+# OUT over VDD, referred to the input by dividing by the closed-loop gain
+
+PSRR_GAINS = (1, 8)
+PSRR_POINTS = ((1e3, "1khz"), (1e4, "10khz"), (1e5, "100khz"), (1e6, "1mhz"),
+               (1e7, "10mhz"))
+
+
+def measure_psrr(folder, per_decade=10):
+    lowest, figures = {}, {}
+    first, last = PSRR_POINTS[0][0], PSRR_POINTS[-1][0]
+    for gain in PSRR_GAINS:
+        path = Path(folder) / f"psrr_g{gain}.dat"
+        freq, ratio = read_complex(path)
+
+        inside = (freq >= first * (1 - 1e-3)) & (freq <= last * (1 + 1e-3))
+        needed = per_decade * round(math.log10(last / first)) + 1
+        if np.count_nonzero(inside) < needed:
+            raise MeasureError(f"{path}: {np.count_nonzero(inside)} points from "
+                               f"{first:g} to {last:g} Hz, at least {needed} needed")
+        magnitude = np.abs(ratio[inside])
+        if np.any(magnitude == 0):
+            raise MeasureError(f"{path}: OUT does not move with VDD")
+        psrr = 20 * np.log10(gain / magnitude)
+        lowest[gain] = psrr.min()
+
+        for target, label in PSRR_POINTS:
+            index = int(np.argmin(np.abs(np.log(freq[inside] / target))))
+            if abs(freq[inside][index] / target - 1) > 1e-3:
+                raise MeasureError(f"{path}: no point at {target:g} Hz")
+            figures[f"psrr_db_g{gain}_{label}"] = psrr[index]
+
+    summary = {"psrr_min_db": min(lowest.values())}
+    for gain in PSRR_GAINS:
+        summary[f"psrr_min_db_g{gain}"] = lowest[gain]
+    return {**summary, **figures}
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -622,6 +751,10 @@ def run(args):
         return measure_function(folder, supply(args))
     if args.kind == "cmrr":
         return measure_cmrr(folder, supply(args))
+    if args.kind == "settling":
+        return measure_settling(folder)
+    if args.kind == "psrr":
+        return measure_psrr(folder)
     return measure_offset(folder)
 
 
@@ -661,6 +794,10 @@ def parse(argv):
                      help="CMRR from cmrr.dat")
     kinds.add_parser("offset", parents=[common],
                      help="worst offset from offset.dat")
+    kinds.add_parser("settling", parents=[common],
+                     help="0.1 %% and 0.01 %% settling from settling_g*_*.dat")
+    kinds.add_parser("psrr", parents=[common],
+                     help="input-referred PSRR from VDD from psrr_g*.dat")
     return parser.parse_args(argv)
 
 

@@ -236,6 +236,96 @@ def offset_bench(folder, values=(0.5e-3, -2.1e-3, 1.7e-3)):
                 [0.3, VDD / 2, VDD - 0.3], values)
 
 
+SETTLING_CASES = ("g1_rise", "g1_fall", "g8_rise", "g8_fall")
+
+
+def first_order(tau):
+    """Remaining fraction of a step, and the time at which it falls to f."""
+    return (lambda elapsed: np.exp(-elapsed / tau),
+            lambda fraction: tau * math.log(1 / fraction))
+
+
+def last_exit(remaining, fraction):
+    """Last exit from the band, on a 0.1 ns grid."""
+    grid = np.arange(0, 30e-6, 0.1e-9)
+    outside = np.nonzero(np.abs(remaining(grid)) > fraction)[0]
+    assert outside[-1] + 1 < grid.size
+    return grid[outside[-1] + 1]
+
+
+def second_order(zeta, natural_hz):
+    omega = 2 * np.pi * natural_hz
+    damped = omega * math.sqrt(1 - zeta ** 2)
+
+    def remaining(elapsed):
+        return np.exp(-zeta * omega * elapsed) * (
+            np.cos(damped * elapsed) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * elapsed))
+
+    return remaining, lambda fraction: last_exit(remaining, fraction)
+
+
+def doublet(tau_fast, tau_slow, share):
+    """Fast settling with a slow tail of the given share of the step."""
+    def remaining(elapsed):
+        return (1 - share) * np.exp(-elapsed / tau_fast) + share * np.exp(-elapsed / tau_slow)
+
+    return remaining, lambda fraction: last_exit(remaining, fraction)
+
+
+def step_file(path, gain, rising, response, delay=0.3e-6, record=31e-6,
+              edge=1e-6, offset=1e-3, seed=4, ripple=0.0):
+    """Input edge of 10 ns at edge, OUT following response after delay.
+    Returns the settling times to 0.1 % and 0.01 % from the edge's midpoint."""
+    remaining, settled = response
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(4e-9, 10e-9, int(record / 4e-9)))))
+    time = np.unique(np.concatenate((time[time < record], [edge, edge + 10e-9, record])))
+
+    low, high = 0.15 / gain, (VDD - 0.15) / gain
+    start, end = (low, high) if rising else (high, low)
+    source = np.interp(time, [0, edge, edge + 10e-9, record], [start, start, end, end])
+    elapsed = np.maximum(time - edge - 5e-9 - delay, 0)
+    step = gain * (end - start)
+    out = (offset + gain * end - step * remaining(elapsed)
+           + ripple * np.cos(2 * np.pi * 1e6 * (time - record)))
+    write_table(path, ["time", "src", "out"], time, source, out)
+    return delay + settled(1e-3), delay + settled(1e-4)
+
+
+def settling_bench(folder, responses=None):
+    """Every case first-order with tau 0.4 us, unless responses change one."""
+    answers = {}
+    for index, tag in enumerate(SETTLING_CASES):
+        gain = int(tag[1])
+        response = (responses or {}).get(tag, first_order(0.4e-6))
+        answers[tag] = step_file(folder / f"settling_{tag}.dat", gain, tag.endswith("rise"),
+                                 response, seed=10 + index)
+    return answers
+
+
+PSRR_FREQ = np.logspace(3, 7, 41)
+
+
+def psrr_file(path, ratio, freq=PSRR_FREQ, names=("frequency", "ratio", "ratio")):
+    write_table(path, names, freq, ratio.real, ratio.imag)
+
+
+PSRR_PEAK = 10 ** 6.5
+
+
+def psrr_bench(folder, peak_gain=None):
+    """OUT over VDD of 1e-4 rising from 10 kHz at gain 1, and 8e-3 falling
+    above 1 MHz at gain 8. peak_gain lifts one gain's OUT 1000 times at
+    3.16 MHz, between the printed points."""
+    ratios = {1: 1e-4 * (1 + 1j * PSRR_FREQ / 1e4),
+              8: 8e-3 / (1 + 1j * PSRR_FREQ / 1e6)}
+    if peak_gain:
+        detuning = PSRR_FREQ / PSRR_PEAK - PSRR_PEAK / PSRR_FREQ
+        ratios[peak_gain] = ratios[peak_gain] * 1000 / (1 + 1000j * detuning)
+    for gain, ratio in ratios.items():
+        psrr_file(folder / f"psrr_g{gain}.dat", ratio)
+
+
 # ----------------------------------------------------------------------------
 # Known answers
 # ----------------------------------------------------------------------------
@@ -647,6 +737,112 @@ def test_offset_sign_kept(tmp_path, values, expected):
     assert run_ok("offset", tmp_path)["vos_mv"] == pytest.approx(expected, rel=1e-5)
 
 
+def test_settling_first_order(tmp_path):
+    answers = settling_bench(tmp_path)
+    t01, t001 = answers["g1_rise"]
+    assert t01 == pytest.approx(0.3e-6 + 0.4e-6 * math.log(1e3))
+    result = run_ok("settling", tmp_path)
+    for tag, (t01, t001) in answers.items():
+        assert result[f"t01_us_{tag}"] == pytest.approx(t01 * 1e6, abs=0.01)
+        assert result[f"t001_us_{tag}"] == pytest.approx(t001 * 1e6, abs=0.01)
+
+
+def test_settling_second_order(tmp_path):
+    # ringing at 1 MHz with damping 0.3, so the last exits lie near its peaks
+    answers = settling_bench(tmp_path, {"g8_rise": second_order(0.3, 1e6)})
+    t01, t001 = answers["g8_rise"]
+    assert t001 > t01 + 0.5e-6
+    result = run_ok("settling", tmp_path)
+    assert result["t01_us_g8_rise"] == pytest.approx(t01 * 1e6, abs=0.02)
+    assert result["t001_us_g8_rise"] == pytest.approx(t001 * 1e6, abs=0.02)
+
+
+@pytest.mark.parametrize("first, last", [("g1_rise", "g8_fall"), ("g8_fall", "g1_rise")])
+def test_settling_worst_case(tmp_path, first, last):
+    # The slow first-order case is worst at 0.1 %, the one with a tail at 0.01 %
+    answers = settling_bench(tmp_path, {first: first_order(0.5e-6),
+                                        last: doublet(0.2e-6, 2e-6, 2e-3)})
+    assert answers[first][0] > answers[last][0]
+    assert answers[last][1] > answers[first][1]
+    result = run_ok("settling", tmp_path)
+    assert result["t01_us"] == pytest.approx(answers[first][0] * 1e6, abs=0.02)
+    assert result["t001_us"] == pytest.approx(answers[last][1] * 1e6, abs=0.02)
+
+
+def test_settling_swapped_edge(tmp_path):
+    settling_bench(tmp_path)
+    step_file(tmp_path / "settling_g1_fall.dat", 1, True, first_order(0.4e-6))
+    run_fails("settling", tmp_path, says="settling_g1_fall.dat: the input does not fall")
+
+
+def test_settling_step_must_follow_gain(tmp_path):
+    settling_bench(tmp_path)
+    path = tmp_path / "settling_g8_rise.dat"
+    header, (time, source, out) = measure.read_table(path, 3)
+    write_table(path, header, time, source * 8, out)
+    run_fails("settling", tmp_path, says="not by 8 x")
+
+
+def test_settling_never_in_band(tmp_path):
+    settling_bench(tmp_path)
+    step_file(tmp_path / "settling_g8_fall.dat", 8, False, first_order(0.4e-6),
+              ripple=10e-3)
+    run_fails("settling", tmp_path, says="never enters the 0.1 % band")
+
+
+def test_settling_window_too_short(tmp_path):
+    # tau 2 us: 0.1 % at 14.1 us and 0.01 % at 18.7 us in a window of 30 us
+    settling_bench(tmp_path, {"g1_fall": first_order(2e-6)})
+    run_fails("settling", tmp_path, says="too late in a window of 30 us")
+    settling_bench(tmp_path, {"g1_fall": first_order(1.5e-6)})
+    assert run_ok("settling", tmp_path)["t001_us_g1_fall"] == pytest.approx(
+        0.3 + 1.5 * math.log(1e4), abs=0.01)
+
+
+def test_psrr_known_answer(tmp_path):
+    psrr_bench(tmp_path)
+    result = run_ok("psrr", tmp_path)
+    for label, freq in (("1khz", 1e3), ("10khz", 1e4), ("100khz", 1e5),
+                        ("1mhz", 1e6), ("10mhz", 1e7)):
+        follower = 80 - 10 * math.log10(1 + (freq / 1e4) ** 2)
+        gain8 = 60 + 10 * math.log10(1 + (freq / 1e6) ** 2)
+        assert result[f"psrr_db_g1_{label}"] == pytest.approx(follower, abs=1e-3)
+        assert result[f"psrr_db_g8_{label}"] == pytest.approx(gain8, abs=1e-3)
+    assert result["psrr_db_g1_100khz"] == pytest.approx(59.957, abs=1e-3)
+    assert result["psrr_min_db_g1"] == pytest.approx(20.0, abs=1e-3)
+    assert result["psrr_min_db_g8"] == pytest.approx(60.0, abs=1e-3)
+    assert result["psrr_min_db"] == pytest.approx(20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("peak_gain", [1, 8])
+def test_psrr_lowest_between_points(tmp_path, peak_gain):
+    psrr_bench(tmp_path, peak_gain=peak_gain)
+    plain = {1: 80 - 10 * math.log10(1 + (PSRR_PEAK / 1e4) ** 2),
+             8: 60 + 10 * math.log10(1 + (PSRR_PEAK / 1e6) ** 2)}
+    lowest = plain[peak_gain] - 60
+    assert lowest < min(20.0, plain[9 - peak_gain]) - 5
+    result = run_ok("psrr", tmp_path)
+    assert result["psrr_min_db"] == pytest.approx(lowest, abs=1e-3)
+    assert result[f"psrr_min_db_g{peak_gain}"] == pytest.approx(lowest, abs=1e-3)
+
+
+def test_psrr_sweep_checks(tmp_path):
+    psrr_bench(tmp_path)
+    path = tmp_path / "psrr_g8.dat"
+    sparse = np.logspace(3, 7, 21)
+    psrr_file(path, np.full(sparse.size, 1e-4, dtype=complex), freq=sparse)
+    run_fails("psrr", tmp_path, says="21 points from 1000 to 1e+07 Hz")
+    shifted = np.logspace(2.975, 7.025, 82)
+    psrr_file(path, np.full(shifted.size, 1e-4, dtype=complex), freq=shifted)
+    run_fails("psrr", tmp_path, says="no point at 1000 Hz")
+
+    flat = np.full(PSRR_FREQ.size, 1e-4, dtype=complex)
+    psrr_file(path, flat * 0)
+    run_fails("psrr", tmp_path, says="does not move with VDD")
+    psrr_file(path, flat, names=("frequency", "vdb(out)", "vp(out)"))
+    run_fails("psrr", tmp_path, says="one complex vector")
+
+
 # ----------------------------------------------------------------------------
 # Missing and garbled input
 # ----------------------------------------------------------------------------
@@ -675,6 +871,8 @@ BENCHES = {
     "function": (function_bench, "run.log",       ["--vdd", "3.3"], "run.log"),
     "cmrr":     (cmrr_bench,     "cmrr.dat",      ["--vdd", "3.3"], "cmrr.dat"),
     "offset":   (offset_bench,   "offset.dat",    [],               "offset.dat"),
+    "settling": (settling_bench, "settling_g8_fall.dat", [],        "settling_g8_fall.dat"),
+    "psrr":     (psrr_bench,     "psrr_g8.dat",   [],               "psrr_g8.dat"),
 }
 
 
