@@ -69,7 +69,9 @@ let worst_en   = 0
 let worst_inp  = 0
 let worst_gain = 1
 
-* INP from 0.15 V to (VDD - 0.15 V)/gain in 50 mV steps at each gain
+* INP from 0.15 V/gain to (VDD - 0.15 V)/gain in 50 mV steps at each gain,
+* so OUT covers 0.15 V to VDD - 0.15 V. The last step ends on the top and
+* can be shorter.
 foreach gain 1 2 4 8
   let selected = $gain
   alter vtap0 dc = logic*(selected eq 1)
@@ -77,8 +79,11 @@ foreach gain 1 2 4 8
   alter vtap2 dc = logic*(selected eq 4)
   alter vtap3 dc = logic*(selected eq 8)
 
-  let points = floor(((supply - 0.15)/$gain - 0.15)/0.05 + 1e-6) + 1
-  let inp = 0.15 + vector(points)*0.05
+  let bottom = 0.15/$gain
+  let top = (supply - 0.15)/$gain
+  let points = ceil((top - bottom)/0.05 - 1e-6) + 1
+  let inp = bottom + vector(points)*0.05
+  let inp[points - 1] = top
   let en = vector(points)*0
   let k = 0
   while const.k < const.points

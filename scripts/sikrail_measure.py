@@ -415,10 +415,13 @@ def measure_noise(folder, vdd, step=0.05):
         check_increasing(path, "INP", inp)
         if np.any(density <= 0):
             raise MeasureError(f"{path}: noise density is zero or negative")
-        top = (vdd - 0.15) / gain
-        if inp[0] > 0.15 + 1e-6 or inp[-1] < top - step - 1e-6 or inp[-1] > top + 1e-6:
+        bottom, top = 0.15 / gain, (vdd - 0.15) / gain
+        if abs(inp[0] - bottom) > 1e-6 or abs(inp[-1] - top) > 1e-6:
             raise MeasureError(f"{path}: INP runs from {inp[0]:g} to {inp[-1]:g} V, "
-                               f"not 0.15 to {top:g} V")
+                               f"not {bottom:g} to {top:g} V")
+        if np.diff(inp).max() > step + 1e-6:
+            raise MeasureError(f"{path}: INP steps by up to {np.diff(inp).max():g} V, "
+                               f"more than {step:g} V")
         index = int(np.argmax(density))
         figures[f"en_g{gain}_nv"] = density[index] * 1e9
         figures[f"inp_g{gain}_v"] = inp[index]

@@ -160,20 +160,31 @@ def loops_bench(folder, second_pole=None, tail=(1e-9, 0.006, 1e-6, 0.004)):
     write_table(folder / "loops_tail.dat", ["level", "tail"], LOOPS_LEVELS, tail)
 
 
+def noise_inputs(gain, vdd=VDD):
+    """The noise deck's INP grid: 50 mV steps from 0.15 V/gain, the last one
+    ending on (VDD - 0.15 V)/gain."""
+    start, top = 0.15 / gain, (vdd - 0.15) / gain
+    points = math.ceil((top - start) / 0.05 - 1e-6) + 1
+    inp = start + 0.05 * np.arange(points)
+    inp[-1] = top
+    return inp
+
+
 def noise_bench(folder, worst_gain=2, worst_index=3, vdd=VDD):
     """Flat 20 nV/rtHz at every gain, 35 at one point, 30 at another gain."""
+    worst = None
     for gain in (1, 2, 4, 8):
-        top = (vdd - 0.15) / gain
-        inp = np.round(np.arange(0.15, top + 1e-9, 0.05), 6)
+        inp = noise_inputs(gain, vdd)
         density = np.full(inp.size, 20e-9)
         if gain == worst_gain:
             density[worst_index] = 35e-9
+            worst = inp[worst_index]
         elif gain == 8:
             density[-1] = 30e-9
         else:
             density[0] = 30e-9
         write_table(folder / f"noise_g{gain}.dat", ["inp", "en"], inp, density)
-    return 0.15 + 0.05 * worst_index
+    return worst
 
 
 def wakeup_file(path, start, tau, delay=0.5e-6, final=VDD / 2, seed=2,
@@ -508,13 +519,18 @@ def test_loops_failures(tmp_path):
     run_fails("loops", tmp_path, says="5 rows")
 
 
-@pytest.mark.parametrize("worst_index", [0, 5, 27])
-def test_noise_worst(tmp_path, worst_index):
-    vcm = noise_bench(tmp_path, worst_index)
-    result = run_ok("noise", tmp_path)
+def test_noise_grid():
+    # 0.375 V at gain 8 is seven and a half steps, so the last one is short
+    inp = noise_inputs(8)
+    assert inp.size == 9
+    assert inp[0] == pytest.approx(0.01875, abs=1e-9)
+    assert inp[-2] == pytest.approx(0.36875, abs=1e-9)
+    assert inp[-1] == pytest.approx(0.39375, abs=1e-9)
+    assert noise_inputs(2).size == 31 and noise_inputs(1).size == 61
 
 
-@pytest.mark.parametrize("worst_gain, worst_index", [(1, 0), (1, 27), (2, 5), (8, 2)])
+@pytest.mark.parametrize("worst_gain, worst_index", [(1, 0), (1, 60), (2, 5), (8, 2),
+                                                     (8, 8)])
 def test_noise_worst(tmp_path, worst_gain, worst_index):
     inp = noise_bench(tmp_path, worst_gain, worst_index)
     result = run_ok("noise", tmp_path, "--vdd", "3.3")
@@ -529,8 +545,9 @@ def test_noise_worst(tmp_path, worst_gain, worst_index):
 def test_noise_each_gain_read(tmp_path):
     noise_bench(tmp_path, worst_gain=4, worst_index=1)
     result = run_ok("noise", tmp_path, "--vdd", "3.3")
-    assert result["inp_g4_v"] == pytest.approx(0.2, abs=1e-6)
-    assert result["inp_g8_v"] == pytest.approx(0.35, abs=1e-6)
+    assert result["inp_g4_v"] == pytest.approx(0.0875, abs=1e-6)
+    assert result["inp_g8_v"] == pytest.approx(0.39375, abs=1e-6)
+    assert result["inp_g2_v"] == pytest.approx(0.075, abs=1e-6)
     assert result["inp_g1_v"] == pytest.approx(0.15, abs=1e-6)
 
 
@@ -540,9 +557,22 @@ def test_noise_negative_fails(tmp_path):
     run_fails("noise", tmp_path, "--vdd", "3.3", says="negative")
 
 
-def test_noise_short_range_fails(tmp_path):
+def test_noise_range_fails(tmp_path):
     noise_bench(tmp_path, vdd=3.0)
-    run_fails("noise", tmp_path, "--vdd", "3.3", says="not 0.15 to")
+    run_fails("noise", tmp_path, "--vdd", "3.3", says="not 0.15 to 3.15 V")
+
+    # gain 2 from 0.15 V, which leaves OUT below 0.3 V unchecked
+    noise_bench(tmp_path)
+    inp = np.append(np.arange(0.15, 1.5501, 0.05), 1.575)
+    write_table(tmp_path / "noise_g2.dat", ["inp", "en"], inp, np.full(inp.size, 20e-9))
+    run_fails("noise", tmp_path, "--vdd", "3.3", says="not 0.075 to 1.575 V")
+
+
+def test_noise_gap_fails(tmp_path):
+    noise_bench(tmp_path)
+    inp = np.delete(noise_inputs(4), 7)
+    write_table(tmp_path / "noise_g4.dat", ["inp", "en"], inp, np.full(inp.size, 20e-9))
+    run_fails("noise", tmp_path, "--vdd", "3.3", says="more than 0.05 V")
 
 
 def test_noise_needs_supply(tmp_path):
@@ -667,9 +697,6 @@ BENCHES = {
     "thd":      (thd_bench,      "thd.dat",       [],               "thd.dat"),
     "loop":     (loop_bench,     "loop_f03.dat",  [],               "no follower loop file"),
     "loops":    (loops_bench,    "loops_tail.dat", [],              "loops_tail.dat"),
-    "noise":    (noise_bench,    "noise.dat",     [],               "noise.dat"),
-
-
     "noise":    (noise_bench,    "noise_g2.dat",  ["--vdd", "3.3"], "noise_g2.dat"),
     "wakeup":   (wakeup_bench,   "wakeup_hi.dat", [],               "wakeup_hi.dat"),
     "function": (function_bench, "run.log",       ["--vdd", "3.3"], "run.log"),

@@ -68,8 +68,9 @@ are unmet.
 | Sequencer through the stock flow, slow and fast corners, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 98.25 ns, hold 0.131 ns | | met |
 
 The noise row is the worst of gains 1, 2, 4 and 8 over each gain's input
-range with REF at VSS. Gain 2 is the worst at every corner, because the
-string's resistance at its tap adds the most noise. The datasheet gives
+range (INP from 0.15 V/gain to (VDD - 0.15 V)/gain) with REF at VSS. Gain 2
+is the worst at every corner, because the string's resistance at its tap
+adds the most noise. The datasheet gives
 each gain. The unity-gain frequency is the lowest of every follower point,
 now from 0.15 V, where the output stage is near its rail. The model's
 prediction is compared at 0.3 V, VDD/2, VDD - 0.3 V and the gm peak, none
