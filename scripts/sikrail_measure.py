@@ -357,10 +357,21 @@ def measure_loop(folder):
 # The loops bench writes one loop-gain file for each local loop and input
 # level, and one table of the tail control's DC loop gain, a row for each
 # level in the order of LOOPS_POINTS. The tail control is a positive-feedback
-# loop, so its gain must stay below one or the tails latch.
+# loop, so its gain must stay below one or the tails latch. Every point but
+# the first is a follower:
+#
+#   gain8       INP at 0.15 V/8, gain 8
+#   bottom      0.15 V
+#   low         0.3 V
+#   middle      VDD/2
+#   high        VDD - 0.3 V
+#   top         VDD - 0.15 V
+#   handover    first level where the N pair's gm reaches the P pair's
+#   peak, dip   highest and lowest gm from 0.15 V to VDD - 0.15 V
 
 LOOPS_NAMES = ("regulation", "mirror")
-LOOPS_POINTS = ("low", "middle", "high", "handover")
+LOOPS_POINTS = ("gain8", "bottom", "low", "middle", "high", "top",
+                "handover", "peak", "dip")
 
 
 def measure_loops(folder):

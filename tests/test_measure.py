@@ -148,13 +148,16 @@ def loop_bench(folder):
     loop_file(folder / "loop_g2.dat", 5e3, 500, 8e6)
 
 
-LOOPS_LEVELS = (0.3, VDD / 2, VDD - 0.3, 1.93)
+LOOPS_POINTS = ("gain8", "bottom", "low", "middle", "high", "top",
+                "handover", "peak", "dip")
+LOOPS_LEVELS = (0.15 / 8, 0.15, 0.3, VDD / 2, VDD - 0.3, VDD - 0.15, 1.95, 1.8, 2.45)
+LOOPS_TAIL = (1e-12, 2e-12, 1e-9, 0.006, 1e-6, 1e-7, 0.004, 0.005, 2e-4)
 
 
-def loops_bench(folder, second_pole=None, tail=(1e-9, 0.006, 1e-6, 0.004)):
+def loops_bench(folder, second_pole=None, tail=LOOPS_TAIL):
     """Every local loop at 500 Hz and 20 MHz, unless second_pole moves one."""
     for loop in ("regulation", "mirror"):
-        for point in ("low", "middle", "high", "handover"):
+        for point in LOOPS_POINTS:
             pole = (second_pole or {}).get(f"{loop}_{point}", 20e6)
             loop_file(folder / f"loops_{loop}_{point}.dat", 1e3, 500, pole)
     write_table(folder / "loops_tail.dat", ["level", "tail"], LOOPS_LEVELS, tail)
@@ -466,44 +469,54 @@ def test_loop_failures(tmp_path):
 
 
 def test_loops_margins(tmp_path):
-    loops_bench(tmp_path, {"mirror_high": 1e6})
-    _, pm = loop_answer(1e3, 500, 20e6)
+    names = [f"{loop}_{point}" for loop in ("regulation", "mirror") for point in LOOPS_POINTS]
+    poles = {name: 2e6 + 1e6 * index for index, name in enumerate(names)}
+    poles["mirror_top"] = 1e6
+    loops_bench(tmp_path, poles)
     ugf, pm_worst = loop_answer(1e3, 500, 1e6)
-    assert pm_worst < pm - 20
 
     result = run_ok("loops", tmp_path)
     assert result["pm_min_deg"] == pytest.approx(pm_worst, abs=0.3)
-    assert result["pm_deg_mirror_high"] == pytest.approx(pm_worst, abs=0.3)
-    assert result["ugf_mhz_mirror_high"] == pytest.approx(ugf / 1e6, rel=0.01)
-    assert result["pm_deg_regulation_low"] == pytest.approx(pm, abs=0.3)
+    assert result["ugf_mhz_mirror_top"] == pytest.approx(ugf / 1e6, rel=0.01)
+    for name, pole in poles.items():
+        ugf, pm = loop_answer(1e3, 500, pole)
+        assert result[f"pm_deg_{name}"] == pytest.approx(pm, abs=0.3)
+        assert result[f"ugf_mhz_{name}"] == pytest.approx(ugf / 1e6, rel=0.01)
+    for point, level, tail in zip(LOOPS_POINTS, LOOPS_LEVELS, LOOPS_TAIL):
+        assert result[f"vcm_v_{point}"] == pytest.approx(level, abs=1e-6)
+        assert result[f"tail_gain_{point}"] == pytest.approx(tail, rel=1e-6)
     assert result["tail_gain_max"] == pytest.approx(0.006, rel=1e-6)
-    assert result["tail_gain_handover"] == pytest.approx(0.004, rel=1e-6)
-    assert result["vcm_v_handover"] == pytest.approx(1.93, abs=1e-6)
 
 
-@pytest.mark.parametrize("worst", ["regulation_low", "mirror_handover"])
+@pytest.mark.parametrize("worst", ["regulation_gain8", "mirror_peak", "mirror_dip"])
 def test_loops_worst_case(tmp_path, worst):
-    poles = {"regulation_middle": 4e6, "mirror_low": 3e6}
+    poles = {"regulation_middle": 4e6, "mirror_low": 3e6, "regulation_dip": 3e6,
+             "mirror_gain8": 3e6}
     poles[worst] = 1e6
     loops_bench(tmp_path, poles)
     _, pm_worst = loop_answer(1e3, 500, 1e6)
     assert run_ok("loops", tmp_path)["pm_min_deg"] == pytest.approx(pm_worst, abs=0.3)
 
 
-@pytest.mark.parametrize("tail, worst", [((0.2, 0.01, 0.0, 0.3), 0.3),
-                                         ((0.3, 0.01, 0.0, 0.2), 0.3)])
-def test_loops_tail_worst(tmp_path, tail, worst):
+@pytest.mark.parametrize("first", [True, False])
+def test_loops_tail_worst(tmp_path, first):
+    tail = [0.01] * len(LOOPS_POINTS)
+    tail[0 if first else -1] = 0.3
+    tail[-1 if first else 0] = 0.2
     loops_bench(tmp_path, tail=tail)
-    assert run_ok("loops", tmp_path)["tail_gain_max"] == pytest.approx(worst, rel=1e-6)
+    result = run_ok("loops", tmp_path)
+    assert result["tail_gain_max"] == pytest.approx(0.3, rel=1e-6)
 
 
 def test_loops_failures(tmp_path):
-    loops_bench(tmp_path, tail=(0.1, 1.02, 0.0, 0.5))
-    run_fails("loops", tmp_path, says="not below one")
+    for latch in (1.0, 1.02):
+        loops_bench(tmp_path, tail=LOOPS_TAIL[:3] + (latch,) + LOOPS_TAIL[4:])
+        run_fails("loops", tmp_path, says="not below one")
 
-    loops_bench(tmp_path)
-    (tmp_path / "loops_mirror_middle.dat").unlink()
-    run_fails("loops", tmp_path, says="loops_mirror_middle.dat: missing")
+    for point in ("gain8", "peak", "dip"):
+        loops_bench(tmp_path)
+        (tmp_path / f"loops_mirror_{point}.dat").unlink()
+        run_fails("loops", tmp_path, says=f"loops_mirror_{point}.dat: missing")
 
     loops_bench(tmp_path)
     loop_file(tmp_path / "loops_regulation_high.dat", -1e3, 500, 20e6)
@@ -512,11 +525,14 @@ def test_loops_failures(tmp_path):
     loops_bench(tmp_path)
     loop_file(tmp_path / "loops_output_low.dat", 1e3, 500, 20e6)
     run_fails("loops", tmp_path, says="not a loop or point")
-
     (tmp_path / "loops_output_low.dat").unlink()
+
     write_table(tmp_path / "loops_tail.dat", ["level", "tail"],
-                LOOPS_LEVELS + (2.5,), (0.1, 0.1, 0.1, 0.1, 0.1))
-    run_fails("loops", tmp_path, says="5 rows")
+                LOOPS_LEVELS + (2.5,), LOOPS_TAIL + (0.1,))
+    run_fails("loops", tmp_path, says="10 rows")
+    write_table(tmp_path / "loops_tail.dat", ["level", "tail"],
+                LOOPS_LEVELS[:-1], LOOPS_TAIL[:-1])
+    run_fails("loops", tmp_path, says="8 rows")
 
 
 def test_noise_grid():
