@@ -3,6 +3,7 @@
 * figure covers the whole input range including the rails.
 
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 
 .csparam supply = {vdd}
 

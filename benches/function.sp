@@ -6,6 +6,7 @@
 * 0.6 us at ss_hot, so its levels get the longer span.
 
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 .include $ROOT/spice/sikrail.spice
 .include $ROOT/spice/sikrail_seq.spice
 

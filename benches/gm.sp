@@ -8,6 +8,7 @@
 .include $ROOT/build/cells/sikrail_summing.spice
 .include $ROOT/build/cells/sikrail_output.spice
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 
 .param vstep = 0.05
 .csparam supply = {vdd}
@@ -49,6 +50,7 @@ vpdp   pdp pdp_s 0
 vpdn   pdn pdn_s 0
 xsum   ndp_s ndn_s pdp_s pdn_s op on vbnc vbp vbpc vt vt l2 l2 vdd 0 sikrail_summing
 xout   op on out vbn vbp vabp vabn en enb oen oenb vdd 0 sikrail_output
+xwells xinput.sp xinput.g1 xinput.xp xinput.sn op xout.rp1 0 sikrail_wells
 
 * summing nodes AC-grounded
 vgop  op opg 0

@@ -9,6 +9,7 @@
 .include $ROOT/build/cells/sikrail_output.spice
 .include $ROOT/build/cells/sikrail_lshift.spice
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 .include $ROOT/benches/fbstring_variant.spice
 
 .param clead    = 2.2p

@@ -23,6 +23,7 @@
 .include $ROOT/build/cells/sikrail_fbstring.spice
 .include $ROOT/build/cells/sikrail_lshift.spice
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 .include $ROOT/spice/sikrail.spice
 
 * INP level and gain of the point under test, and the circuit in place (1
@@ -145,6 +146,8 @@ xsum_t   ndp_t_s ndn_t_s pdp_t_s pdn_t_s op_t on_t vbnc_t vbp_t vbpc_t
 +        vt_t vt_t l2_t l2_t vdd_t 0 sikrail_summing
 xout_t   op_t on_t out_t vbn_t vbp_t vabp_t vabn_t en_t enb_t oen_t oenb_t vdd_t 0
 +        sikrail_output
+xwells_t xinput_t.sp xinput_t.g1 xinput_t.xp xinput_t.sn op_t xout_t.rp1 0
++        sikrail_wells
 
 vgop_t op_t opg_t 0
 cop_t  opg_t 0    1

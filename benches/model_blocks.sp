@@ -5,6 +5,7 @@
 * and reads the files that it writes.
 
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 
 * scan step over common mode, and the level grid of the output-side runs
 .param scan_step  = 0.1
@@ -58,6 +59,7 @@ xbias  iref en enb vbn vbnc vbp vbpc vdd 0 sikrail_bias
 xinput inp inn ndp ndn pdp pdn vbn vbp en enb vdd 0 sikrail_input
 xsum   ndp ndn pdp pdn op on vbnc vbp vbpc vt vt l2 l2 vdd 0 sikrail_summing
 xout   op on out vbn vbp vabp vabn en enb oen oenb vdd 0 sikrail_output
+xwells xinput.sp xinput.g1 xinput.xp xinput.sn op xout.rp1 0 sikrail_wells
 
 * summing nodes: AC-grounded (1 F) for the transconductance and slew runs,
 * driven by test currents (1 aF left) for the output-side runs

@@ -6,6 +6,7 @@
 * corner's header and cells ahead of this deck.
 
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 .include $ROOT/spice/sikrail.spice
 
 * The sleeping macro leaves high-impedance nodes that defeat gmin and source

@@ -2,6 +2,7 @@
 * Follower with the gain-1 TG and the load, one mismatch sample per run.
 
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 .include $ROOT/spice/sikrail.spice
 
 .csparam supply = {vdd}

@@ -10,6 +10,7 @@
 .include $ROOT/build/cells/sikrail_fbstring.spice
 .include $ROOT/build/cells/sikrail_lshift.spice
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 .include $ROOT/spice/sikrail.spice
 
 * A corner that names no core supply runs with VDDD absent (0 V), so the

@@ -6,6 +6,7 @@
 * each point is a short transient of the macro alone.
 
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 .include $ROOT/spice/sikrail.spice
 
 .param t_bias  = 0.5u

@@ -8,6 +8,7 @@
 .include $ROOT/build/cells/sikrail_fbstring.spice
 .include $ROOT/build/cells/sikrail_lshift.spice
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 .include $ROOT/spice/sikrail.spice
 
 * The kit's rppd model leaves internal nodes singular at ff_cold, and gmin

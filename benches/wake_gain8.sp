@@ -4,6 +4,7 @@
 * ends.
 
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 .include $ROOT/spice/sikrail.spice
 .include $ROOT/spice/sikrail_seq.spice
 

@@ -4,6 +4,7 @@
 * transient because d_cosim does not restart for a second one.
 
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 .include $ROOT/spice/sikrail.spice
 .include $ROOT/spice/sikrail_seq.spice
 

@@ -26,21 +26,14 @@ xsum   NDP NDN PDP PDN OP ON VBNC VBP VBPC VT VTG L2 L2G VDD VSS
 xout   OP ON OUT VBN VBP VABP VABN BIAS_EN BIAS_ENB OUT_EN OUT_ENB VDD VSS
 +      sikrail_output
 
-* Junctions of the input stage's wells at internal nodes, estimated in
-* sikrail_input's schematic. Magic's extraction carries no well capacitance,
-* so they are placed here on the stage's nets by name, which the extracted
-* netlist keeps, and every testbench of the op-amp gets them exactly once.
-xcwsp  xinput.sp VSS cparasitic c=224f
-xcwg1  xinput.g1 VSS cparasitic c=45f
-xcwxp  xinput.xp VSS cparasitic c=20f
-xcwsn  xinput.sn VSS cparasitic c=18f
-
-* Junctions of the output stage's wells at OP (MABP) and RP1 (MRP2), from
-* its drawing: two wells of 36.5 um2 and 24.2 um of edge on each net, at the
-* least reverse bias of the thd bench at tt (OP 2.09 V, RP1 2.33 V), with the
-* same NWell junction. OP is a pin of the stage, and ngspice makes a new,
-* floating node of a pin's hierarchical name, so its junction sits on OP here.
-xcwop  OP        VSS cparasitic c=18f
-xcwrp1 xout.rp1  VSS cparasitic c=17f
+* Junctions of the wells at internal nodes. Magic's extraction carries no
+* well capacitance, so they are placed on the stages' nets by name, which the
+* extracted netlists keep. OP is a pin of the output stage, and ngspice makes
+* a new, floating node of a pin's hierarchical name, so OP is taken here. A
+* testbench that builds the op-amp from its blocks places sikrail_wells on
+* its own instances instead, so every testbench of the op-amp gets them once.
+* A deck that includes this file must include spice/sikrail_wells.spice too,
+* because signoff resolves only a deck's own include lines.
+xwells xinput.sp xinput.g1 xinput.xp xinput.sn OP xout.rp1 VSS sikrail_wells
 
 .ends sikrail_opamp

@@ -317,6 +317,15 @@ def test_compose_deck(tmp_path):
     assert not any("build/cells" in line for line in deck)
 
 
+@pytest.mark.parametrize("bench", ["model_blocks.sp", "loop.sp"])
+def test_block_runs_get_the_wells(bench):
+    deck = model.compose_deck(model.ROOT / "benches" / bench, "head.spice", "cells.spice")
+    wells = model.ROOT / "spice" / "sikrail_wells.spice"
+    assert f".include {wells}" in deck.splitlines()
+    assert wells.is_file()
+    assert sum(" sikrail_wells" in line for line in deck.splitlines()) == 1
+
+
 # ----------------------------------------------------------------------------
 # The model itself, in Icarus
 # ----------------------------------------------------------------------------
