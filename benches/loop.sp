@@ -142,11 +142,13 @@ let case   = 0
 * ----------------------------------------------------------------------------
 * Cases
 * ----------------------------------------------------------------------------
-* Follower from 0.15 V every 0.3 V and at VDD - 0.15 V, at the gm peak and
-* dip, then gains 2 and 4 at three output levels each and gain 8 with OUT at
-* VDD/2. Each case is named by a tag and set by its INP and gain. The model's
-* comparison (ngspice -D model_points=1 -D model_peak=V) needs only the
-* follower at 0.3 V, VDD/2, VDD - 0.3 V and the gm peak that it gives.
+* Follower from 0.15 V every 0.3 V and at VDD - 0.15 V, at 0.3 V and
+* VDD - 0.3 V (the ends of the unity-gain frequency's spread), at the gm peak
+* and dip, then gains 2 and 4 at three output levels each and gain 8 with OUT
+* at VDD/2. Each case is named by a tag and set by its INP and gain, which
+* loop_levels.dat lists for the post script. The model's comparison
+* (ngspice -D model_points=1 -D model_peak=V) needs only the follower at
+* 0.3 V, VDD/2, VDD - 0.3 V and the gm peak that it gives.
 
 let top   = supply - 0.15
 let grid  = floor((top - 0.15)/0.3 + 1e-6) + 1
@@ -305,9 +307,10 @@ else
   end
 
   set tags = ( f0p15 f0p45 f0p75 f1p05 f1p35 f1p65 f1p95 f2p25 f2p55 f2p85 f3p15 f3p45 )
-  set tags = ( $tags ftop fpeak fdip g2low g2mid g2handover g4low g4mid g4high g8 )
-  let inputs = vector(22)
-  let gains = vector(22)*0 + 1
+  set tags = ( $tags ftop f0p30 fhigh fpeak fdip )
+  set tags = ( $tags g2low g2mid g2handover g4low g4mid g4high g8 )
+  let inputs = vector(24)
+  let gains = vector(24)*0 + 1
   let k = 0
   while k < 12
     let inputs[k] = 0.15 + 0.3*k
@@ -320,25 +323,28 @@ else
   if spare_top = 0
     let inputs[12] = -1
   end
-  let inputs[13] = vcm_peak
-  let inputs[14] = vcm_dip
-  let inputs[15] = 0.3/2
-  let inputs[16] = middle/2
-  let inputs[17] = inp_handover
-  let inputs[18] = 0.3/4
-  let inputs[19] = middle/4
-  let inputs[20] = (supply - 0.3)/4
-  let inputs[21] = middle/8
-  let k = 15
-  while k < 18
+  let inputs[13] = 0.3
+  let inputs[14] = supply - 0.3
+  let inputs[15] = vcm_peak
+  let inputs[16] = vcm_dip
+  let inputs[17] = 0.3/2
+  let inputs[18] = middle/2
+  let inputs[19] = inp_handover
+  let inputs[20] = 0.3/4
+  let inputs[21] = middle/4
+  let inputs[22] = (supply - 0.3)/4
+  let inputs[23] = middle/8
+  let k = 17
+  while k < 20
     let gains[k] = 2
     let gains[k + 3] = 4
     let k = k + 1
   end
-  let gains[21] = 8
+  let gains[23] = 8
   alterparam spare = 0
 end
 
+echo "tag inp gain" > loop_levels.dat
 foreach tag $tags
   setplot const
   let level = inputs[case]
@@ -347,6 +353,7 @@ foreach tag $tags
 
   if level >= 0
     echo "loop_case $tag inp $&level gain $&setting"
+    echo "$tag $&level $&setting" >> loop_levels.dat
     alterparam vcm = $&level
     alterparam gain = $&setting
     reset

@@ -30,6 +30,7 @@ import numpy as np
 #   ramps.dat       wrdata ramps.dat i_n i_p        after dc vcm ...
 #   thd.dat         wrdata thd.dat v(out)           after tran
 #   loop_TAG.dat    wrdata loop_f0p15.dat t         after ac, t complex
+#   loop_levels.dat echo "$tag ..." >> loop_levels.dat   one row per loop case
 #   gm_scan.dat     wrdata gm_scan.dat gm_scan gm_n gm_p   loop deck's gm scan
 #   loops_LOOP_POINT.dat  wrdata loops_mirror_low.dat t  after ac, t complex
 #   loops_tail.dat  wrdata loops_tail.dat tail      see below
@@ -325,28 +326,89 @@ def scan_points(path, reach=0.15):
     }
 
 
-def measure_loop(folder):
+def read_loop_levels(path):
+    """INP and gain of each loop case, by tag, from the loop deck's table.
+    The deck writes it with echo, a header line and then one row per case."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    numbered = [(number, line.split()) for number, line
+                in enumerate(path.read_text(errors="replace").splitlines(), 1)
+                if line.strip()]
+    if not numbered or numbered[0][1] != ["tag", "inp", "gain"]:
+        raise MeasureError(f"{path}: no header 'tag inp gain'")
+
+    levels = {}
+    for number, fields in numbered[1:]:
+        if len(fields) != 3:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, 3 expected")
+        tag = fields[0]
+        try:
+            inp, gain = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not math.isfinite(inp) or gain not in GAINS:
+            raise MeasureError(f"{path}:{number}: INP {inp:g} V at gain {gain:g}")
+        if tag in levels:
+            raise MeasureError(f"{path}:{number}: {tag} listed twice")
+        levels[tag] = (inp, gain)
+    if not levels:
+        raise MeasureError(f"{path}: no cases")
+    return levels
+
+
+def ugf_spread(levels, follower, vdd, margin=0.3, tolerance=1e-4):
+    """Largest and smallest follower UGF from margin to VDD - margin against
+    their mean, in percent. Both ends of the range must have been run."""
+    check_positive("VDD", vdd)
+    low, high = margin, vdd - margin
+    inside = {tag: ugf for tag, (ugf, _) in follower.items()
+              if low - tolerance <= levels[tag][0] <= high + tolerance}
+    for end in (low, high):
+        if not any(abs(levels[tag][0] - end) <= tolerance for tag in inside):
+            raise MeasureError(f"no follower case at {end:g} V, an end of the "
+                               f"UGF spread's range")
+    ugf = np.array(list(inside.values()))
+    mean = ugf.mean()
+    return 100 * (ugf.max() / mean - 1), 100 * (ugf.min() / mean - 1)
+
+
+def measure_loop(folder, vdd):
     points = scan_points(Path(folder) / "gm_scan.dat")
+    levels_path = Path(folder) / "loop_levels.dat"
+    levels = read_loop_levels(levels_path)
     paths = sorted(Path(folder).glob("loop_*.dat"))
+    paths.remove(levels_path)
     follower, gain, figures = {}, {}, {}
     for path in paths:
         tag = path.stem[len("loop_"):]
         if not re.fullmatch(r"[fg]\w*", tag):
             raise MeasureError(f"{path}: neither a follower (loop_f*) "
                                f"nor a gain (loop_g*) case")
+        if tag not in levels:
+            raise MeasureError(f"{path}: no row for {tag} in {levels_path.name}")
+        if (tag[0] == "f") != (levels[tag][1] == 1):
+            raise MeasureError(f"{path}: {tag} runs at gain {levels[tag][1]:g}")
         ugf, pm = loop_margin(path)
         (follower if tag[0] == "f" else gain)[tag] = (ugf, pm)
         figures[f"pm_deg_{tag}"] = pm
         figures[f"ugf_mhz_{tag}"] = ugf / 1e6
+    for tag in levels:
+        if tag not in follower and tag not in gain:
+            raise MeasureError(f"{Path(folder) / f'loop_{tag}.dat'}: missing, "
+                               f"though {levels_path.name} lists it")
     if not follower:
         raise MeasureError(f"{folder}: no follower loop file (loop_f*.dat)")
     if not gain:
         raise MeasureError(f"{folder}: no gain loop file (loop_g*.dat)")
 
+    spread_high, spread_low = ugf_spread(levels, follower, vdd)
     summary = {
-        "pm_follower_deg": min(pm for _, pm in follower.values()),
-        "ugf_mhz":         min(ugf for ugf, _ in follower.values()) / 1e6,
-        "pm_gain_deg":     min(pm for _, pm in gain.values()),
+        "pm_follower_deg":     min(pm for _, pm in follower.values()),
+        "ugf_mhz":             min(ugf for ugf, _ in follower.values()) / 1e6,
+        "ugf_spread_high_pct": spread_high,
+        "ugf_spread_low_pct":  spread_low,
+        "pm_gain_deg":         min(pm for _, pm in gain.values()),
     }
     return {**summary, **points, **figures}
 
@@ -625,7 +687,7 @@ def run(args):
     if args.kind == "thd":
         return measure_thd(folder, args.freq, args.periods)
     if args.kind == "loop":
-        return measure_loop(folder)
+        return measure_loop(folder, supply(args))
     if args.kind == "loops":
         return measure_loops(folder)
     if args.kind == "noise":
@@ -661,7 +723,7 @@ def parse(argv):
                            help="THD from thd.dat")
     thd.add_argument("--freq", type=float, default=10e3, help="sine frequency in Hz")
     thd.add_argument("--periods", type=int, default=4, help="periods analysed")
-    kinds.add_parser("loop", parents=[common],
+    kinds.add_parser("loop", parents=[common, full_scale],
                      help="phase margin and UGF from loop_*.dat, gm points from gm_scan.dat")
     kinds.add_parser("loops", parents=[common],
                      help="local loops' margins and tail gain from loops_*.dat")

@@ -142,10 +142,28 @@ def scan_file(path, peak_first=True):
     write_table(path, ["vcm_scan", "gm_scan", "gm_n", "gm_p"], vcm, gm, gm_n, gm - gm_n)
 
 
+# INP and gain of the loop cases, by tag
+LOOP_LEVELS = {"f0p15": (0.15, 1), "f03": (0.3, 1), "f17": (1.7, 1), "fpeak": (2.45, 1),
+               "f30": (VDD - 0.3, 1), "ftop": (VDD - 0.15, 1),
+               "g2": (0.825, 2), "g4": (0.4125, 4), "g8": (0.20625, 8)}
+
+
+def levels_file(folder, levels=None):
+    """The loop deck's level table, by default a row for each loop file."""
+    if levels is None:
+        tags = sorted(path.stem[len("loop_"):] for path in folder.glob("loop_*.dat")
+                      if path.name != "loop_levels.dat")
+        levels = {tag: LOOP_LEVELS[tag] for tag in tags}
+    rows = ["tag inp gain"] + [f"{tag} {inp:g} {gain:g}" for tag, (inp, gain) in levels.items()]
+    (folder / "loop_levels.dat").write_text("\n".join(rows) + "\n")
+
+
 def loop_bench(folder):
     scan_file(folder / "gm_scan.dat")
     loop_file(folder / "loop_f03.dat", 1e4, 500, 8e6)
+    loop_file(folder / "loop_f30.dat", 1e4, 500, 8e6)
     loop_file(folder / "loop_g2.dat", 5e3, 500, 8e6)
+    levels_file(folder)
 
 
 LOOPS_POINTS = ("gain8", "bottom", "low", "middle", "high", "top",
@@ -358,11 +376,13 @@ def test_thd_record_checks(tmp_path):
 def test_loop_margin(tmp_path):
     scan_file(tmp_path / "gm_scan.dat")
     loop_file(tmp_path / "loop_f03.dat", 1e4, 500, 8e6)
+    loop_file(tmp_path / "loop_f30.dat", 1e4, 500, 8e6)
     loop_file(tmp_path / "loop_g2.dat", 5e3, 500, 8e6, names=("frequency", "real(t)", "imag(t)"))
+    levels_file(tmp_path)
     ugf, pm = loop_answer(1e4, 500, 8e6)
     _, pm_gain = loop_answer(5e3, 500, 8e6)
     assert 50 < pm < 70 and pm_gain - pm > 5
-    result = run_ok("loop", tmp_path)
+    result = run_ok("loop", tmp_path, "--vdd", "3.3")
     assert result["pm_follower_deg"] == pytest.approx(pm, abs=0.2)
     assert result["pm_deg_f03"] == pytest.approx(pm, abs=0.2)
     assert result["ugf_mhz_f03"] == pytest.approx(ugf / 1e6, rel=5e-3)
@@ -374,10 +394,12 @@ def test_loop_margin(tmp_path):
 def test_loop_unwraps_past_180(tmp_path):
     scan_file(tmp_path / "gm_scan.dat")
     loop_file(tmp_path / "loop_f03.dat", 1e4, 500, 1e6, 2e6)
+    loop_file(tmp_path / "loop_f30.dat", 1e4, 500, 8e6)
     loop_file(tmp_path / "loop_g2.dat", 5e3, 500, 8e6)
+    levels_file(tmp_path)
     _, pm = loop_answer(1e4, 500, 1e6, 2e6)
     assert pm < -5
-    assert run_ok("loop", tmp_path)["pm_follower_deg"] == pytest.approx(pm, abs=0.3)
+    assert run_ok("loop", tmp_path, "--vdd", "3.3")["pm_follower_deg"] == pytest.approx(pm, abs=0.3)
 
 
 @pytest.mark.parametrize("worst_last", [False, True])
@@ -395,6 +417,7 @@ def test_loop_worst_case(tmp_path, worst_last):
     scan_file(tmp_path / "gm_scan.dat")
     for tag, (dc_gain, pole) in cases.items():
         loop_file(tmp_path / f"loop_{tag}.dat", dc_gain, 500, pole)
+    levels_file(tmp_path)
     answers = {tag: loop_answer(dc_gain, 500, pole) for tag, (dc_gain, pole) in cases.items()}
 
     # Worst case sits in the first or last file of each set
@@ -404,7 +427,7 @@ def test_loop_worst_case(tmp_path, worst_last):
     assert follower_pm.index(min(follower_pm)) == position
     assert gain_pm.index(min(gain_pm)) == position
 
-    result = run_ok("loop", tmp_path)
+    result = run_ok("loop", tmp_path, "--vdd", "3.3")
     assert result["pm_follower_deg"] == pytest.approx(min(follower_pm), abs=0.2)
     assert result["pm_gain_deg"] == pytest.approx(min(gain_pm), abs=0.2)
     slowest = min(answers[tag][0] for tag in ["f03", "f17", "f30"])
@@ -418,7 +441,7 @@ def test_loop_worst_case(tmp_path, worst_last):
 def test_loop_scan_points(tmp_path, peak_first):
     loop_bench(tmp_path)
     scan_file(tmp_path / "gm_scan.dat", peak_first)
-    result = run_ok("loop", tmp_path)
+    result = run_ok("loop", tmp_path, "--vdd", "3.3")
     assert result["vcm_peak_v"] == pytest.approx(1.0 if peak_first else 2.0)
     assert result["vcm_dip_v"] == pytest.approx(2.0 if peak_first else 1.0)
     assert result["vcm_handover_v"] == pytest.approx(1.5)
@@ -430,7 +453,7 @@ def test_loop_scan_points_stay_where_a_follower_can_stand(tmp_path):
     _, (vcm, gm, gm_n, gm_p) = measure.read_table(path, 4)
     gm = gm + 50e-6 * (vcm > 3.2) - 50e-6 * (vcm < 0.1)
     write_table(path, ["vcm_scan", "gm_scan", "gm_n", "gm_p"], vcm, gm, gm_n, gm_p)
-    result = run_ok("loop", tmp_path)
+    result = run_ok("loop", tmp_path, "--vdd", "3.3")
     assert result["vcm_peak_v"] == pytest.approx(1.0)
     assert result["vcm_dip_v"] == pytest.approx(2.0)
 
@@ -440,32 +463,95 @@ def test_loop_scan_failures(tmp_path):
     path = tmp_path / "gm_scan.dat"
     _, (vcm, gm, gm_n, gm_p) = measure.read_table(path, 4)
     write_table(path, ["vcm_scan", "gm_scan", "gm_n", "gm_p"], vcm, gm, gm_n * 0, gm)
-    run_fails("loop", tmp_path, says="never reaches")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="never reaches")
     write_table(path, ["vcm_scan", "gm_scan", "gm_n", "gm_p"], vcm, -gm, gm_n, gm_p)
-    run_fails("loop", tmp_path, says="not positive")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="not positive")
     path.write_text(path.read_text().replace("e-04", "e-04 x", 1))
-    run_fails("loop", tmp_path, says="columns")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="columns")
     path.unlink()
-    run_fails("loop", tmp_path, says="gm_scan.dat: missing")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="gm_scan.dat: missing")
 
 
 def test_loop_failures(tmp_path):
     scan_file(tmp_path / "gm_scan.dat")
     loop_file(tmp_path / "loop_g2.dat", 5e3, 500, 8e6)
-    run_fails("loop", tmp_path, says="no follower loop file")
+    levels_file(tmp_path)
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="no follower loop file")
 
     loop_file(tmp_path / "loop_f03.dat", -1e4, 500, 8e6)
-    run_fails("loop", tmp_path, says="sign of T")
+    levels_file(tmp_path)
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="sign of T")
     loop_file(tmp_path / "loop_f03.dat", 0.5, 500, 8e6)
-    run_fails("loop", tmp_path, says="not above 1")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="not above 1")
     loop_file(tmp_path / "loop_f03.dat", 1e12, 1e3)
-    run_fails("loop", tmp_path, says="no unity-gain crossing")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="no unity-gain crossing")
 
     loop_file(tmp_path / "loop_f03.dat", 1e4, 500, 8e6)
     (tmp_path / "loop_g2.dat").unlink()
-    run_fails("loop", tmp_path, says="no gain loop file")
+    levels_file(tmp_path)
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="no gain loop file")
     loop_file(tmp_path / "loop_x1.dat", 1e4, 500, 8e6)
-    run_fails("loop", tmp_path, says="neither a follower")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="neither a follower")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_loop_ugf_spread(tmp_path, reverse):
+    # Followers inside 0.3 V to VDD - 0.3 V near 4, 2, 2.5 and 3 MHz; the
+    # follower at 0.15 V and VDD - 0.15 V and the gain case lie outside.
+    inside = [8e3, 4e3, 5e3, 6e3]
+    if reverse:
+        inside.reverse()
+    cases = dict(zip(["f03", "f17", "fpeak", "f30"], inside))
+    cases.update({"f0p15": 1.5e3, "ftop": 2e4, "g2": 5e4})
+    scan_file(tmp_path / "gm_scan.dat")
+    for tag, dc_gain in cases.items():
+        loop_file(tmp_path / f"loop_{tag}.dat", dc_gain, 500, 100e6)
+    levels_file(tmp_path)
+
+    ugf = np.array([loop_answer(dc_gain, 500, 100e6)[0] for dc_gain in inside])
+    assert ugf.max() / ugf.mean() == pytest.approx(4 / 2.875, rel=0.01)
+    result = run_ok("loop", tmp_path, "--vdd", "3.3")
+    assert result["ugf_spread_high_pct"] == pytest.approx(100 * (ugf.max() / ugf.mean() - 1),
+                                                          rel=1e-3)
+    assert result["ugf_spread_low_pct"] == pytest.approx(100 * (ugf.min() / ugf.mean() - 1),
+                                                         rel=1e-3)
+    assert result["ugf_spread_high_pct"] == pytest.approx(39.1, abs=0.5)
+    assert result["ugf_spread_low_pct"] == pytest.approx(-30.4, abs=0.5)
+    assert result["ugf_mhz"] == pytest.approx(loop_answer(1.5e3, 500, 100e6)[0] / 1e6, rel=5e-3)
+
+
+def test_loop_ugf_spread_needs_both_ends(tmp_path):
+    loop_bench(tmp_path)
+    run_fails("loop", tmp_path, "--vdd", "3.6", says="no follower case at 3.3 V")
+    (tmp_path / "loop_f03.dat").unlink()
+    levels_file(tmp_path)
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="no follower case at 0.3 V")
+
+
+@pytest.mark.parametrize("row, says", [
+    ("tag inp gain\nf03 0.3 1\nf30 3 1\n", "loop_g2.dat: no row for g2"),
+    ("tag inp gain\nf03 0.3 1\nf30 3 1\ng2 0.825 2\ng4 0.4 4\n", "loop_g4.dat: missing"),
+    ("tag inp gain\nf03 0.3 1\nf30 3 2\ng2 0.825 2\n", "f30 runs at gain 2"),
+    ("tag inp gain\nf03 0.3 1\nf30 3 1\ng2 0.825 1\n", "g2 runs at gain 1"),
+    ("tag inp gain\nf03 0.3 1\nf30 3 1\ng2 0.825 3\n", "at gain 3"),
+    ("tag inp gain\nf03 0.3 1\nf30 3 1\ng2 0.825 2\nf03 0.3 1\n", "f03 listed twice"),
+    ("tag inp gain\nf03 0.3 1\nf30 x3 1\ng2 0.825 2\n", "not a number"),
+    ("tag inp gain\nf03 0.3 1\nf30 nan 1\ng2 0.825 2\n", "INP nan"),
+    ("tag inp gain\nf03 0.3 1\nf30 3\ng2 0.825 2\n", "2 columns"),
+    ("f03 0.3 1\nf30 3 1\ng2 0.825 2\n", "no header"),
+    ("tag inp gain\n", "no cases"),
+    ("", "no header"),
+])
+def test_loop_levels_garbled(tmp_path, row, says):
+    loop_bench(tmp_path)
+    (tmp_path / "loop_levels.dat").write_text(row)
+    run_fails("loop", tmp_path, "--vdd", "3.3", says=says)
+
+
+def test_loop_levels_missing(tmp_path):
+    loop_bench(tmp_path)
+    (tmp_path / "loop_levels.dat").unlink()
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="loop_levels.dat: missing")
 
 
 def test_loops_margins(tmp_path):
@@ -711,7 +797,7 @@ BENCHES = {
     "gm":       (gm_bench,       "gm.dat",        ["--vdd", "3.3"], "gm.dat"),
     "ramps":    (ramps_bench,    "ramps.dat",     [],               "ramps.dat"),
     "thd":      (thd_bench,      "thd.dat",       [],               "thd.dat"),
-    "loop":     (loop_bench,     "loop_f03.dat",  [],               "no follower loop file"),
+    "loop":     (loop_bench,     "loop_f03.dat",  ["--vdd", "3.3"], "loop_f03.dat: missing"),
     "loops":    (loops_bench,    "loops_tail.dat", [],              "loops_tail.dat"),
     "noise":    (noise_bench,    "noise_g2.dat",  ["--vdd", "3.3"], "noise_g2.dat"),
     "wakeup":   (wakeup_bench,   "wakeup_hi.dat", [],               "wakeup_hi.dat"),
@@ -804,5 +890,6 @@ def test_signoff_dir_default(tmp_path):
 def test_garbled_cases(tmp_path, case, kind, name, says):
     if kind == "loop":
         scan_file(tmp_path / "gm_scan.dat")
+        levels_file(tmp_path, {"f03": LOOP_LEVELS["f03"]})
     shutil.copy(CASES / case, tmp_path / name)
     run_fails(kind, tmp_path, says=says, env=clean_env(SIGNOFF_VDD="1.0"))
