@@ -142,38 +142,70 @@ def scan_file(path, peak_first=True):
     write_table(path, ["vcm_scan", "gm_scan", "gm_n", "gm_p"], vcm, gm, gm_n, gm - gm_n)
 
 
+# INP and gain of the loop cases, by tag
+LOOP_LEVELS = {"f0p15": (0.15, 1), "f03": (0.3, 1), "f17": (1.7, 1), "fpeak": (2.45, 1),
+               "f30": (VDD - 0.3, 1), "ftop": (VDD - 0.15, 1),
+               "g2": (0.825, 2), "g4": (0.4125, 4), "g8": (0.20625, 8)}
+
+
+def levels_file(folder, levels=None):
+    """The loop deck's level table, by default a row for each loop file."""
+    if levels is None:
+        tags = sorted(path.stem[len("loop_"):] for path in folder.glob("loop_*.dat")
+                      if path.name != "loop_levels.dat")
+        levels = {tag: LOOP_LEVELS[tag] for tag in tags}
+    rows = ["tag inp gain"] + [f"{tag} {inp:g} {gain:g}" for tag, (inp, gain) in levels.items()]
+    (folder / "loop_levels.dat").write_text("\n".join(rows) + "\n")
+
+
 def loop_bench(folder):
     scan_file(folder / "gm_scan.dat")
     loop_file(folder / "loop_f03.dat", 1e4, 500, 8e6)
+    loop_file(folder / "loop_f30.dat", 1e4, 500, 8e6)
     loop_file(folder / "loop_g2.dat", 5e3, 500, 8e6)
+    levels_file(folder)
 
 
-LOOPS_LEVELS = (0.3, VDD / 2, VDD - 0.3, 1.93)
+LOOPS_POINTS = ("gain8", "bottom", "low", "middle", "high", "top",
+                "handover", "peak", "dip")
+LOOPS_LEVELS = (0.15 / 8, 0.15, 0.3, VDD / 2, VDD - 0.3, VDD - 0.15, 1.95, 1.8, 2.45)
+LOOPS_TAIL = (1e-12, 2e-12, 1e-9, 0.006, 1e-6, 1e-7, 0.004, 0.005, 2e-4)
 
 
-def loops_bench(folder, second_pole=None, tail=(1e-9, 0.006, 1e-6, 0.004)):
+def loops_bench(folder, second_pole=None, tail=LOOPS_TAIL):
     """Every local loop at 500 Hz and 20 MHz, unless second_pole moves one."""
     for loop in ("regulation", "mirror"):
-        for point in ("low", "middle", "high", "handover"):
+        for point in LOOPS_POINTS:
             pole = (second_pole or {}).get(f"{loop}_{point}", 20e6)
             loop_file(folder / f"loops_{loop}_{point}.dat", 1e3, 500, pole)
     write_table(folder / "loops_tail.dat", ["level", "tail"], LOOPS_LEVELS, tail)
 
 
+def noise_inputs(gain, vdd=VDD):
+    """The noise deck's INP grid: 50 mV steps from 0.15 V/gain, the last one
+    ending on (VDD - 0.15 V)/gain."""
+    start, top = 0.15 / gain, (vdd - 0.15) / gain
+    points = math.ceil((top - start) / 0.05 - 1e-6) + 1
+    inp = start + 0.05 * np.arange(points)
+    inp[-1] = top
+    return inp
+
+
 def noise_bench(folder, worst_gain=2, worst_index=3, vdd=VDD):
     """Flat 20 nV/rtHz at every gain, 35 at one point, 30 at another gain."""
+    worst = None
     for gain in (1, 2, 4, 8):
-        top = (vdd - 0.15) / gain
-        inp = np.round(np.arange(0.15, top + 1e-9, 0.05), 6)
+        inp = noise_inputs(gain, vdd)
         density = np.full(inp.size, 20e-9)
         if gain == worst_gain:
             density[worst_index] = 35e-9
+            worst = inp[worst_index]
         elif gain == 8:
             density[-1] = 30e-9
         else:
             density[0] = 30e-9
         write_table(folder / f"noise_g{gain}.dat", ["inp", "en"], inp, density)
-    return 0.15 + 0.05 * worst_index
+    return worst
 
 
 def wakeup_file(path, start, tau, delay=0.5e-6, final=VDD / 2, seed=2,
@@ -434,11 +466,13 @@ def test_thd_record_checks(tmp_path):
 def test_loop_margin(tmp_path):
     scan_file(tmp_path / "gm_scan.dat")
     loop_file(tmp_path / "loop_f03.dat", 1e4, 500, 8e6)
+    loop_file(tmp_path / "loop_f30.dat", 1e4, 500, 8e6)
     loop_file(tmp_path / "loop_g2.dat", 5e3, 500, 8e6, names=("frequency", "real(t)", "imag(t)"))
+    levels_file(tmp_path)
     ugf, pm = loop_answer(1e4, 500, 8e6)
     _, pm_gain = loop_answer(5e3, 500, 8e6)
     assert 50 < pm < 70 and pm_gain - pm > 5
-    result = run_ok("loop", tmp_path)
+    result = run_ok("loop", tmp_path, "--vdd", "3.3")
     assert result["pm_follower_deg"] == pytest.approx(pm, abs=0.2)
     assert result["pm_deg_f03"] == pytest.approx(pm, abs=0.2)
     assert result["ugf_mhz_f03"] == pytest.approx(ugf / 1e6, rel=5e-3)
@@ -450,10 +484,12 @@ def test_loop_margin(tmp_path):
 def test_loop_unwraps_past_180(tmp_path):
     scan_file(tmp_path / "gm_scan.dat")
     loop_file(tmp_path / "loop_f03.dat", 1e4, 500, 1e6, 2e6)
+    loop_file(tmp_path / "loop_f30.dat", 1e4, 500, 8e6)
     loop_file(tmp_path / "loop_g2.dat", 5e3, 500, 8e6)
+    levels_file(tmp_path)
     _, pm = loop_answer(1e4, 500, 1e6, 2e6)
     assert pm < -5
-    assert run_ok("loop", tmp_path)["pm_follower_deg"] == pytest.approx(pm, abs=0.3)
+    assert run_ok("loop", tmp_path, "--vdd", "3.3")["pm_follower_deg"] == pytest.approx(pm, abs=0.3)
 
 
 @pytest.mark.parametrize("worst_last", [False, True])
@@ -471,6 +507,7 @@ def test_loop_worst_case(tmp_path, worst_last):
     scan_file(tmp_path / "gm_scan.dat")
     for tag, (dc_gain, pole) in cases.items():
         loop_file(tmp_path / f"loop_{tag}.dat", dc_gain, 500, pole)
+    levels_file(tmp_path)
     answers = {tag: loop_answer(dc_gain, 500, pole) for tag, (dc_gain, pole) in cases.items()}
 
     # Worst case sits in the first or last file of each set
@@ -480,7 +517,7 @@ def test_loop_worst_case(tmp_path, worst_last):
     assert follower_pm.index(min(follower_pm)) == position
     assert gain_pm.index(min(gain_pm)) == position
 
-    result = run_ok("loop", tmp_path)
+    result = run_ok("loop", tmp_path, "--vdd", "3.3")
     assert result["pm_follower_deg"] == pytest.approx(min(follower_pm), abs=0.2)
     assert result["pm_gain_deg"] == pytest.approx(min(gain_pm), abs=0.2)
     slowest = min(answers[tag][0] for tag in ["f03", "f17", "f30"])
@@ -494,7 +531,7 @@ def test_loop_worst_case(tmp_path, worst_last):
 def test_loop_scan_points(tmp_path, peak_first):
     loop_bench(tmp_path)
     scan_file(tmp_path / "gm_scan.dat", peak_first)
-    result = run_ok("loop", tmp_path)
+    result = run_ok("loop", tmp_path, "--vdd", "3.3")
     assert result["vcm_peak_v"] == pytest.approx(1.0 if peak_first else 2.0)
     assert result["vcm_dip_v"] == pytest.approx(2.0 if peak_first else 1.0)
     assert result["vcm_handover_v"] == pytest.approx(1.5)
@@ -506,7 +543,7 @@ def test_loop_scan_points_stay_where_a_follower_can_stand(tmp_path):
     _, (vcm, gm, gm_n, gm_p) = measure.read_table(path, 4)
     gm = gm + 50e-6 * (vcm > 3.2) - 50e-6 * (vcm < 0.1)
     write_table(path, ["vcm_scan", "gm_scan", "gm_n", "gm_p"], vcm, gm, gm_n, gm_p)
-    result = run_ok("loop", tmp_path)
+    result = run_ok("loop", tmp_path, "--vdd", "3.3")
     assert result["vcm_peak_v"] == pytest.approx(1.0)
     assert result["vcm_dip_v"] == pytest.approx(2.0)
 
@@ -516,73 +553,146 @@ def test_loop_scan_failures(tmp_path):
     path = tmp_path / "gm_scan.dat"
     _, (vcm, gm, gm_n, gm_p) = measure.read_table(path, 4)
     write_table(path, ["vcm_scan", "gm_scan", "gm_n", "gm_p"], vcm, gm, gm_n * 0, gm)
-    run_fails("loop", tmp_path, says="never reaches")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="never reaches")
     write_table(path, ["vcm_scan", "gm_scan", "gm_n", "gm_p"], vcm, -gm, gm_n, gm_p)
-    run_fails("loop", tmp_path, says="not positive")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="not positive")
     path.write_text(path.read_text().replace("e-04", "e-04 x", 1))
-    run_fails("loop", tmp_path, says="columns")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="columns")
     path.unlink()
-    run_fails("loop", tmp_path, says="gm_scan.dat: missing")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="gm_scan.dat: missing")
 
 
 def test_loop_failures(tmp_path):
     scan_file(tmp_path / "gm_scan.dat")
     loop_file(tmp_path / "loop_g2.dat", 5e3, 500, 8e6)
-    run_fails("loop", tmp_path, says="no follower loop file")
+    levels_file(tmp_path)
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="no follower loop file")
 
     loop_file(tmp_path / "loop_f03.dat", -1e4, 500, 8e6)
-    run_fails("loop", tmp_path, says="sign of T")
+    levels_file(tmp_path)
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="sign of T")
     loop_file(tmp_path / "loop_f03.dat", 0.5, 500, 8e6)
-    run_fails("loop", tmp_path, says="not above 1")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="not above 1")
     loop_file(tmp_path / "loop_f03.dat", 1e12, 1e3)
-    run_fails("loop", tmp_path, says="no unity-gain crossing")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="no unity-gain crossing")
 
     loop_file(tmp_path / "loop_f03.dat", 1e4, 500, 8e6)
     (tmp_path / "loop_g2.dat").unlink()
-    run_fails("loop", tmp_path, says="no gain loop file")
+    levels_file(tmp_path)
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="no gain loop file")
     loop_file(tmp_path / "loop_x1.dat", 1e4, 500, 8e6)
-    run_fails("loop", tmp_path, says="neither a follower")
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="neither a follower")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_loop_ugf_spread(tmp_path, reverse):
+    # Followers inside 0.3 V to VDD - 0.3 V near 4, 2, 2.5 and 3 MHz; the
+    # follower at 0.15 V and VDD - 0.15 V and the gain case lie outside.
+    inside = [8e3, 4e3, 5e3, 6e3]
+    if reverse:
+        inside.reverse()
+    cases = dict(zip(["f03", "f17", "fpeak", "f30"], inside))
+    cases.update({"f0p15": 1.5e3, "ftop": 2e4, "g2": 5e4})
+    scan_file(tmp_path / "gm_scan.dat")
+    for tag, dc_gain in cases.items():
+        loop_file(tmp_path / f"loop_{tag}.dat", dc_gain, 500, 100e6)
+    levels_file(tmp_path)
+
+    ugf = np.array([loop_answer(dc_gain, 500, 100e6)[0] for dc_gain in inside])
+    assert ugf.max() / ugf.mean() == pytest.approx(4 / 2.875, rel=0.01)
+    result = run_ok("loop", tmp_path, "--vdd", "3.3")
+    assert result["ugf_spread_high_pct"] == pytest.approx(100 * (ugf.max() / ugf.mean() - 1),
+                                                          rel=1e-3)
+    assert result["ugf_spread_low_pct"] == pytest.approx(100 * (ugf.min() / ugf.mean() - 1),
+                                                         rel=1e-3)
+    assert result["ugf_spread_high_pct"] == pytest.approx(39.1, abs=0.5)
+    assert result["ugf_spread_low_pct"] == pytest.approx(-30.4, abs=0.5)
+    assert result["ugf_mhz"] == pytest.approx(loop_answer(1.5e3, 500, 100e6)[0] / 1e6, rel=5e-3)
+
+
+def test_loop_ugf_spread_needs_both_ends(tmp_path):
+    loop_bench(tmp_path)
+    run_fails("loop", tmp_path, "--vdd", "3.6", says="no follower case at 3.3 V")
+    (tmp_path / "loop_f03.dat").unlink()
+    levels_file(tmp_path)
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="no follower case at 0.3 V")
+
+
+@pytest.mark.parametrize("row, says", [
+    ("tag inp gain\nf03 0.3 1\nf30 3 1\n", "loop_g2.dat: no row for g2"),
+    ("tag inp gain\nf03 0.3 1\nf30 3 1\ng2 0.825 2\ng4 0.4 4\n", "loop_g4.dat: missing"),
+    ("tag inp gain\nf03 0.3 1\nf30 3 2\ng2 0.825 2\n", "f30 runs at gain 2"),
+    ("tag inp gain\nf03 0.3 1\nf30 3 1\ng2 0.825 1\n", "g2 runs at gain 1"),
+    ("tag inp gain\nf03 0.3 1\nf30 3 1\ng2 0.825 3\n", "at gain 3"),
+    ("tag inp gain\nf03 0.3 1\nf30 3 1\ng2 0.825 2\nf03 0.3 1\n", "f03 listed twice"),
+    ("tag inp gain\nf03 0.3 1\nf30 x3 1\ng2 0.825 2\n", "not a number"),
+    ("tag inp gain\nf03 0.3 1\nf30 nan 1\ng2 0.825 2\n", "INP nan"),
+    ("tag inp gain\nf03 0.3 1\nf30 3\ng2 0.825 2\n", "2 columns"),
+    ("f03 0.3 1\nf30 3 1\ng2 0.825 2\n", "no header"),
+    ("tag inp gain\n", "no cases"),
+    ("", "no header"),
+])
+def test_loop_levels_garbled(tmp_path, row, says):
+    loop_bench(tmp_path)
+    (tmp_path / "loop_levels.dat").write_text(row)
+    run_fails("loop", tmp_path, "--vdd", "3.3", says=says)
+
+
+def test_loop_levels_missing(tmp_path):
+    loop_bench(tmp_path)
+    (tmp_path / "loop_levels.dat").unlink()
+    run_fails("loop", tmp_path, "--vdd", "3.3", says="loop_levels.dat: missing")
 
 
 def test_loops_margins(tmp_path):
-    loops_bench(tmp_path, {"mirror_high": 1e6})
-    _, pm = loop_answer(1e3, 500, 20e6)
+    names = [f"{loop}_{point}" for loop in ("regulation", "mirror") for point in LOOPS_POINTS]
+    poles = {name: 2e6 + 1e6 * index for index, name in enumerate(names)}
+    poles["mirror_top"] = 1e6
+    loops_bench(tmp_path, poles)
     ugf, pm_worst = loop_answer(1e3, 500, 1e6)
-    assert pm_worst < pm - 20
 
     result = run_ok("loops", tmp_path)
     assert result["pm_min_deg"] == pytest.approx(pm_worst, abs=0.3)
-    assert result["pm_deg_mirror_high"] == pytest.approx(pm_worst, abs=0.3)
-    assert result["ugf_mhz_mirror_high"] == pytest.approx(ugf / 1e6, rel=0.01)
-    assert result["pm_deg_regulation_low"] == pytest.approx(pm, abs=0.3)
+    assert result["ugf_mhz_mirror_top"] == pytest.approx(ugf / 1e6, rel=0.01)
+    for name, pole in poles.items():
+        ugf, pm = loop_answer(1e3, 500, pole)
+        assert result[f"pm_deg_{name}"] == pytest.approx(pm, abs=0.3)
+        assert result[f"ugf_mhz_{name}"] == pytest.approx(ugf / 1e6, rel=0.01)
+    for point, level, tail in zip(LOOPS_POINTS, LOOPS_LEVELS, LOOPS_TAIL):
+        assert result[f"vcm_v_{point}"] == pytest.approx(level, abs=1e-6)
+        assert result[f"tail_gain_{point}"] == pytest.approx(tail, rel=1e-6)
     assert result["tail_gain_max"] == pytest.approx(0.006, rel=1e-6)
-    assert result["tail_gain_handover"] == pytest.approx(0.004, rel=1e-6)
-    assert result["vcm_v_handover"] == pytest.approx(1.93, abs=1e-6)
 
 
-@pytest.mark.parametrize("worst", ["regulation_low", "mirror_handover"])
+@pytest.mark.parametrize("worst", ["regulation_gain8", "mirror_peak", "mirror_dip"])
 def test_loops_worst_case(tmp_path, worst):
-    poles = {"regulation_middle": 4e6, "mirror_low": 3e6}
+    poles = {"regulation_middle": 4e6, "mirror_low": 3e6, "regulation_dip": 3e6,
+             "mirror_gain8": 3e6}
     poles[worst] = 1e6
     loops_bench(tmp_path, poles)
     _, pm_worst = loop_answer(1e3, 500, 1e6)
     assert run_ok("loops", tmp_path)["pm_min_deg"] == pytest.approx(pm_worst, abs=0.3)
 
 
-@pytest.mark.parametrize("tail, worst", [((0.2, 0.01, 0.0, 0.3), 0.3),
-                                         ((0.3, 0.01, 0.0, 0.2), 0.3)])
-def test_loops_tail_worst(tmp_path, tail, worst):
+@pytest.mark.parametrize("first", [True, False])
+def test_loops_tail_worst(tmp_path, first):
+    tail = [0.01] * len(LOOPS_POINTS)
+    tail[0 if first else -1] = 0.3
+    tail[-1 if first else 0] = 0.2
     loops_bench(tmp_path, tail=tail)
-    assert run_ok("loops", tmp_path)["tail_gain_max"] == pytest.approx(worst, rel=1e-6)
+    result = run_ok("loops", tmp_path)
+    assert result["tail_gain_max"] == pytest.approx(0.3, rel=1e-6)
 
 
 def test_loops_failures(tmp_path):
-    loops_bench(tmp_path, tail=(0.1, 1.02, 0.0, 0.5))
-    run_fails("loops", tmp_path, says="not below one")
+    for latch in (1.0, 1.02):
+        loops_bench(tmp_path, tail=LOOPS_TAIL[:3] + (latch,) + LOOPS_TAIL[4:])
+        run_fails("loops", tmp_path, says="not below one")
 
-    loops_bench(tmp_path)
-    (tmp_path / "loops_mirror_middle.dat").unlink()
-    run_fails("loops", tmp_path, says="loops_mirror_middle.dat: missing")
+    for point in ("gain8", "peak", "dip"):
+        loops_bench(tmp_path)
+        (tmp_path / f"loops_mirror_{point}.dat").unlink()
+        run_fails("loops", tmp_path, says=f"loops_mirror_{point}.dat: missing")
 
     loops_bench(tmp_path)
     loop_file(tmp_path / "loops_regulation_high.dat", -1e3, 500, 20e6)
@@ -591,20 +701,28 @@ def test_loops_failures(tmp_path):
     loops_bench(tmp_path)
     loop_file(tmp_path / "loops_output_low.dat", 1e3, 500, 20e6)
     run_fails("loops", tmp_path, says="not a loop or point")
-
     (tmp_path / "loops_output_low.dat").unlink()
+
     write_table(tmp_path / "loops_tail.dat", ["level", "tail"],
-                LOOPS_LEVELS + (2.5,), (0.1, 0.1, 0.1, 0.1, 0.1))
-    run_fails("loops", tmp_path, says="5 rows")
+                LOOPS_LEVELS + (2.5,), LOOPS_TAIL + (0.1,))
+    run_fails("loops", tmp_path, says="10 rows")
+    write_table(tmp_path / "loops_tail.dat", ["level", "tail"],
+                LOOPS_LEVELS[:-1], LOOPS_TAIL[:-1])
+    run_fails("loops", tmp_path, says="8 rows")
 
 
-@pytest.mark.parametrize("worst_index", [0, 5, 27])
-def test_noise_worst(tmp_path, worst_index):
-    vcm = noise_bench(tmp_path, worst_index)
-    result = run_ok("noise", tmp_path)
+def test_noise_grid():
+    # 0.375 V at gain 8 is seven and a half steps, so the last one is short
+    inp = noise_inputs(8)
+    assert inp.size == 9
+    assert inp[0] == pytest.approx(0.01875, abs=1e-9)
+    assert inp[-2] == pytest.approx(0.36875, abs=1e-9)
+    assert inp[-1] == pytest.approx(0.39375, abs=1e-9)
+    assert noise_inputs(2).size == 31 and noise_inputs(1).size == 61
 
 
-@pytest.mark.parametrize("worst_gain, worst_index", [(1, 0), (1, 27), (2, 5), (8, 2)])
+@pytest.mark.parametrize("worst_gain, worst_index", [(1, 0), (1, 60), (2, 5), (8, 2),
+                                                     (8, 8)])
 def test_noise_worst(tmp_path, worst_gain, worst_index):
     inp = noise_bench(tmp_path, worst_gain, worst_index)
     result = run_ok("noise", tmp_path, "--vdd", "3.3")
@@ -619,8 +737,9 @@ def test_noise_worst(tmp_path, worst_gain, worst_index):
 def test_noise_each_gain_read(tmp_path):
     noise_bench(tmp_path, worst_gain=4, worst_index=1)
     result = run_ok("noise", tmp_path, "--vdd", "3.3")
-    assert result["inp_g4_v"] == pytest.approx(0.2, abs=1e-6)
-    assert result["inp_g8_v"] == pytest.approx(0.35, abs=1e-6)
+    assert result["inp_g4_v"] == pytest.approx(0.0875, abs=1e-6)
+    assert result["inp_g8_v"] == pytest.approx(0.39375, abs=1e-6)
+    assert result["inp_g2_v"] == pytest.approx(0.075, abs=1e-6)
     assert result["inp_g1_v"] == pytest.approx(0.15, abs=1e-6)
 
 
@@ -630,9 +749,22 @@ def test_noise_negative_fails(tmp_path):
     run_fails("noise", tmp_path, "--vdd", "3.3", says="negative")
 
 
-def test_noise_short_range_fails(tmp_path):
+def test_noise_range_fails(tmp_path):
     noise_bench(tmp_path, vdd=3.0)
-    run_fails("noise", tmp_path, "--vdd", "3.3", says="not 0.15 to")
+    run_fails("noise", tmp_path, "--vdd", "3.3", says="not 0.15 to 3.15 V")
+
+    # gain 2 from 0.15 V, which leaves OUT below 0.3 V unchecked
+    noise_bench(tmp_path)
+    inp = np.append(np.arange(0.15, 1.5501, 0.05), 1.575)
+    write_table(tmp_path / "noise_g2.dat", ["inp", "en"], inp, np.full(inp.size, 20e-9))
+    run_fails("noise", tmp_path, "--vdd", "3.3", says="not 0.075 to 1.575 V")
+
+
+def test_noise_gap_fails(tmp_path):
+    noise_bench(tmp_path)
+    inp = np.delete(noise_inputs(4), 7)
+    write_table(tmp_path / "noise_g4.dat", ["inp", "en"], inp, np.full(inp.size, 20e-9))
+    run_fails("noise", tmp_path, "--vdd", "3.3", says="more than 0.05 V")
 
 
 def test_noise_needs_supply(tmp_path):
@@ -861,11 +993,8 @@ BENCHES = {
     "gm":       (gm_bench,       "gm.dat",        ["--vdd", "3.3"], "gm.dat"),
     "ramps":    (ramps_bench,    "ramps.dat",     [],               "ramps.dat"),
     "thd":      (thd_bench,      "thd.dat",       [],               "thd.dat"),
-    "loop":     (loop_bench,     "loop_f03.dat",  [],               "no follower loop file"),
+    "loop":     (loop_bench,     "loop_f03.dat",  ["--vdd", "3.3"], "loop_f03.dat: missing"),
     "loops":    (loops_bench,    "loops_tail.dat", [],              "loops_tail.dat"),
-    "noise":    (noise_bench,    "noise.dat",     [],               "noise.dat"),
-
-
     "noise":    (noise_bench,    "noise_g2.dat",  ["--vdd", "3.3"], "noise_g2.dat"),
     "wakeup":   (wakeup_bench,   "wakeup_hi.dat", [],               "wakeup_hi.dat"),
     "function": (function_bench, "run.log",       ["--vdd", "3.3"], "run.log"),
@@ -959,5 +1088,6 @@ def test_signoff_dir_default(tmp_path):
 def test_garbled_cases(tmp_path, case, kind, name, says):
     if kind == "loop":
         scan_file(tmp_path / "gm_scan.dat")
+        levels_file(tmp_path, {"f03": LOOP_LEVELS["f03"]})
     shutil.copy(CASES / case, tmp_path / name)
     run_fails(kind, tmp_path, says=says, env=clean_env(SIGNOFF_VDD="1.0"))
