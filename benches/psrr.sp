@@ -10,6 +10,7 @@
 .include $ROOT/build/cells/sikrail_fbstring.spice
 .include $ROOT/build/cells/sikrail_lshift.spice
 .include $ROOT/spice/sikrail_opamp.spice
+.include $ROOT/spice/sikrail_wells.spice
 .include $ROOT/spice/sikrail.spice
 
 * gain under test, changed by alterparam
