@@ -21,8 +21,9 @@
 
 * Only the state 10 us after enable is judged, so a charge tolerance of 10 pC
 * lets the steps grow between the edges. OUT then moved by less than 0.2 uV at
-* every point against the default (tt and ss_hot). Steps above 20 ns stopped
-* some runs at ff_cold with too small a time step, so that limit stays.
+* every point against the default (tt and ss_hot). Steps above 10 ns stopped
+* some runs at ff_cold with too small a time step (20 ns at 0.15 V once the
+* output devices were widened), so that limit stays.
 .option chgtol=1e-11
 
 * ----------------------------------------------------------------------------
@@ -68,7 +69,7 @@ cl     out     0   10p
 set num_threads = 1
 save v(inp) v(out)
 let t_stop = check
-tran 10n $&t_stop 0 20n
+tran 10n $&t_stop 0 10n
 
 * OUT against INP at the last point, 10 us after BIAS_EN
 let last = length(time) - 1

@@ -123,10 +123,10 @@ with the 800 um2 P inputs: matched at the gain-2 tap
 it leaves a doublet in gain 4's feedback that slows its
 large steps. Bottom plate on OUT, the low-impedance side} 1940 -160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=CLEAD4 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=CLEAD4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 70 0 1 {name=l90 lab=N6}
 C {lab_pin.sym} 1900 130 0 1 {name=l91 lab=OUT}
-T {16u square, 0.4 pF: lead for the gain-4 tap, where
-FBN's pole falls near that gain's crossover. 0.8 pF
-raised gain 4's margin further but left 3.8 mV of drift
-4 us after a 1.5 V step at ss_hot} 1940 140 0 0 0.2 0.2 {}
+T {20u square, 0.6 pF: lead for the gain-4 tap, where
+FBN's pole falls near that gain's crossover. 0.4 pF
+left gain 4 at 57 deg at ff_hot once the loop was
+made faster, and 0.8 pF slows gain 4's large steps} 1940 140 0 0 0.2 0.2 {}

@@ -38,20 +38,21 @@ C {lab_pin.sym} 360 30 0 1 {name=l7 lab=SN}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=VSS}
 T {matches MN1} 380 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 180 0 0 {name=M3N l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 180 0 0 {name=M3N l=4u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 150 0 1 {name=l9 lab=SN}
 C {lab_pin.sym} 80 180 0 0 {name=l10 lab=VB1}
 C {lab_pin.sym} 120 210 0 1 {name=l11 lab=XN}
 C {lab_pin.sym} 120 180 0 1 {name=l12 lab=VSS}
-T {W/L 1/2 sets the N ramp slope
+T {2 x W/L 1/2 sets the N ramp slope
 against the P ramp (gm sweep)} 140 220 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 340 0 0 {name=M2N l=4u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 340 0 0 {name=M2N l=4u w=2u ng=1 m=18 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 310 0 1 {name=l13 lab=XN}
 C {lab_pin.sym} 80 340 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 120 370 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 120 340 0 1 {name=l16 lab=VSS}
-T {8 units: 16 uA N tail} 140 380 0 0 0.2 0.2 {}
+T {18 units: 36 uA N tail, N plateau
+level with the P plateau (gm sweep)} 140 380 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 180 0 0 {name=MKN l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 150 0 1 {name=l17 lab=SN}
@@ -90,21 +91,21 @@ C {lab_pin.sym} 960 30 0 1 {name=l31 lab=PDP}
 C {lab_pin.sym} 960 0 0 1 {name=l32 lab=SP}
 T {matches MP1} 980 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 180 0 0 {name=M3P l=4u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 180 0 0 {name=M3P l=4u w=7u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 150 0 1 {name=l33 lab=XP}
 C {lab_pin.sym} 680 180 0 0 {name=l34 lab=VB2}
 C {lab_pin.sym} 720 210 0 1 {name=l35 lab=SP}
 C {lab_pin.sym} 720 180 0 1 {name=l36 lab=XP}
-T {W/L 7/4 aligns the P ramp
+T {2 x W/L 7/4 aligns the P ramp
 with the N ramp (gm sweep)} 740 220 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 340 0 0 {name=M2P l=4u w=1.86u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 340 0 0 {name=M2P l=4u w=1.86u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 310 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 680 340 0 0 {name=l38 lab=VBP}
 C {lab_pin.sym} 720 370 0 1 {name=l39 lab=XP}
 C {lab_pin.sym} 720 340 0 1 {name=l40 lab=VDD}
-T {10 units of 1.86/4: 18.6 uA, P plateau
-within 1.2 % of the N plateau (gm sweep)} 740 380 0 0 0.2 0.2 {}
+T {20 units of 1.86/4: 37 uA, P plateau
+level with the N plateau (gm sweep)} 740 380 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 180 0 0 {name=MKP l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 150 0 1 {name=l41 lab=VDD}
@@ -121,12 +122,14 @@ C {lab_pin.sym} 960 340 0 1 {name=l48 lab=VSS}
 T {bypass of M3P, large inputs only} 980 380 0 0 0.2 0.2 {}
 
 T {Followers: SP drives the N tail, SN drives the P tail} 0 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MF1 l=2.5u w=20u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MF1 l=2.5u w=6u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 570 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 80 600 0 0 {name=l50 lab=SP}
 C {lab_pin.sym} 120 630 0 1 {name=l51 lab=F1}
 C {lab_pin.sym} 120 600 0 1 {name=l52 lab=VSS}
-T {weak inversion like MN1, 2 uA + I_R} 140 640 0 0 0.2 0.2 {}
+T {2 uA + I_R, narrowed with the doubled
+tails: the N ramp starts later, which
+trims the hand-over hump at ss_cold} 140 640 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 760 0 0 {name=MF1S l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 730 0 1 {name=l53 lab=F1}
@@ -149,12 +152,13 @@ C {lab_pin.sym} 360 790 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 360 760 0 1 {name=l64 lab=VSS}
 T {unit, 2 uA} 380 800 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 600 0 0 {name=MG1 l=1u w=25u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 600 0 0 {name=MG1 l=1u w=12.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 570 0 1 {name=l65 lab=G1}
 C {lab_pin.sym} 680 600 0 0 {name=l66 lab=SN}
 C {lab_pin.sym} 720 630 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 720 600 0 1 {name=l68 lab=G1}
-T {weak inversion like MP1, well at source} 740 640 0 0 0.2 0.2 {}
+T {halved with the doubled tails to
+keep MP1's density, well at source} 740 640 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 760 0 0 {name=MG1S l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 730 0 1 {name=l69 lab=VDD}

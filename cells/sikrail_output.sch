@@ -37,12 +37,14 @@ C {lab_pin.sym} 360 0 0 1 {name=l8 lab=VSS}
 T {half the 6 uA branch} 380 40 0 0 0.2 0.2 {}
 
 T {Translinear stacks} 0 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 220 0 0 {name=MRP1 l=0.5u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 220 0 0 {name=MRP1 l=0.5u w=0.4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 190 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 80 220 0 0 {name=l10 lab=RP1}
 C {lab_pin.sym} 120 250 0 1 {name=l11 lab=RP1}
 C {lab_pin.sym} 120 220 0 1 {name=l12 lab=VDD}
-T {MOP / 100: about 40 uA quiescent} 140 260 0 0 0.2 0.2 {}
+T {four 0.4 um units for the 16 fingers
+of MOP: the narrow unit keeps the
+quiescent ratio over corners} 140 260 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 380 0 0 {name=MRP2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 350 0 1 {name=l13 lab=RP1}
@@ -58,12 +60,12 @@ C {lab_pin.sym} 120 570 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 120 540 0 1 {name=l20 lab=VSS}
 T {unit, 2 uA} 140 580 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 540 0 0 {name=MRN1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 540 0 0 {name=MRN1 l=0.5u w=0.3u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 510 0 1 {name=l21 lab=RN1}
 C {lab_pin.sym} 320 540 0 0 {name=l22 lab=RN1}
 C {lab_pin.sym} 360 570 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 360 540 0 1 {name=l24 lab=VSS}
-T {MON / 67} 380 580 0 0 0.2 0.2 {}
+T {four units, MON / 67} 380 580 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 380 0 0 {name=MRN2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 350 0 1 {name=l25 lab=VABN}
@@ -80,35 +82,37 @@ C {lab_pin.sym} 360 220 0 1 {name=l32 lab=VDD}
 T {unit, 2 uA} 380 260 0 0 0.2 0.2 {}
 
 T {Output pair and Miller capacitors} 600 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=MOP l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=MOP l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 680 0 0 0 {name=l34 lab=OP}
 C {lab_pin.sym} 720 30 0 1 {name=l35 lab=OUT}
 C {lab_pin.sym} 720 0 0 1 {name=l36 lab=VDD}
-T {150 uA into 10 kOhm at 0.15 V
-from VDD, gm about 1 mS} 740 40 0 0 0.2 0.2 {}
+T {16 fingers: 250 uA with OUT 0.15 V
+from VDD leaves 0.20 V of saturation
+voltage (tt), so the Miller gain holds
+near the rail} 740 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=MON l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=MON l=0.5u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l37 lab=OUT}
 C {lab_pin.sym} 680 200 0 0 {name=l38 lab=ON}
 C {lab_pin.sym} 720 230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 720 200 0 1 {name=l40 lab=VSS}
-T {150 uA at 0.15 V from VSS} 740 240 0 0 0.2 0.2 {}
+T {16 fingers: 190 uA at 0.15 V from VSS
+with 0.16 V of saturation voltage (tt)} 740 240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=CC1 model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=CC1 model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -30 0 1 {name=l41 lab=OUT}
 C {lab_pin.sym} 960 30 0 1 {name=l42 lab=ZP}
-T {3.5 pF, half of the Miller
-capacitance} 980 40 0 0 0.2 0.2 {}
+T {2.9 pF, half of the Miller
+capacitance, cut from 3.5 pF once
+the second pole rose} 980 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1160 0 0 0 {name=RZP w=1e-6 l=33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -30 0 1 {name=l71 lab=ZP}
 C {lab_pin.sym} 1160 30 0 1 {name=l72 lab=OP}
 T {8.6 kOhm puts the Miller zero in the
-left half-plane near the crossover,
-which pays for the larger input and
-folding devices: PM 73 deg at tt} 1180 40 0 0 0.2 0.2 {}
+left half-plane near the crossover} 1180 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CC2 model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CC2 model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 170 0 1 {name=l43 lab=OUT}
 C {lab_pin.sym} 960 230 0 1 {name=l44 lab=ZN}
 T {other half} 980 240 0 0 0.2 0.2 {}

@@ -71,17 +71,17 @@ C {lab_pin.sym} 360 430 0 1 {name=l23 lab=PDP}
 C {lab_pin.sym} 360 400 0 1 {name=l24 lab=VSS}
 T {matches MC3} 380 440 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 560 0 0 {name=MB1 l=11.3u w=17u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 560 0 0 {name=MB1 l=9u w=21.5u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 530 0 1 {name=l25 lab=PDN}
 C {lab_pin.sym} 80 560 0 0 {name=l26 lab=L2G}
 C {lab_pin.sym} 120 590 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 120 560 0 1 {name=l28 lab=VSS}
-T {10 units, up to 16 uA at 0.25 V of drain.
-The headroom fixes gm at W/L 15, so only area
-lowers their flicker noise: 1920 um2. A lower
-W/L leaves under 0.05 V of drain} 140 600 0 0 0.2 0.2 {}
+T {10 units, up to 25 uA at 0.24 V of drain
+with the doubled P tail. The headroom fixes
+W/L at 24, so only area lowers their flicker
+noise: 1935 um2, L cut from 11.3 um to keep it} 140 600 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 560 0 0 {name=MB2 l=11.3u w=17u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 560 0 0 {name=MB2 l=9u w=21.5u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 530 0 1 {name=l29 lab=PDP}
 C {lab_pin.sym} 320 560 0 0 {name=l30 lab=L2G}
 C {lab_pin.sym} 360 590 0 1 {name=l31 lab=VSS}
@@ -118,22 +118,24 @@ C {lab_pin.sym} 1200 70 0 1 {name=l47 lab=VT}
 C {lab_pin.sym} 1200 40 0 1 {name=l48 lab=VDD}
 T {matches ML1} 1220 80 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 200 0 0 {name=MS1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 200 0 0 {name=MS1 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 170 0 1 {name=l49 lab=X}
 C {lab_pin.sym} 920 200 0 0 {name=l50 lab=NDN}
 C {lab_pin.sym} 960 230 0 1 {name=l51 lab=CS}
 C {lab_pin.sym} 960 200 0 1 {name=l52 lab=VSS}
-T {MS1 and MS2 average both
-folding nodes} 980 240 0 0 0.2 0.2 {}
+T {MS1 and MS2 average both folding
+nodes. L of 8 um lowers the loop's gain,
+so it crosses below the pole that the
+output gate adds at NDP (62 deg at ff_hot)} 980 240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 200 0 0 {name=MS2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 200 0 0 {name=MS2 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 1 {name=l53 lab=X}
 C {lab_pin.sym} 1160 200 0 0 {name=l54 lab=NDP}
 C {lab_pin.sym} 1200 230 0 1 {name=l55 lab=CS}
 C {lab_pin.sym} 1200 200 0 1 {name=l56 lab=VSS}
 T {matches MS1} 1220 240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 200 0 0 {name=MS3 l=2u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 200 0 0 {name=MS3 l=8u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1440 170 0 1 {name=l57 lab=VT}
 C {lab_pin.sym} 1400 200 0 0 {name=l58 lab=VREF}
 C {lab_pin.sym} 1440 230 0 1 {name=l59 lab=CS}
@@ -162,9 +164,13 @@ current folded into either node sees the same
 Miller capacitance} 720 700 0 0 0.2 0.2 {}
 
 T {Bottom mirror compensation} 600 800 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CL2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 870 0 1 {name=l67 lab=L2}
+C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CL2 model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 870 0 1 {name=l67 lab=L2C}
 C {lab_pin.sym} 700 930 0 1 {name=l68 lab=VSS}
-T {5 pF on L2 beside the sinks' 16 pF of gate: the mirror's own loop
-(MB1 into PDN, MC3 back to L2) then crosses below the pole at PDN} 720 940 0 0 0.2 0.2 {}
+T {5.8 pF through 8.6 kOhm on L2 beside the sinks' 10 pF of gate. The mirror's own loop
+(MB1 into PDN, MC3 back to L2) then crosses below the pole at PDN, and the zero
+at 3.2 MHz gives back the phase there and the main loop's doublet above it} 720 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 900 0 0 {name=RL2 w=1e-6 l=33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 870 0 1 {name=l69 lab=L2}
+C {lab_pin.sym} 1500 930 0 1 {name=l70 lab=L2C}
 

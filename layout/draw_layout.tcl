@@ -39,21 +39,21 @@ set table(sikrail_summing) {
     {region nmos VSS {
         {
             {4 1 {L2 VBNC PDN}}
-            {2 2 {VT VREF CS NDN X NDP CS VREF VT}}
+            {2 8 {VT VREF CS NDN X NDP CS VREF VT}}
             {1 5 {CS VBNC VSS VBNC CS}}
             {4 1 {PDP VBNC ON}}
         }
         {
-            {17 11.3 {VSS VSS VSS}}
-            {17 11.3 {PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G
+            {21.5 9 {VSS VSS VSS}}
+            {21.5 9 {PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G
                       VSS L2G PDP}}
-            {17 11.3 {VSS VSS VSS}}
+            {21.5 9 {VSS VSS VSS}}
         }
         {
-            {17 11.3 {VSS VSS VSS}}
-            {17 11.3 {PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G
+            {21.5 9 {VSS VSS VSS}}
+            {21.5 9 {PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G
                       VSS L2G PDN}}
-            {17 11.3 {VSS VSS VSS}}
+            {21.5 9 {VSS VSS VSS}}
         }
     }}
     {region pmos VDD {
@@ -77,8 +77,9 @@ set table(sikrail_summing) {
             {3 1 {NDP VBPC OP VBPC NDP VBPC OP}}
         }
     }}
+    {resistors rppd VSS 1 16.5 {R {L2 L2C}} {D R R D}}
     {cap OP ON 50 50}
-    {cap L2 VSS 58 58}
+    {cap L2C VSS 62 62}
 }
 set ports(sikrail_summing) {NDP NDN PDP PDN OP ON VBNC VBP VBPC VT VTG L2 L2G VDD VSS}
 
@@ -90,7 +91,8 @@ set table(sikrail_input) {
     {region nmos VSS {
         {
             {2 4 {F1 VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN
-                  VSS VBN BYN}}
+                  VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN
+                  XN VBN VSS VBN BYN}}
             {2 4 {VB2 VBN VSS VBN RP}}
             {1.65 4 {VB1 RN VSS RN RN}}
             {1 0.45 {VB2 ENB VSS ENB BYP}}
@@ -109,10 +111,10 @@ set table(sikrail_input) {
             {20 2.5 {VSS VSS VSS}}
         }
         {
-            {20 2.5 {F1 SP VDD SP F1 SP VDD}}
+            {6 2.5 {F1 SP VDD SP F1 SP VDD}}
             {12 1 {RS RS RD}}
             {4 1 {XP BYP SP}}
-            {2 4 {SN VB1 XN}}
+            {2 4 {SN VB1 XN VB1 SN}}
             {1 2 {VDD F1 BYN}}
             {0.5 8 {SN VBN VSS}}
         }
@@ -130,7 +132,8 @@ set table(sikrail_input) {
     {region pmos VDD {
         {
             {1.86 4 {VB1 VBP VDD VBP XP VBP VDD VBP XP VBP VDD VBP XP VBP VDD VBP XP
-                     VBP VDD VBP XP VBP VDD VBP RN}}
+                     VBP VDD VBP XP VBP VDD VBP XP VBP VDD VBP XP VBP VDD VBP XP VBP
+                     VDD VBP XP VBP VDD VBP XP VBP VDD VBP RN}}
             {2 4 {G1 VBP VDD VBP BYP}}
             {0.5 8 {SP VBP VDD}}
         }
@@ -149,12 +152,12 @@ set table(sikrail_input) {
     }}
     {region pmos XP {
         {
-            {7 4 {SP VB2 XP}}
+            {7 4 {SP VB2 XP VB2 SP}}
         }
     }}
     {region pmos G1 {
         {
-            {25 1 {VSS SN G1 SN VSS SN G1 SN VSS}}
+            {12.5 1 {VSS SN G1 SN VSS SN G1 SN VSS}}
         }
     }}
     {resistors rhigh VSS 0.5 13.5 {F {F1 VB1} G {VB2 G1} R {RD RN}} {
@@ -184,9 +187,9 @@ set table(sikrail_output) {
             {1 1 {VSS VSS VSS}}
         }
         {
-            {5 0.5 {VSS ON OUT ON VSS}}
-            {0.3 0.5 {VSS RN1 RN1}}
-            {5 0.5 {VSS ON OUT ON VSS}}
+            {5 0.5 {VSS ON OUT ON VSS ON OUT ON VSS ON OUT ON VSS ON OUT ON VSS}}
+            {0.3 0.5 {VSS RN1 RN1 RN1 VSS RN1 RN1 RN1 VSS}}
+            {5 0.5 {VSS ON OUT ON VSS ON OUT ON VSS ON OUT ON VSS ON OUT ON VSS}}
         }
     } {double VDD}}
     {region pmos OP {
@@ -211,9 +214,9 @@ set table(sikrail_output) {
     }}
     {region pmos VDD {
         {
-            {10 0.5 {VDD OP OUT OP VDD}}
-            {0.4 0.5 {VDD RP1 RP1}}
-            {10 0.5 {VDD OP OUT OP VDD}}
+            {10 0.5 {VDD OP OUT OP VDD OP OUT OP VDD OP OUT OP VDD OP OUT OP VDD}}
+            {0.4 0.5 {VDD RP1 RP1 RP1 VDD RP1 RP1 RP1 VDD}}
+            {10 0.5 {VDD OP OUT OP VDD OP OUT OP VDD OP OUT OP VDD OP OUT OP VDD}}
         }
         {
             {2 4 {VABN VBP VDD}}
@@ -222,8 +225,8 @@ set table(sikrail_output) {
         }
     } {double VSS}}
     {resistors rppd VSS 1 16.5 {P {ZP OP} N {ZN ON}} {D P N N P D}}
-    {cap OUT ZP 48 48}
-    {cap OUT ZN 48 48}
+    {cap OUT ZP 44 44}
+    {cap OUT ZN 44 44}
 }
 set ports(sikrail_output) {OP ON OUT VBN VBP VABP VABN EN ENB OEN OENB VDD VSS}
 
@@ -266,7 +269,7 @@ set table(sikrail_fbstring) {
         }
     }}
     {cap N4 OUT 38 38}
-    {cap N6 OUT 16 16}
+    {cap N6 OUT 20 20}
 }
 set ports(sikrail_fbstring) {OUT FBN REF EN TAP0 TAP0B TAP1 TAP1B TAP2 TAP2B TAP3 TAP3B VDD VSS}
 
