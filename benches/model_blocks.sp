@@ -40,10 +40,10 @@ voenb oenb_src 0    0
 * ----------------------------------------------------------------------------
 * Op-amp under test
 * ----------------------------------------------------------------------------
-* INP through 50 Ohm, with the AC test signal and the slew steps in series.
-* The step source is at 0 V in every DC and AC run.
+* INP through 50 Ohm, with the slew steps in series. The step source is at
+* 0 V in every DC and AC run.
 
-vcmsrc cm   0    dc {vdd/2} ac 1
+vcmsrc cm   0    dc {vdd/2}
 vstep  cm_s cm   pwl(0 0 100n 0 105n 0.5 600n 0.5 605n -0.5 1.2u -0.5)
 rinp   cm_s inp  50
 
@@ -53,7 +53,13 @@ rinp   cm_s inp  50
 vloop  loopref 0   dc {vdd/2}
 rfb1   out     inn 1meg
 rfb2   inn     loopref 1meg
-cinn   inn     0   1
+cinn   inn     innac 1
+
+* The AC test signal enters at INN, where the follower's loop closes. Driven
+* from INP, the pairs' common-source nodes move the high-frequency current
+* between the direct and the mirrored half, and the blocks composed 12.9 MHz
+* at VDD/2 (ss_cold) against 11.9 MHz from INN and 11.5 MHz in the loop.
+vinn   innac   0   dc 0 ac 1
 
 xbias  iref en enb vbn vbnc vbp vbpc vdd 0 sikrail_bias
 xinput inp inn ndp ndn pdp pdn vbn vbp en enb vdd 0 sikrail_input
@@ -106,9 +112,10 @@ set wr_vecnames
 * ----------------------------------------------------------------------------
 * Transconductance scan, 0 V to VDD, OUT at VDD/2
 * ----------------------------------------------------------------------------
-* gop and gon are the currents into the AC-grounded summing nodes for 1 V at
-* INP. Each point's file holds them from 1 kHz to 100 MHz, and gm is their
-* sum at 1 kHz, read as the gm bench reads it.
+* gop and gon are the currents out of the AC-grounded summing nodes for 1 V
+* at INN, the same as into them for 1 V at INP at low frequency. Each
+* point's file holds them from 1 kHz to 100 MHz, and gm is their sum at
+* 1 kHz, read as the gm bench reads it.
 
 let points = floor(supply/scan_step + 0.5) + 1
 let vcm = vector(points)*scan_step
@@ -121,8 +128,8 @@ while const.k < const.points
   alter vcmsrc dc = const.vcm[const.k]
   alter vloop dc = $&held
   ac dec 10 1k 100meg
-  let gop = i(vgop)/v(inp)
-  let gon = i(vgon)/v(inp)
+  let gop = -i(vgop)/v(innac)
+  let gon = -i(vgon)/v(innac)
   let const.gm[const.k] = -real(gop[0] + gon[0])
   let const.share[const.k] = real(gop[0]/(gop[0] + gon[0]))
   let point = const.vcm[const.k]
@@ -172,7 +179,7 @@ while const.k < 2
   alter vcmsrc dc = $&point
   alter vloop dc = $&held
   ac lin 1 1k 1k
-  let const.gm_fine[const.k] = -real(i(vgop) + i(vgon))
+  let const.gm_fine[const.k] = real(i(vgop) + i(vgon))
   destroy all
   let const.k = const.k + 1
 end
@@ -220,7 +227,7 @@ destroy all
 setplot const
 alter cop c = 1e-18
 alter con c = 1e-18
-alter vcmsrc acmag = 0
+alter vinn acmag = 0
 * The grid is joined by levels at 0.2 V, VDD - 0.2 V and VDD - 0.1 V, near
 * the rails where the output stage's gain falls fastest, unless the grid
 * already has a level within 50 mV of them.

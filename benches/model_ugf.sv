@@ -13,7 +13,10 @@
 module model_ugf;
 
   localparam real PI        = 3.14159265358979;
-  localparam real STEP_NS   = 1.0;
+  // The fold's doublet is boosted up to 17 times at the N end, which also
+  // multiplies the lag of each exponential update; at 1 ns steps the model
+  // read 8 % below its own equations at 2.7 V (ss_hot), at 0.25 ns 1 %.
+  localparam real STEP_NS   = 0.25;
   localparam real INJECT    = 1e-3;    // V, small beside the pair's linear range
   localparam int  DECADES   = 2;
   localparam int  PER_DECADE = 10;

@@ -161,9 +161,13 @@ def misfit(model, data):
     return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
 
 
-def fold_response(s, fp, boost, fq):
+def doublet(s, boost, freq):
+    return (1 + s * boost / (2 * math.pi * freq)) / (1 + s / (2 * math.pi * freq))
+
+
+def fold_response(s, fp, boost, fq, boost2, fq2):
     pole = 1 / (1 + s / (2 * math.pi * fp))
-    return pole * (1 + s * boost / (2 * math.pi * fq)) / (1 + s / (2 * math.pi * fq))
+    return pole * doublet(s, boost, fq) * doublet(s, boost2, fq2)
 
 
 def output_response(s, cm, boost, fd, f2, tz):
@@ -194,24 +198,46 @@ def best_fit(response, freq, data, band, starts, low, high):
     return np.exp(best[0]), rms
 
 
-def fit_fold(freq, gop, gon):
-    """gm, the summing-node share and the folding-node pole and doublet
-    (fp, boost, fq) of one common mode, from the currents into the
-    AC-grounded summing nodes. The lowest frequency stands for DC."""
+def fit_fold(freq, gop, gon, previous=None):
+    """gm, the summing-node share, the folding-node pole fp and two
+    doublets (boost, fq and boost2, fq2) of one common mode, from the
+    currents into the AC-grounded summing nodes. The lowest frequency stands
+    for DC. previous, the fit of the neighbouring common mode, is tried as a
+    start as well."""
     total = -(gop + gon)
     if not freq[0] * 10 <= FOLD_BAND[0]:
         raise MeasureError(f"run starts at {freq[0]:g} Hz, not a decade below the band")
     gm = total[0].real
     if not gm > 0 or abs(np.angle(total[0])) > 0.1:
         raise MeasureError(f"gm at {freq[0]:g} Hz is {total[0]:.3g}, not positive")
-    starts = [(fp, boost, 4 * fp) for fp in (2e6, 6e6, 20e6) for boost in (0.3, 1.5)]
-    (fp, boost, fq), rms = best_fit(fold_response, freq, total / gm, FOLD_BAND, starts,
-                                     (1e5, 0.02, 1e5), (1e10, 50, 1e10))
-    # the two poles can trade places, and the lower is taken as the fold's
-    if fp > fq:
-        fp, fq, boost = fq, fp, boost * fp / fq
+    # The starts with a second boost of 1 are the single-doublet fits, so
+    # the second doublet can only lower the misfit. Poles are held below
+    # ten times the band and boosts within 0.05 to 20: unbounded, a doublet
+    # left the band with a boost of 50 or more and its zero inside, and
+    # neighbouring common modes took unrelated fits, which the model
+    # interpolates between.
+    starts = [(fp, boost, 4 * fp, boost2, fq2)
+              for fp in (1e6, 3e6) for boost in (0.5, 1.5, 4)
+              for boost2, fq2 in ((1.0, 30e6), (0.6, 8e6), (1.6, 15e6))]
+    if previous is not None:
+        starts.insert(0, tuple(previous[key] for key in ("fp", "boost", "fq", "boost2", "fq2")))
+    (fp, boost, fq, boost2, fq2), rms = best_fit(
+        fold_response, freq, total / gm, FOLD_BAND, starts,
+        (1e5, 0.05, 2e5, 0.05, 2e5), (5e7, 20, 2e8, 20, 2e8))
+
+    # The pole and a doublet's pole can trade places, which scales that
+    # doublet's boost, so the lowest pole is taken as the fold's and the
+    # doublets are kept in rising order, the same at every common mode.
+    for _ in range(2):
+        if fp > fq:
+            fp, fq, boost = fq, fp, boost * fp / fq
+        if fp > fq2:
+            fp, fq2, boost2 = fq2, fp, boost2 * fp / fq2
+    if fq > fq2:
+        fq, boost, fq2, boost2 = fq2, boost2, fq, boost
     share = (gop[0] / (gop[0] + gon[0])).real
-    return {"gm": gm, "share": share, "fp": fp, "boost": boost, "fq": fq, "rms": rms}
+    return {"gm": gm, "share": share, "fp": fp, "boost": boost, "fq": fq,
+            "boost2": boost2, "fq2": fq2, "rms": rms}
 
 
 def fit_output(freq, out):
@@ -397,7 +423,7 @@ def scan_fits(folder, log_text):
         path = folder / SCAN_FILE.format(number)
         freq, (gop, gon) = complex_columns(path, ("gop", "gon"))
         try:
-            rows.append((vcm, fit_fold(freq, gop, gon)))
+            rows.append((vcm, fit_fold(freq, gop, gon, rows[-1][1] if rows else None)))
         except MeasureError as error:
             raise MeasureError(f"{path}: {error}") from None
     measure.check_increasing("model_scan lines", "common mode", np.array([vcm for vcm, _ in rows]))
@@ -476,7 +502,7 @@ def write_parameters(path, parameters, corner_name):
         lines.append(f"{'gm':<14} {vcm:.4f} {gm:.6e}")
     for vcm, fit in parameters["fold"]:
         lines.append(f"{'fold':<14} {vcm:.4f} {fit['fp']:.6e} {fit['boost']:.6f} "
-                     f"{fit['fq']:.6e}")
+                     f"{fit['fq']:.6e} {fit['boost2']:.6f} {fit['fq2']:.6e}")
     for level, fit in parameters["level"]:
         lines.append(f"{'level':<14} {level:.4f} {fit['cm']:.6e} {fit['boost']:.6f} "
                      f"{fit['fd']:.6e} {fit['f2']:.6e} {fit['tz']:.6e}")

@@ -13,7 +13,9 @@
 //   i    = isr * tanh(gm(INP) * vd / isr)         isr: rise or fall slew current
 //   dP/dt   = 2 pi fp(INP) * (i - P)              folding-node pole
 //   dQ/dt   = 2 pi fq(INP) * (P - Q)              its doublet: P at low frequency,
-//   if   = P + (bf(INP) - 1) * (P - Q)            bf * P at high frequency
+//   ig   = P + (bf(INP) - 1) * (P - Q)            bf * P at high frequency
+//   dR/dt   = 2 pi fr(INP) * (ig - R)             second doublet (the mirror's
+//   if   = ig + (br(INP) - 1) * (ig - R)          zero and the pole at PDN)
 //   dL/dt   = 2 pi fd(OUT) * (if - L)             Miller doublet: if at low
 //   ib   = if + (boost(OUT) - 1) * (if - L)       frequency, boost * if at high
 //   dV/dt   = ib / cm(OUT)                        Miller integrator
@@ -62,6 +64,8 @@ module sikrail_model #(
   real fold_fp   [ROWS];
   real fold_boost[ROWS];
   real fold_fq   [ROWS];
+  real fold_boost2[ROWS];
+  real fold_fq2   [ROWS];
 
   // Miller capacitance, doublet, non-dominant pole and zero against OUT
   int  level_rows;
@@ -78,13 +82,13 @@ module sikrail_model #(
   real static_vd [ROWS];
 
   localparam int GM = 0, CM = 1, BOOST = 2, FD = 3, F2 = 4, TZ = 5, STATIC = 6,
-                 FP = 7, FOLD_BOOST = 8, FQ = 9, CURVES = 10;
+                 FP = 7, FOLD_BOOST = 8, FQ = 9, FOLD_BOOST2 = 10, FQ2 = 11, CURVES = 12;
 
   function automatic real abscissa(input int curve, input int row);
     case (curve)
       GM:                   return gm_vcm[row];
       STATIC:               return static_out[row];
-      FP, FOLD_BOOST, FQ:   return fold_vcm[row];
+      FP, FOLD_BOOST, FQ, FOLD_BOOST2, FQ2: return fold_vcm[row];
       default:              return level_v[row];
     endcase
   endfunction
@@ -100,6 +104,8 @@ module sikrail_model #(
       FP:         return fold_fp[row];
       FOLD_BOOST: return fold_boost[row];
       FQ:         return fold_fq[row];
+      FOLD_BOOST2: return fold_boost2[row];
+      FQ2:         return fold_fq2[row];
       default: return static_vd[row];
     endcase
   endfunction
@@ -114,7 +120,7 @@ module sikrail_model #(
     case (curve)
       GM:                 rows = gm_rows;
       STATIC:             rows = static_rows;
-      FP, FOLD_BOOST, FQ: rows = fold_rows;
+      FP, FOLD_BOOST, FQ, FOLD_BOOST2, FQ2: rows = fold_rows;
       default:            rows = level_rows;
     endcase
     row  = last[curve];
@@ -132,14 +138,14 @@ module sikrail_model #(
   // --------------------------------------------------------------------------
   // Parameter file
   // --------------------------------------------------------------------------
-  // Scalars are "name value", table rows "gm VCM S", "fold VCM HZ 1 HZ",
+  // Scalars are "name value", table rows "gm VCM S", "fold VCM HZ 1 HZ 1 HZ",
   // "level OUT F 1 HZ HZ S", "static OUT V" and "tap INDEX RATIO", each table
   // in rising order.
 
   task automatic read_parameters;
     string path, line, key;
     int    file, fields, row, seen, index;
-    real   a, b, c, d, e, f;
+    real   a, b, c, d, e, f, g;
 
     if (!$value$plusargs("model_params=%s", path))
       $fatal(1, "sikrail_model: no +model_params=FILE");
@@ -148,7 +154,7 @@ module sikrail_model #(
 
     seen = 0;
     while ($fgets(line, file)) begin
-      fields = $sscanf(line, "%s %f %f %f %f %f %f", key, a, b, c, d, e, f);
+      fields = $sscanf(line, "%s %f %f %f %f %f %f %f", key, a, b, c, d, e, f, g);
       if (fields <= 0 || key.substr(0, 0) == "#") continue;
       if (fields < 2) $fatal(1, "sikrail_model: bad line in %s: %s", path, line);
       if      (key == "vdd")       begin vdd       = a; seen |= 1;   end
@@ -176,12 +182,14 @@ module sikrail_model #(
         gm_rows++;
       end
       else if (key == "fold") begin
-        if (fields != 5 || fold_rows == ROWS)
+        if (fields != 7 || fold_rows == ROWS)
           $fatal(1, "sikrail_model: bad line in %s: %s", path, line);
-        fold_vcm[fold_rows]   = a;
-        fold_fp[fold_rows]    = b;
-        fold_boost[fold_rows] = c;
-        fold_fq[fold_rows]    = d;
+        fold_vcm[fold_rows]    = a;
+        fold_fp[fold_rows]     = b;
+        fold_boost[fold_rows]  = c;
+        fold_fq[fold_rows]     = d;
+        fold_boost2[fold_rows] = e;
+        fold_fq2[fold_rows]    = f;
         fold_rows++;
       end
       else if (key == "level") begin
@@ -239,7 +247,8 @@ module sikrail_model #(
   // Loop
   // --------------------------------------------------------------------------
 
-  real fbn, vd, drive, current, folded, fold_slow, fold_out, slow, boosted, miller, lead;
+  real fbn, vd, drive, current, folded, fold_slow, fold_mid, fold_slow2, fold_out;
+  real slow, boosted, miller, lead;
   real beta_on;
   int  taps_on;
 
@@ -257,6 +266,7 @@ module sikrail_model #(
     slow         = 0;
     folded       = 0;
     fold_slow    = 0;
+    fold_slow2   = 0;
   end
 
   always #(STEP_NS) begin
@@ -294,7 +304,10 @@ module sikrail_model #(
                   * (1.0 - $exp(-2.0 * PI * lookup(FP, INP) * step));
       fold_slow = fold_slow + (folded - fold_slow)
                   * (1.0 - $exp(-2.0 * PI * lookup(FQ, INP) * step));
-      fold_out  = folded + (lookup(FOLD_BOOST, INP) - 1.0) * (folded - fold_slow);
+      fold_mid  = folded + (lookup(FOLD_BOOST, INP) - 1.0) * (folded - fold_slow);
+      fold_slow2 = fold_slow2 + (fold_mid - fold_slow2)
+                   * (1.0 - $exp(-2.0 * PI * lookup(FQ2, INP) * step));
+      fold_out  = fold_mid + (lookup(FOLD_BOOST2, INP) - 1.0) * (fold_mid - fold_slow2);
       slow    = slow + (fold_out - slow) * (1.0 - $exp(-2.0 * PI * lookup(FD, OUT) * step));
       boosted = fold_out + (lookup(BOOST, OUT) - 1.0) * (fold_out - slow);
       miller  = miller + boosted * step / lookup(CM, OUT);
@@ -310,6 +323,7 @@ module sikrail_model #(
       slow      = 0;
       folded    = 0;
       fold_slow = 0;
+      fold_slow2 = 0;
     end
   end
 

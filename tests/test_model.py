@@ -38,10 +38,10 @@ FREQ = np.logspace(3, 8, 101)
 S = 2j * math.pi * FREQ
 
 
-def summing_currents(gm, share, fp, boost, fq):
+def summing_currents(gm, share, fp, boost, fq, boost2=1.0, fq2=50e6):
     """Currents into the AC-grounded summing nodes for 1 V at INP, with the
     deck's sign (out of the node into its capacitor)."""
-    total = gm * model.fold_response(S, fp, boost, fq)
+    total = gm * model.fold_response(S, fp, boost, fq, boost2, fq2)
     return -share * total, -(1 - share) * total
 
 
@@ -54,15 +54,40 @@ def output_transfer(cm, boost, fd, f2, tz):
 # Block fits
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("fp, boost, fq", [(5e6, 2.2, 35e6), (3e6, 0.5, 12e6)])
-def test_fit_fold_known_answer(fp, boost, fq):
-    fit = model.fit_fold(FREQ, *summing_currents(200e-6, 0.3, fp, boost, fq))
+@pytest.mark.parametrize("fp, boost, fq, boost2, fq2", [(5e6, 2.2, 35e6, 1.0, 50e6),
+                                                        (3e6, 0.5, 12e6, 1.0, 50e6),
+                                                        (1e6, 4.0, 3e6, 0.5, 15e6),
+                                                        (1.5e6, 8.0, 8e6, 2.0, 20e6)])
+def test_fit_fold_known_answer(fp, boost, fq, boost2, fq2):
+    fit = model.fit_fold(FREQ, *summing_currents(200e-6, 0.3, fp, boost, fq, boost2, fq2))
     assert fit["gm"] == pytest.approx(200e-6, rel=1e-3)
     assert fit["share"] == pytest.approx(0.3, rel=1e-3)
-    assert fit["fp"] == pytest.approx(fp, rel=0.02)
-    assert fit["boost"] == pytest.approx(boost, rel=0.02)
-    assert fit["fq"] == pytest.approx(fq, rel=0.02)
     assert fit["rms"] < 1e-3
+    inside = (FREQ >= model.FOLD_BAND[0]) & (FREQ <= model.FOLD_BAND[1])
+    fitted = model.fold_response(S, fit["fp"], fit["boost"], fit["fq"], fit["boost2"], fit["fq2"])
+    typed = model.fold_response(S, fp, boost, fq, boost2, fq2)
+    assert np.max(np.abs(fitted / typed - 1)[inside]) < 0.005
+    assert fit["fp"] <= min(fit["fq"], fit["fq2"]) and fit["fq"] <= fit["fq2"]
+    if boost2 != 1.0:
+        assert fit["fp"] == pytest.approx(fp, rel=0.02)
+        assert (fit["boost"], fit["fq"]) == pytest.approx((boost, fq), rel=0.02)
+        assert (fit["boost2"], fit["fq2"]) == pytest.approx((boost2, fq2), rel=0.02)
+
+
+def test_fit_fold_orders_its_poles():
+    # pole 2 MHz with doublets (3, 5 MHz) and (0.5, 12 MHz), written with
+    # the pole at 5 MHz and the first doublet at 2 MHz
+    fit = model.fit_fold(FREQ, *summing_currents(200e-6, 0.3, 5e6, 3 * 2 / 5, 2e6, 0.5, 12e6))
+    assert fit["fp"] == pytest.approx(2e6, rel=0.02)
+    assert (fit["boost"], fit["fq"]) == pytest.approx((3, 5e6), rel=0.02)
+    assert (fit["boost2"], fit["fq2"]) == pytest.approx((0.5, 12e6), rel=0.02)
+
+
+def test_fit_fold_starts_from_its_neighbour():
+    typed = {"fp": 1.2e6, "boost": 3.0, "fq": 5e6, "boost2": 0.7, "fq2": 14e6}
+    fit = model.fit_fold(FREQ, *summing_currents(200e-6, 0.3, *typed.values()), typed)
+    for key, value in typed.items():
+        assert fit[key] == pytest.approx(value, rel=0.01)
 
 
 def test_fit_fold_refuses_a_negative_gm():
@@ -332,7 +357,7 @@ def test_block_runs_get_the_wells(bench):
 
 def typed_parameters(gm=200e-6, miller=7.7e-12, pole=1e9, fold=1e10):
     flat = {"cm": miller, "boost": 1.0, "fd": 1e6, "f2": pole, "tz": 0.0}
-    folding = {"fp": fold, "boost": 1.0, "fq": 1e9}
+    folding = {"fp": fold, "boost": 1.0, "fq": 1e9, "boost2": 1.0, "fq2": 1e9}
     return {
         "vdd": VDD, "r_load": 10e3, "c_load": 10e-12, "v_load": VDD / 2,
         "slew_rise": 20e-6, "slew_fall": 20e-6, "t_bias": 2e-6, "t_release": 0.2e-6,
