@@ -16,7 +16,10 @@ set outdir $env(LAYOUT_DIR)
 # of shared diffusion from left to right. A segment is {w l nets}, where nets
 # alternates strip and gate nets: {S G D G S ...}. A finger whose strips and
 # gate all sit on the rail is a dummy, and LVS drops it. {gap d} leaves d um
-# empty before the next segment.
+# empty before the next segment. A row's buses run below (strips) and above
+# (gates) it in the order the nets first appear, unless {buses {A B ...}}
+# puts those nets first, so that a quiet net can split two that must not
+# couple.
 #
 # A region may end in {double rail}: a second ring of the other tie type,
 # on that rail, round the first. An NMOS region's outer N+ ring stands in an
@@ -44,12 +47,14 @@ set table(sikrail_summing) {
             {4 1 {PDP VBNC ON}}
         }
         {
+            {buses {PDN VSS PDP}}
             {21.5 9 {VSS VSS VSS}}
             {21.5 9 {PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G
                       VSS L2G PDP}}
             {21.5 9 {VSS VSS VSS}}
         }
         {
+            {buses {PDP VSS PDN}}
             {21.5 9 {VSS VSS VSS}}
             {21.5 9 {PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G VSS L2G PDN L2G VSS L2G PDP L2G
                       VSS L2G PDN}}
@@ -58,12 +63,14 @@ set table(sikrail_summing) {
     }}
     {region pmos VDD {
         {
+            {buses {NDN VDD NDP}}
             {6.3 14 {VDD VDD VDD}}
             {6.3 14 {NDN VTG VDD VTG NDP VTG VDD VTG NDN VTG VDD VTG NDP VTG VDD VTG NDN VTG
                      VDD VTG NDP}}
             {6.3 14 {VDD VDD VDD}}
         }
         {
+            {buses {NDP VDD NDN}}
             {6.3 14 {VDD VDD VDD}}
             {6.3 14 {NDP VTG VDD VTG NDN VTG VDD VTG NDP VTG VDD VTG NDN VTG VDD VTG NDP VTG
                      VDD VTG NDN}}
@@ -83,6 +90,12 @@ set table(sikrail_summing) {
 }
 set ports(sikrail_summing) {NDP NDN PDP PDN OP ON VBNC VBP VBPC VT VTG L2 L2G VDD VSS}
 
+# The folding nodes' trunks run the cell's full height, so each pair of them
+# is split by a supply or bias trunk. Side by side, PDN and PDP coupled by
+# 65 fF, which fed the mirror's input to its output and took 5 degrees of
+# the follower's margin at ff_hot.
+set trunk_lead(sikrail_summing) {NDP VDD NDN VBP PDP VSS PDN VBNC OP VBPC ON}
+
 # Pairs in common centroid, MN1 on INN and MN2 on INP, MP1 on INN and MP2 on
 # INP, with dummies at the row ends. The N pair's rows have drains at their
 # ends, so its dummies stand on their own diffusion.
@@ -99,12 +112,14 @@ set table(sikrail_input) {
             {1 0.45 {RN ENB VSS}}
         }
         {
+            {buses {INN VSS INP}}
             {20 2.5 {VSS VSS VSS}}
             {20 2.5 {NDN INN SN INP NDP INP SN INN NDN INN SN INP NDP INP SN INN NDN
                      INN SN INP NDP INP SN INN NDN INN SN INP NDP}}
             {20 2.5 {VSS VSS VSS}}
         }
         {
+            {buses {INP VSS INN}}
             {20 2.5 {VSS VSS VSS}}
             {20 2.5 {NDP INP SN INN NDN INN SN INP NDP INP SN INN NDN INN SN INP NDP
                      INP SN INN NDN INN SN INP NDP INP SN INN NDN}}
@@ -121,10 +136,12 @@ set table(sikrail_input) {
     }}
     {region pmos SP {
         {
+            {buses {PDN SP PDP INN SP INP}}
             {37 1.35 {SP SP SP INN PDN INN SP INP PDP INP SP INN PDN INN SP INP PDP INP SP
                    INN PDN INN SP INP PDP INP SP INN PDN INN SP INP PDP INP SP SP SP}}
         }
         {
+            {buses {PDP SP PDN INP SP INN}}
             {37 1.35 {SP SP SP INP PDP INP SP INN PDN INN SP INP PDP INP SP INN PDN INN SP
                    INP PDP INP SP INN PDN INN SP INP PDP INP SP INN PDN INN SP SP SP}}
         }
@@ -166,6 +183,9 @@ set table(sikrail_input) {
     }}
 }
 set ports(sikrail_input) {INP INN NDP NDN PDP PDN VBN VBP EN ENB VDD VSS}
+
+# Inputs and folding nodes split by quiet trunks, as in sikrail_summing
+set trunk_lead(sikrail_input) {INP VSS INN VBN NDP VDD NDN EN PDP VBP PDN ENB}
 
 # The output pair sits in double rings, each reference (MRN1, MRP1) between
 # the halves of its output device. The translinear pairs are split in
@@ -415,7 +435,14 @@ proc add_bus {net layer y1 y2 x1} {
 proc row_nets {row} {
     set strips {}
     set gates  {}
+    set first  {}
     foreach segment $row {
+        if {[lindex $segment 0] eq "buses"} {
+            set first [lindex $segment 1]
+        }
+    }
+    foreach segment $row {
+        if {[lindex $segment 0] in {gap buses}} continue
         set k 0
         foreach net [lindex $segment 2] {
             if {$k % 2 == 0} {
@@ -426,7 +453,19 @@ proc row_nets {row} {
             incr k
         }
     }
-    return [list $strips $gates]
+    set strips_first {}
+    set gates_first  {}
+    foreach net $first {
+        if {$net in $strips} {lappend strips_first $net}
+        if {$net in $gates}  {lappend gates_first $net}
+    }
+    foreach net $strips {
+        if {$net ni $strips_first} {lappend strips_first $net}
+    }
+    foreach net $gates {
+        if {$net ni $gates_first} {lappend gates_first $net}
+    }
+    return [list $strips_first $gates_first]
 }
 
 proc draw_row {kind row x0 ybase} {
@@ -443,7 +482,7 @@ proc draw_row {kind row x0 ybase} {
 
     set height 0
     foreach segment $row {
-        if {[lindex $segment 0] eq "gap"} continue
+        if {[lindex $segment 0] in {gap buses}} continue
         set height [expr {max($height, [lindex $segment 0])}]
     }
 
@@ -465,6 +504,7 @@ proc draw_row {kind row x0 ybase} {
 
     set x $x0
     foreach segment $row {
+        if {[lindex $segment 0] eq "buses"} continue
         if {[lindex $segment 0] eq "gap"} {
             set x [expr {$x + [lindex $segment 1]}]
             continue
