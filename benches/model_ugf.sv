@@ -20,7 +20,7 @@ module model_ugf;
   localparam real INJECT    = 1e-3;    // V, small beside the pair's linear range
   localparam int  DECADES   = 2;
   localparam int  PER_DECADE = 10;
-  localparam real LOWEST    = 1e6;     // Hz
+  localparam real LOWEST    = 1.5e6;   // Hz, below every corner's crossing
 
   real        inp, inn, out;
   logic       bias_en, out_en;

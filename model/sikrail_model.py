@@ -217,7 +217,7 @@ def fit_fold(freq, gop, gon, previous=None):
     # neighbouring common modes took unrelated fits, which the model
     # interpolates between.
     starts = [(fp, boost, 4 * fp, boost2, fq2)
-              for fp in (1e6, 3e6) for boost in (0.5, 1.5, 4)
+              for fp in (1e6, 3e6) for boost in (0.5, 3)
               for boost2, fq2 in ((1.0, 30e6), (0.6, 8e6), (1.6, 15e6))]
     if previous is not None:
         starts.insert(0, tuple(previous[key] for key in ("fp", "boost", "fq", "boost2", "fq2")))
