@@ -330,14 +330,18 @@ review-psrr: inputs
 	done; \
 	exit $$status
 
-# Each block's shortest bench at every crossing
+# The rows that move with device sizes (gm, loop, loops, noise, thd) and the
+# level shifter's and string's own checks at every crossing, each crossing
+# in a folder of its own
+
+CROSSING_BENCHES := gm loop loops noise thd lshift_check fbstring_check
+CROSSING_JOBS    ?= 4
 
 review-crossings: inputs
 	status=0; \
-	for bench in gm loop lshift_check fbstring_check; do \
-	  for crossing in $(SUPPLY_CROSSINGS) $(PASSIVE_CROSSINGS); do \
-	    signoff sim $(RUNS) $$bench --corner $$crossing || status=1; \
-	  done; \
+	for crossing in $(SUPPLY_CROSSINGS) $(PASSIVE_CROSSINGS); do \
+	  signoff sim -j $(CROSSING_JOBS) $(RUNS) $(CROSSING_BENCHES) --corner $$crossing \
+	    --out $(BUILD)/review-crossings/$$(echo $$crossing | tr -d ' -' | tr '=' '_') || status=1; \
 	done; \
 	exit $$status
 
