@@ -747,3 +747,145 @@ measures the power-down current with VDDD absent and the level shifters'
 default holding the macro off, and both of its transients start with
 every supply at 0 V. The level shifter's row is 5.83 nA at ff_hot with
 VDDD absent, and the macro's 8.29 nA with VDDD at 1.32 V.
+
+37 Unity-gain frequency falling over the input range
+----------------------------------------------------
+
+As a follower the macro crossed unity at 3.35 MHz at 0.45 V and 1.54 MHz
+at 3.15 V (tt), 1.07 MHz at ss_hot, with gm flat within 3.7 %. The stretch
+row asks for 4 MHz at every point. Before any change the mechanism was
+measured on the schematic with a follower into the specification's load
+(operating point and Tian loop gain at five levels), beside the model's
+fold fits of the extracted cells. The table gives, at each level, the
+follower's unity-gain frequency, the sinks' current and gm (MB1), the
+mirror pole that they make with L2's capacitance (sinks' gate plus the
+5 pF of CL2), and the drain-source against the saturation voltage of the
+output device that carries the load.
+
+=========== ===== ======== ======= =========== ========= ================
+Corner      OUT   UGF      MB1     MB1 gm      Mirror    Output device
+            (V)   (MHz)    (uA)    (uS)        pole      VDS / VDSAT (V)
+=========== ===== ======== ======= =========== ========= ================
+tt          0.15  2.52     15.7    166         1.71 MHz  MON 0.15 / 0.27
+tt          0.45  3.39     15.8    166         1.71 MHz  MON 0.45 / 0.23
+tt          1.65  2.78     12.2    140         1.47 MHz  both > 1.6
+tt          3.00  2.35     6.0     88          0.97 MHz  MOP 0.30 / 0.32
+tt          3.15  1.57     6.0     88          0.97 MHz  MOP 0.15 / 0.39
+ss_hot      0.15  1.60     15.2    137         1.48 MHz  MON 0.15 / 0.33
+ss_hot      1.50  1.85     11.4    114         1.25 MHz  both > 1.4
+ss_hot      2.85  1.09     6.0     73          0.85 MHz  MOP 0.15 / 0.43
+ff 3.0 V    0.15  1.90     14.2    137         1.42 MHz  MON 0.15 / 0.33
+105 C
+ff 3.0 V    1.50  2.23     11.2    117         1.24 MHz  both > 1.4
+105 C
+ff 3.0 V    2.85  1.38     6.0     76          0.86 MHz  MOP 0.15 / 0.41
+105 C
+=========== ===== ======== ======= =========== ========= ================
+
+Three causes stood out. The mirror pole at L2 lies below the crossing at
+every level (the model's fold fits put it at 0.94 to 1.73 MHz at tt with
+its zero at about twice that), so above it half the signal, the mirrored
+half, is lost, and the loop's gm falls to about 0.45 of its low-frequency
+value. The pole is lowest where the P pair is off, because the sinks then
+carry only the 6 uA branch. Near either rail the output device that
+carries the load has 0.15 V of drain against a saturation voltage of 0.27
+to 0.43 V, so the output stage's gain and with it the Miller integrator
+fail (the model's effective Miller capacitance rose from 7.5 pF at mid
+levels to 8.7 pF at 0.19 V and 11 pF at 0.13 V). And the pairs' 16 and
+19 uA tails gave only about 200 uS, 4.5 MHz over 7 pF even without the
+doublet. The quiescent current was 182 uA at tt (gain 8, OUT at VDD/2):
+bias 8, input stage 34, summing stage 18 and output stage 121 uA, against
+the plan's 20, 36, 40 and 90 uA.
+
+Attempts, on the schematic, with the follower's unity-gain frequency at
+0.15 V, 0.45 V, VDD/2, VDD - 0.3 V and VDD - 0.15 V (same five-level
+follower):
+
+1. Output devices four times wider (MOP 160/0.5 um in 16 fingers, MON
+   80/0.5 um in 16) and their references MRP1 and MRN1 four units each,
+   so the class-AB ratio holds: 3.31, 3.52, 2.85, 2.64 and 2.31 MHz at
+   tt, 2.18, 2.48, 1.87, 1.93 and 1.66 MHz at ss_hot. The rail ends
+   recovered, the middle did not move. A reference widened to 1.6 um in
+   one finger instead of four 0.4 um units raised the output stage's
+   quiescent current from 114 to 209 uA at ff, 3.0 V, 105 C, from the
+   narrow-width shift between the unit and the output fingers.
+2. Both tails doubled (N 32 uA, P 37 uA, with M3N and M3P doubled), the
+   sinks reshaped to 21.5/9 um (W/L 24 at the same 1935 um2) for the
+   larger P current at the same headroom, and MOP six times wider: 6.36,
+   6.98, 6.05, 4.82 and 4.20 MHz at tt, 4.06, 4.85, 3.74, 3.30 and
+   2.88 MHz at ss_hot. Noise fell to 49.1 nV/rtHz at ss_hot and the
+   quiescent current rose to 196 uA. Three rows broke: gm reached 15.6 %
+   at ss_cold, because both pairs in moderate inversion share gm/I
+   better at the hand-over (a hump of 522 uS over plateaus of 441 and
+   384 uS); the source regulation's margin fell to 47.8 degrees at
+   ff_hot, from the pole that the wider MOP's gate adds at NDP; and
+   gain 4 fell to 57.4 degrees at ff_hot.
+3. The branch current doubled as well (MC1 to MC4, the floating class-AB
+   pair and its references), to raise the mirror pole where the P pair
+   is off: 4.43, 5.40, 4.09, 3.77 and 3.33 MHz at ss_hot, but the noise
+   rose to 51.5 nV/rtHz and the quiescent current to 213 uA, and at
+   ff_hot the follower's loop gain came out negative at DC at gain 2
+   (INP 0.9 V), an open-loop pole in the right half-plane. It was not
+   kept.
+
+Fix: attempt 2 with the rows mended. The followers MF1 and MG1 were
+narrowed (6 and 12.5 um fingers) so that the N ramp starts later, and
+the N tail set to 36 uA (gm within 10.9 % at ss_hot, its worst corner);
+MOP went back to four times its width; the regulation's sense pair MS1 to MS3 took
+L = 8 um, which lowers that loop's gain and crossing; 8.6 kOhm of rppd
+was put in series with CL2 (now 5.8 pF), whose zero near 3 MHz gives
+back the mirror loop's phase and lifts the main loop's doublet; the gain-4
+lead capacitor went from 0.4 to 0.6 pF; and the Miller capacitors went
+from 48 to 44 um. On the schematic the follower then crosses at 7.81,
+8.54, 6.87, 6.30 and 5.23 MHz at tt and 5.14, 6.17, 4.28, 4.24 and
+3.53 MHz at ss_hot. With MOP six times wider and L = 10 um in the sense
+pair, VDD - 0.15 V at ss_hot reached 3.79 MHz, but the follower's margin
+fell to 59 degrees at ff, 3.0 V, 105 C, so it was left.
+
+The 4 MHz stretch row stays unmet at VDD - 0.15 V at ss_hot. There MOP
+carries about 230 uA with 0.15 V of drain against a saturation voltage
+of about 0.2 V, and the sinks carry only the branch current, so the
+mirror pole is at its lowest. The spread over 0.3 V to VDD - 0.3 V stays
+above 15 % at every corner for the same reason: with the P pair on, the
+sinks carry its current as well and the mirror pole is higher.
+
+38 Model 16 % from the transistors after the redesign
+----------------------------------------------------
+
+With the faster loop the model bench missed its row on the schematic: the
+model crossed 16 % above the transistors at the gm peak at ss_cold and
+11 % at ff_cold. Composing the block runs by hand (fold current times the
+output transfer at the same level) gave 12.9 MHz at VDD/2 (ss_cold)
+against 11.5 MHz in the loop, so the blocks, not the fit, were off. The
+fold was driven at INP while the follower's loop closes at INN. The pairs'
+common-source nodes (SP carries 224 fF of well) move the high-frequency
+current between the direct and the mirrored half, and the two inputs
+differ above a few MHz. Driven at INN the blocks composed 11.9 MHz.
+
+With the drive at INN the model then read 12 to 17 % low at VDD - 0.3 V
+and at the peak near the top rail, for two reasons. The one-doublet fold
+fit missed the fold by up to 9 % near the crossing once CL2 has its
+series zero, and the model's exponential updates at 1 ns lagged its own
+equations by 8 % at 2.7 V (ss_hot), where the fold's doublet is boosted
+17 times. Denser output levels near the rails and the summing nodes'
+share taken at 5 MHz instead of 1 kHz each moved the figures by 1 % or
+less and were not kept.
+
+Fix: the fold is driven at INN, fitted with a second doublet whose poles
+are held below ten times the band and whose boosts stay within 0.05 to
+20, each common mode starting from its neighbour's fit, and the model's
+UGF bench steps at 0.25 ns. On the schematic the worst agreement is then
+9.9 % at the gm peak (VDD - 0.15 V) at ss_hot and 7.7 % at ff_hot; the
+rest lie within 4.5 %. What is left at the peak is the output stage near
+the rail, where the summing nodes' share of the current at the crossing
+differs from its share at low frequency, which the model's single output
+path does not carry.
+
+39 Start-up run stopped by its time step at ff_cold
+---------------------------------------------------
+
+After the output devices were widened, the start-up bench's run at
+ff_cold and 0.15 V stopped 7.86 us into the transient with "Timestep too
+small" at node iref. With steps of at most 10 ns instead of 20 ns it ran
+through, and OUT was 1.7 uV from INP at the check. The step limit is now
+10 ns, which costs about 5 s a point.
