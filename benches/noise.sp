@@ -70,9 +70,10 @@ let worst_en   = 0
 let worst_inp  = 0
 let worst_gain = 1
 
-* INP from 0.15 V/gain to (VDD - 0.15 V)/gain in 50 mV steps at each gain,
-* so OUT covers 0.15 V to VDD - 0.15 V. The last step ends on the top and
-* can be shorter.
+* INP from 0.15 V/gain to (VDD - 0.15 V)/gain at each gain, so OUT covers
+* 0.15 V to VDD - 0.15 V, in INP steps of 0.1 V at gains 1 and 2 and
+* 0.2 V/gain above (OUT every 0.1 or 0.2 V). The last step ends on the top
+* and can be shorter.
 foreach gain 1 2 4 8
   let selected = $gain
   alter vtap0 dc = logic*(selected eq 1)
@@ -82,8 +83,12 @@ foreach gain 1 2 4 8
 
   let bottom = 0.15/$gain
   let top = (supply - 0.15)/$gain
-  let points = ceil((top - bottom)/0.05 - 1e-6) + 1
-  let inp = bottom + vector(points)*0.05
+  let step = 0.1
+  if $gain > 2
+    let step = 0.2/$gain
+  end
+  let points = ceil((top - bottom)/step - 1e-6) + 1
+  let inp = bottom + vector(points)*step
   let inp[points - 1] = top
   let en = vector(points)*0
   let k = 0

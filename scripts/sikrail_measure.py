@@ -485,7 +485,12 @@ def measure_loops(folder):
 # Input noise
 # ----------------------------------------------------------------------------
 
-def measure_noise(folder, vdd, step=0.05):
+def noise_step(gain):
+    """The noise deck's largest INP step at a gain: 0.1 V, or 0.2 V of OUT."""
+    return min(0.1, 0.2 / gain)
+
+
+def measure_noise(folder, vdd):
     figures = {}
     worst = None
     for gain in GAINS:
@@ -498,9 +503,9 @@ def measure_noise(folder, vdd, step=0.05):
         if abs(inp[0] - bottom) > 1e-6 or abs(inp[-1] - top) > 1e-6:
             raise MeasureError(f"{path}: INP runs from {inp[0]:g} to {inp[-1]:g} V, "
                                f"not {bottom:g} to {top:g} V")
-        if np.diff(inp).max() > step + 1e-6:
+        if np.diff(inp).max() > noise_step(gain) + 1e-6:
             raise MeasureError(f"{path}: INP steps by up to {np.diff(inp).max():g} V, "
-                               f"more than {step:g} V")
+                               f"more than {noise_step(gain):g} V")
         index = int(np.argmax(density))
         figures[f"en_g{gain}_nv"] = density[index] * 1e9
         figures[f"inp_g{gain}_v"] = inp[index]

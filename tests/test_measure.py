@@ -182,11 +182,12 @@ def loops_bench(folder, second_pole=None, tail=LOOPS_TAIL):
 
 
 def noise_inputs(gain, vdd=VDD):
-    """The noise deck's INP grid: 50 mV steps from 0.15 V/gain, the last one
-    ending on (VDD - 0.15 V)/gain."""
+    """The noise deck's INP grid: steps of 0.1 V, or 0.2 V/gain above gain 2,
+    from 0.15 V/gain, the last one ending on (VDD - 0.15 V)/gain."""
     start, top = 0.15 / gain, (vdd - 0.15) / gain
-    points = math.ceil((top - start) / 0.05 - 1e-6) + 1
-    inp = start + 0.05 * np.arange(points)
+    step = min(0.1, 0.2 / gain)
+    points = math.ceil((top - start) / step - 1e-6) + 1
+    inp = start + step * np.arange(points)
     inp[-1] = top
     return inp
 
@@ -712,17 +713,19 @@ def test_loops_failures(tmp_path):
 
 
 def test_noise_grid():
-    # 0.375 V at gain 8 is seven and a half steps, so the last one is short
-    inp = noise_inputs(8)
-    assert inp.size == 9
-    assert inp[0] == pytest.approx(0.01875, abs=1e-9)
-    assert inp[-2] == pytest.approx(0.36875, abs=1e-9)
-    assert inp[-1] == pytest.approx(0.39375, abs=1e-9)
-    assert noise_inputs(2).size == 31 and noise_inputs(1).size == 61
+    # 1.35 V at gain 2 and 3.0 V is thirteen and a half steps, so the last
+    # one is short
+    inp = noise_inputs(2, 3.0)
+    assert inp.size == 15
+    assert inp[0] == pytest.approx(0.075, abs=1e-9)
+    assert inp[-2] == pytest.approx(1.375, abs=1e-9)
+    assert inp[-1] == pytest.approx(1.425, abs=1e-9)
+    assert noise_inputs(1).size == 31 and noise_inputs(8).size == 16
+    assert np.diff(noise_inputs(8)).max() == pytest.approx(0.025, abs=1e-9)
 
 
-@pytest.mark.parametrize("worst_gain, worst_index", [(1, 0), (1, 60), (2, 5), (8, 2),
-                                                     (8, 8)])
+@pytest.mark.parametrize("worst_gain, worst_index", [(1, 0), (1, 30), (2, 5), (8, 2),
+                                                     (8, 15)])
 def test_noise_worst(tmp_path, worst_gain, worst_index):
     inp = noise_bench(tmp_path, worst_gain, worst_index)
     result = run_ok("noise", tmp_path, "--vdd", "3.3")
@@ -765,6 +768,13 @@ def test_noise_gap_fails(tmp_path):
     inp = np.delete(noise_inputs(4), 7)
     write_table(tmp_path / "noise_g4.dat", ["inp", "en"], inp, np.full(inp.size, 20e-9))
     run_fails("noise", tmp_path, "--vdd", "3.3", says="more than 0.05 V")
+
+
+def test_noise_coarse_gain1_fails(tmp_path):
+    noise_bench(tmp_path)
+    inp = np.delete(noise_inputs(1), 5)
+    write_table(tmp_path / "noise_g1.dat", ["inp", "en"], inp, np.full(inp.size, 20e-9))
+    run_fails("noise", tmp_path, "--vdd", "3.3", says="more than 0.1 V")
 
 
 def test_noise_needs_supply(tmp_path):
