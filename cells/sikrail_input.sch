@@ -46,13 +46,14 @@ C {lab_pin.sym} 120 180 0 1 {name=l12 lab=VSS}
 T {2 x W/L 1/2 sets the N ramp slope
 against the P ramp (gm sweep)} 140 220 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 340 0 0 {name=M2N l=4u w=2u ng=1 m=18 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 340 0 0 {name=M2N l=4u w=2u ng=1 m=17 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 310 0 1 {name=l13 lab=XN}
 C {lab_pin.sym} 80 340 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 120 370 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 120 340 0 1 {name=l16 lab=VSS}
-T {18 units: 36 uA N tail, N plateau
-level with the P plateau (gm sweep)} 140 380 0 0 0.2 0.2 {}
+T {17 units: 34 uA N tail, N plateau
+between the P plateau's at ss_cold
+and ss_hot (gm sweep)} 140 380 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 180 0 0 {name=MKN l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 150 0 1 {name=l17 lab=SN}
@@ -122,7 +123,7 @@ C {lab_pin.sym} 960 340 0 1 {name=l48 lab=VSS}
 T {bypass of M3P, large inputs only} 980 380 0 0 0.2 0.2 {}
 
 T {Followers: SP drives the N tail, SN drives the P tail} 0 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MF1 l=2.5u w=6u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MF1 l=2.5u w=5u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 570 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 80 600 0 0 {name=l50 lab=SP}
 C {lab_pin.sym} 120 630 0 1 {name=l51 lab=F1}

@@ -103,9 +103,9 @@ set trunk_lead(sikrail_summing) {NDP VDD NDN VBP PDP VSS PDN VBNC OP VBPC ON}
 set table(sikrail_input) {
     {region nmos VSS {
         {
-            {2 4 {F1 VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN
-                  VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN
-                  XN VBN VSS VBN BYN}}
+            {2 4 {F1 VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN VSS
+                  VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN VBN VSS VBN XN}}
+            {2 4 {VSS VBN BYN}}
             {2 4 {VB2 VBN VSS VBN RP}}
             {1.65 4 {VB1 RN VSS RN RN}}
             {1 0.45 {VB2 ENB VSS ENB BYP}}
@@ -126,7 +126,7 @@ set table(sikrail_input) {
             {20 2.5 {VSS VSS VSS}}
         }
         {
-            {6 2.5 {F1 SP VDD SP F1 SP VDD}}
+            {5 2.5 {F1 SP VDD SP F1 SP VDD}}
             {12 1 {RS RS RD}}
             {4 1 {XP BYP SP}}
             {2 4 {SN VB1 XN VB1 SN}}
