@@ -65,13 +65,18 @@ def run_ngspice(body_path, folder, corner, defines=()):
     for define in defines:
         command += ["-D", define]
     command.append(deck.name)
+    # ngspice's notes go to stderr, unbuffered, and in one file they broke
+    # the echo lines that the parameters are read from, so each stream has
+    # its own log, and both are checked.
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    notes = folder / f"{name}.err"
+    with open(log, "w") as out, open(notes, "w") as err:
+        result = subprocess.run(command, cwd=folder, stdout=out, stderr=err)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise MeasureError(f"{log}: ngspice exited with {result.returncode}")
     check_log(log, text)
+    check_log(notes, notes.read_text(errors="replace"))
     return text
 
 

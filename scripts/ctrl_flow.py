@@ -158,10 +158,14 @@ def run_flow(work):
     command = ["make", "-f", str(Path(flow_home) / "Makefile"),
                f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={NUM_CORES}", f"FLOW_VARIANT={VARIANT}"]
+    # A make above this script passes its job server down in MAKEFLAGS, and
+    # the flow's own make then ran steps out of order in parallel.
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     log = work / "flow.log"
     with open(log, "w") as stream:
         done = subprocess.run(command, cwd=work, stdout=stream,
-                              stderr=subprocess.STDOUT)
+                              stderr=subprocess.STDOUT, env=environment)
     if done.returncode != 0:
         tail = log.read_text(errors="replace").splitlines()[-30:]
         raise FlowError("flow stopped with status "
