@@ -79,32 +79,33 @@ ready       output    High once OUT has settled
 
 The table below gives the figures at the typical corner (tt, 3.3 V, 27 C)
 and the worst of the five sign-off corners (tt; ss at 3.0 V, -40 and 105 C;
-ff at 3.6 V, -40 and 105 C).
+ff at 3.6 V, -40 and 105 C), from the clean-clone CI run with all six cells
+extracted (capacitance only). For the rows that ``make review-crossings``
+runs, the last column is the worst of the corners and the four crossings
+of doc/design_review.rst section 5, and names where it lies.
 
-============================================ ============= ============ =====================
-Parameter                                    Limit         tt           Worst corner
-============================================ ============= ============ =====================
-Gain error, gains 1 to 8                     1 % max       0.13 %       0.18 % (ss_hot)
-Gain error, 20 mismatch samples              1 % max       0.25 %
+============================================ ============= ============ ==========================
+Parameter                                    Limit         tt           Worst, corners and
+                                                                        crossings
+============================================ ============= ============ ==========================
+Gain error, gains 1 to 8                     1 % max       0.13 %       0.17 % (ss_hot)
+Gain error, 20 mismatch samples              1 % max       0.22 %
 Start-up, twelve common-mode points          0 stuck       0            0
-Transconductance deviation, 0 V to VDD       12 % max      4.11 %       10.97 % (ss_cold)
-Phase margin, follower                       55 deg min    70.8 deg     64.4 deg (ff_hot)
-Phase margin, gains 2, 4, 8                  55 deg min    73.1 deg     66.0 deg (ff_hot)
-Phase margin, local loops                    55 deg min    61.3 deg     58.9 deg (ff_hot)
-THD, 10 kHz, 0.15 V to VDD - 0.15 V          -60 dBc max   -74.7 dBc    -71.8 dBc (ss_cold)
-Input noise at 1 kHz, worst gain and level   60 nV/rtHz    43.6         53.7 (ss_hot)
-Wake-up to 0.1 %                             10 us max     8.51 us      8.86 us (ss_hot)
-Power-down current, ff_hot                   200 nA max                 8.29 nA
-Quiescent current, gain 8                    250 uA max    182.2 uA
-Model against transistors, UGF               10 % max      4.49 %       4.70 % (ff_cold)
-CMRR, 0 V to VDD (stretch)                   75 dB min     68.4 dB
-Unity-gain frequency (stretch)               4 MHz min     1.52 MHz     1.06 MHz (ss_hot)
-Untrimmed offset, 3 sigma (reported)                       -1.27 to 1.32 mV
-============================================ ============= ============ =====================
+Transconductance deviation, 0 V to VDD       12 % max      4.11 %       10.50 % (ss_cold)
+Phase margin, follower                       55 deg min    69.8 deg     56.7 deg (ff, 3.0 V, 105 C)
+Phase margin, gains 2, 4, 8                  55 deg min    68.5 deg     61.0 deg (ff, 3.0 V, 105 C)
+Phase margin, local loops                    55 deg min    66.5 deg     59.3 deg (ff_hot)
+THD, 10 kHz, 0.15 V to VDD - 0.15 V          -60 dBc max   -80.1 dBc    -76.6 dBc (ss_cold)
+Input noise at 1 kHz, worst gain and level   60 nV/rtHz    41.6         49.8 (ss_hot)
+Wake-up to 0.1 %                             10 us max     8.36 us      8.73 us (ff_hot)
+Power-down current, ff_hot                   200 nA max                 11.4 nA
+Quiescent current, gain 8                    250 uA max    198.4 uA
+Model against transistors, UGF               10 % max      2.64 %       7.96 % (ff_hot)
+CMRR, 0 V to VDD (stretch)                   75 dB min     70.4 dB
+Unity-gain frequency (stretch)               4 MHz min     4.61 MHz     3.30 MHz (ss_hot)
+Untrimmed offset, 3 sigma (reported)                       -1.10 to 1.27 mV
+============================================ ============= ============ ==========================
 
-At the four crossings of doc/design_review.rst section 5 the follower's
-phase margin falls to 63.5 degrees (ff at 3.0 V and 105 C), below its
-worst corner. The other rows run there hold inside their worst corners.
 The CMRR figure is the worst of 20 mismatch samples and the offset the
 3-sigma spread of 30, both at the typical corner. The gain-mismatch figure
 is the worst of its 20 samples. The model's row is the worst of its four
@@ -113,18 +114,74 @@ of every follower point from 0.15 V to VDD - 0.15 V, so it falls where the
 output stage nears its rail.
 
 The input noise at each gain is given below in nV/rtHz, with REF at VSS,
-as the worst over INP from 0.15 V to (VDD - 0.15 V)/gain in 50 mV steps,
-with the INP of that worst point. Gains 2 to 8 carry the string's own noise
-at their tap, which the follower does not.
+as the worst over INP from 0.15 V/gain to (VDD - 0.15 V)/gain (steps of
+0.1 V at gains 1 and 2 and 0.2 V/gain above), with the INP of that worst
+point. Gains 2 to 8 carry the string's own noise at their tap, which the
+follower does not.
 
 ====== ====================== ====================== ======================
 Gain   tt                     ss_hot                 ff_hot
 ====== ====================== ====================== ======================
-1      39.9 (3.15 V)          48.2 (2.85 V)          44.6 (3.45 V)
-2      43.6 (1.15 V)          53.7 (1.15 V)          48.5 (0.95 V)
-4      41.8 (0.75 V)          50.8 (0.70 V)          47.5 (0.85 V)
-8      38.2 (0.35 V)          46.9 (0.35 V)          43.8 (0.40 V)
+1      37.9 (3.15 V)          45.3 (2.85 V)          41.6 (3.45 V)
+2      41.6 (1.18 V)          49.8 (1.08 V)          45.1 (1.38 V)
+4      39.8 (0.79 V)          47.6 (0.71 V)          44.1 (0.86 V)
+8      35.9 (0.39 V)          43.2 (0.36 V)          39.9 (0.43 V)
 ====== ====================== ====================== ======================
+
+The follower's unity-gain frequency at each corner is given below, in
+MHz: the lowest of every follower point from 0.15 V to VDD - 0.15 V, and
+the spread of the points from 0.3 V to VDD - 0.3 V, largest and smallest
+over their mean. It is highest with the P pair on, where the sinks carry
+the P pair's current as well as the branch's and the mirror pole at L2
+lies higher, and lowest 0.15 V below VDD, where MOP carries about 230 uA
+with 0.15 V of drain against a saturation voltage of about 0.2 V. The
+4 MHz stretch row is missed there at ss_hot and ff_hot, and the spread
+stays above 15 % (doc/failures.rst, note 37).
+
+========= ============ ============ ============
+Corner    Lowest       Spread,      Spread,
+          (MHz)        highest (%)  lowest (%)
+========= ============ ============ ============
+tt        4.61         +18.4        -18.2
+ss_cold   5.43         +19.8        -29.7
+ss_hot    3.30         +22.6        -15.5
+ff_cold   5.88         +19.6        -21.1
+ff_hot    3.62         +16.5        -11.3
+========= ============ ============ ============
+
+The slew rate comes from the largest current into the summing nodes over
+the Miller capacitance (model bench, section 6.2): 3.89 V/us rising and 1.96 V/us falling at tt, 3.50 and 1.40 V/us at ss_hot. The falling
+rate stays about half the rising one, as before the redesign. The two
+were not made equal in this revision.
+
+Two figures for the ADC behind the buffer come from ``make
+review-settling`` and ``make review-psrr`` (runs/sikrail_runs.toml, all
+six cells extracted), at tt and ss_hot. Settling is timed from the input
+edge's midpoint (10 ns edges through 50 Ohm) until OUT stays within 0.1 %
+and 0.01 % of the full-scale step (OUT from 0.15 V to VDD - 0.15 V) of its
+final value, into the specification's load. The figures in us are given
+below.
+
+=========== ============ ============ ============ ============
+Case        tt 0.1 %     tt 0.01 %    ss_hot 0.1 % ss_hot 0.01 %
+=========== ============ ============ ============ ============
+Gain 1 rise 1.36         2.65         1.40         1.85
+Gain 1 fall 1.24         2.32         1.42         2.95
+Gain 8 rise 2.75         3.73         3.58         5.20
+Gain 8 fall 4.59         5.34         5.20         6.01
+=========== ============ ============ ============ ============
+
+The PSRR from VDD, input-referred, with INP at VDD/2 as a follower and with
+OUT at VDD/2 at gain 8, is given below in dB.
+
+=========== ========= ========= ========= ========= =========
+Case        1 kHz     10 kHz    100 kHz   1 MHz     10 MHz
+=========== ========= ========= ========= ========= =========
+tt, gain 1  87.0      67.1      47.5      24.8      7.7
+tt, gain 8  84.7      67.3      47.6      34.2      25.2
+ss_hot, 1   82.0      63.8      44.2      20.9      7.2
+ss_hot, 8   80.7      64.2      44.8      32.4      25.4
+=========== ========= ========= ========= ========= =========
 
 The sequencer's rows are judged once, at tt, and are given below.
 
@@ -167,8 +224,8 @@ model wake-up curves come from the model (section 6).
 
 .. figure:: plots/noise.png
 
-   Input noise density at the worst gain and INP of the noise bench (gain 2
-   at 1.15 V, at tt and at ss_hot).
+   Input noise density at the worst gain and INP of the noise bench (gain 2,
+   at tt and at ss_hot).
 
 .. figure:: plots/thd_tt.png
 
@@ -255,13 +312,15 @@ The worst hold path is the removal check of rst_n at the fast corner.
 
 rtl/sikrail_model.sv is a real-number SystemVerilog model of the macro
 with real-valued INP, INN, REF and OUT and the logic pins BIAS_EN, OUT_EN
-and TAP[3:0]. It steps every 1 ns, and its loop is
+and TAP[3:0]. It steps every 1 ns (0.25 ns in its unity-gain frequency
+bench), and its loop is
 
 * vd = INP - FBN - vstat(OUT), where FBN = REF + beta x (OUT - REF) for the
   tap that is on (INN while no tap is on),
 * i = Isr tanh(gm(INP) vd / Isr), with Isr the rise or fall slew current,
-* the folding nodes' pole fp(INP) and its doublet (bf, fq) against common
-  mode,
+* the folding nodes' pole fp(INP) and two doublets (bf, fq and br, fr)
+  against common mode, which carry the mirror's pole and zero and the pole
+  at PDN,
 * a doublet that takes the current to boost(OUT) times its value above its
   corner fd(OUT),
 * the Miller integrator dV/dt = i / Cm(OUT), a zero tz(OUT) and the
@@ -287,7 +346,7 @@ loop's crossing or phase. The block runs are listed below.
 =================================== ===================================================
 Parameters                          Block run
 =================================== ===================================================
-gm, fp, bf, fq against common mode  Input stage into AC-grounded summing nodes, 0 V to VDD in 0.1 V steps, fitted from 100 kHz to 20 MHz
+gm, fp, bf, fq, br, fr against CM  Input stage into AC-grounded summing nodes, driven at INN where the follower's loop closes, 0 V to VDD in 0.1 V steps, fitted from 100 kHz to 20 MHz with each common mode started from its neighbour's fit
 Cm, boost, fd, f2, tz against OUT   Summing and output stages driven by a current at both summing nodes, in the input stage's share, with the real load, one AC run per level, fitted from 30 kHz to 20 MHz. Levels at 0.1 V + 0.3 V x k, 0.2 V, VDD - 0.2 V and VDD - 0.1 V, off the compared points
 Output devices' gain against OUT    Follower DC sweep: each Miller capacitor is scaled by 1 + 1/A of the output device it spans, which matters near the rails
 vstat against OUT                   Follower DC sweep, 0 V to VDD in 10 mV steps
@@ -304,11 +363,11 @@ below (Cm at VDD/2).
 Corner    Cm (pF)   Slew rise / fall  t_bias (us)  t_release    Release from VDD
                     (V/us)                         (us)         / VSS (us)
 ========= ========= ================ ============ ============ ==================
-tt        7.51      2.51 / 1.25      2.44         0.15         1.27 / 0
-ss_cold   8.21      2.20 / 1.09      2.19         0.18         0.12 / 0
-ss_hot    8.35      2.14 / 1.12      2.39         0.20         1.19 / 0
-ff_cold   6.71      2.91 / 1.39      2.26         0.11         1.30 / 0
-ff_hot    6.91      2.82 / 1.59      2.43         0.17         1.48 / 0
+tt        6.21      3.89 / 1.96      3.26         0.11         1.33 / 0.00
+ss_cold   6.77      3.86 / 1.80      3.49         0.17         0.09 / 0.00
+ss_hot    6.92      3.50 / 1.40      3.90         0.16         1.38 / 0.01
+ff_cold   5.56      4.57 / 2.18      3.12         0.09         1.26 / 0.00
+ff_hot    5.64      4.96 / 1.73      3.48         0.12         1.86 / 0.03
 ========= ========= ================ ============ ============ ==================
 
 6.3 Against the transistors
@@ -321,27 +380,23 @@ transistors' loop bench (Tian's probe, gain-1 tap and fbn in the loop) at
 0.3 V, VDD/2, VDD - 0.3 V and the gm peak, none of them a level of the fit.
 The figures in MHz are given below.
 
-========= ============ ============ ============ ================== ===========
-Corner    0.3 V        VDD/2        VDD - 0.3 V  gm peak            Worst error
-          model/trans. model/trans. model/trans. model/trans. (V)
-========= ============ ============ ============ ================== ===========
-tt        3.08 / 3.13  2.85 / 2.78  2.35 / 2.30  2.75 / 2.63 (2.45) 4.49 %
-ss_cold   3.78 / 3.66  3.86 / 3.75  2.62 / 2.55  3.72 / 3.61 (1.75) 3.36 %
-ss_hot    2.18 / 2.22  1.91 / 1.84  1.69 / 1.67  1.07 / 1.06 (2.85) 3.52 %
-ff_cold   4.27 / 4.34  4.03 / 3.93  3.18 / 3.07  3.84 / 3.67 (2.30) 4.70 %
-ff_hot    2.56 / 2.58  2.49 / 2.38  2.07 / 2.05  2.45 / 2.39 (2.75) 4.44 %
-========= ============ ============ ============ ================== ===========
+========= ============== ============== ============ ===================== ===========
+Corner    0.3 V          VDD/2          VDD - 0.3 V  gm peak               Worst error
+          model/trans.   model/trans.   model/trans. model/trans. (V)
+========= ============== ============== ============ ===================== ===========
+tt        7.87 / 7.84    6.73 / 6.65    5.29 / 5.43  5.63 / 5.72 (2.55)    2.64 %
+ss_cold   10.02 / 10.15  10.68 / 10.47  6.23 / 6.24  10.29 / 10.04 (1.70)  2.44 %
+ss_hot    5.44 / 5.53    4.30 / 4.24    3.73 / 3.95  5.77 / 5.73 (0.55)    5.64 %
+ff_cold   10.35 / 10.29  9.37 / 9.24    6.70 / 6.79  8.69 / 8.59 (2.15)    1.33 %
+ff_hot    5.68 / 5.49    4.81 / 4.82    4.08 / 4.43  4.14 / 4.48 (3.25)    7.96 %
+========= ============== ============== ============ ===================== ===========
 
 The planted fault miller_caps_half_size sizes both Miller capacitors for
-half the Miller capacitance, in the schematic and the drawing alike, so
-the extracted stage carries them. In the clean-clone run the follower's phase
-margin falls to 58.2, 65.4, 58.0, 56.2 and 49.9 degrees at tt, ss_cold,
-ss_hot, ff_cold and ff_hot, so the row catches it at ff_hot. Once
-outside CI, before the noise resizing, the model bench on a patched copy
-at tt read Cm at VDD/2 as 3.78 pF against 7.50 pF, and predicted 5.83 MHz
-at VDD/2 against the transistors' 5.77 MHz. The transistors' crossing moved
-by 57.5 % and the model's by 58.3 %, so the model follows the capacitors on
-its own.
+half the Miller capacitance (31 um square), in the schematic and the
+drawing alike, so the extracted stage carries them. It takes the
+follower's margin below its limit at every corner, so the fault runs the
+loop bench at tt alone: 46.1 degrees in the clean-clone run, against
+69.8 degrees without it.
 
 6.4 Records
 ~~~~~~~~~~~
@@ -349,8 +404,11 @@ its own.
 The records below come from the model alone (``make model-sfdr``) or with
 the sequencer at 8 MHz (``make model-settling``, ``make model-wake``), with
 parameter files written by the model bench at tt, at tt with VDD at 3.0
-and 3.6 V, at ss_hot and at ff_hot. They were run once on this revision,
-outside CI, and each gives its figures whether or not they meet a row.
+and 3.6 V, at ss_hot and at ff_hot. They were run once, outside CI, on the
+revision before the bandwidth redesign of doc/failures.rst note 37, with
+that revision's circuit and model (one fold doublet, fold driven at INP),
+and were not run again on this revision. Each gives its figures whether or
+not they meet a row.
 
 SFDR against output amplitude at tt, 3.3 V, for a 10 kHz sine with OUT
 centred at VDD/2, is given below in dBc. SFDR is the fundamental against
@@ -438,10 +496,10 @@ size from its LEF, its area by signoff's count and its pins.
 ================ ================ ========== ================================================
 Cell             Size (um)        Area (um2) Pins
 ================ ================ ========== ================================================
-sikrail_input    94.20 x 292.69   27,602     INP INN NDP NDN PDP PDN VBN VBP EN ENB VDD VSS
-sikrail_summing  256.96 x 114.40  29,473     NDP NDN PDP PDN OP ON VBNC VBP VBPC VT VTG L2
+sikrail_input    138.00 x 274.59  37,939     INP INN NDP NDN PDP PDN VBN VBP EN ENB VDD VSS
+sikrail_summing  260.96 x 130.64  34,178     NDP NDN PDP PDN OP ON VBNC VBP VBPC VT VTG L2
                                              L2G VDD VSS
-sikrail_output   89.88 x 123.53   11,106     OP ON OUT VBN VBP VABP VABN EN ENB OEN OENB VDD
+sikrail_output   92.60 x 123.53   11,442     OP ON OUT VBN VBP VABP VABN EN ENB OEN OENB VDD
                                              VSS
 sikrail_fbstring 86.40 x 260.41   22,551     OUT FBN REF EN TAP0 TAP0B TAP1 TAP1B TAP2 TAP2B
                                              TAP3 TAP3B VDD VSS
@@ -453,7 +511,7 @@ The macro's six level shifters are one cell, instanced six times by
 spice/sikrail.spice. ``make rule-check`` measures LU.b and the wide-metal
 spacing rules on all six GDS files with ``layout/rule_check.py``. Every N+
 area outside a well lies within 12.92 um of a substrate tie in the input
-stage, 10.82 um in the summing stage, and under 5 um in the other four.
+stage, 13.06 um in the summing stage, and under 5 um in the other four.
 
 7.1 Summing stage
 ~~~~~~~~~~~~~~~~~
@@ -463,17 +521,22 @@ kit's sg13_hv devices and its cap_cmim generator, and ``make layout`` writes
 build/gds/sikrail_summing.gds. The NMOS rows sit in a substrate guard ring
 and the PMOS rows in one n-well with its own ring, and a tie strip runs
 along every row. The folded sources MT1 and MT2 (6.3/14 um, 10 fingers
-each) and the sinks MB1 and MB2 (17/11.3 um, 10 fingers each) are each
+each) and the sinks MB1 and MB2 (21.5/9 um, 10 fingers each) are each
 placed common-centroid over two rows. Each row holds five fingers of both
 devices in the order ABBAABBAAB, and the second row holds its mirror, so
 both devices' centroids sit at the middle of the pair of rows. The rows end
-in drains, so the dummy at each end stands on its own diffusion. CAB couples OP to
-ON, and CL2 (5 pF) loads L2 for the bottom mirror's own loop. The top
+in drains, so the dummy at each end stands on its own diffusion. Under the
+sinks the PDN and PDP buses run with the VSS bus between them, and under
+the top sources NDN and NDP with VDD between them, and the folding nodes'
+trunks alternate with supply and bias trunks (doc/failures.rst, note 40).
+CAB couples OP to ON, and CL2 (5.8 pF) loads L2 through RL2 (8.6 kOhm, two
+rppd units of 1 by 16.5 um in an array with a dummy at each end) for the
+bottom mirror's own loop. The top
 sources' gates (VTG) and the sinks' gates (L2G) leave the cell on pins of
 their own and are joined to VT and L2 above it, so that the loops bench can
 break both local loops. Each net has one vertical Metal3 trunk between the
 rows and the capacitors, and every port is labelled on its trunk at the top
-edge. The cell measures 256.96 um by 114.40 um (29,473 um2 by signoff's
+edge. The cell measures 260.96 um by 130.64 um (34,178 um2 by signoff's
 count).
 
 .. figure:: plots/sikrail_summing_layout.png
@@ -489,17 +552,17 @@ the macro's own run with all six cells extracted.
 ========= ======================= =======================
 Corner    Summing extracted (deg)  All extracted (deg)
 ========= ======================= =======================
-tt        71.2                    70.8
-ss_cold   75.2                    74.9
-ss_hot    70.1                    71.0
-ff_cold   70.8                    70.6
-ff_hot    63.9                    64.4
+tt        68.2                    69.8
+ss_cold   73.0                    75.7
+ss_hot    69.3                    69.9
+ff_cold   64.7                    65.8
+ff_hot    57.9                    58.7
 ========= ======================= =======================
 
 The extracted cell is clean in the kit's KLayout deck and matches the
 schematic in LVS (15 ports). ``make rule-check`` measures LU.b and the
 wide-metal spacing rules with ``layout/rule_check.py``. On this
-GDS every N+ area outside a well lies within 10.82 um of a substrate tie,
+GDS every N+ area outside a well lies within 13.06 um of a substrate tie,
 no line on Metal1 to Metal3 is wide, and the wide Metal4 and Metal5 lines
 of the capacitors' connections have no neighbour within 0.96 um.
 
@@ -515,8 +578,11 @@ both devices of a pair share one centroid. The N pair runs its fingers in
 the order 1 2 2 1 1 2 2 1 over 14 fingers per row. Its rows end in drains,
 so the dummy at each end stands on its own diffusion. The P pair alternates
 two-finger units of MP1 and MP2 (37/1.35 um) over 16 fingers per row, with a
-dummy tied to SP at each end. The eight M2N units share one diffusion with
-MF1S and MF2S at its ends, and the ten M2P units with MFC1 and MRNB.
+dummy tied to SP at each end. The pairs' gate buses run with a quiet bus
+(VSS under the N pair, SP under the P pair) between INN and INP, and the P
+pair's drain buses with SP between PDN and PDP. The 17 M2N units share one
+diffusion with MF1S at its end, MF2S stands on its own, and the 20 M2P
+units share one with MFC1 and MRNB.
 
 RF1, RG1 and RR1 are built from one rhigh unit, 0.5 um by 13.5 um, with 16
 units each in RF1 and RG1 and 20 in RR1. The 52 units stand side by side in
@@ -525,8 +591,8 @@ three resistors share one centroid and the ratios RF1/RR1 and RG1/RR1 that
 set the level shift are held by matching. The units of each resistor are
 joined in series on Metal2. Magic writes rhigh without nSD and EXTBlock, so
 ``layout/resistor_layers.py`` copies the array's pSD area onto both layers
-once Magic has written the GDS. The cell measures 94.2 um by 293.0 um
-(27,602 um2 by signoff's count).
+once Magic has written the GDS. The cell measures 138.0 um by 274.6 um
+(37,939 um2 by signoff's count).
 
 .. figure:: plots/sikrail_input_layout.png
 
@@ -534,19 +600,19 @@ once Magic has written the GDS. The cell measures 94.2 um by 293.0 um
    well, the VDD well, the wells of MBYN, M3P and MG1, and the resistor
    array, with the Metal3 trunks on the right.
 
-The table below compares the transconductance deviation on the extracted
-layout, from ``signoff run signoff/sikrail_input.toml`` in the clean-clone
-CI run (capacitance only), with the schematic, from ``make
-review-schematic``. Every other block is schematic in both.
+The table below gives the transconductance deviation from ``signoff run
+signoff/sikrail_input.toml`` in the clean-clone CI run, with the input
+stage extracted (capacitance only) and every other block schematic, beside
+the macro's run with all six cells extracted.
 
 ========= =================== ==================
-Corner    Schematic (%)       Extracted (%)
+Corner    Input extracted (%) All extracted (%)
 ========= =================== ==================
-tt        3.73                3.73
-ss_cold   10.54               10.54
-ss_hot    10.38               10.38
-ff_cold   5.52                5.51
-ff_hot    6.29                6.29
+tt        4.21                4.11
+ss_cold   10.56               10.50
+ss_hot    10.32               10.15
+ff_cold   4.97                3.00
+ff_hot    9.68                9.36
 ========= =================== ==================
 
 The extracted cell is clean in the kit's KLayout deck and matches the
@@ -558,20 +624,21 @@ on any metal.
 ~~~~~~~~~~~~~~~~
 
 The output stage carries the load current and is where latch-up would
-start, so each output device stands in a double guard ring. MON (20/0.5 um,
-four fingers) sits in a P+ ring to VSS inside an N+ ring in its own n-well
-to VDD, and MOP (40/0.5 um, four fingers) in an N+ ring to VDD inside a P+
+start, so each output device stands in a double guard ring. MON (80/0.5 um,
+16 fingers) sits in a P+ ring to VSS inside an N+ ring in its own n-well
+to VDD, and MOP (160/0.5 um, 16 fingers) in an N+ ring to VDD inside a P+
 ring to VSS. Each output device is split in two halves with its
-translinear reference (MRN1, MRP1) between them. The translinear pairs set
+translinear reference (MRN1, MRP1, four narrow fingers each) between
+them. The translinear pairs set
 the quiescent current through their match, so each is split in halves and
 placed ABBA: MABN with MRN2 in one row with a dummy at each end, and MABP
 with MRP2 over four small n-wells (OP, RP1, RP1, OP), because each of
 these PMOS devices has its well at its own source. The zero resistors RZP
 and RZN are two rppd units of 1 by 16.5 um each in one array with a dummy
-at each end, and the Miller capacitors CC1 and CC2 are 48 um square MIMs
+at each end, and the Miller capacitors CC1 and CC2 are 44 um square MIMs
 with their top plates on OUT. The wells at OP and RP1 add 18 fF and 17 fF
 of junction capacitance, which the extraction leaves out, so both sit in
-spice/sikrail_opamp.spice.
+spice/sikrail_wells.spice.
 
 .. figure:: plots/sikrail_output_layout.png
 
@@ -586,11 +653,11 @@ schematic) beside the macro's run with all six cells extracted.
 ========= =========================== ===========================
 Corner    Output extracted (dBc)      All extracted (dBc)
 ========= =========================== ===========================
-tt        -75.26                      -74.70
-ss_cold   -72.33                      -71.83
-ss_hot    -72.09                      -71.94
-ff_cold   -76.96                      -76.48
-ff_hot    -73.26                      -72.81
+tt        -81.18                      -80.05
+ss_cold   -77.42                      -76.63
+ss_hot    -84.33                      -83.20
+ff_cold   -81.29                      -80.54
+ff_hot    -81.31                      -80.40
 ========= =========================== ===========================
 
 The ff_hot corner of the stage's own limits names no core supply, so the
@@ -608,7 +675,7 @@ gradient along the array moves none of the gain ratios but gain 8's. OUT,
 N4, N6 and BOT leave at the bottom heads and N7 at the top, so the REF
 switch (MREF, 40/0.45 um in eight fingers) and the transmission gates of
 OUT, N4 and N6 stand below the array and the gate of N7 above it, each
-with its FBN strip shared. CLEAD (38 um) and CLEAD4 (16 um) stand in the
+with its FBN strip shared. CLEAD (38 um) and CLEAD4 (20 um) stand in the
 capacitor column. The first drawing, with the units in order (X A A A A B B
 C D X), gave 0.290 % on the gain row at tt, and the interleaved order
 0.250 %.
@@ -619,9 +686,9 @@ C D X), gave 0.290 % on the gain row at tt, and the interleaved order
    gates, the rppd array, the upper gate, the trunks and the two lead
    capacitors.
 
-The gain row (20 mismatch samples at tt) is 0.250 % on the extracted string
-(``signoff run signoff/sikrail_fbstring.toml``) and 0.249 % in the macro's
-run with all six cells extracted, against 1 %. FBN carries 110 fF of
+The gain row (20 mismatch samples at tt) is 0.317 % on the extracted
+string (``signoff run signoff/sikrail_fbstring.toml``) and 0.219 % in the
+macro's run with all six cells extracted, against 1 %. FBN carries 110 fF of
 wiring, against the 20 fF estimate, of which 47 fF couples to OUT and
 36 fF to REF from the full-height port trunks beside it.
 
@@ -632,9 +699,9 @@ The two 1:1:1 mirrors set every current of the op-amp, so both are common
 centroid. Each device of M0, M1 and M7 (NMOS) and of M2, M3 and M5 (PMOS)
 is two 1 um fingers, placed in the order M1 M7 M0 M0 M7 M1 with a dummy at
 each end. The line diodes M4, M6 and M8 and the power-down pulls sit in the
-row above each mirror. The quiescent current at tt is 180.4 uA with the
+row above each mirror. The quiescent current at tt is 194.8 uA with the
 bias cell extracted (``signoff run signoff/sikrail_bias.toml``) and
-182.2 uA in the macro's run, against 250 uA.
+198.4 uA in the macro's run, against 250 uA.
 
 .. figure:: plots/sikrail_bias_layout.png
 
@@ -677,23 +744,20 @@ ff_hot    5.02                0
 7.7 Schematic against extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every analog row was run on the schematics alone (``make
-review-schematic``) and on all six cells extracted, and section 6 of
-doc/design_review.rst gives both for every row. Extraction costs the
-follower 2.3 degrees of phase margin at ff_hot (66.7 to 64.4 degrees) and
-the lowest unity-gain frequency 2 % (1.09 to 1.06 MHz at ss_hot), and
-moves the transconductance deviation from 10.54 to 10.97 % at ss_cold. THD
-rises by 0.7 dB at most at any corner, and its worst by 0.4 dB, the noise
-moves by 0.01 nV/rtHz, and the quiescent current by 0.2 uA.
+Section 6 of doc/design_review.rst gives every analog row on the
+schematics and on all six cells extracted. Extraction costs the follower 3.7 degrees of phase margin at ff_hot (62.4 to 58.7 degrees), most of it in the summing stage's wiring, and the lowest unity-gain frequency 7 % at ss_hot (3.53 to 3.30 MHz). THD moves by 0.9 dB at most and the noise by less than 0.1 nV/rtHz.
 
 8 Limitations
 -------------
 
-The unity-gain frequency falls from low to high common mode while the
-transconductance stays within 11 %, and the noise resizing lowered it by
-13 to 19 % more (doc/failures.rst, note 19). The lowest follower point,
-0.15 V from a rail, gives 1.06 MHz at ss_hot, so the 4 MHz stretch row is
-unmet, and CMRR reaches 68.4 dB against the 75 dB stretch.
+The unity-gain frequency still falls from low to high common mode. With
+the P pair on, the sinks carry its current and the mirror pole at L2 is
+higher, and 0.15 V below VDD the output device MOP has 0.15 V of drain
+against a saturation voltage of about 0.2 V at its 230 uA. The lowest
+follower point, VDD - 0.15 V, gives 3.30 MHz at ss_hot, so the 4 MHz
+stretch row stays unmet there after the three attempts of doc/failures.rst
+note 37, and the spread over 0.3 V to VDD - 0.3 V stays above 15 %. CMRR
+reaches 70.4 dB (worst of 20 samples) against the 75 dB stretch.
 
 The lead capacitors at the gain-2 and gain-4 taps flatten the feedback
 ratio at those gains only. After a 1.5 V step at gain 4 and ss_hot, OUT
@@ -701,8 +765,12 @@ still moves by 0.8 mV in the 2 us before the level is read (function
 bench), so large steps at gain 4 settle near the end of the sequencer's
 4 us wait.
 
-The model matches the transistors' unity-gain frequency within 4.7 % at
-four points that are not levels of its fit. Its static table comes from the
+The model matches the transistors' unity-gain frequency within 8.0 % at
+four points that are not levels of its fit. Its error is largest near VDD
+at ff_hot (VDD - 0.3 V and the gm peak), where the output stage nears its
+rail and the
+summing nodes' share of the current at the crossing differs from its share
+at low frequency, which the model's single output path does not carry. Its static table comes from the
 follower, so the offset against common mode is taken against OUT at every
 gain. It has no noise, and it leaves out the feedback doublet of the lead
 capacitors at gains 4 and 8.

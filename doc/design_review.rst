@@ -13,8 +13,9 @@ requirements and the plan. They worked failing cases by hand and reported
 only faults that they could show. A second review of the plan added cases
 C1 to C3. The table in section 2 gives each finding, its severity, the fix
 as built in the first cut, and the run that covers it with its result.
-Rows F1 to F10 come from the review of the first cut, and rows G1 to G8
-from the review of the built macro.
+Rows F1 to F10 come from the review of the first cut, rows G1 to G8
+from the review of the built macro, and rows H1 to H6 from the review of
+the repairs.
 
 Results are from the schematic at the typical corner (tt, 3.3 V, 27 C)
 unless a corner is named. Runs named ``signoff sim`` use
@@ -419,8 +420,8 @@ The findings are listed in the order of the plan review.
        (3075 um2), G1 45 fF, XP 20 fF, SN 18 fF, and for the output stage's
        two wells each at OP and RP1 (36.5 um2 and 24.2 um of edge each)
        18 fF and 17 fF. Magic's extraction carries no well capacitance, so
-       all six sit in spice/sikrail_opamp.spice on the stages' nets by
-       name.
+       all six sit in one subcircuit, spice/sikrail_wells.spice, placed on
+       the stages' nets by name (row H4).
      - loops and cmrr benches in the clean-clone CI run with the
        capacitances in place (local loops 58.9 degrees at worst, CMRR
        68.4 dB against the 75 dB stretch, all six cells extracted).
@@ -433,6 +434,80 @@ The findings are listed in the order of the plan review.
      - ``make function`` on a fresh clone of this revision: built the cells,
        the sequencer and both layouts, then 0.126 % at tt (exit 0, 186
        CPU-seconds in all).
+   * - H1
+     - The crossings were not rerun after the noise resizing, though the
+       review table said that every block meets its rows there. At ff,
+       3.0 V, 105 C the bottom mirror's loop gave 58.9 degrees at INP
+       1.50 V, below the datasheet's worst.
+     - Risks local_loops, gm_flatness
+     - ``make review-crossings`` runs gm, loop, loops, noise and thd (and
+       the level shifter's and string's checks) at the four crossings, and
+       it was run on this revision after the resizing of note 37. The
+       datasheet's worst column is the worst of corners and crossings.
+     - Section 5, this revision: every row met at the four crossings; the
+       follower's margin is lowest at ff, 3.0 V, 105 C (56.7 degrees),
+       the bottom mirror's loop 60.3 degrees there, gm 10.11 % at worst.
+   * - H2
+     - The noise bench started INP at 0.15 V at every gain, so OUT from
+       0.15 V to 0.3, 0.6 and 1.2 V at gains 2, 4 and 8 was never checked.
+     - Minor
+     - INP runs from 0.15 V/gain to (VDD - 0.15 V)/gain at each gain, and
+       the measurement fails on any other range.
+     - Noise bench in the clean-clone CI run: OUT covers 0.15 V to
+       VDD - 0.15 V at every gain (gain 8 from INP 19 mV). Worst
+       49.8 nV/rtHz at ss_hot, gain 2, INP 1.08 V.
+   * - H3
+     - The loops bench checked 0.3 V, VDD/2, VDD - 0.3 V and the hand-over
+       only. At ff, 3.0 V, 105 C the regulation's margin fell from 67.1 to
+       64.3 degrees between 0.3 and 0.15 V.
+     - Risks local_loops
+     - Both local loops are broken at 0.15 V/8 (gain 8), 0.15 V, 0.3 V,
+       VDD/2, VDD - 0.3 V, VDD - 0.15 V, the hand-over and the gm peak and
+       dip, found by the loop bench's own gm scan, with the tail control's
+       DC loop gain at each.
+     - Loops bench, all 18 breaks of both loops at the nine points in the clean-clone CI run. Worst 59.3 degrees at ff_hot (source regulation at 0.15 V), 65.4 to 67.7 degrees at the other corners, 60.3 at ff, 3.0 V, 105 C; the tail control's DC loop gain at most 0.009 (ss_hot).
+   * - H4
+     - The well junctions sat only in the op-amp's SPICE level, so the
+       benches that build the op-amp from its blocks lacked the 224 fF at
+       SP, and a comment claimed that every bench had them.
+     - Minor
+     - The six junctions are one subcircuit, spice/sikrail_wells.spice,
+       placed by the op-amp level and by gm, model_blocks and the gm copies
+       in loop and loops, each of which includes it.
+     - On the revision before the redesign, at tt: gm moved by less than
+       1e-8 of itself, the macro's own loops not at all, and the model's
+       prediction at 0.3 V from 3.08 to 3.06 MHz, because its block runs
+       now carry the loop's capacitance.
+   * - H5
+     - CI took 45 minutes and 220 CPU-minutes on a second machine, 1.8
+       times the measured figure, and the faults reran whole benches at
+       five corners.
+     - Risks every landing
+     - Each fault runs one corner of the bench whose row catches it: the
+       input stage's fault runs gm at tt (gm 25 % off), the Miller
+       capacitors' fault the loop bench at tt (46.0 degrees). The clean-
+       clone time and each bench's share are in the README.
+     - Clean-clone ``.ci/run`` timed with /usr/bin/time (README section 4):
+       34 minutes 42 seconds and 177.2 CPU-minutes on this revision, over
+       the 30 minutes and 150 CPU-minutes, because the redesigned cells
+       extract to more devices. The macro's two faults took 474 s
+       together, against 918 s for the Miller fault alone before. Listed
+       as unmet.
+   * - H6
+     - The unity-gain frequency ran from 3.35 MHz at 0.45 V to 1.54 MHz at
+       3.15 V at tt, and 1.07 MHz at ss_hot, while gm stayed within 3.7 %.
+     - Stretch row unmet; settling tail
+     - Mechanism measured first and three attempts recorded (note 37 of
+       doc/failures.rst): output devices four times wider, both tails
+       doubled, sinks reshaped, 8.6 kOhm in series with the mirror's
+       capacitor, Miller capacitors cut to 44 um. The model's fold is
+       taken from INN with a second doublet (note 38).
+     - Loop bench in the clean-clone CI run, all six cells extracted: the
+       lowest follower point crosses at 4.61 MHz at tt and 3.30 MHz at
+       ss_hot (1.52 and 1.06 MHz before), with the spread printed at each
+       corner (datasheet section 3). The model's fold doublets at each
+       corner are in its parameter file. The 4 MHz row stays unmet at
+       VDD - 0.15 V at ss_hot and ff_hot, where MOP leaves saturation.
 
 The plan review also noted three points without rows of their own. The
 sequencer allows three cycles for the enable's synchroniser, and ctrl_tb
@@ -515,9 +590,11 @@ move together.
 
 The table below is from ``make review-gm`` (runs/sikrail_runs.toml, input
 and summing stages extracted) after the noise resizing, on the revision
-before the other four cells were drawn. It was not repeated since. The
-gm row with all six cells extracted is 4.11 % at tt and 10.97 % at ss_cold
-(section 6), and the crossings of section 5 hold 9.84 % at worst.
+before the other four cells were drawn and before the bandwidth redesign
+of note 37 of doc/failures.rst. It was not repeated on this revision. On
+this revision the gm row with all six cells extracted is 4.11 % at tt and
+10.50 % at ss_cold (section 6), and the crossings of section 5 hold 10.11 % at
+worst.
 N50 and P50 are the common-mode voltages where each tail crosses half its
 plateau.
 
@@ -593,116 +670,126 @@ pair of the noise resizing moved ss_cold from 10.05 %.
 5 Crossings
 -----------
 
-Each block's shortest bench was run once at the four crossings that the
-ranges allow (the benches of ``make review-crossings`` with ``signoff sim
--j 2``, runs/sikrail_runs.toml) on this revision, with all six cells
-extracted. Two crossings
-combine the supply end with the other temperature, and two combine the
-transistor corner with the opposite passive corner (ss_bcs_hot and
-ff_wcs_cold, corners of that configuration). The table gives the gm
-deviation (gm bench), the follower and gain phase margins and the lowest
-unity-gain frequency (loop bench), the slowest level-shifter edge
-(lshift_check) and the gain-8 error with the gain-1 TG resistance
-(fbstring_check).
+The rows that move with device sizes were run at the four crossings that
+the ranges allow with ``make review-crossings`` (gm, loop, loops, noise,
+thd, lshift_check and fbstring_check, runs/sikrail_runs.toml, all six
+cells extracted) on this revision, after the redesign of note 37 of
+doc/failures.rst. Two crossings combine the supply end with the other
+temperature, and two combine the transistor corner with the opposite
+passive corner (ss_bcs_hot and ff_wcs_cold, corners of that
+configuration). The table gives the gm deviation, the follower's and the
+gains' phase margins and the lowest unity-gain frequency (loop), the
+worst local loop (loops), the noise at the worst gain and INP, THD, the
+slowest level-shifter edge and the gain-8 error with the gain-1 TG's
+resistance (fbstring_check).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - gm (%)
-     - PM follower (deg)
-     - PM gain (deg)
+     - PM follower / gain (deg)
+     - Local loops (deg)
      - UGF (MHz)
+     - Noise (nV/rtHz)
+     - THD (dBc)
      - Shifter edge (ns)
      - Gain 8 (%), TG (Ohm)
    * - ss, 3.6 V, -40 C
-     - 9.84
-     - 75.6
-     - 71.6
-     - 1.67
+     - 8.98
+     - 77.2 / 74.1
+     - 67.8
+     - 5.38
+     - 37.4
+     - -77.8
      - 10.05
      - -0.092, 728
    * - ff, 3.0 V, 105 C
-     - 8.64
-     - 63.5
-     - 66.7
-     - 1.35
+     - 10.11
+     - 56.7 / 61.0
+     - 60.3
+     - 3.58
+     - 45.3
+     - -81.3
      - 5.54
      - -0.171, 789
    * - ss_bcs_hot (3.0 V, 105 C)
-     - 8.18
-     - 63.6
-     - 67.7
-     - 1.23
+     - 8.26
+     - 59.3 / 63.9
+     - 61.9
+     - 3.56
+     - 47.4
+     - -81.7
      - 10.95
      - -0.196, 1177
    * - ff_wcs_cold (3.6 V, -40 C)
-     - 5.23
-     - 76.9
-     - 72.9
-     - 1.84
+     - 5.35
+     - 74.4 / 73.5
+     - 67.4
+     - 5.86
+     - 36.8
+     - -83.5
      - 3.66
      - -0.081, 473
 
-Every block works and meets its rows at the four crossings. The unity-gain
-frequency stretch row is missed at all four, as at every corner. The
-follower's phase margin at ff, 3.0 V and 105 C (63.5 degrees) is the
-lowest of corners and crossings, and the level shifters end in the off
-state after every VDDD loss there too. The level shift of sikrail_input
-is set by resistor ratios, so the passives' corner moves the gm figure by
-2 % at most.
+Every block works and meets its rows at the four crossings, and the level
+shifters end in the off state after every VDDD loss there. The follower's
+phase margin at ff, 3.0 V and 105 C (56.7 degrees, at 0.45 V) is the
+lowest of corners and crossings, 2.0 degrees below ff_hot's, and holds
+1.7 degrees above the limit. The unity-gain
+frequency's stretch row is missed at the two hot crossings, as at ss_hot
+and ff_hot, and met at the two cold ones. The transconductance row holds
+10.11 % at worst there, inside its worst corner.
 
 6 Schematic against extraction
 ------------------------------
 
-Every analog row of signoff/sikrail.toml was run twice: on the schematics
-alone (``make review-schematic``, which runs ``signoff sim
-signoff/sikrail.toml BENCHES --schematic`` at each row's own corners and
-samples), and on all six cells extracted from their layouts (capacitance
-only) in the clean-clone CI run. The schematic run was made on the
-revision before the output stage, string, bias cell and level shifters
-were drawn, so those four carry their estimated wire loads, and the input
-and summing stages, drawn earlier, carry none. The level shifters' CS was
-5 um square there and 8 um square in the extraction, and the powerdown
-bench started from an operating point there and from 0 V supplies in the
-extraction. Each figure is the worst of the row's corners or samples.
+Every analog row of signoff/sikrail.toml was run on the schematics alone
+(``signoff sim signoff/sikrail.toml BENCHES --schematic``, the benches of
+``make review-schematic``) and on all six cells extracted from their
+layouts (capacitance only) in the clean-clone CI run. The schematic run
+was made on the redesigned circuit before its last trim of the input stage
+(N tail 36 uA against 34 uA, MF1 6 um against 5 um fingers), with the
+noise bench's earlier 50 mV grid, and its model row comes from a separate
+schematic run of the model bench with the model's present structure.
+Each figure is the worst of the row's corners or samples.
 
 The table gives each row's worst figure and where it lies.
 
-==================================  =================================  ================
+==================================  =================================  =================================
 Row                                 Schematic                          Extracted
-==================================  =================================  ================
-function_tt, gain error at tt (%)   0.126 (tt)                         0.126 (tt)
-function, gain error (%)            0.174 (ss_hot)                     0.177 (ss_hot)
-gain_mismatch, 20 samples (%)       0.229 (sample 7)                   0.249 (sample 7)
-startup, stuck points               0                                  0
-gm_flatness (%)                     10.54 (ss_cold)                    10.97 (ss_cold)
-phase_margin, follower (deg)        66.7 (ff_hot)                      64.4 (ff_hot)
-phase_margin_gain (deg)             67.9 (ff_hot)                      66.0 (ff_hot)
-local_loops (deg)                   57.5 (ff_hot)                      58.9 (ff_hot)
-thd (dBc)                           -72.2 (ss_hot)                     -71.8 (ss_cold)
-noise at 1 kHz (nV/rtHz)            53.65 (ss_hot)                     53.66 (ss_hot)
-wakeup (us)                         8.50 (ff_hot)                      8.86 (ss_hot)
-powerdown_current (nA)              7.01 (ff_hot)                      8.29 (ff_hot)
-quiescent_current (uA)              182.0 (tt)                         182.2 (tt)
-cmrr, stretch (dB)                  71.5 (sample 7)                    68.4 (sample 18)
-ugf, stretch (MHz)                  1.09 (ss_hot)                      1.06 (ss_hot)
-offset, 3 sigma of 30 samples (mV)  -1.36                              -1.27
-model_ugf (%)                       9.6 (ff_cold), not measured at tt  4.7 (ff_cold)
-==================================  =================================  ================
+==================================  =================================  =================================
+function_tt, gain error at tt (%)   0.125 (tt)                         0.125 (tt)
+function, gain error (%)            0.165 (ss_hot)                     0.166 (ss_hot)
+gain_mismatch, 20 samples (%)       0.277 (sample 14)                  0.219 (sample 5)
+startup, stuck points               not complete, one run stopped      0
+gm_flatness (%)                     10.92 (ss_hot)                     10.50 (ss_cold)
+phase_margin, follower (deg)        62.4 (ff_hot)                      58.7 (ff_hot)
+phase_margin_gain (deg)             60.0 (ff_hot)                      61.1 (ff_hot)
+local_loops (deg)                   60.9 (ff_hot)                      59.3 (ff_hot)
+thd (dBc)                           -77.5 (ss_cold)                    -76.6 (ss_cold)
+noise at 1 kHz (nV/rtHz)            49.75 (ss_hot)                     49.82 (ss_hot)
+wakeup (us)                         8.45 (ff_hot)                      8.73 (ff_hot)
+powerdown_current (nA)              12.46 (ff_hot)                     11.41 (ff_hot)
+quiescent_current (uA)              196.0 (tt)                         198.4 (tt)
+cmrr, stretch (dB)                  72.0 (sample 7)                    70.4 (sample 6)
+ugf, stretch (MHz)                  3.53 (ss_hot)                      3.30 (ss_hot)
+offset, 3 sigma of 30 samples (mV)  -1.38 to 1.49                      -1.10 to 1.27
+model_ugf (%)                       9.9 (ss_hot)                       7.96 (ff_hot)
+==================================  =================================  =================================
 
-Extraction lowers the phase margins at ff_hot by about 2 degrees and the
-lowest unity-gain frequency by 2 %, and moves the transconductance
-deviation by 0.4 points at ss_cold. The summing stage extracted alone, in
-its own configuration, already gives 63.9 degrees at ff_hot, so its wiring
-takes most of the phase margin. Every other row moves by little more than
-its own scatter. The power-down current rose by 1.3 nA. The bench now
-starts from 0 V supplies and the level shifters' CS is larger, and the two
-causes were not separated. Mismatch sampling draws each device at random
-and models no gradient, so neither the CMRR nor the offset row can show
-what the common-centroid summing stage gains. The worst CMRR sample moved
-from 7 to 18, with 71.5 and 68.4 dB, and the offset's three sigma moved
-from 1.36 to 1.27 mV. On the schematic the model bench stopped at tt,
-where the operating point of its wake-up deck converged only by ngspice's
-transient fallback, so its row has no figure there. On the extracted
-netlist it converged at every corner.
+Extraction costs the follower 3.7 degrees of phase margin at ff_hot
+(62.4 to 58.7 degrees) and the lowest unity-gain frequency 7 % at ss_hot
+(3.53 to 3.30 MHz), most of it in the summing stage's wiring: extracted
+alone, in its own configuration, that stage gives 57.9 degrees at ff_hot.
+Before the folding nodes' buses and trunks were split by quiet nets, the
+same extraction cost 9.7 degrees (note 40 of doc/failures.rst). The
+transconductance row is 10.50 % at ss_cold extracted against 10.92 % at
+ss_hot on the schematic, after the input stage's last trim, which was
+sized with the summing stage and bias cell extracted because their
+extraction alone moved the P plateau by 1.7 % at ss_hot. THD and the noise
+move by less than 1 dB and 0.1 nV/rtHz. The start-up run that stopped on
+its time step on the schematic passed once the step was limited to 10 ns
+(note 39). Mismatch sampling draws each device at random and models no
+gradient, so neither the CMRR nor the offset row can show what the
+common-centroid stages gain.

@@ -876,7 +876,8 @@ are held below ten times the band and whose boosts stay within 0.05 to
 20, each common mode starting from its neighbour's fit, and the model's
 UGF bench steps at 0.25 ns. On the schematic the worst agreement is then
 9.9 % at the gm peak (VDD - 0.15 V) at ss_hot and 7.7 % at ff_hot; the
-rest lie within 4.5 %. What is left at the peak is the output stage near
+rest lie within 4.5 %. On the extracted cells, in the clean-clone CI run
+of the final revision, the worst is 7.96 % (ff_hot). What is left at the peak is the output stage near
 the rail, where the summing nodes' share of the current at the crossing
 differs from its share at low frequency, which the model's single output
 path does not carry.
@@ -889,3 +890,25 @@ ff_cold and 0.15 V stopped 7.86 us into the transient with "Timestep too
 small" at node iref. With steps of at most 10 ns instead of 20 ns it ran
 through, and OUT was 1.7 uV from INP at the check. The step limit is now
 10 ns, which costs about 5 s a point.
+
+40 Folding nodes coupled by their buses in the drawing
+------------------------------------------------------
+
+With the resized cells drawn, the macro's extracted follower margin at
+ff_hot was 52.7 degrees against 62.4 on the schematic, and the summing
+stage extracted alone gave 55.1. The extraction showed 65 fF from PDN to
+PDP and 82 fF from NDN to NDP in the summing stage, and 62 fF from PDN to
+PDP and 106 fF from INN to INP in the input stage. A schematic follower
+at ff_hot with the extracted summing stage gained 5 degrees at 0.45 V
+when only the PDN-PDP coupling was taken out, because it feeds the
+mirror's input to its output past the mirror. The couplings came from
+buses and trunks side by side over the full rows: a row's buses ran in
+the order the nets first appear, which put PDN beside PDP under the sinks
+and INN beside INP above the pairs, and the port trunks ran in port order.
+
+Fix: the drawing script takes a bus order for a row and a leading trunk
+order for a cell, and a supply, bias or well net now runs between each
+such pair. The couplings fell to 0.2 fF (PDN-PDP) and 27 fF (NDN-NDP) in
+the summing stage and 16 fF and 5 fF (PDN-PDP, INN-INP) in the input
+stage, and the extracted follower margin at ff_hot rose to 58.7 degrees
+(55.4 with the trunks alone reordered).
