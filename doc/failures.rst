@@ -849,6 +849,13 @@ mirror pole is at its lowest. The spread over 0.3 V to VDD - 0.3 V stays
 above 15 % at every corner for the same reason: with the P pair on, the
 sinks carry its current as well and the mirror pole is higher.
 
+Once every cell was extracted, the gm row read 11.92 % at ss_hot, because
+the extracted summing stage and bias cell lowered the P plateau by 1.7 %
+there. With those two cells extracted and the input stage on its
+schematic, the N tail went to 34 uA and MF1 to 5 um fingers: 10.15 % at
+ss_hot and 10.50 % at ss_cold, and 10.50 % at ss_cold in the clean-clone
+run with all six cells extracted.
+
 38 Model 16 % from the transistors after the redesign
 ----------------------------------------------------
 
