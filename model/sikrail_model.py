@@ -176,7 +176,7 @@ def fold_response(s, fp, boost, fq, boost2, fq2):
 
 
 def output_response(s, cm, boost, fd, f2, tz):
-    return (1 / (s * cm) * (1 + s * boost / (2 * math.pi * fd)) / (1 + s / (2 * math.pi * fd))
+    return (1 / (s * cm) * doublet(s, boost, fd)
             * (1 + s * tz) / (1 + s / (2 * math.pi * f2)))
 
 
@@ -233,11 +233,10 @@ def fit_fold(freq, gop, gon, previous=None):
     # The pole and a doublet's pole can trade places, which scales that
     # doublet's boost, so the lowest pole is taken as the fold's and the
     # doublets are kept in rising order, the same at every common mode.
-    for _ in range(2):
-        if fp > fq:
-            fp, fq, boost = fq, fp, boost * fp / fq
-        if fp > fq2:
-            fp, fq2, boost2 = fq2, fp, boost2 * fp / fq2
+    if fp > fq:
+        fp, fq, boost = fq, fp, boost * fp / fq
+    if fp > fq2:
+        fp, fq2, boost2 = fq2, fp, boost2 * fp / fq2
     if fq > fq2:
         fq, boost, fq2, boost2 = fq2, boost2, fq, boost
     share = (gop[0] / (gop[0] + gon[0])).real
