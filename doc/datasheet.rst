@@ -106,6 +106,9 @@ Unity-gain frequency (stretch)               4 MHz min     4.61 MHz     3.30 MHz
 Untrimmed offset, 3 sigma (reported)                       -1.10 to 1.27 mV
 ============================================ ============= ============ ==========================
 
+The transconductance figures are without mismatch, and some mismatch
+samples at tt, 3.6 V and 105 C exceed the specification's 12 %.
+
 The CMRR figure is the worst of 20 mismatch samples and the offset the
 3-sigma spread of 30, both at the typical corner. The gain-mismatch figure
 is the worst of its 20 samples. The model's row is the worst of its four
@@ -149,10 +152,12 @@ ff_cold   5.88         +19.6        -21.1
 ff_hot    3.62         +16.5        -11.3
 ========= ============ ============ ============
 
-The slew rate comes from the largest current into the summing nodes over
-the Miller capacitance (model bench, section 6.2): 3.89 V/us rising and 1.96 V/us falling at tt, 3.50 and 1.40 V/us at ss_hot. The falling
-rate stays about half the rising one, as before the redesign. The two
-were not made equal in this revision.
+The model's rising slew rate, the largest current into the summing nodes
+over the Miller capacitance (model bench, section 6.2), is 3.89 V/us at tt
+and 3.50 V/us at ss_hot. The model's falling slew understates the
+transistors'. Their falling slew is well above half the rising one, and
+their gain-1 falling step settles to 0.1 % about as fast as the rising one
+(settling table below).
 
 Two figures for the ADC behind the buffer come from ``make
 review-settling`` and ``make review-psrr`` (runs/sikrail_runs.toml, all
@@ -369,6 +374,10 @@ ss_hot    6.92      3.50 / 1.40      3.90         0.16         1.38 / 0.01
 ff_cold   5.56      4.57 / 2.18      3.12         0.09         1.26 / 0.00
 ff_hot    5.64      4.96 / 1.73      3.48         0.12         1.86 / 0.03
 ========= ========= ================ ============ ============ ==================
+
+The falling slew rates in this table understate the transistors' falling
+slew, because the held summing nodes with 0.5 V of overdrive do not
+reproduce the macro's falling edge (section 3).
 
 6.3 Against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -919,3 +919,18 @@ such pair. The couplings fell to 0.2 fF (PDN-PDP) and 27 fF (NDN-NDP) in
 the summing stage and 16 fF and 5 fF (PDN-PDP, INN-INP) in the input
 stage, and the extracted follower margin at ff_hot rose to 58.7 degrees
 (55.4 with the trunks alone reordered).
+
+41 Model's falling slew given as the macro's
+--------------------------------------------
+
+The datasheet gave the model's slew rates as the macro's, 1.96 V/us falling
+against 3.89 V/us rising at tt. The datasheet's own settling table
+contradicts the falling figure. The gain-1 falling step of 3.0 V settles
+to 0.1 % in 1.24 us at tt, while a slew of 1.96 V/us would need 1.53 us
+to cover the step. The model's falling slew current is the largest
+current into the held summing nodes with INP 0.5 V below INN, and that run
+does not reproduce the macro's falling edge. No bench measures the
+transistors' slew rate, so nothing compared the two.
+
+Fix: the datasheet gives the model's rising slew only, and marks the
+model's falling slew as understating the transistors'.

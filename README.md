@@ -69,6 +69,9 @@ notes and gate nothing, and both are unmet.
 | Sequencer reset test in Icarus (ctrl_reset) | 0 unknown outputs | 0 | | met |
 | Sequencer through the stock flow, slow and fast corners, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 98.25 ns, hold 0.131 ns | | met |
 
+The transconductance figures are without mismatch, and some mismatch
+samples at tt, 3.6 V and 105 C exceed the specification's 12 %.
+
 The noise row is the worst of gains 1, 2, 4 and 8 over each gain's input
 range (INP from 0.15 V/gain to (VDD - 0.15 V)/gain) with REF at VSS. Gain 2
 is the worst at every corner, because the string's resistance at its tap
